@@ -1,0 +1,45 @@
+CELLS := tgate lshift bias clkgen slicer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+WORST_START := $(shell awk '/^start/ {print $$3}' tests/cases/worst_phase.txt)
+DRIVERS := build/sim/bench_driver.vvp build/sim/bench_driver_$(WORST_START).vvp
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.SECONDEXPANSION:
+
+.PHONY: all views netlists drivers whole test unit signoff clean
+
+all: views whole
+
+views: netlists drivers
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $$(wildcard xschem/$$*_*.sch) flow/netlist.tcl
+	tclsh flow/netlist.tcl $*
+
+drivers: $(DRIVERS)
+
+build/sim/bench_driver.vvp: tb/bench_driver.sv rtl/sequencer.sv
+	mkdir -p build/sim
+	iverilog -g2012 -o $@ $^
+
+build/sim/bench_driver_$(WORST_START).vvp: tb/bench_driver.sv rtl/sequencer.sv tests/cases/worst_phase.txt
+	mkdir -p build/sim
+	iverilog -g2012 -Pbench_driver.START=7\'h$(WORST_START) -o $@ tb/bench_driver.sv rtl/sequencer.sv
+
+# the whole circuit at tt, both decisions printed
+whole: views
+	signoff sim signoff/despread.toml correlate --corner tt
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: views
+	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,328 @@
+clkgen phase widths, gaps and steering
+
+vsup vdda 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* 64 MHz clock through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 7.7125n 15.625n)
+rclk clk_src clk 50
+
+* sequencer outputs, 0.3 ns after the clock in periods 1 to 5 and 3 ns after it in periods 6 to 10
+vpn pn_in 0 pwl(0 0 17.775n 0 17.875n {vddd} 33.4n {vddd} 33.5n 0 49.025n 0 49.125n {vddd}
++ 80.275n {vddd} 80.375n 0 98.6n 0 98.7n {vddd} 114.225n {vddd} 114.325n 0 129.85n 0 129.95n {vddd}
++ 161.1n {vddd} 161.2n 0 176.725n 0 176.825n {vddd})
+vdump dump_in 0 pwl(0 0 33.4n 0 33.5n {vddd} 49.025n {vddd} 49.125n 0
++ 129.85n 0 129.95n {vddd} 145.475n {vddd} 145.575n 0)
+xbufpn pn_in 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
+xbufdump dump_in 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
+
+xdut clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk vdda 0 clkgen
+
+* switch gates and wiring
+cp1 p1 0 25f
+cp1b p1b 0 10f
+cp2 p2 0 25f
+cp2b p2b 0 10f
+cps ps 0 12f
+cpsb psb 0 12f
+cpe pe 0 12f
+cpeb peb 0 25f
+cp3 p3 0 10f
+cp3b p3b 0 8f
+cp4 p4 0 25f
+cp4b p4b 0 12f
+cpr pr 0 80f
+cprb prb 0 25f
+cpk pk 0 20f
+
+.control
+set num_threads=1
+save clk pn p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk vdda vsup#branch
+tran 5p 180n 0 20p
+
+* meas results go to /dev/null, so the log holds only the figures
+
+let half = v(vdda)[0] / 2
+let low = 0.2 * half
+let high = 1.8 * half
+let period = 15.625e-9
+let start = 2e-9
+compose pnset values 0 1 0 1 1 0 1 0 1 1 0 1
+compose dumpset values 0 0 1 0 0 0 0 0 1 0 0 0
+
+* worst cases over the run
+let big = 1
+let pe_p12_min = big
+let pe_p12_max = 0
+let p12_p3_min = big
+let p12_p3_max = 0
+let p3_min = big
+let p3_max = 0
+let p3_p4_min = big
+let p3_p4_max = 0
+let p4_min = big
+let p4_p12_min = big
+let p4_p12_max = 0
+let sample_min = big
+let p4_pk_min = big
+let p4_pk_max = 0
+let pk_min = big
+let pk_pr_min = big
+let pk_pr_max = 0
+let pr_min = big
+let pr_p4_min = big
+let pr_late = -big
+let pn_min = big
+let pn_max = 0
+let skew = 0
+let edge = 0
+let errors = 0
+let failed = 0
+let dumps = 0
+let open_prev = -1
+let opens_prev = -1
+
+let k = 1
+while k < 11
+  let tk = start + k * period
+  let th = tk + period / 2
+  let tclk = tk + 50e-12
+
+* sequencer change
+  if pnset[k] ne pnset[k - 1]
+    let tpn = -1
+    meas tran tpn when v(pn)=$&half cross=1 td=$&tk > /dev/null
+    let failed = failed + (tpn lt 0)
+    let pn_min = min(pn_min, tpn - tclk)
+    let pn_max = max(pn_max, tpn - tclk)
+  end
+
+* which switch samples before and after this clock
+  meas tran before1 find v(p1) at=$&tk > /dev/null
+  let tlate = tk + period - 0.5e-9
+  meas tran after1 find v(p1) at=$&tlate > /dev/null
+  meas tran after2 find v(p2) at=$&tlate > /dev/null
+  if before1 gt half
+    set closing = p1
+    set idle = p2
+  else
+    set closing = p2
+    set idle = p1
+  end
+  if after1 gt half
+    set opening = p1
+  else
+    set opening = p2
+  end
+  let wrong = (after1 gt half) ne pnset[k]
+  let wrong = wrong + ((after2 gt half) eq pnset[k])
+
+* no glitch on the idle switch or the dump pulses while the latches are open
+  let tquiet = tk + 1e-9
+  meas tran idle_peak max v($idle) from=$&tk to=$&th > /dev/null
+  meas tran pk_high max v(pk) from=$&tquiet to=$&th > /dev/null
+  meas tran pr_high max v(pr) from=$&tquiet to=$&th > /dev/null
+  let wrong = wrong + (idle_peak gt half) + (pk_high gt half) + (pr_high gt half)
+
+* high half
+  let pe_fall = -1
+  let close = -1
+  let closes = -1
+  let p3_rise = -1
+  let p3_fall = -1
+  let p4_rise = -1
+  let pe_rise = -1
+  let p4_fall = -1
+  let open = -1
+  let opens = -1
+  meas tran pe_fall when v(pe)=$&half fall=1 td=$&tk > /dev/null
+  meas tran close when v($closing)=$&half fall=1 td=$&tk > /dev/null
+  meas tran closes when v(ps)=$&half fall=1 td=$&tk > /dev/null
+  meas tran p3_rise when v(p3)=$&half rise=1 td=$&tk > /dev/null
+  meas tran p3_fall when v(p3)=$&half fall=1 td=$&tk > /dev/null
+  meas tran p4_rise when v(p4)=$&half rise=1 td=$&tk > /dev/null
+  meas tran pe_rise when v(pe)=$&half rise=1 td=$&tk > /dev/null
+  meas tran p4_fall when v(p4)=$&half fall=1 td=$&tk > /dev/null
+  meas tran open when v($opening)=$&half rise=1 td=$&th > /dev/null
+  meas tran opens when v(ps)=$&half rise=1 td=$&th > /dev/null
+  let failed = failed + (pe_fall lt 0) + (close lt 0) + (closes lt 0) + (p3_rise lt 0) + (p3_fall lt 0)
+  let failed = failed + (p4_rise lt 0) + (pe_rise lt 0) + (p4_fall lt 0) + (open lt 0) + (opens lt 0)
+
+  let first = min(close, closes)
+  let last = max(close, closes)
+  let pe_p12_min = min(pe_p12_min, first - pe_fall)
+  let pe_p12_max = max(pe_p12_max, last - pe_fall)
+  let p12_p3_min = min(p12_p3_min, p3_rise - last)
+  let p12_p3_max = max(p12_p3_max, p3_rise - first)
+  let p3_min = min(p3_min, p3_fall - p3_rise)
+  let p3_max = max(p3_max, p3_fall - p3_rise)
+  let first = min(p4_rise, pe_rise)
+  let last = max(p4_rise, pe_rise)
+  let p3_p4_min = min(p3_p4_min, first - p3_fall)
+  let p3_p4_max = max(p3_p4_max, last - p3_fall)
+  let p4_min = min(p4_min, p4_fall - p4_rise)
+
+* low half
+  let first = min(open, opens)
+  let last = max(open, opens)
+  let p4_p12_min = min(p4_p12_min, first - p4_fall)
+  let p4_p12_max = max(p4_p12_max, last - p4_fall)
+  if open_prev gt 0
+    let sample_min = min(sample_min, min(close - open_prev, closes - opens_prev))
+  end
+  let open_prev = open
+  let opens_prev = opens
+
+* dump pulses
+  let tend = tk + period + 1e-9
+  meas tran pk_peak max v(pk) from=$&th to=$&tend > /dev/null
+  meas tran pr_peak max v(pr) from=$&th to=$&tend > /dev/null
+  let wrong = wrong + ((pk_peak gt half) ne dumpset[k]) + ((pr_peak gt half) ne dumpset[k])
+  if wrong gt 0
+    let errors = errors + 1
+  end
+  if (pk_peak gt half) and (pr_peak gt half)
+    let dumps = dumps + 1
+    let pk_rise = -1
+    let pk_fall = -1
+    let pr_rise = -1
+    let pr_fall = -1
+    let p4_next = -1
+    let tnext = tk + period
+    meas tran pk_rise when v(pk)=$&half rise=1 td=$&th > /dev/null
+    meas tran pk_fall when v(pk)=$&half fall=1 td=$&th > /dev/null
+    meas tran pr_rise when v(pr)=$&half rise=1 td=$&th > /dev/null
+    meas tran pr_fall when v(pr)=$&half fall=1 td=$&th > /dev/null
+    meas tran p4_next when v(p4)=$&half rise=1 td=$&tnext > /dev/null
+    let failed = failed + (pk_rise lt 0) + (pk_fall lt 0) + (pr_rise lt 0) + (pr_fall lt 0) + (p4_next lt 0)
+    let p4_pk_min = min(p4_pk_min, pk_rise - p4_fall)
+    let p4_pk_max = max(p4_pk_max, pk_rise - p4_fall)
+    let pk_min = min(pk_min, pk_fall - pk_rise)
+    let pk_pr_min = min(pk_pr_min, pr_rise - pk_fall)
+    let pk_pr_max = max(pk_pr_max, pr_rise - pk_fall)
+    let pr_min = min(pr_min, pr_fall - pr_rise)
+    let pr_p4_min = min(pr_p4_min, p4_next - pr_fall)
+    let pr_late = max(pr_late, pr_fall - tnext - 50e-12)
+  end
+
+* complement skew and 10-90 edges
+  set dumping = ( )
+  if (pk_peak gt half) and (pr_peak gt half)
+    set dumping = ( pr )
+  end
+  let pass = 0
+  while pass lt 2
+    if pass eq 0
+      let from = tk
+      set falling = ( ps pe p3 p4 $closing )
+      set rising = ( ps pe p3 p4 )
+    else
+      let from = th
+      set falling = ( $dumping )
+      set rising = ( $opening $dumping )
+    end
+    foreach s $falling
+      let down = -1
+      let upb = -1
+      let tf = -1
+      let tr = -1
+      meas tran down when v($s)=$&half fall=1 td=$&from > /dev/null
+      meas tran upb when v({$s}b)=$&half rise=1 td=$&from > /dev/null
+      meas tran tf trig v($s) val=$&high fall=1 td=$&from targ v($s) val=$&low fall=1 td=$&from > /dev/null
+      meas tran tr trig v({$s}b) val=$&low rise=1 td=$&from targ v({$s}b) val=$&high rise=1 td=$&from > /dev/null
+      let failed = failed + (down lt 0) + (upb lt 0) + (tf lt 0) + (tr lt 0)
+      let skew = max(skew, abs(down - upb))
+      let edge = max(edge, max(tf, tr))
+    end
+    foreach s $rising
+      let up = -1
+      let downb = -1
+      let tf = -1
+      let tr = -1
+      meas tran up when v($s)=$&half rise=1 td=$&from > /dev/null
+      meas tran downb when v({$s}b)=$&half fall=1 td=$&from > /dev/null
+      meas tran tr trig v($s) val=$&low rise=1 td=$&from targ v($s) val=$&high rise=1 td=$&from > /dev/null
+      meas tran tf trig v({$s}b) val=$&high fall=1 td=$&from targ v({$s}b) val=$&low fall=1 td=$&from > /dev/null
+      let failed = failed + (up lt 0) + (downb lt 0) + (tf lt 0) + (tr lt 0)
+      let skew = max(skew, abs(up - downb))
+      let edge = max(edge, max(tf, tr))
+    end
+    let pass = pass + 1
+  end
+  if pk_peak gt half
+    let tf = -1
+    let tr = -1
+    meas tran tr trig v(pk) val=$&low rise=1 td=$&th targ v(pk) val=$&high rise=1 td=$&th > /dev/null
+    meas tran tf trig v(pk) val=$&high fall=1 td=$&th targ v(pk) val=$&low fall=1 td=$&th > /dev/null
+    let failed = failed + (tr lt 0) + (tf lt 0)
+    let edge = max(edge, max(tf, tr))
+  end
+
+  let k = k + 1
+end
+
+* supply power over whole periods 1 to 10
+let from = start + period
+let to = start + 11 * period
+meas tran supply avg vsup#branch from=$&from to=$&to > /dev/null
+let power = -supply * v(vdda)[0]
+
+if failed eq 0
+  let gap_pe_p12_ps = pe_p12_min * 1e12
+  let gap_pe_p12_max_ps = pe_p12_max * 1e12
+  let gap_p12_p3_ps = p12_p3_min * 1e12
+  let gap_p12_p3_max_ps = p12_p3_max * 1e12
+  let p3_width_ps = p3_max * 1e12
+  let p3_width_min_ps = p3_min * 1e12
+  let gap_p3_p4_ps = p3_p4_min * 1e12
+  let gap_p3_p4_max_ps = p3_p4_max * 1e12
+  let p4_width_ns = p4_min * 1e9
+  let gap_p4_p12_ps = p4_p12_min * 1e12
+  let gap_p4_p12_max_ps = p4_p12_max * 1e12
+  let sample_width_ns = sample_min * 1e9
+  let skew_ps = skew * 1e12
+  let edge_ps = edge * 1e12
+  let pn_early_ps = pn_min * 1e12
+  let pn_late_ps = pn_max * 1e12
+  let power_uw = power * 1e6
+  echo "gap_pe_p12_ps = $&gap_pe_p12_ps"
+  echo "gap_pe_p12_max_ps = $&gap_pe_p12_max_ps"
+  echo "gap_p12_p3_ps = $&gap_p12_p3_ps"
+  echo "gap_p12_p3_max_ps = $&gap_p12_p3_max_ps"
+  echo "p3_width_ps = $&p3_width_ps"
+  echo "p3_width_min_ps = $&p3_width_min_ps"
+  echo "gap_p3_p4_ps = $&gap_p3_p4_ps"
+  echo "gap_p3_p4_max_ps = $&gap_p3_p4_max_ps"
+  echo "p4_width_ns = $&p4_width_ns"
+  echo "gap_p4_p12_ps = $&gap_p4_p12_ps"
+  echo "gap_p4_p12_max_ps = $&gap_p4_p12_max_ps"
+  echo "sample_width_ns = $&sample_width_ns"
+  if dumps gt 0
+    let gap_p4_pk_ps = p4_pk_min * 1e12
+    let gap_p4_pk_max_ps = p4_pk_max * 1e12
+    let pk_width_ns = pk_min * 1e9
+    let gap_pk_pr_ps = pk_pr_min * 1e12
+    let gap_pk_pr_max_ps = pk_pr_max * 1e12
+    let pr_width_ns = pr_min * 1e9
+    let gap_pr_p4_ps = pr_p4_min * 1e12
+    let pr_fall_after_clk_ps = pr_late * 1e12
+    echo "gap_p4_pk_ps = $&gap_p4_pk_ps"
+    echo "gap_p4_pk_max_ps = $&gap_p4_pk_max_ps"
+    echo "pk_width_ns = $&pk_width_ns"
+    echo "gap_pk_pr_ps = $&gap_pk_pr_ps"
+    echo "gap_pk_pr_max_ps = $&gap_pk_pr_max_ps"
+    echo "pr_width_ns = $&pr_width_ns"
+    echo "gap_pr_p4_ps = $&gap_pr_p4_ps"
+    echo "pr_fall_after_clk_ps = $&pr_fall_after_clk_ps"
+  end
+  echo "skew_ps = $&skew_ps"
+  echo "edge_ps = $&edge_ps"
+  echo "pn_early_ps = $&pn_early_ps"
+  echo "pn_late_ps = $&pn_late_ps"
+  echo "power_uw = $&power_uw"
+end
+echo "steer_errors = $&errors"
+echo "dump_periods = $&dumps"
+echo "failed_measures = $&failed"
+.endc
+.end

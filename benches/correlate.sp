@@ -1,0 +1,8 @@
+correlate: two bits of opposite sign at 25 mV, whole circuit on transistors
+.include circuit.inc
+vdda vdda 0 {vdd}
+vamp amp 0 0.025
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=10"]
+
+.include sign.inc
+.end

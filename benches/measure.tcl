@@ -1,0 +1,211 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/measure.tcl BENCH [RUNLOG]
+# reads the raw values that a whole-circuit deck printed and prints its figures
+
+proc read_values {path} {
+    set handle [open $path]
+    set values [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    close $handle
+    return $values
+}
+
+proc value {values name} {
+    if {![dict exists $values $name]} {
+        error "no value for $name"
+    }
+    set number [dict get $values $name]
+    if {![string is double -strict $number]} {
+        error "value of $name is not a number: $number"
+    }
+    return [expr {double($number)}]
+}
+
+# a bit is right only if the slicer fired after its last integration and read its sign
+proc bit_error {expected dout threshold t_p4 t_pk t_end} {
+    if {$expected ni {0 1}} {
+        error "expected bit must be 0 or 1, not $expected"
+    }
+    set strobed [expr {$t_p4 > 0 && $t_pk > $t_p4 && $t_pk < $t_end}]
+    set decision [expr {$dout > $threshold ? 1 : 0}]
+    return [expr {!$strobed || $decision != $expected}]
+}
+
+# largest distance from the least-squares line, in % of the output at the largest input
+proc best_fit_deviation {inputs outputs} {
+    set count [llength $inputs]
+    if {$count < 3 || $count != [llength $outputs]} {
+        error "best fit needs at least three input and output pairs"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $inputs y $outputs {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread == 0} {
+        error "inputs are all equal"
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+    set offset [expr {($sum_y - $slope * $sum_x) / $count}]
+
+    set top [lindex [lsort -real $inputs] end]
+    set full_scale [lindex $outputs [lsearch -real $inputs $top]]
+    if {$full_scale == 0} {
+        error "full scale is zero"
+    }
+    set worst 0.0
+    foreach x $inputs y $outputs {
+        set distance [expr {abs($y - ($slope * $x + $offset))}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return [list [expr {100.0 * $worst / abs($full_scale)}] $full_scale]
+}
+
+# largest change of any disturbed run against the clean one
+proc worst_change {clean disturbed} {
+    if {[llength $disturbed] == 0} {
+        error "no disturbed run"
+    }
+    set worst 0.0
+    foreach value $disturbed {
+        set change [expr {abs($value - $clean)}]
+        if {$change > $worst} {
+            set worst $change
+        }
+    }
+    return $worst
+}
+
+# least-squares fit of v[k+1] = a v[k] + b over a run of chips
+proc chip_recursion {outputs} {
+    set count [expr {[llength $outputs] - 1}]
+    if {$count < 3} {
+        error "the recursion needs at least four chips"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [lindex $outputs $k]
+        set y [lindex $outputs [expr {$k + 1}]]
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread == 0} {
+        error "the output does not move"
+    }
+    set a [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+    set b [expr {($sum_y - $a * $sum_x) / $count}]
+    return [list $a $b]
+}
+
+proc ratio_pct {matched shifted} {
+    if {$matched == 0} {
+        error "matched output is zero"
+    }
+    return [expr {100.0 * abs($shifted) / abs($matched)}]
+}
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc measure_sign {values bits} {
+    set threshold [value $values vhalf]
+    set errors 0
+    set index 0
+    foreach expected [split $bits ""] {
+        incr index
+        set prefix bit$index
+        incr errors [bit_error $expected [value $values ${prefix}_dout] $threshold \
+            [value $values ${prefix}_p4] [value $values ${prefix}_pk] [value $values ${prefix}_end]]
+        report v${index}_mv [expr {1000.0 * [value $values ${prefix}_vout]}]
+    }
+    report errors $errors
+}
+
+proc main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: measure.tcl BENCH \[RUNLOG\]"
+    }
+    set bench [lindex $arguments 0]
+    if {[llength $arguments] == 2} {
+        set log [lindex $arguments 1]
+    } else {
+        global env
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    }
+    set values [read_values $log]
+
+    switch -- $bench {
+        correlate {
+            measure_sign $values 10
+            report power_uw [expr {1e6 * [value $values supply_w]}]
+        }
+        sign10 {
+            measure_sign $values 10
+        }
+        linearity {
+            set inputs {}
+            set outputs {}
+            foreach step {1 2 3 4 5 6 7 8 9} {
+                lappend inputs [value $values in$step]
+                lappend outputs [value $values out$step]
+            }
+            lassign [best_fit_deviation $inputs $outputs] deviation full_scale
+            report dev_pct $deviation
+            report fs_mv [expr {1000.0 * $full_scale}]
+        }
+        shifted {
+            report ratio_pct [ratio_pct [value $values matched] [value $values shifted]]
+        }
+        supply {
+            set change [worst_change [value $values clean] \
+                [list [value $values ripple_rise] [value $values ripple_late]]]
+            report err_mv [expr {1000.0 * $change}]
+        }
+        charge {
+            set outputs {}
+            for {set k 0} {$k < 40} {incr k} {
+                lappend outputs [value $values chip$k]
+            }
+            lassign [chip_recursion $outputs] a b
+            set g [expr {$b / [value $values input_v]}]
+            if {$a >= 1} {
+                error "chip weight a = $a does not decay"
+            }
+            set ceiling [expr {$g / (1 - $a)}]
+            report a $a
+            report g $g
+            report ceiling_r $ceiling
+            report weight_126 [expr {pow($a, 126)}]
+            report gain [expr {$ceiling * (1 - pow($a, 127))}]
+        }
+        default {
+            error "no measurement for bench $bench"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "measure.tcl: $message"
+        exit 1
+    }
+}

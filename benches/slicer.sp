@@ -1,0 +1,164 @@
+slicer decisions, hold, energy and trip point
+.param period=1.984u
+
+* supplies
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+
+* common mode and difference, one strobe per period
+vcm cm 0 pwl
++ 0u 0.4  1.987u 0.4  1.988u 0.25  11.907u 0.25
++ 11.908u 0.4  21.827u 0.4  21.828u 0.55  31.747u 0.55
++ 31.748u 0.4
+vdif dif 0 pwl
++ 0u -5m  1.987u -5m  1.988u 5m  3.971u 5m
++ 3.972u -5m  5.955u -5m  5.956u 1m  7.939u 1m
++ 7.94u -5m  9.923u -5m  9.924u 5m  11.907u 5m
++ 11.908u -5m  13.891u -5m  13.892u 5m  15.875u 5m
++ 15.876u -1m  17.859u -1m  17.86u 5m  19.843u 5m
++ 19.844u -5m  21.827u -5m  21.828u 5m  23.811u 5m
++ 23.812u -5m  25.795u -5m  25.796u 1m  27.779u 1m
++ 27.78u -5m  29.763u -5m  29.764u 5m  31.747u 5m
++ 31.748u -8m  33.731u -8m  33.732u -7m  35.715u -7m
++ 35.716u -6m  37.699u -6m  37.7u -5m  39.683u -5m
++ 39.684u -4m  41.667u -4m  41.668u -3m  43.651u -3m
++ 43.652u -2m  45.635u -2m  45.636u -1m  47.619u -1m
++ 47.62u 0  49.603u 0  49.604u 1m  51.587u 1m
++ 51.588u 2m  53.571u 2m  53.572u 3m  55.555u 3m
++ 55.556u 4m  57.539u 4m  57.54u 5m  59.523u 5m
++ 59.524u 6m  61.507u 6m  61.508u 7m  63.491u 7m
++ 63.492u 8m
+ep srcp 0 vol='v(cm) + 0.5 * v(dif)'
+en srcn 0 vol='v(cm) - 0.5 * v(dif)'
+
+* load capacitors of the core, charged through 10 k
+rp srcp inp 10k
+rn srcn inn 10k
+cp inp 0 13.6p
+cn inn 0 13.6p
+
+* output reset after each strobe collapses the difference
+* a graded conductance in place of a switch, which stalled the time step
+vrst rst 0 pulse(0 1 {period + 3n} 1n 1n 100n {period})
+breset inp inn i='v(rst) * (v(inp) - v(inn)) / 100'
+
+vck ck 0 pulse(0 {vdd} {period} 100p 100p 1.5n {period})
+
+xdut inp inn ck dout vdda 0 slicer
+xload dout 0 0 vdd vdd nc sky130_fd_sc_hd__buf_2
+cload dout 0 10f
+
+.control
+set num_threads=1
+save v(ck) v(dout) v(vdda) i(vdda)
+tran 0.1n 67.46u
+
+let period = 1.984e-6
+let vh = 0.5 * mean(v(vdda))
+let vdd = 2 * vh
+compose dif values -5 5 -5 1 -5 5 -5 5 -1 5 -5 5 -5 1 -5 5 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
+let strobes = length(dif)
+let main = 16
+
+let errors = 0
+let hold_errors = 0
+let worst = 0
+let timed = 0
+let last_low = -99
+let first_high = 99
+let k = 0
+while k < strobes
+  let edge = (k + 1) * period
+  let sample = edge + 50n
+  let settle = edge + 2.1n
+  let before = edge + period - 0.1n
+  let start = edge - 1n
+
+  * decision, read after the output reset has begun
+  let level = -1
+  meas tran level find v(dout) at=$&sample
+  let high = level > vh
+  let difference = dif[k]
+
+  * hold through the clock low phase
+  let top = -1
+  let bottom = -1
+  meas tran top max v(dout) from=$&settle to=$&before
+  meas tran bottom min v(dout) from=$&settle to=$&before
+  if top - bottom > 0.1 * vdd
+    let hold_errors = hold_errors + 1
+  end
+  if top < 0
+    let hold_errors = hold_errors + 1
+  end
+
+  if k < main
+    if abs(difference) > 2
+      if high ne (difference > 0)
+        let errors = errors + 1
+      end
+      if level < 0
+        let errors = errors + 1
+      end
+      let delay = -1
+      meas tran delay trig v(ck) val=$&vh td=$&start rise=1 targ v(dout) val=$&vh td=$&start cross=1
+      if delay > 0
+        if delay < 100n
+          let timed = timed + 1
+          if delay > worst
+            let worst = delay
+          end
+        end
+      end
+    end
+  else
+    if high
+      if difference < first_high
+        let first_high = difference
+      end
+    else
+      if difference > last_low
+        let last_low = difference
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* energy over the fourteen periods that follow the first decision
+let from = period + 5n
+let to = 15 * period + 5n
+let charge = 0
+meas tran charge integ i(vdda) from=$&from to=$&to
+let energy_fj = -1e15 * charge * vdd / 14
+let power_uw = 1e6 * energy_fj * 1e-15 / period
+
+* supply current while idle, between the input reset and the next strobe
+let quiet = 3 * period + 1.2u
+let quiet_end = 3 * period + 1.9u
+let idle = 1
+meas tran idle avg i(vdda) from=$&quiet to=$&quiet_end
+let idle_na = -1e9 * idle
+
+let decide_ps = 1e12 * worst
+echo "errors = $&errors"
+echo "hold_errors = $&hold_errors"
+if timed > 0
+  echo "decide_ps = $&decide_ps"
+end
+echo "timed_decisions = $&timed"
+if charge < 0
+  echo "energy_fj = $&energy_fj"
+  echo "power_uw = $&power_uw"
+end
+if idle < 1
+  echo "idle_na = $&idle_na"
+end
+if first_high < 99
+  if last_low > -99
+    let offset_mv = 0.5 * (first_high + last_low)
+    echo "offset_mv = $&offset_mv"
+  end
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+supply: 50 mV input, clean and with 16 MHz square ripple on VDDA at two timings
+.include circuit.inc
+vamp amp 0 0.050
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=111"]
+
+* period 0 clean, period 1 ripple edges on the clk rise, period 2 edges 7.8 ns later
+* windows switch 12 ns after edges 127 and 254, after each readout
+.param period=15.625n first=7.8125n
+.param w1={first + 127 * period + 12n} w2={first + 254 * period + 12n}
+vrise rise 0 pulse(-1 1 {first - 0.5n} 1n 1n 30.25n 62.5n)
+vlate late 0 pulse(-1 1 {first + 7.3n} 1n 1n 30.25n 62.5n)
+vwin1 win1 0 pwl(0 0 {w1} 0 {w1 + 1n} 1 {w2} 1 {w2 + 1n} 0)
+vwin2 win2 0 pwl(0 0 {w2} 0 {w2 + 1n} 1)
+bvdda vdda 0 v = {vdd} + 0.025 * (v(win1) * v(rise) + v(win2) * v(late))
+
+.control
+set num_threads=1
+* xspice devices cut trtol to 1 by default, which doubles the run time; trtol 7
+* reads the outputs about 0.6% low (correlate at tt), recorded in the notes
+set xtrtol=7
+save vdda voutp voutn xdut.p4
+tran 0.5n 6000n
+let vd = v(voutp) - v(voutn)
+
+let period = 15.625n
+let vhalf = 0.5 * mean(v(vdda))
+let last_edge = 7.8125n + 128 * period
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran clean find vd at=$&t_read
+let last_edge = 7.8125n + 255 * period
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran ripple_rise find vd at=$&t_read
+let last_edge = 7.8125n + 382 * period
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran ripple_late find vd at=$&t_read
+echo "clean = $&clean"
+echo "ripple_rise = $&ripple_rise"
+echo "ripple_late = $&ripple_late"
+.endc
+.end

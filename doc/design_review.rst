@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was examined before design work by reviewers who had taken no part in it and who worked
+concrete cases through it by hand. A second reading later added the cases S1 to S4. Each finding
+below has the failing case, its severity, the fix or the reason for none, and the testbench or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 24 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PN can change 0.15 ns to 0.7 ns after CLK rises while pe opens 0.2 ns to 0.35 ns after it,
+       so at each code change the closing sample is steered partly to the other input. A 25 ps
+       lead already pushes the shifted-code figure over 5%.
+     - Blocks the design
+     - clkgen holds PN and DUMP in latches that are transparent only in p4 and steers p1 and p2
+       from the held value. Input chips change 3 ns after the CLK rising edge.
+     - correlate and shifted at tt with the sequencer output delayed by 0 ns and by 3 ns
+       (``make timing-margin``), recorded in the design notes
+   * - R2
+     - The weighted one-chip-off sum depends on the code phase and reaches 3.4% of the matched
+       output at a chip weighting of 0.70, so with the residual budget the shifted-code figure
+       reads 5.4%.
+     - Misses a limit
+     - Weighting of at least 0.75 at tt, residual budget 1.5 mV at tt, shifted-code budget 4.5%.
+       The shifted testbench runs the worst code phase and direction.
+     - tests/cases/worst_phase.tcl and its test (flat weights give 1/127, both directions are
+       searched), the shifted testbench at that phase
+   * - R3
+     - The charge relation left out the shifter input node Cin and the floating bottom plate Cy.
+       With them the weighting and the gain miss their budgets together, because the ceiling
+       R = g / (1 - a) does not depend on CL.
+     - Misses a limit
+     - Relation with Cin and Cy, ceiling R of at least 8, Cx + Cin at most 20 fF, Cs 180 fF to
+       200 fF and CL 13 pF to 14.5 pF.
+     - charge testbench at tt (G, a, g, R, weighting and gain from the transistors)
+   * - R4
+     - At ss and -40 C the follower's threshold leaves its current source 0.02 V to 0.17 V
+       against the 0.15 V it needs at full scale, so the level shift differs between sampling
+       and integration on large signals.
+     - Misses a limit at ss
+     - VCM lowered to 0.4 V and the headroom recomputed with a 0.85 V follower VGS.
+     - lshift testbench at ss_cold (follower VGS and current-source VSD), linearity at ss_cold
+   * - R5
+     - The 16 MHz ripple is exactly CLK / 4, so a fixed 90 degree offset lands every ripple edge
+       at the same point of each chip and misses either the end of sampling or the end of p4.
+     - Risk
+     - Ripple edges 0 ns and 7.8 ns after a CLK rising edge.
+     - supply testbench at both timings; an eight-offset sweep is a later make target
+   * - R6
+     - The reference's source impedance shares charge with both load capacitors, so one reset
+       leaves a large common-mode error and a cold start needs several bits to settle.
+     - Risk
+     - VCM from 0.4 V through 100 ohm with 100 pF, stated in the datasheet. Every testbench
+       starts from a reset with the outputs at VCM.
+     - Power-up run from discharged outputs at ss_cold, outside CI, with the corners (not run yet)
+   * - R7
+     - With a separate free-running chip counter, one upset moves the dump for good and every
+       later bit becomes a shifted-code case.
+     - Risk
+     - DUMP is decoded from the code state and the all-zero state reloads a valid state, so no
+       counter exists.
+     - Sequencer testbench with a forced state upset (with the logic testbench, not built yet)
+   * - R8
+     - DOUT holds from one strobe to the next, so a missing strobe would let a stale DOUT pass.
+     - Risk
+     - A bit counts as right only if pk rose after its last p4.
+     - benches/measure.tcl and its tests; the planted fault that drops the strobe
+   * - R9
+     - A 2.6 ns p3 and 0.5 ns gaps leave p4 3.7 ns to 4.2 ns at ss, short of the 4.5 ns the
+       follower needs for 0.1% settling.
+     - Risk
+     - p3 at most 1.0 ns, p4 at least 5.0 ns and sampling at least 7.0 ns at ss.
+     - clkgen testbench (every phase width and gap) at ss_cold and ff_hot
+   * - R10
+     - The mismatch row and the residual row read the same testbench, so once the core is drawn
+       the mismatch samples run on the extraction.
+     - Risk
+     - None needed. The extraction holds the same devices plus their wiring, and the figure says
+       extracted.
+     - The mismatch row itself, once the core is drawn
+   * - R11
+     - About 13,700 chips of whole-circuit simulation at 0.4 s to 1.6 s of CPU each is 1.5 to 6
+       CPU-hours, and linearity alone can pass a 30 minute limit.
+     - Risk
+     - linearity gets 60 minutes; CPU per chip is measured at tt and ss_cold.
+     - CPU time per chip and the CI run time, recorded in the design notes
+   * - S1
+     - The finished output exists for about 3 ns per bit, between the end of p4 and the reset,
+       so a slow ADC cannot sample it.
+     - Misses the function
+     - A track-and-hold after the core, taken after p4 opens and held to the next dump.
+     - Not built yet, listed in signoff/pending
+   * - S2
+     - Loading phase word 0 puts the code register in the all-zero state, which reloads 0, so
+       DUMP stays high on every chip.
+     - Misses the function
+     - A zero phase word loads the start state, and reset goes to the start state.
+     - rtl/sequencer.sv; the check in the logic testbench is listed in signoff/pending
+   * - S3
+     - The shifted testbench sent the same bit before the measured period. With the opposite
+       neighbouring bit the code term alone grows from 2.9% to 4.3%.
+     - Misses a limit
+     - The worst-phase search covers both neighbouring bits, and the shifted testbench sends the
+       opposite bit next to the measured one.
+     - tests/cases/worst_phase.tcl, the shifted testbench
+   * - S4
+     - DUMP fired when the code state equalled the loaded word, so a load in the middle of a bit
+       made every later dump straddle two bits.
+     - Misses the function
+     - DUMP is tied to the fixed start state of a bit; the load only sets the code state.
+     - rtl/sequencer.sv; the mid-bit load case in the logic testbench is listed in
+       signoff/pending

@@ -1,0 +1,209 @@
+Level shifter and bias mirror
+=============================
+
+Design
+------
+
+The level shifter ``lshift`` is a PMOS source follower. The follower is a
+``pfet_01v8_lvt`` in its own n-well with the body tied to the source at OUT, so
+there is no body effect and the gate-source and gate-body capacitances are
+bootstrapped by the output. Its drain goes to VSSA. A ``pfet_01v8`` current
+source from VDDA, gated by VBP, supplies 35 uA at tt. The output sits one
+follower VSG above the input, and the voltage gain G is set by the follower's
+gm against its own output conductance and that of the current source.
+
+In the correlator each shifter drives the bottom plate of a 190 fF sampling
+capacitor whose top plate is held at low impedance, so OUT is loaded with about
+200 fF. The input is switched between an input line (0.35 V to 0.45 V) and an
+output node (0.25 V to 0.57 V). Only the gate-drain overlap and the unbootstrapped
+fraction (1 - G) of the gate-source and gate-body capacitance appear at IN.
+
+The bias cell ``bias`` is a diode-connected ``pfet_01v8`` that takes the 5 uA
+drawn from IBIAS. Each shifter's current source is seven separate copies of the
+diode device, which gives a 1:7 mirror without shared mismatch. A metal-1 link
+joins the diode to VBP, so IBIAS and VBP stay separate pins. VBP is decoupled to
+VDDA by a 30 um x 30 um ``cap_mim_m3_1`` (about 1.9 pF), with the bottom plate on
+VDDA so that its substrate parasitic lands on the supply.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - direction
+     - function
+   * - lshift
+     - IN
+     - input
+     - follower gate
+   * - lshift
+     - OUT
+     - output
+     - follower source and n-well
+   * - lshift
+     - VBP
+     - input
+     - current source gate
+   * - lshift
+     - VDDA
+     - supply
+     - 1.62 V to 1.98 V
+   * - lshift
+     - VSSA
+     - supply
+     - ground, follower drain
+   * - bias
+     - IBIAS
+     - inout
+     - 5 uA drawn to ground outside the block
+   * - bias
+     - VBP
+     - output
+     - mirror gate line to both shifters
+   * - bias
+     - VDDA
+     - supply
+     - 1.62 V to 1.98 V
+   * - bias
+     - VSSA
+     - supply
+     - ground
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - reason
+   * - lshift M1
+     - pfet_01v8_lvt
+     - 45 / 0.55
+     - wide for gm at 35 uA, length for gain of at least 0.95 at ff_hot
+   * - lshift M2 to M8
+     - pfet_01v8
+     - 2 / 0.5 each
+     - copies of the bias diode, short to keep the gate-drain coupling into VBP small
+   * - bias M1
+     - pfet_01v8
+     - 2 / 0.5
+     - mirror unit at 5 uA
+   * - bias C1
+     - cap_mim_m3_1
+     - 30 / 30
+     - holds VBP against kicks from the shifter outputs and the clock
+   * - bias R1
+     - res_generic_m1
+     - 0.5 / 2
+     - metal link between the diode and VBP
+
+Wire-load estimates are 5 fF on OUT, 5 fF on VBP for the route to both
+shifters, and 16 fF from VDDA to VSSA for the MIM bottom plate (12.37 aF/um^2 and
+40.99 aF/um of edge for metal3).
+
+Measured figures
+----------------
+
+The testbench ``benches/lshift.sp`` runs one bias cell and two shifters on the
+shared VBP, with IBIAS from an ideal 5 uA sink, 200 fF on each OUT and each IN
+driven through 1 kohm. Every figure is taken from one transient. The gain and the
+input charge come from a 10 mV step on IN at 0.4 V. Settling is timed from the
+start of a 0.3 V step (0.25 V to 0.55 V and back, 100 ps edge) on one shifter while
+the other is held, which is the worst case for the kick onto VBP, until OUT stays
+within 0.1% of its final step. All figures below are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - target
+   * - gain_g
+     - 0.958
+     - 0.961
+     - 0.955
+     - at least 0.95
+   * - cin_ff
+     - 4.18
+     - 3.42
+     - 4.89
+     - at most 6
+   * - settle_ns
+     - 5.53
+     - 4.94
+     - 5.99
+     - at most 5.0 at ss_cold
+   * - settle_up_ns
+     - 5.53
+     - 4.94
+     - 5.99
+     -
+   * - settle_down_ns
+     - 3.89
+     - 3.09
+     - 4.52
+     -
+   * - vgs_mv (IN at 0.4 V)
+     - 511
+     - 709
+     - 333
+     -
+   * - vgs_hi_mv (IN at 0.57 V)
+     - 504
+     - 702
+     - 326
+     -
+   * - vsd_cs_mv (IN at 0.57 V)
+     - 726
+     - 348
+     - 1084
+     - at least 150
+   * - ishift_ua
+     - 34.3
+     - 32.8
+     - 35.7
+     - 35 at tt
+   * - power_uw
+     - 133
+     - 114
+     - 151
+     -
+
+The rising step is the slow one. The follower turns off and the current source
+slews OUT, then the follower settles with a time constant of about C/gm. The
+5 ns limit holds at ss_cold, where p4 is shortest. At tt and ff_hot the rising
+step needs 5.5 ns and 6.0 ns, because the follower runs closer to strong inversion
+there (higher temperature, higher mobility) and its gm at 35 uA is lower.
+
+The mirror gives 32.8 uA at ss_cold and 35.7 uA at ff_hot. The diode's
+source-drain voltage (its VSG, 1.3 V at ss_cold) differs from that of the
+current source, and the 0.5 um units have finite output resistance.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Rising-step settling of 6.6 ns at tt with an ideal VBP, follower 10 um / 0.5 um
+     - the follower ran in strong inversion (gm 0.26 mS at 35 uA, time constant 0.8 ns)
+     - follower widened to 45 um
+   * - Gain of 0.93 at tt with a 0.35 um follower
+     - follower output conductance at minimum length
+     - follower length raised to 0.55 um
+   * - Settling of 12 ns at ss_cold with 1 pF on VBP and 4 um / 1 um mirror units
+     - a 0.3 V step on OUT moves VBP by about 0.5 mV through the current source
+       gate-drain capacitance, and VBP recovers only through the diode's 1/gm
+     - units reduced to 2 um / 0.5 um (same W/L, half the gate-drain capacitance)
+       and the decoupling raised to 1.9 pF

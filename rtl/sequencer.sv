@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+// code state, dump strobe and bit capture for one despread core
+//
+// the code is x^7 + x^6 + 1 and every data bit starts at START. phase loads
+// the code state that the received chip has now, so a load may fall anywhere
+// in a bit: dump stays tied to START and never to the loaded word. the port
+// named bit in the datasheet is rx_bit here, since bit is a keyword.
+module sequencer #(
+    parameter logic [6:0] START = 7'h7f
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       load,
+    input  logic [6:0] phase,
+    input  logic       dout,
+    output logic       pn,
+    output logic       dump,
+    output logic       rx_bit,
+    output logic       bit_valid
+);
+
+    logic [6:0] state;
+    logic [6:0] stepped;
+    logic [6:0] next_state;
+
+    assign stepped = {state[5:0], state[6] ^ state[5]};
+
+    // a zero word would lock the register, so it loads the start state
+    always_comb begin
+        if (load)
+            next_state = (phase == 7'd0) ? START : phase;
+        else if (state == 7'd0)
+            next_state = START;
+        else
+            next_state = stepped;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            state <= START;
+        else
+            state <= next_state;
+    end
+
+    assign pn = state[6];
+    assign dump = (state == START);
+
+    // dout settles in the low half after the dump and is taken at the next edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rx_bit <= 1'b0;
+            bit_valid <= 1'b0;
+        end else begin
+            bit_valid <= dump;
+            if (dump)
+                rx_bit <= dout;
+        end
+    end
+
+endmodule

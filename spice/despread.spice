@@ -1,0 +1,30 @@
+* despread: correlator core, bias, clock generator and slicer
+.subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP VOUTP VOUTN DOUT
+
+xbias IBIAS VBP VDDA VSSA bias
+
+xclock CLK PN DUMP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk VDDA VSSA clkgen
+
+xcore VINP VINN VCM VOUTP VOUTN VBP
++ p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA core
+
+xslicer VOUTP VOUTN pk DOUT VDDA VSSA slicer
+
+* wire-load estimates, phase lines run about 150 um across the core
+cwp1 p1 VSSA 15f
+cwp1b p1b VSSA 15f
+cwp2 p2 VSSA 15f
+cwp2b p2b VSSA 15f
+cwps ps VSSA 15f
+cwpsb psb VSSA 15f
+cwpe pe VSSA 15f
+cwpeb peb VSSA 15f
+cwp3 p3 VSSA 15f
+cwp3b p3b VSSA 15f
+cwp4 p4 VSSA 15f
+cwp4b p4b VSSA 15f
+cwpr pr VSSA 15f
+cwprb prb VSSA 15f
+cwpk pk VSSA 10f
+cwvbp VBP VSSA 20f
+.ends despread

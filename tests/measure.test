@@ -1,0 +1,111 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+proc write_log {lines} {
+    set path [makeFile [join $lines \n] run.log]
+    return $path
+}
+
+test bit-right {a strobed bit with the sent sign is right} {
+    bit_error 1 1.7 0.9 100e-9 100.5e-9 108e-9
+} 0
+
+test bit-wrong-sign {a swapped sign is an error} {
+    bit_error 1 0.1 0.9 100e-9 100.5e-9 108e-9
+} 1
+
+test bit-zero {a zero bit read as zero is right} {
+    bit_error 0 0.1 0.9 100e-9 100.5e-9 108e-9
+} 0
+
+test bit-stale {a right DOUT with no strobe after the last p4 is an error} {
+    list [bit_error 1 1.7 0.9 100e-9 -1 108e-9] [bit_error 1 1.7 0.9 100e-9 99e-9 108e-9] \
+        [bit_error 1 1.7 0.9 100e-9 109e-9 108e-9]
+} {1 1 1}
+
+test bit-bad-expected {an expected bit other than 0 or 1 fails} {
+    catch {bit_error 2 1.7 0.9 1 2 3}
+} 1
+
+test fit-straight {a straight line has no deviation and its own full scale} {
+    lassign [best_fit_deviation {-100 -50 0 50 100} {-0.3 -0.15 0.0 0.15 0.3}] deviation full
+    list [format %.6f $deviation] $full
+} {0.000000 0.3}
+
+test fit-bow {one point 3 mV off a 300 mV line} {
+    # least squares moves the line by a fifth of the step: 2.4 mV worst, 0.8% of 0.3 V
+    lassign [best_fit_deviation {-100 -50 0 50 100} {-0.3 -0.15 0.003 0.15 0.3}] deviation full
+    format %.3f $deviation
+} 0.800
+
+test fit-order {the order of the points does not change the answer} {
+    lassign [best_fit_deviation {100 0 -100 50 -50} {0.3 0.003 -0.3 0.15 -0.15}] deviation full
+    list [format %.3f $deviation] $full
+} {0.800 0.3}
+
+test fit-negative-gain {full scale is taken at the largest input whatever its sign} {
+    lassign [best_fit_deviation {-100 0 100} {0.2 0.0 -0.2}] deviation full
+    list [format %.3f $deviation] $full
+} {0.000 -0.2}
+
+test fit-too-few {two points are refused} {
+    catch {best_fit_deviation {0 1} {0 1}}
+} 1
+
+test worst-both-orders {the larger change wins in either order} {
+    list [worst_change 0.150 {0.152 0.147}] [worst_change 0.150 {0.147 0.152}]
+} {0.0030000000000000027 0.0030000000000000027}
+
+test worst-sign {a drop counts as much as a rise} {
+    format %.4f [worst_change 0.150 {0.146 0.151}]
+} 0.0040
+
+test recursion-known {a made-up run with a = 0.998 and b = 1.3 mV is recovered} {
+    set outputs {0.0}
+    for {set k 0} {$k < 39} {incr k} {
+        lappend outputs [expr {0.998 * [lindex $outputs end] + 0.0013}]
+    }
+    lassign [chip_recursion $outputs] a b
+    list [format %.4f $a] [format %.5f $b]
+} {0.9980 0.00130}
+
+test recursion-flat {an output that never moves fails} {
+    catch {chip_recursion {0.1 0.1 0.1 0.1 0.1}}
+} 1
+
+test ratio-sign {the ratio is a magnitude whatever the signs} {
+    list [ratio_pct 0.1 -0.004] [ratio_pct -0.1 0.004]
+} {4.0 4.0}
+
+test ratio-zero {a zero matched output fails} {
+    catch {ratio_pct 0 0.001}
+} 1
+
+test values-garbled {a value that is no number fails} {
+    set log [write_log {"matched = 0.1" "shifted = nan(x)"}]
+    set values [read_values $log]
+    catch {value $values shifted}
+} 1
+
+test values-missing {a missing value fails} {
+    set log [write_log {"matched = 0.1"}]
+    catch {value [read_values $log] shifted}
+} 1
+
+test main-correlate {the correlate figures from a log} {
+    set log [write_log {"vhalf = 0.9" "bit1_p4 = 2.0e-6" "bit1_pk = 2.0005e-6" "bit1_end = 2.0078e-6"
+        "bit1_dout = 1.79" "bit1_vout = 0.07" "bit2_p4 = 4.0e-6" "bit2_pk = 4.0005e-6"
+        "bit2_end = 4.0078e-6" "bit2_dout = 1.78" "bit2_vout = -0.07" "supply_w = 3.0e-4"}]
+    set channel [open |[list [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] correlate $log]]
+    set output [read $channel]
+    catch {close $channel}
+    set output
+} "v1_mv = 70\nv2_mv = -70\nerrors = 1\npower_uw = 300\n"
+
+test main-unknown {an unknown bench fails} {
+    set log [write_log {"matched = 0.1"}]
+    catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] nobench $log}
+} 1
+
+cleanupTests
