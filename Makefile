@@ -7,7 +7,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .SECONDEXPANSION:
 
-.PHONY: all views netlists drivers whole test unit signoff clean
+.PHONY: all views netlists drivers whole test unit signoff technique-runs timing-margin clean
 
 all: views whole
 
@@ -40,6 +40,13 @@ signoff: views
 	echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
 
 test: unit signoff
+
+# recorded runs outside CI, results in build/technique and build/delay
+technique-runs: views
+	tclsh flow/variant_runs.tcl technique | tee build/technique.log
+
+timing-margin: views
+	tclsh flow/variant_runs.tcl delay | tee build/delay.log
 
 clean:
 	rm -rf build

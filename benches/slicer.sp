@@ -56,7 +56,10 @@ tran 0.1n 67.46u
 let period = 1.984e-6
 let vh = 0.5 * mean(v(vdda))
 let vdd = 2 * vh
-compose dif values -5 5 -5 1 -5 5 -5 5 -1 5 -5 5 -5 1 -5 5 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
+
+* strobe differences in mV, the main sequence then the trip point search
+compose dif values (-5) 5 (-5) 1 (-5) 5 (-5) 5 (-1) 5 (-5) 5 (-5) 1 (-5) 5
++ (-8) (-7) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6 7 8
 let strobes = length(dif)
 let main = 16
 
@@ -73,33 +76,34 @@ while k < strobes
   let settle = edge + 2.1n
   let before = edge + period - 0.1n
   let start = edge - 1n
-
-  * decision, read after the output reset has begun
-  let level = -1
-  meas tran level find v(dout) at=$&sample
-  let high = level > vh
   let difference = dif[k]
 
-  * hold through the clock low phase
+  * decision, read after the input reset has begun
+  let level = -1
+  meas tran level find v(dout) at=$&sample
+
+  * hold while the clock is low
   let top = -1
   let bottom = -1
   meas tran top max v(dout) from=$&settle to=$&before
   meas tran bottom min v(dout) from=$&settle to=$&before
-  if top - bottom > 0.1 * vdd
-    let hold_errors = hold_errors + 1
-  end
   if top < 0
     let hold_errors = hold_errors + 1
+  else
+    if top - bottom > 0.1 * vdd
+      let hold_errors = hold_errors + 1
+    end
   end
 
   if k < main
     if abs(difference) > 2
-      if high ne (difference > 0)
-        let errors = errors + 1
-      end
       if level < 0
         let errors = errors + 1
+      else
+        let errors = errors + (difference > 0) * (level < vh) + (difference < 0) * (level > vh)
       end
+
+      * delay only where dout toggles, so a later edge is never taken
       let delay = -1
       meas tran delay trig v(ck) val=$&vh td=$&start rise=1 targ v(dout) val=$&vh td=$&start cross=1
       if delay > 0
@@ -112,7 +116,7 @@ while k < strobes
       end
     end
   else
-    if high
+    if level > vh
       if difference < first_high
         let first_high = difference
       end
@@ -125,7 +129,7 @@ while k < strobes
   let k = k + 1
 end
 
-* energy over the fourteen periods that follow the first decision
+* energy over the fourteen periods after the first decision
 let from = period + 5n
 let to = 15 * period + 5n
 let charge = 0
@@ -133,7 +137,7 @@ meas tran charge integ i(vdda) from=$&from to=$&to
 let energy_fj = -1e15 * charge * vdd / 14
 let power_uw = 1e6 * energy_fj * 1e-15 / period
 
-* supply current while idle, between the input reset and the next strobe
+* supply current while idle, inputs settled and clock low
 let quiet = 3 * period + 1.2u
 let quiet_end = 3 * period + 1.9u
 let idle = 1
@@ -143,10 +147,10 @@ let idle_na = -1e9 * idle
 let decide_ps = 1e12 * worst
 echo "errors = $&errors"
 echo "hold_errors = $&hold_errors"
+echo "timed_decisions = $&timed"
 if timed > 0
   echo "decide_ps = $&decide_ps"
 end
-echo "timed_decisions = $&timed"
 if charge < 0
   echo "energy_fj = $&energy_fj"
   echo "power_uw = $&power_uw"
