@@ -6,28 +6,32 @@ vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
 
 * common mode and difference, one strobe per period
+* values change 10 ns after each strobe, away from the clock and reset edges,
+* because nearly coincident breakpoints stalled the time step
 vcm cm 0 pwl
-+ 0u 0.4  1.987u 0.4  1.988u 0.25  11.907u 0.25
-+ 11.908u 0.4  21.827u 0.4  21.828u 0.55  31.747u 0.55
-+ 31.748u 0.4
++ 0u 0.4  1.994u 0.4  1.995u 0.25  11.914u 0.25
++ 11.915u 0.4  21.834u 0.4  21.835u 0.55  31.754u 0.55
++ 31.755u 0.4
+
 vdif dif 0 pwl
-+ 0u -5m  1.987u -5m  1.988u 5m  3.971u 5m
-+ 3.972u -5m  5.955u -5m  5.956u 1m  7.939u 1m
-+ 7.94u -5m  9.923u -5m  9.924u 5m  11.907u 5m
-+ 11.908u -5m  13.891u -5m  13.892u 5m  15.875u 5m
-+ 15.876u -1m  17.859u -1m  17.86u 5m  19.843u 5m
-+ 19.844u -5m  21.827u -5m  21.828u 5m  23.811u 5m
-+ 23.812u -5m  25.795u -5m  25.796u 1m  27.779u 1m
-+ 27.78u -5m  29.763u -5m  29.764u 5m  31.747u 5m
-+ 31.748u -8m  33.731u -8m  33.732u -7m  35.715u -7m
-+ 35.716u -6m  37.699u -6m  37.7u -5m  39.683u -5m
-+ 39.684u -4m  41.667u -4m  41.668u -3m  43.651u -3m
-+ 43.652u -2m  45.635u -2m  45.636u -1m  47.619u -1m
-+ 47.62u 0  49.603u 0  49.604u 1m  51.587u 1m
-+ 51.588u 2m  53.571u 2m  53.572u 3m  55.555u 3m
-+ 55.556u 4m  57.539u 4m  57.54u 5m  59.523u 5m
-+ 59.524u 6m  61.507u 6m  61.508u 7m  63.491u 7m
-+ 63.492u 8m
++ 0u -5m  1.994u -5m  1.995u 5m  3.978u 5m
++ 3.979u -5m  5.962u -5m  5.963u 1m  7.946u 1m
++ 7.947u -5m  9.93u -5m  9.931u 5m  11.914u 5m
++ 11.915u -5m  13.898u -5m  13.899u 5m  15.882u 5m
++ 15.883u -1m  17.866u -1m  17.867u 5m  19.85u 5m
++ 19.851u -5m  21.834u -5m  21.835u 5m  23.818u 5m
++ 23.819u -5m  25.802u -5m  25.803u 1m  27.786u 1m
++ 27.787u -5m  29.77u -5m  29.771u 5m  31.754u 5m
++ 31.755u -8m  33.738u -8m  33.739u -7m  35.722u -7m
++ 35.723u -6m  37.706u -6m  37.707u -5m  39.69u -5m
++ 39.691u -4m  41.674u -4m  41.675u -3m  43.658u -3m
++ 43.659u -2m  45.642u -2m  45.643u -1m  47.626u -1m
++ 47.627u 0  49.61u 0  49.611u 1m  51.594u 1m
++ 51.595u 2m  53.578u 2m  53.579u 3m  55.562u 3m
++ 55.563u 4m  57.546u 4m  57.547u 5m  59.53u 5m
++ 59.531u 6m  61.514u 6m  61.515u 7m  63.498u 7m
++ 63.499u 8m
+
 ep srcp 0 vol='v(cm) + 0.5 * v(dif)'
 en srcn 0 vol='v(cm) - 0.5 * v(dif)'
 
@@ -37,8 +41,7 @@ rn srcn inn 10k
 cp inp 0 13.6p
 cn inn 0 13.6p
 
-* output reset after each strobe collapses the difference
-* a graded conductance in place of a switch, which stalled the time step
+* output reset shorts the inputs for 100 ns after each strobe
 vrst rst 0 pulse(0 1 {period + 3n} 1n 1n 100n {period})
 breset inp inn i='v(rst) * (v(inp) - v(inn)) / 100'
 

@@ -115,7 +115,132 @@ Measured figures
 
 Every figure below comes from the schematic netlist through signoff's testbenches.
 
-@FIGURES@
+.. list-table:: Whole circuit, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - testbench
+   * - ceiling R
+     - 10.27
+     - 13.01
+     - 12.36
+     - charge
+   * - weighting a^126
+     - 0.780
+     - 0.808
+     - 0.783
+     - charge
+   * - gain R (1 - a^127)
+     - 2.28
+     - 2.52
+     - 2.70
+     - charge
+   * - shifter gain G in place
+     - 0.963
+     - 0.978
+     - 0.955
+     - charge
+   * - matched output at 25 mV, bits 1 and 2 (mV)
+     - 56.8, -56.6
+     - 62.7, -62.2
+     - 67.5, -67.5
+     - correlate
+   * - matched output at 10 mV, bits 1 and 2 (mV)
+     - 22.6, -22.5
+     - 25.2, -24.9
+     - 27.0, -27.0
+     - sign10
+   * - deviation from best-fit line (% of full scale)
+     - 0.79
+     - 1.73
+     - 0.07
+     - linearity
+   * - full scale at 100 mV (mV)
+     - 232
+     - 233
+     - 270
+     - linearity
+   * - shifted-code output (% of matched)
+     - 3.93
+     -
+     -
+     - shifted
+   * - supply ripple error (mV)
+     - 0.20
+     - 1.12
+     - 0.04
+     - supply
+   * - residual sigma, 30 samples (mV)
+     - 0.64
+     -
+     -
+     - residual
+   * - VDDA power (uW)
+     - 247
+     - 201
+     - 308
+     - correlate
+
+The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
+identical. Over the nine linearity inputs the output expands slightly at tt (the step per 25 mV
+grows from 56.5 mV to 59.9 mV) and compresses at ss_cold (from 61.9 mV to 54.1 mV), which sets the
+larger deviation there.
+
+Recorded runs outside CI
+------------------------
+
+``make timing-margin`` runs correlate and shifted at tt with the sequencer outputs as they are and
+delayed by a further 3 ns, which moves the PN and DUMP edges at clkgen from about 0.25 ns to about
+3.2 ns after the clock rise. The matched outputs at 25 mV were 56.763 mV and -56.556 mV without the
+delay and 56.760 mV and -56.553 mV with it, and the shifted-code output was 3.9256% and 3.9257%,
+so the two agree within 0.01%.
+
+``make technique-runs`` repeats residual and linearity at tt on the design as built, with the
+cancellation switch xs13 held open, and with pe opening from the p3 tap of the clock generator's
+delay line, after the input switch, instead of at the clock edge. The mismatch figures are the
+sigma of ten seeded samples, whose seeds are the same in every variant.
+
+.. list-table:: Technique runs, schematic, tt
+   :header-rows: 1
+
+   * - figure
+     - as built
+     - p3 held open
+     - pe opening late
+   * - nominal residual (mV)
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * - residual sigma, 10 samples (mV)
+     - 0.82
+     - 0.76
+     - 0.70
+   * - deviation from best-fit line (%)
+     - 0.79
+     - 0.77
+     - 0.51
+   * - full scale at 100 mV (mV)
+     - 232
+     - 245
+     - 237
+
+Ten samples give the sigma to about 22%, so the three residual figures do not differ
+significantly. At zero input the input switches inject the same charge on both X nodes, and what
+remains after a period is set by switch and capacitor mismatch, which neither technique removes.
+On the matched schematic neither technique lowers the deviation either. Holding p3 open raises the
+full scale by 5.7%, because the differential charge on the X parasitics then joins the signal, and
+opening pe late raises it by 2.1%. What the two techniques remove is charge that depends on the
+signal and differs between the halves, which a schematic without mismatch does not show. These runs
+therefore do not yet show a benefit; the extracted core, with its real wiring asymmetry, is the
+place to repeat them.
+
+CPU time per chip was measured with ``/usr/bin/time`` on the correlate deck of the CI run
+(257 chips, xtrtol 7, one thread, with the machine fully loaded by other runs): 0.92 s of user time
+per chip at tt and 0.94 s at ss_cold, inside the 1 s budget. A whole signoff run of the
+configuration took about 34 minutes of wall time for its testbenches on 8 cores.
 
 Simulation time
 ---------------

@@ -53,26 +53,29 @@ that covers it.
        at the same point of each chip and misses either the end of sampling or the end of p4.
      - Risk
      - Ripple edges 0 ns and 7.8 ns after a CLK rising edge.
-     - supply testbench at both timings; an eight-offset sweep is a later make target
+     - supply testbench at both timings; the eight-offset sweep is not built yet and is listed
+       in signoff/pending
    * - R6
      - The reference's source impedance shares charge with both load capacitors, so one reset
        leaves a large common-mode error and a cold start needs several bits to settle.
      - Risk
      - VCM from 0.4 V through 100 ohm with 100 pF, stated in the datasheet. Every testbench
        starts from a reset with the outputs at VCM.
-     - Power-up run from discharged outputs at ss_cold, outside CI, with the corners (not run yet)
+     - Power-up run from discharged outputs at ss_cold, outside CI, not run yet and listed in
+       signoff/pending
    * - R7
      - With a separate free-running chip counter, one upset moves the dump for good and every
        later bit becomes a shifted-code case.
      - Risk
      - DUMP is decoded from the code state and the all-zero state reloads a valid state, so no
        counter exists.
-     - Sequencer testbench with a forced state upset (with the logic testbench, not built yet)
+     - Sequencer testbench with a forced state upset, not built yet and listed in signoff/pending
    * - R8
      - DOUT holds from one strobe to the next, so a missing strobe would let a stale DOUT pass.
      - Risk
      - A bit counts as right only if pk rose after its last p4.
-     - benches/measure.tcl and its tests; the planted fault that drops the strobe
+     - the correlate testbench's readout in benches/measure.tcl and its tests, in which a right
+       DOUT with no strobe after the last p4 counts as an error
    * - R9
      - A 2.6 ns p3 and 0.5 ns gaps leave p4 3.7 ns to 4.2 ns at ss, short of the 4.5 ns the
        follower needs for 0.1% settling.
@@ -118,3 +121,10 @@ that covers it.
      - DUMP is tied to the fixed start state of a bit; the load only sets the code state.
      - rtl/sequencer.sv; the mid-bit load case in the logic testbench is listed in
        signoff/pending
+
+The figures of the covering runs are kept in the block notes: the timing-margin runs (R1), the chip
+transfer (R3), the CPU time per chip (R11) and the technique runs in the notes on the correlator
+core, the follower VGS and current-source headroom at ss_cold (R4) in the level shifter notes, and
+every phase width and gap at the three corners (R9) in the clock generator notes. The clock
+generator, level shifter, slicer and chip-transfer budgets are also rows of signoff/despread.toml,
+so CI holds them at every corner.

@@ -42,4 +42,22 @@ test kept-result {the kept result equals a fresh search} {
     expr {[string match "*start = [format %02x $start]*shift = $shift*" $kept]}
 } 1
 
+test deck-follows-result {the shifted testbench runs the kept phase, direction and neighbouring bit} {
+    set handle [open [file join [file dirname [info script]] cases worst_phase.txt]]
+    set kept [read $handle]
+    close $handle
+    regexp {start = (\w+)} $kept -> start
+    regexp {shift = (-?\d)} $kept -> shift
+    regexp {neighbour = (\w+)} $kept -> neighbour
+    set handle [open [file join [file dirname [info script]] .. benches shifted.sp]]
+    set deck [read $handle]
+    close $handle
+    regexp {"\+bits=([01]+)"} $deck -> bits
+    # bit 2 is measured; an early transmitter reaches into bit 3, a late one into bit 1
+    set measured [string index $bits 2]
+    set other [string index $bits [expr {$shift > 0 ? 3 : 1}]]
+    list [string match "*bench_driver_$start.vvp*" $deck] [string match "*\"+shift=$shift\"*" $deck] \
+        [string match "*\"+slip=2\"*" $deck] [expr {($measured eq $other) == ($neighbour eq "same")}]
+} {1 1 1 1}
+
 cleanupTests

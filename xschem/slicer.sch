@@ -9,38 +9,38 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {input pair, lvt for 0.55 v at ss, area for 3.4 mv pair sigma} -40 50 0 0 0.2 0.2 {}
+T {input pair, lvt to conduct at 0.55 v at ss, area for 2 mv sigma} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=60 nf=1 mult=1 ad="'60 * 0.29'" pd="'2 * (60 + 0.29)'" as="'60 * 0.29'" ps="'2 * (60 + 0.29)'" nrd="'0.29 / 60'" nrs="'0.29 / 60'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 T {input pair, matches m1} 360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=24 nf=1 mult=1 ad="'24 * 0.29'" pd="'2 * (24 + 0.29)'" as="'24 * 0.29'" ps="'2 * (24 + 0.29)'" nrd="'0.29 / 24'" nrs="'0.29 / 24'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-T {tail, on while ck is high} 760 50 0 0 0.2 0.2 {}
+T {tail, narrow so the pair runs at lower overdrive} 760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l14 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-T {latch pmos, lvt to start the latch early} 1160 50 0 0 0.2 0.2 {}
+T {latch pmos, lvt for speed at ss} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l18 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {latch pmos, matches m4} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l22 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l23 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {latch nmos, lvt to regenerate early at ss} 1960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {latch nmos, regular vt so it joins late} 1960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l25 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l27 sig_type=std_logic lab=OP}

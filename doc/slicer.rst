@@ -1,0 +1,133 @@
+Slicer
+======
+
+The slicer reads the sign of the differential voltage on the two load capacitors once per data bit.
+It is a StrongARM latch with a PMOS input pair, followed by a NAND set-reset latch that holds the
+decision from one CK rising edge to the next. DOUT is high when INP is above INN. The input common
+mode is 0.4 V and the inputs stay between 0.25 V and 0.55 V, where an NMOS pair would be off. The
+cell draws no bias current, so its supply current between decisions is leakage alone.
+
+Ports
+-----
+
+====== ========= ===========================================================
+Port   Direction Function
+====== ========= ===========================================================
+INP    in        positive input, a load capacitor of the core
+INN    in        negative input
+CK     in        strobe (pk from the clock generator), evaluates while high
+DOUT   out       decision, held until the next CK rising edge
+VDDA   inout     analog supply, 1.62 V to 1.98 V
+VSSA   inout     analog ground
+====== ========= ===========================================================
+
+Operation
+---------
+
+While CK is low, an internal inverter holds CKB high. The tail switch M3 is off and four NMOS
+switches hold the input-pair drains (FP, FN) and the latch outputs (OP, ON) at VSSA. Both set-reset
+inputs SB and RB are then high, so the NAND latch keeps DOUT.
+
+When CK rises, CKB falls and turns the tail on. The input pair M1 and M2 charges FP and FN, the side
+with the lower gate voltage faster. Once FP or FN passes the threshold of the latch PMOS M4 and M5,
+OP and ON rise, and the cross-coupled PMOS and NMOS pairs regenerate the difference to a full
+level. OP ends high when INP is above INN. The inverters M14 to M17 turn the rising output into a low
+set or reset input, and the NAND latch M18 to M25 drives DOUT directly. When CK falls, OP and ON
+return to VSSA and the latch holds.
+
+The inverters have a strong PMOS and a weak NMOS, so their threshold is above the common-mode level
+that OP and ON reach together before the latch regenerates. They also keep the latch state away from
+OP and ON, so the load on the StrongARM outputs does not depend on the previous decision.
+
+Sizing
+------
+
+============= ============== ============ ===================================================
+Devices       Type           W / L (um)   Reason
+============= ============== ============ ===================================================
+M1, M2        pfet_01v8_lvt  60 / 0.5     conducts at 0.55 V common mode at ss and -40 C;
+                                          area for 2 mV threshold sigma per device
+M3            pfet_01v8      8 / 0.15     tail; narrow, so the pair runs at a moderate
+                                          overdrive and gives gain before the latch starts
+M4, M5        pfet_01v8_lvt  8 / 0.35     latch PMOS; low threshold for speed at ss
+M6, M7        nfet_01v8      2 / 0.15     latch NMOS; regular threshold, so it starts late
+M8 to M11     nfet_01v8      0.5 / 0.15   reset switches, small to limit clock feedthrough
+M12, M13      pfet, nfet     4, 3 / 0.15  CK inverter driving the tail and reset gates
+M14 to M17    pfet, nfet     2, 0.5 / 0.15 buffers with a high threshold
+M18 to M21    pfet, nfet     2 / 0.15     NAND driving DOUT, a buf_2 input and 10 fF
+M22 to M25    pfet, nfet     1 / 0.15     NAND of the complementary latch node
+============= ============== ============ ===================================================
+
+The cell contains 25 transistors. Wire-load estimates of 2 fF to 3 fF are placed on TAIL, FP, FN,
+OP, ON and CKB. Every device of a matched pair is a separate instance.
+
+Offset
+------
+
+The kit's threshold mismatch coefficient is 10.89 mV um for pfet_01v8_lvt, so each input device has
+a threshold sigma of 2.0 mV and the pair 2.8 mV (Pelgrom estimate). The latch devices add little,
+because the pair runs at a moderate overdrive and the regular-threshold NMOS latch starts only after
+the difference has grown. A mismatch run of 20 samples per corner, each finding the trip point of a
+slow input ramp at 0.4 V common mode with reltol 1e-5, gave the sigma in the table below. That run
+is an estimate outside the testbench. The testbench prints the trip point of one sample in 1 mV
+steps.
+
+Measured figures
+----------------
+
+All figures are from the testbench ``benches/slicer.sp`` on the schematic netlist. The testbench
+drives each input from an ideal source through 10 kohm with 13.6 pF to ground, shorts INP to INN
+for 100 ns after each strobe, strobes every 1.984 us with a 1.5 ns CK pulse with 100 ps edges, and
+loads DOUT with a sky130_fd_sc_hd__buf_2 input and 10 fF. It strobes +5, -5, +1 and -5 mV in
+alternating order at common modes 0.25 V, 0.4 V and 0.55 V, then -8 mV to +8 mV in 1 mV steps at
+0.4 V.
+
+=================================== ========== ========== ========== ===================
+Figure                              tt         ss_cold    ff_hot     Source
+=================================== ========== ========== ========== ===================
+errors (5 mV strobes, 13)           0          0          0          slicer, schematic
+hold_errors (33 strobes)            0          0          0          slicer, schematic
+decide_ps, CK to DOUT at 5 mV       686        872        598        slicer, schematic
+energy_fj per decision              1290       743        2922       slicer, schematic
+power_uw at one decision per bit    0.65       0.37       1.47       slicer, schematic
+idle_na, supply current, CK low     1.9        0.8        318        slicer, schematic
+offset_mv, trip point               -0.5       0.5        -0.5       slicer, schematic
+offset sigma (mV), 20 samples       SIGTT      SIGSS      SIGFF      mismatch estimate
+=================================== ========== ========== ========== ===================
+
+The energy per decision includes the leakage over one bit period. At ff_hot that leakage is
+about 1.2 pJ of the 2.9 pJ, mostly through the off tail switch and the off PMOS devices of the
+NAND latch.
+
+Design failures
+---------------
+
+Input pair off at ss_cold
+   A pfet_01v8 input pair has a threshold of 1.13 V at ss and -40 C, so with the tail at 1.6 V and
+   the inputs at 0.55 V it carried under 10 uA and no decision was made within the strobe. The pair
+   was changed to pfet_01v8_lvt (0.68 V at the same corner).
+
+Slow regeneration at ss_cold
+   With pfet_01v8 latch PMOS devices and a 20 / 1 um input pair, the outputs rose slowly and a 5 mV
+   decision took 1.1 ns at ss. The latch PMOS was changed to lvt, and the pair was made 60 / 0.5 um,
+   the same gate area with three times the current. The delay fell to 0.65 ns.
+
+Offset at ff_hot
+   With a 24 um tail and an lvt NMOS latch the offset sigma was 5.8 mV at ff_hot against 2.9 mV at
+   ss. At ff the pair ran at about 1.3 V of overdrive and the low-threshold latch started at once, so
+   the pair gave almost no gain ahead of the latch mismatch. A narrower tail (8 um) and a
+   regular-threshold NMOS latch brought it to SIGFF mV, and the 5 mV delay at ss rose to 0.87 ns.
+
+Apparent hysteresis of the trip point
+   A slow up and down ramp showed the trip point moving by 2.4 mV with the previous decision, with
+   no mismatch. It disappeared with reltol 1e-5, so it was the error of the default transient
+   tolerances. Trip points within about 1 mV from the testbench carry the same error.
+
+Stalled transient in the testbench
+   The input steps were first placed on the edges of the reset pulse, and ngspice stopped with a
+   time step too small at one of the nearly coincident breakpoints. The steps are now 10 ns after
+   each strobe.
+
+Strobe list read as arithmetic
+   In ngspice, ``compose ... values 5 -5`` is read as the single value 0. Negative values in the
+   strobe list are therefore written in parentheses.
