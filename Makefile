@@ -29,8 +29,12 @@ build/sim/bench_driver_$(WORST_START).vvp: tb/bench_driver.sv rtl/sequencer.sv t
 	iverilog -g2012 -Pbench_driver.START=7\'h$(WORST_START) -o $@ tb/bench_driver.sv rtl/sequencer.sv
 
 # the whole circuit at tt, both decisions printed
+WHOLE_LOG := build/signoff/despread.sim.correlate/spec/correlate/tt/run.log
 whole: views
 	signoff sim signoff/despread.toml correlate --corner tt
+	@awk '/^vhalf =/ {half = $$3} /^bit[12]_dout =/ {bit = substr($$1, 4, 1); \
+	    printf "bit %s sent %s, DOUT %s (%.3f V)\n", bit, (bit == 1 ? 1 : 0), ($$3 > half ? 1 : 0), $$3; n++} \
+	    END {if (n != 2) exit 1}' $(WHOLE_LOG)
 
 unit:
 	tclsh tests/all.tcl

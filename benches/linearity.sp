@@ -3,7 +3,7 @@ linearity: nine inputs from -100 mV to +100 mV, one code period each
 vdda vdda 0 {vdd}
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=1"]
 
-* period k starts at edge 1 + 127 k; the amplitude moves with that chip's edge, 3 ns after it
+* period k starts at edge 1 + 127 k, and the amplitude moves with that chip's edge, 3 ns after it
 .param period=15.625n first=7.8125n
 .param t1={first + 128 * period + 3n} t2={first + 255 * period + 3n} t3={first + 382 * period + 3n}
 .param t4={first + 509 * period + 3n} t5={first + 636 * period + 3n} t6={first + 763 * period + 3n}
@@ -14,7 +14,7 @@ vamp amp 0 pwl(0 -0.100 {t1} -0.100 {t1 + 1n} -0.075 {t2} -0.075 {t2 + 1n} -0.05
 
 .control
 set num_threads=1
-* xspice devices cut trtol to 1 by default, which doubles the run time; trtol 7
+* xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda voutp voutn xdut.p4 amp

@@ -35,17 +35,14 @@ proc bit_error {expected dout threshold t_p4 t_pk t_end} {
     return [expr {!$strobed || $decision != $expected}]
 }
 
-# largest distance from the least-squares line, in % of the output at the largest input
-proc best_fit_deviation {inputs outputs} {
-    set count [llength $inputs]
-    if {$count < 3 || $count != [llength $outputs]} {
-        error "best fit needs at least three input and output pairs"
-    }
+# least-squares line through x and y pairs, as slope and offset
+proc line_fit {xs ys} {
+    set count [llength $xs]
     set sum_x 0.0
     set sum_y 0.0
     set sum_xx 0.0
     set sum_xy 0.0
-    foreach x $inputs y $outputs {
+    foreach x $xs y $ys {
         set sum_x [expr {$sum_x + $x}]
         set sum_y [expr {$sum_y + $y}]
         set sum_xx [expr {$sum_xx + $x * $x}]
@@ -56,7 +53,15 @@ proc best_fit_deviation {inputs outputs} {
         error "inputs are all equal"
     }
     set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
-    set offset [expr {($sum_y - $slope * $sum_x) / $count}]
+    return [list $slope [expr {($sum_y - $slope * $sum_x) / $count}]]
+}
+
+# largest distance from the least-squares line, in % of the output at the largest input
+proc best_fit_deviation {inputs outputs} {
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $outputs]} {
+        error "best fit needs at least three input and output pairs"
+    }
+    lassign [line_fit $inputs $outputs] slope offset
 
     set top [lindex [lsort -real $inputs] end]
     set full_scale [lindex $outputs [lsearch -real $inputs $top]]
@@ -90,29 +95,13 @@ proc worst_change {clean disturbed} {
 
 # least-squares fit of v[k+1] = a v[k] + b over a run of chips
 proc chip_recursion {outputs} {
-    set count [expr {[llength $outputs] - 1}]
-    if {$count < 3} {
+    if {[llength $outputs] < 4} {
         error "the recursion needs at least four chips"
     }
-    set sum_x 0.0
-    set sum_y 0.0
-    set sum_xx 0.0
-    set sum_xy 0.0
-    for {set k 0} {$k < $count} {incr k} {
-        set x [lindex $outputs $k]
-        set y [lindex $outputs [expr {$k + 1}]]
-        set sum_x [expr {$sum_x + $x}]
-        set sum_y [expr {$sum_y + $y}]
-        set sum_xx [expr {$sum_xx + $x * $x}]
-        set sum_xy [expr {$sum_xy + $x * $y}]
-    }
-    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
-    if {$spread == 0} {
+    if {[catch {line_fit [lrange $outputs 0 end-1] [lrange $outputs 1 end]} fit]} {
         error "the output does not move"
     }
-    set a [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
-    set b [expr {($sum_y - $a * $sum_x) / $count}]
-    return [list $a $b]
+    return $fit
 }
 
 proc ratio_pct {matched shifted} {

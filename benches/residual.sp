@@ -6,7 +6,7 @@ vamp amp 0 0
 
 .control
 set num_threads=1
-* xspice devices cut trtol to 1 by default, which doubles the run time; trtol 7
+* xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda voutp voutn xdut.pk

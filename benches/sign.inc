@@ -1,14 +1,14 @@
 * sign readout shared by correlate and sign10: bits 1 then 0 from a reset
 .control
 set num_threads=1
-* xspice devices cut trtol to 1 by default, which doubles the run time; trtol 7
+* xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda voutp voutn dout xdut.pk xdut.p4 i(vdda)
 tran 0.5n 4010n
 let vd = v(voutp) - v(voutn)
 
-* bit 1 ends at edge 128 and bit 2 at edge 255; each strobe must follow the last p4
+* bit 1 ends at edge 128 and bit 2 at edge 255. each strobe must follow the last p4
 let period = 15.625n
 let first_edge = 7.8125n
 let vhalf = mean(v(vdda)) / 2

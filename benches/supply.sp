@@ -15,7 +15,7 @@ bvdda vdda 0 v = {vdd} + 0.025 * (v(win1) * v(rise) + v(win2) * v(late))
 
 .control
 set num_threads=1
-* xspice devices cut trtol to 1 by default, which doubles the run time; trtol 7
+* xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda voutp voutn xdut.p4

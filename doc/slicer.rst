@@ -5,7 +5,7 @@ The slicer reads the sign of the differential voltage on the two load capacitors
 It is a StrongARM latch with a PMOS input pair, followed by a NAND set-reset latch that holds the
 decision from one CK rising edge to the next. DOUT is high when INP is above INN. The input common
 mode is 0.4 V and the inputs stay between 0.25 V and 0.55 V, where an NMOS pair would be off. The
-cell draws no bias current, so its supply current between decisions is leakage alone.
+cell draws no bias current, and its supply current between decisions is leakage alone.
 
 Ports
 -----
@@ -42,21 +42,21 @@ OP and ON, so the load on the StrongARM outputs does not depend on the previous 
 Sizing
 ------
 
-============= ============== ============ ===================================================
-Devices       Type           W / L (um)   Reason
-============= ============== ============ ===================================================
-M1, M2        pfet_01v8_lvt  60 / 0.5     conducts at 0.55 V common mode at ss and -40 C;
-                                          area for 2 mV threshold sigma per device
-M3            pfet_01v8      8 / 0.15     tail; narrow, so the pair runs at a moderate
-                                          overdrive and gives gain before the latch starts
-M4, M5        pfet_01v8_lvt  8 / 0.35     latch PMOS; low threshold for speed at ss
-M6, M7        nfet_01v8      2 / 0.15     latch NMOS; regular threshold, so it starts late
-M8 to M11     nfet_01v8      0.5 / 0.15   reset switches, small to limit clock feedthrough
-M12, M13      pfet, nfet     4, 3 / 0.15  CK inverter driving the tail and reset gates
-M14 to M17    pfet, nfet     2, 0.5 / 0.15 buffers with a high threshold
-M18 to M21    pfet, nfet     2 / 0.15     NAND driving DOUT, a buf_2 input and 10 fF
-M22 to M25    pfet, nfet     1 / 0.15     NAND of the complementary latch node
-============= ============== ============ ===================================================
+============= ============== ============== ==================================================
+Devices       Type           W / L (um)     Reason
+============= ============== ============== ==================================================
+M1, M2        pfet_01v8_lvt  60 / 0.5       input pair, conducts at 0.55 V at ss and -40 C,
+                                            area for 2 mV threshold sigma per device
+M3            pfet_01v8      8 / 0.15       tail, narrow so that the pair runs at a moderate
+                                            overdrive and has gain before the latch starts
+M4, M5        pfet_01v8_lvt  8 / 0.35       latch PMOS, low threshold for speed at ss
+M6, M7        nfet_01v8      2 / 0.15       latch NMOS, regular threshold so that it starts late
+M8 to M11     nfet_01v8      0.5 / 0.15     reset switches, small to limit clock feedthrough
+M12, M13      pfet, nfet     4, 3 / 0.15    CK inverter driving the tail and reset gates
+M14 to M17    pfet, nfet     2, 0.5 / 0.15  buffers with a high threshold
+M18 to M21    pfet, nfet     2 / 0.15       NAND driving DOUT, a buf_2 input and 10 fF
+M22 to M25    pfet, nfet     1 / 0.15       NAND of the complementary latch node
+============= ============== ============== ==================================================
 
 The cell contains 25 transistors. Wire-load estimates of 2 fF to 3 fF are placed on TAIL, FP, FN,
 OP, ON and CKB. Every device of a matched pair is a separate instance.
@@ -92,7 +92,7 @@ energy_fj per decision              1290       743        2922       slicer, sch
 power_uw at one decision per bit    0.65       0.37       1.47       slicer, schematic
 idle_na, supply current, CK low     1.9        0.8        318        slicer, schematic
 offset_mv, trip point               -0.5       0.5        -0.5       slicer, schematic
-offset sigma (mV), 20 samples       SIGTT      SIGSS      SIGFF      mismatch estimate
+offset sigma (mV), 20 samples       2.7        2.9        2.8        mismatch estimate
 =================================== ========== ========== ========== ===================
 
 The energy per decision includes the leakage over one bit period. At ff_hot that leakage is
@@ -108,20 +108,22 @@ Input pair off at ss_cold
    was changed to pfet_01v8_lvt (0.68 V at the same corner).
 
 Slow regeneration at ss_cold
-   With pfet_01v8 latch PMOS devices and a 20 / 1 um input pair, the outputs rose slowly and a 5 mV
-   decision took 1.1 ns at ss. The latch PMOS was changed to lvt, and the pair was made 60 / 0.5 um,
-   the same gate area with three times the current. The delay fell to 0.65 ns.
+   With pfet_01v8 latch PMOS devices the outputs rose too slowly at ss, and no decision was made
+   within the 1.5 ns strobe. With lvt latch PMOS devices and a 20 / 1 um input pair, a 5 mV
+   decision still took up to 1.17 ns at ss. A 40 / 0.5 um pair, with the same gate area and four
+   times the W/L, brought it to 0.75 ns. The pair later became 60 / 0.5 um for matching.
 
 Offset at ff_hot
    With a 24 um tail and an lvt NMOS latch the offset sigma was 5.8 mV at ff_hot against 2.9 mV at
    ss. At ff the pair ran at about 1.3 V of overdrive and the low-threshold latch started at once, so
    the pair gave almost no gain ahead of the latch mismatch. A narrower tail (8 um) and a
-   regular-threshold NMOS latch brought it to SIGFF mV, and the 5 mV delay at ss rose to 0.87 ns.
+   regular-threshold NMOS latch brought it to 2.8 mV, and the 5 mV delay at ss rose to 0.87 ns.
 
 Apparent hysteresis of the trip point
    A slow up and down ramp showed the trip point moving by 2.4 mV with the previous decision, with
    no mismatch. It disappeared with reltol 1e-5, so it was the error of the default transient
-   tolerances. Trip points within about 1 mV from the testbench carry the same error.
+   tolerances. The trip point that the testbench prints uses the default tolerances and is
+   uncertain by about 1 mV.
 
 Stalled transient in the testbench
    The input steps were first placed on the edges of the reset pulse, and ngspice stopped with a

@@ -1,11 +1,5 @@
 `timescale 1ns / 1ps
 
-// code state, dump strobe and bit capture for one despread core
-//
-// the code is x^7 + x^6 + 1 and every data bit starts at START. phase loads
-// the code state that the received chip has now, so a load may fall anywhere
-// in a bit: dump stays tied to START and never to the loaded word. the port
-// named bit in the datasheet is rx_bit here, since bit is a keyword.
 module sequencer #(
     parameter logic [6:0] START = 7'h7f
 ) (
@@ -16,10 +10,13 @@ module sequencer #(
     input  logic       dout,
     output logic       pn,
     output logic       dump,
+    // named bit in the block table, renamed since bit is a keyword
     output logic       rx_bit,
     output logic       bit_valid
 );
 
+    // every data bit starts at START. a load sets the state of the chip now
+    // received, so dump stays tied to START wherever in a bit the load falls
     logic [6:0] state;
     logic [6:0] stepped;
     logic [6:0] next_state;

@@ -1,16 +1,5 @@
 `timescale 1ns / 1ps
 
-// digital side of the whole-circuit testbenches: the sequencer as built, its
-// reset and code-phase load, and a transmitter that spreads the test bits
-//
-// plusargs:
-//   +bits=STRING     data bits, first to last, 1 or 0; the first one fills the
-//                    period after reset and is never judged
-//   +shift=N         transmitter code lead after the slip (-1 late, +1 early)
-//   +slip=K          bit at which the transmitter slips (0: never)
-//   +delay=PS        extra delay of pn and dump, for the timing-margin runs
-//   +load=N          edge at which the phase word is loaded (0: no load)
-//   +phase=HEX       that phase word
 module bench_driver #(
     parameter logic [6:0] START = 7'h7f
 ) (
@@ -51,6 +40,9 @@ module bench_driver #(
         .bit_valid(bit_valid)
     );
 
+    // +bits holds the data bits in order, and the first fills the period after
+    // reset. from bit +slip on, the transmitter leads by +shift chips. +delay
+    // adds ps to pn and dump. +load and +phase give a code-phase load.
     initial begin
         void'($value$plusargs("bits=%s", bits));
         void'($value$plusargs("shift=%d", shift));
@@ -83,12 +75,12 @@ module bench_driver #(
     always @(seq_pn) pn <= #(delay_ps * 1ps) seq_pn;
     always @(seq_dump) dump <= #(delay_ps * 1ps) seq_dump;
 
-    // transmitter: same code, bit boundary at START, chip edge 3 ns after clk
+    // transmitter with the same code, bits from START, chips 3 ns after clk
     logic [6:0] tx_state = START;
     integer     bit_index = 0;
     logic       tx_chip;
 
-    // the receiver leaves START at edge 2 and returns at edge 1 + 127 k for bit k;
+    // the receiver leaves START at edge 2 and returns at edge 1 + 127 k for bit k.
     // a slip there moves the transmitter by shift chips from bit k on
     function automatic logic [6:0] step(input logic [6:0] state);
         return {state[5:0], state[6] ^ state[5]};
