@@ -113,7 +113,8 @@ the transistors.
 Measured figures
 ----------------
 
-Every figure below comes from the schematic netlist through signoff's testbenches.
+Every figure below comes from the schematic netlist, in the CI run of ``signoff run`` on a clean
+clone.
 
 .. list-table:: Whole circuit, schematic
    :header-rows: 1
@@ -156,7 +157,7 @@ Every figure below comes from the schematic netlist through signoff's testbenche
    * - deviation from best-fit line (% of full scale)
      - 0.79
      - 1.73
-     - 0.07
+     - 0.06
      - linearity
    * - full scale at 100 mV (mV)
      - 232
@@ -170,8 +171,8 @@ Every figure below comes from the schematic netlist through signoff's testbenche
      - shifted
    * - supply ripple error (mV)
      - 0.20
-     - 1.12
-     - 0.04
+     - 1.14
+     - 0.03
      - supply
    * - residual sigma, 30 samples (mV)
      - 0.64
@@ -181,7 +182,7 @@ Every figure below comes from the schematic netlist through signoff's testbenche
    * - VDDA power (uW)
      - 247
      - 201
-     - 308
+     - 307
      - correlate
 
 The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
@@ -239,8 +240,8 @@ place to repeat them.
 
 CPU time per chip was measured with ``/usr/bin/time`` on the correlate deck of the CI run
 (257 chips, xtrtol 7, one thread, with the machine fully loaded by other runs): 0.92 s of user time
-per chip at tt and 0.94 s at ss_cold, inside the 1 s budget. A whole signoff run of the
-configuration took about 34 minutes of wall time for its testbenches on 8 cores.
+per chip at tt and 0.94 s at ss_cold, inside the 1 s budget. The whole CI run on a clean clone,
+with all 41 rows and the planted fault, took 24 minutes of wall time on 8 cores.
 
 Simulation time
 ---------------

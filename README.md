@@ -40,20 +40,20 @@ build/signoff/despread/spec/table.md.
 | sign at 25 mV (errors of 2 bits) | 0 | 0 | 0 | 0 | correlate | schematic |
 | matched output at 25 mV, bit 1 and bit 2 | | 56.8 mV, -56.6 mV | 62.7 mV, -62.2 mV | 67.5 mV, -67.5 mV | correlate | schematic |
 | zero-input residual | at most 5 mV | below 0.001 mV | below 0.001 mV | below 0.001 mV | residual | schematic (extraction not built) |
-| deviation from best-fit line, % of full scale | at most 2% | 0.79% | 1.73% | 0.07% | linearity | schematic |
+| deviation from best-fit line, % of full scale | at most 2% | 0.79% | 1.73% | 0.06% | linearity | schematic |
 | full scale (output at 100 mV) | | 232 mV | 233 mV | 270 mV | linearity | schematic |
 | shifted-code output, % of matched | at most 5% | 3.93% | | | shifted | schematic |
-| output error with 50 mV supply ripple | at most 3 mV | 0.20 mV | 1.12 mV | 0.04 mV | supply | schematic (extraction not built) |
+| output error with 50 mV supply ripple | at most 3 mV | 0.20 mV | 1.14 mV | 0.03 mV | supply | schematic (extraction not built) |
 | residual sigma, 30 seeded samples | at most 4 mV | 0.64 mV | | | residual | schematic |
 | VDDA power with clock generator | at most 800 uW | 247 uW | | | correlate | schematic |
 | stretch: sign at 10 mV (errors) | 0 | 0 | 0 | 0 | sign10 | schematic |
 | stretch: power | at most 350 uW | 247 uW | | | correlate | schematic |
 
-The residual of the schematic is zero within the simulator's accuracy because the two halves are
-identical; its spread comes only from mismatch, which the 30-sample row measures. The model, the
+The residual of the schematic is zero within the simulator's accuracy, because the two halves are
+identical. Its spread comes from mismatch alone, which the 30-sample row measures. The model, the
 sequencer's testbench and flow, and the drawn core are not built yet, so their rows are open in
-signoff/pending. The figures above come from signoff runs of the committed testbenches (`signoff
-run signoff/despread.toml` and `signoff sim` of single testbenches), all on the schematic.
+signoff/pending. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
+all on the schematic. It ended in SIGNOFF OPEN, with every failing item on the pending list.
 
 ## Use
 
