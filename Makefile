@@ -1,4 +1,6 @@
 CELLS := tgate lshift bias clkgen slicer
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WORST_START := $(shell awk '/^start/ {print $$3}' tests/cases/worst_phase.txt)
 DRIVERS := build/sim/bench_driver.vvp build/sim/bench_driver_$(WORST_START).vvp
@@ -7,7 +9,8 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .SECONDEXPANSION:
 
-.PHONY: all views netlists drivers whole test unit signoff technique-runs timing-margin clean
+.PHONY: all views netlists drivers whole test unit signoff technique-runs timing-margin \
+	crossings powerup ripple-sweep clean
 
 all: views whole
 
@@ -51,6 +54,23 @@ technique-runs: views
 
 timing-margin: views
 	tclsh flow/variant_runs.tcl delay | tee build/delay.log
+
+# the shortest testbench of each block at the crossings of the supply, temperature and
+# process ranges, from a configuration that CI does not run
+CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high
+crossings: views
+	signoff sim flow/sweeps.toml charge lshift clkgen slicer residual --corner $(CROSSINGS) \
+	    -j 6 --out build/crossings | tee build/crossings.log
+
+# eight bits from discharged outputs and reference at ss_cold
+powerup: views
+	signoff sim flow/sweeps.toml powerup --corner ss_cold --out build/powerup | tee build/powerup.log
+
+# the supply testbench with both ripple timings moved in quarter steps, eight offsets a chip
+RIPPLE_SHIFTS := 0,1.953125n,3.90625n,5.859375n
+ripple-sweep: views
+	signoff sim flow/sweeps.toml supply --corner tt,ss_cold --at ripple_shift=$(RIPPLE_SHIFTS) \
+	    -j 8 --out build/ripple | tee build/ripple.log
 
 clean:
 	rm -rf build

@@ -104,6 +104,25 @@ proc chip_recursion {outputs} {
     return $fit
 }
 
+# first bit from which every decision is right, one past the end if the last is wrong
+proc right_from {errors} {
+    if {[llength $errors] == 0} {
+        error "no decisions"
+    }
+    set first [expr {[llength $errors] + 1}]
+    for {set index [expr {[llength $errors] - 1}]} {$index >= 0} {incr index -1} {
+        set error [lindex $errors $index]
+        if {$error ni {0 1}} {
+            error "a decision error must be 0 or 1, not $error"
+        }
+        if {$error} {
+            break
+        }
+        set first [expr {$index + 1}]
+    }
+    return $first
+}
+
 proc ratio_pct {matched shifted} {
     if {$matched == 0} {
         error "matched output is zero"
@@ -117,16 +136,17 @@ proc report {name value} {
 
 proc measure_sign {values bits} {
     set threshold [value $values vhalf]
-    set errors 0
+    set errors {}
     set index 0
     foreach expected [split $bits ""] {
         incr index
         set prefix bit$index
-        incr errors [bit_error $expected [value $values ${prefix}_dout] $threshold \
+        lappend errors [bit_error $expected [value $values ${prefix}_dout] $threshold \
             [value $values ${prefix}_p4] [value $values ${prefix}_pk] [value $values ${prefix}_end]]
         report v${index}_mv [expr {1000.0 * [value $values ${prefix}_vout]}]
     }
-    report errors $errors
+    report errors [tcl::mathop::+ {*}$errors]
+    return $errors
 }
 
 proc main {arguments} {
@@ -165,9 +185,15 @@ proc main {arguments} {
             report ratio_pct [ratio_pct [value $values matched] [value $values shifted]]
         }
         supply {
-            set change [worst_change [value $values clean] \
-                [list [value $values ripple_rise] [value $values ripple_late]]]
-            report err_mv [expr {1000.0 * $change}]
+            set clean [value $values clean]
+            set rise [value $values ripple_rise]
+            set late [value $values ripple_late]
+            report err_mv [expr {1000.0 * [worst_change $clean [list $rise $late]]}]
+            report err_rise_mv [expr {1000.0 * ($rise - $clean)}]
+            report err_late_mv [expr {1000.0 * ($late - $clean)}]
+        }
+        powerup {
+            report right_from_bit [right_from [measure_sign $values 10110010]]
         }
         charge {
             set outputs {}

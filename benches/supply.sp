@@ -5,10 +5,11 @@ vamp amp 0 0.050
 
 * period 0 clean, period 1 ripple edges on the clk rise, period 2 edges 7.8 ns later
 * windows switch 12 ns after edges 127 and 254, after each readout
-.param period=15.625n first=7.8125n
+* ripple_shift moves both timings, for the sweep across a chip
+.param period=15.625n first=7.8125n ripple_shift=0
 .param w1={first + 127 * period + 12n} w2={first + 254 * period + 12n}
-vrise rise 0 pulse(-1 1 {first - 0.5n} 1n 1n 30.25n 62.5n)
-vlate late 0 pulse(-1 1 {first + 7.3n} 1n 1n 30.25n 62.5n)
+vrise rise 0 pulse(-1 1 {first - 0.5n + ripple_shift} 1n 1n 30.25n 62.5n)
+vlate late 0 pulse(-1 1 {first + 7.3n + ripple_shift} 1n 1n 30.25n 62.5n)
 vwin1 win1 0 pwl(0 0 {w1} 0 {w1 + 1n} 1 {w2} 1 {w2 + 1n} 0)
 vwin2 win2 0 pwl(0 0 {w2} 0 {w2 + 1n} 1)
 bvdda vdda 0 v = {vdd} + 0.025 * (v(win1) * v(rise) + v(win2) * v(late))

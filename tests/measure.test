@@ -28,6 +28,22 @@ test bit-bad-expected {an expected bit other than 0 or 1 fails} {
     catch {bit_error 2 1.7 0.9 1 2 3}
 } 1
 
+test right-from-all {every decision right counts from the first bit} {
+    right_from {0 0 0 0}
+} 1
+
+test right-from-late {errors early and late, right only after the last error} {
+    list [right_from {1 1 0 0}] [right_from {0 1 0 0}] [right_from {1 0 1 0}]
+} {3 3 4}
+
+test right-from-never {a wrong last decision is never right} {
+    right_from {0 0 0 1}
+} 5
+
+test right-from-garbled {a decision that is no error count fails} {
+    list [catch {right_from {0 2 0}}] [catch {right_from {}}]
+} {1 1}
+
 test fit-straight {a straight line has no deviation and its own full scale} {
     lassign [best_fit_deviation {-100 -50 0 50 100} {-0.3 -0.15 0.0 0.15 0.3}] deviation full
     list [format %.6f $deviation] $full
@@ -102,6 +118,14 @@ test main-correlate {the correlate figures from a log} {
     catch {close $channel}
     set output
 } "v1_mv = 70\nv2_mv = -70\nerrors = 1\npower_uw = 300\n"
+
+test main-supply {the supply figures keep the sign of each timing} {
+    set log [write_log {"clean = 0.100" "ripple_rise = 0.1012" "ripple_late = 0.0979"}]
+    set channel [open |[list [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] supply $log]]
+    set output [read $channel]
+    catch {close $channel}
+    set output
+} "err_mv = 2.1\nerr_rise_mv = 1.2\nerr_late_mv = -2.1\n"
 
 test main-unknown {an unknown bench fails} {
     set log [write_log {"matched = 0.1"}]
