@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh flow/variant_runs.tcl technique|delay
 # runs testbenches at tt on copies of the design, all copies at once:
-#   technique  residual and linearity as built and with each patch in tests/cases/technique
+#   technique  residual, linearity, shifted code and residual sigma as built and with each
+#              patch in tests/cases/technique
 #   delay      correlate and shifted with the sequencer outputs delayed by 0 ns and 3 ns
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,9 +42,9 @@ if {$mode eq "technique"} {
         lappend variants [file rootname [file tail $patch]]
     }
     set runs [list \
-        "signoff sim signoff/despread.toml residual --corner tt --samples 0" \
-        "signoff sim signoff/despread.toml residual --corner tt --samples 10 --out build/signoff/mismatch" \
-        "signoff sim signoff/despread.toml linearity --corner tt"]
+        "signoff sim signoff/despread.toml residual linearity --corner tt,ss_cold,ff_hot --samples 0 -j 3" \
+        "signoff sim signoff/despread.toml shifted --corner tt --out build/signoff/shifted" \
+        "signoff sim signoff/despread.toml residual --corner tt --samples 30 -j 3 --out build/signoff/mismatch"]
 } else {
     set variants {delay_0ns delay_3ns}
     set runs [list \
@@ -60,7 +61,7 @@ foreach variant $variants {
         delay_3ns {delay_decks $folder 3000}
         default {exec patch -d $folder -p1 -i [file join $root tests cases technique $variant.patch]}
     }
-    set script "make views && [join $runs { && }]"
+    set script "make views && { status=0; [join $runs { || status=1; }] || status=1; exit \$status; }"
     lappend jobs [open "|sh -c [list "cd [list $folder] && ($script) > run.log 2>&1; echo \$?"]"]
 }
 
@@ -71,7 +72,7 @@ foreach variant $variants job $jobs {
     puts "== $variant (exit $status)"
     set handle [open [file join $root build $mode $variant run.log]]
     foreach line [split [read $handle] \n] {
-        if {[regexp {^(residual|linearity|correlate|shifted) tt|^row } $line]} {
+        if {[regexp {^(residual|linearity|correlate|shifted) |^row } $line]} {
             puts $line
         }
     }
