@@ -1,4 +1,4 @@
-CELLS := tgate lshift bias clkgen slicer
+CELLS := tgate lshift bias clkgen slicer hold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WORST_START := $(shell awk '/^start/ {print $$3}' tests/cases/worst_phase.txt)
 DRIVERS := build/sim/bench_driver.vvp build/sim/bench_driver_$(WORST_START).vvp
