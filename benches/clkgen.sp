@@ -16,7 +16,7 @@ vdump dump_in 0 pwl(0 0 33.4n 0 33.5n {vddd} 49.025n {vddd} 49.125n 0
 xbufpn pn_in 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbufdump dump_in 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 
-xdut clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk vdda 0 clkgen
+xdut clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vdda 0 clkgen
 
 * switch gates and wiring
 cp1 p1 0 25f
@@ -34,10 +34,14 @@ cp4b p4b 0 12f
 cpr pr 0 80f
 cprb prb 0 25f
 cpk pk 0 20f
+chr hr 0 45f
+chrb hrb 0 17f
+chs hs 0 30f
+chsb hsb 0 17f
 
 .control
 set num_threads=1
-save clk pn p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk vdda vsup#branch
+save clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vdda vsup#branch
 tran 5p 180n 0 20p
 
 * meas results go to /dev/null, so the log holds only the figures
@@ -80,6 +84,17 @@ let errors = 0
 let failed = 0
 let dumps = 0
 let open_prev = -1
+let hr_pulses = 0
+let hs_pulses = 0
+let hold_errors = 0
+let hr_min = big
+let hs_min = big
+let hr_hs_min = big
+let hr_hs_max = 0
+let hs_p4_min = big
+let hr_lead_min = big
+let hr_late = big
+let hs_late = big
 let opens_prev = -1
 
 let k = 1
@@ -172,6 +187,47 @@ while k < 11
   end
   let open_prev = open
   let opens_prev = opens
+
+* hold pulses, counted above a tenth of the supply, one of each in a dump period only
+  let tnext = tk + period
+  let up1 = -1
+  let up2 = -1
+  meas tran up1 when v(hr)=$&low rise=1 td=$&tk > /dev/null
+  meas tran up2 when v(hr)=$&low rise=2 td=$&tk > /dev/null
+  meas tran at_start find v(hr) at=$&tk > /dev/null
+  let count_hr = (at_start gt low) + (up1 gt 0) * (up1 lt tnext) + (up2 gt 0) * (up2 lt tnext)
+  let up1 = -1
+  let up2 = -1
+  meas tran up1 when v(hs)=$&low rise=1 td=$&tk > /dev/null
+  meas tran up2 when v(hs)=$&low rise=2 td=$&tk > /dev/null
+  meas tran at_start find v(hs) at=$&tk > /dev/null
+  let count_hs = (at_start gt low) + (up1 gt 0) * (up1 lt tnext) + (up2 gt 0) * (up2 lt tnext)
+  let hr_pulses = hr_pulses + count_hr
+  let hs_pulses = hs_pulses + count_hs
+  let hold_errors = hold_errors + abs(count_hr - dumpset[k]) + abs(count_hs - dumpset[k])
+  if (count_hr eq 1) and (count_hs eq 1)
+    let hr_rise = -1
+    let hr_fall = -1
+    let hs_rise = -1
+    let hs_fall = -1
+    meas tran hr_rise when v(hr)=$&half rise=1 td=$&tk > /dev/null
+    meas tran hr_fall when v(hr)=$&half fall=1 td=$&tk > /dev/null
+    meas tran hs_rise when v(hs)=$&half rise=1 td=$&tk > /dev/null
+    meas tran hs_fall when v(hs)=$&half fall=1 td=$&tk > /dev/null
+    let failed = failed + (hr_rise lt 0) + (hr_fall lt 0) + (hs_rise lt 0) + (hs_fall lt 0)
+* the late sequencer edges of periods 6 to 10 shorten the windows, kept apart
+    if k lt 6
+      let hr_min = min(hr_min, hr_fall - hr_rise)
+      let hs_min = min(hs_min, hs_fall - hs_rise)
+      let hr_lead_min = min(hr_lead_min, p4_rise - hr_rise)
+    else
+      let hr_late = min(hr_late, hr_fall - hr_rise)
+      let hs_late = min(hs_late, hs_fall - hs_rise)
+    end
+    let hr_hs_min = min(hr_hs_min, hs_rise - hr_fall)
+    let hr_hs_max = max(hr_hs_max, hs_rise - hr_fall)
+    let hs_p4_min = min(hs_p4_min, p4_fall - hs_fall)
+  end
 
 * dump pulses
   let tend = tk + period + 1e-9
@@ -315,6 +371,26 @@ if failed eq 0
     echo "gap_pr_p4_ps = $&gap_pr_p4_ps"
     echo "pr_fall_after_clk_ps = $&pr_fall_after_clk_ps"
   end
+  if (hr_min lt big) and (hs_min lt big)
+    let hr_width_ns = hr_min * 1e9
+    let hs_width_ns = hs_min * 1e9
+    let gap_hr_hs_ps = hr_hs_min * 1e12
+    let gap_hr_hs_max_ps = hr_hs_max * 1e12
+    let gap_hs_p4_ps = hs_p4_min * 1e12
+    let hr_lead_ps = hr_lead_min * 1e12
+    echo "hr_width_ns = $&hr_width_ns"
+    echo "hs_width_ns = $&hs_width_ns"
+    echo "gap_hr_hs_ps = $&gap_hr_hs_ps"
+    echo "gap_hr_hs_max_ps = $&gap_hr_hs_max_ps"
+    echo "gap_hs_p4_ps = $&gap_hs_p4_ps"
+    echo "hr_lead_ps = $&hr_lead_ps"
+  end
+  if (hr_late lt big) and (hs_late lt big)
+    let hr_width_late_ns = hr_late * 1e9
+    let hs_width_late_ns = hs_late * 1e9
+    echo "hr_width_late_ns = $&hr_width_late_ns"
+    echo "hs_width_late_ns = $&hs_width_late_ns"
+  end
   echo "skew_ps = $&skew_ps"
   echo "edge_ps = $&edge_ps"
   echo "pn_early_ps = $&pn_early_ps"
@@ -323,6 +399,9 @@ if failed eq 0
 end
 echo "steer_errors = $&errors"
 echo "dump_periods = $&dumps"
+echo "hr_pulses = $&hr_pulses"
+echo "hs_pulses = $&hs_pulses"
+echo "hold_pulse_errors = $&hold_errors"
 echo "failed_measures = $&failed"
 .endc
 .end

@@ -346,3 +346,111 @@ C {devices/capa.sym} 3800 -450 0 0 {name=C11 m=1 value=2f footprint=1206 device=
 C {devices/lab_pin.sym} 3800 -480 0 0 {name=l212 sig_type=std_logic lab=dh}
 C {devices/lab_pin.sym} 3800 -420 0 0 {name=l213 sig_type=std_logic lab=VSSA}
 T {wire load} 3820 -460 0 0 0.2 0.2 {}
+C {devices/opin.sym} -400 0 0 0 {name=p21 lab=hr}
+C {devices/opin.sym} -400 20 0 0 {name=p22 lab=hrb}
+C {devices/opin.sym} -400 40 0 0 {name=p23 lab=hs}
+C {devices/opin.sym} -400 60 0 0 {name=p24 lab=hsb}
+C {clkgen_latch.sym} -100 1400 0 0 {name=x43}
+C {devices/lab_pin.sym} -160 1370 0 0 {name=l214 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} -160 1390 0 0 {name=l215 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} -160 1410 0 0 {name=l216 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} -40 1370 0 1 {name=l217 sig_type=std_logic lab=dump_prev}
+C {devices/lab_pin.sym} -40 1390 0 1 {name=l218 sig_type=std_logic lab=dump_prevb}
+C {devices/lab_pin.sym} -160 1430 0 0 {name=l219 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -40 1410 0 1 {name=l220 sig_type=std_logic lab=VSSA}
+T {DUMP of the previous period, closed while p4 is high} -140 1455 0 0 0.2 0.2 {}
+C {clkgen_nand2.sym} 400 1400 0 0 {name=x44 wn=0.84 wp=1.26}
+C {devices/lab_pin.sym} 340 1380 0 0 {name=l221 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 340 1400 0 0 {name=l222 sig_type=std_logic lab=dump_prevb}
+C {devices/lab_pin.sym} 460 1380 0 1 {name=l223 sig_type=std_logic lab=first_b}
+C {devices/lab_pin.sym} 340 1420 0 0 {name=l224 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 460 1400 0 1 {name=l225 sig_type=std_logic lab=VSSA}
+T {low from DUMP to the end of the dump period} 360 1445 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 900 1400 0 0 {name=x45 wn=0.42 wp=0.84 l=0.9}
+C {devices/lab_pin.sym} 840 1390 0 0 {name=l226 sig_type=std_logic lab=first_b}
+C {devices/lab_pin.sym} 960 1390 0 1 {name=l227 sig_type=std_logic lab=h1a}
+C {devices/lab_pin.sym} 840 1410 0 0 {name=l228 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 1410 0 1 {name=l229 sig_type=std_logic lab=VSSA}
+T {long channel sets the hr width} 860 1435 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 1400 1400 0 0 {name=x46 wn=0.42 wp=0.84 l=0.9}
+C {devices/lab_pin.sym} 1340 1390 0 0 {name=l230 sig_type=std_logic lab=h1a}
+C {devices/lab_pin.sym} 1460 1390 0 1 {name=l231 sig_type=std_logic lab=h1b}
+C {devices/lab_pin.sym} 1340 1410 0 0 {name=l232 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1460 1410 0 1 {name=l233 sig_type=std_logic lab=VSSA}
+T {long channel, same delay element} 1360 1435 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 1900 1400 0 0 {name=x47 wn=0.42 wp=0.84 l=0.9}
+C {devices/lab_pin.sym} 1840 1390 0 0 {name=l234 sig_type=std_logic lab=h1b}
+C {devices/lab_pin.sym} 1960 1390 0 1 {name=l235 sig_type=std_logic lab=h1c}
+C {devices/lab_pin.sym} 1840 1410 0 0 {name=l236 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1960 1410 0 1 {name=l237 sig_type=std_logic lab=VSSA}
+T {long channel, same delay element} 1860 1435 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 2400 1400 0 0 {name=x48 wn=0.42 wp=0.84 l=0.15}
+C {devices/lab_pin.sym} 2340 1390 0 0 {name=l238 sig_type=std_logic lab=h1c}
+C {devices/lab_pin.sym} 2460 1390 0 1 {name=l239 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 2340 1410 0 0 {name=l240 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2460 1410 0 1 {name=l241 sig_type=std_logic lab=VSSA}
+T {min size, restores the edge} 2360 1435 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} -100 1600 0 0 {name=x49 wn=0.42 wp=0.84 l=0.45}
+C {devices/lab_pin.sym} -160 1590 0 0 {name=l242 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} -40 1590 0 1 {name=l243 sig_type=std_logic lab=h2a}
+C {devices/lab_pin.sym} -160 1610 0 0 {name=l244 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -40 1610 0 1 {name=l245 sig_type=std_logic lab=VSSA}
+T {long channel sets the gap from hr to hs} -140 1635 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 400 1600 0 0 {name=x50 wn=0.42 wp=0.84 l=0.45}
+C {devices/lab_pin.sym} 340 1590 0 0 {name=l246 sig_type=std_logic lab=h2a}
+C {devices/lab_pin.sym} 460 1590 0 1 {name=l247 sig_type=std_logic lab=h2b}
+C {devices/lab_pin.sym} 340 1610 0 0 {name=l248 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 460 1610 0 1 {name=l249 sig_type=std_logic lab=VSSA}
+T {long channel, same delay element} 360 1635 0 0 0.2 0.2 {}
+C {clkgen_inv.sym} 900 1600 0 0 {name=x51 wn=0.42 wp=0.84 l=0.15}
+C {devices/lab_pin.sym} 840 1590 0 0 {name=l250 sig_type=std_logic lab=h2b}
+C {devices/lab_pin.sym} 960 1590 0 1 {name=l251 sig_type=std_logic lab=hs_start}
+C {devices/lab_pin.sym} 840 1610 0 0 {name=l252 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 1610 0 1 {name=l253 sig_type=std_logic lab=VSSA}
+T {min size, restores the edge} 860 1635 0 0 0.2 0.2 {}
+C {clkgen_nand3.sym} 1400 1600 0 0 {name=x52 wn=1.0 wp=1.26}
+C {devices/lab_pin.sym} 1340 1570 0 0 {name=l254 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 1340 1590 0 0 {name=l255 sig_type=std_logic lab=dump_prevb}
+C {devices/lab_pin.sym} 1340 1610 0 0 {name=l256 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 1460 1570 0 1 {name=l257 sig_type=std_logic lab=hr_i}
+C {devices/lab_pin.sym} 1340 1630 0 0 {name=l258 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1460 1590 0 1 {name=l259 sig_type=std_logic lab=VSSA}
+T {hr from DUMP until hr_stop falls} 1360 1655 0 0 0.2 0.2 {}
+C {clkgen_nand3.sym} 1900 1600 0 0 {name=x53 wn=1.0 wp=1.26}
+C {devices/lab_pin.sym} 1840 1570 0 0 {name=l260 sig_type=std_logic lab=hs_start}
+C {devices/lab_pin.sym} 1840 1590 0 0 {name=l261 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 1840 1610 0 0 {name=l262 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1960 1570 0 1 {name=l263 sig_type=std_logic lab=hs_i}
+C {devices/lab_pin.sym} 1840 1630 0 0 {name=l264 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1960 1590 0 1 {name=l265 sig_type=std_logic lab=VSSA}
+T {raw CLK ends hs two stages ahead of p4} 1860 1655 0 0 0.2 0.2 {}
+C {clkgen_drv.sym} -100 1800 0 0 {name=x54 wan=0.42 wap=1.68 wtn=0.9 wtp=2.7 wn=2.0 wp=7.0 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
+C {devices/lab_pin.sym} -160 1780 0 0 {name=l266 sig_type=std_logic lab=hr_i}
+C {devices/lab_pin.sym} -40 1780 0 1 {name=l267 sig_type=std_logic lab=hr}
+C {devices/lab_pin.sym} -40 1800 0 1 {name=l268 sig_type=std_logic lab=hrb}
+C {devices/lab_pin.sym} -160 1800 0 0 {name=l269 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -40 1820 0 1 {name=l270 sig_type=std_logic lab=VSSA}
+T {outputs sized for 45 fF and 17 fF} -140 1845 0 0 0.2 0.2 {}
+C {clkgen_drv.sym} 400 1800 0 0 {name=x55 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
+C {devices/lab_pin.sym} 340 1780 0 0 {name=l271 sig_type=std_logic lab=hs_i}
+C {devices/lab_pin.sym} 460 1780 0 1 {name=l272 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 460 1800 0 1 {name=l273 sig_type=std_logic lab=hsb}
+C {devices/lab_pin.sym} 340 1800 0 0 {name=l274 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 460 1820 0 1 {name=l275 sig_type=std_logic lab=VSSA}
+T {outputs sized for 30 fF and 17 fF} 360 1845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4000 -450 0 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4000 -480 0 0 {name=l276 sig_type=std_logic lab=dump_prev}
+C {devices/lab_pin.sym} 4000 -420 0 0 {name=l277 sig_type=std_logic lab=VSSA}
+T {wire load} 4020 -460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 -300 0 0 {name=C13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3000 -330 0 0 {name=l278 sig_type=std_logic lab=first_b}
+C {devices/lab_pin.sym} 3000 -270 0 0 {name=l279 sig_type=std_logic lab=VSSA}
+T {wire load} 3020 -310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 -300 0 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3200 -330 0 0 {name=l280 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 3200 -270 0 0 {name=l281 sig_type=std_logic lab=VSSA}
+T {wire load} 3220 -310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 -300 0 0 {name=C15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3400 -330 0 0 {name=l282 sig_type=std_logic lab=hs_start}
+C {devices/lab_pin.sym} 3400 -270 0 0 {name=l283 sig_type=std_logic lab=VSSA}
+T {wire load} 3420 -310 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -160 40 -160 {}
-L 4 40 -160 40 160 {}
-L 4 40 160 -40 160 {}
-L 4 -40 160 -40 -160 {}
+L 4 40 -160 40 240 {}
+L 4 40 240 -40 240 {}
+L 4 -40 240 -40 -160 {}
 B 5 -62.5 -142.5 -57.5 -137.5 {name=CLK dir=in}
 L 4 -60 -140 -40 -140 {}
 T {CLK} -35 -145 0 0 0.15 0.15 {}
@@ -65,6 +65,18 @@ T {prb} 35 115 0 1 0.15 0.15 {}
 B 5 57.5 137.5 62.5 142.5 {name=pk dir=out}
 L 4 40 140 60 140 {}
 T {pk} 35 135 0 1 0.15 0.15 {}
+B 5 57.5 157.5 62.5 162.5 {name=hr dir=out}
+L 4 40 160 60 160 {}
+T {hr} 35 155 0 1 0.15 0.15 {}
+B 5 57.5 177.5 62.5 182.5 {name=hrb dir=out}
+L 4 40 180 60 180 {}
+T {hrb} 35 175 0 1 0.15 0.15 {}
+B 5 57.5 197.5 62.5 202.5 {name=hs dir=out}
+L 4 40 200 60 200 {}
+T {hs} 35 195 0 1 0.15 0.15 {}
+B 5 57.5 217.5 62.5 222.5 {name=hsb dir=out}
+L 4 40 220 60 220 {}
+T {hsb} 35 215 0 1 0.15 0.15 {}
 B 5 -62.5 -82.5 -57.5 -77.5 {name=VDDA dir=inout}
 L 4 -60 -80 -40 -80 {}
 T {VDDA} -35 -85 0 0 0.15 0.15 {}
@@ -72,4 +84,4 @@ B 5 -62.5 -62.5 -57.5 -57.5 {name=VSSA dir=inout}
 L 4 -60 -60 -40 -60 {}
 T {VSSA} -35 -65 0 0 0.15 0.15 {}
 T {@symname} -35 -180 0 0 0.2 0.2 {}
-T {@name} -35 165 0 0 0.2 0.2 {}
+T {@name} -35 245 0 0 0.2 0.2 {}
