@@ -33,8 +33,16 @@ bin vinn_src 0 v = 0.4 - 0.5 * v(amp) * (2 * v(chip) - 1)
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
-* the correlator and the adc's sampling capacitors
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn dout despread
-cadcp voutp 0 100f
-cadcn voutn 0 100f
-.ic v(voutp)=0.4 v(voutn)=0.4
+xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
+
+* slow adc, 100 fF a side, reset to vcm and then joined to the held output in the middle of each bit
+vadcr adc_reset 0 pulse(0 {vdd} 1000n 1n 1n 20n 1984.375n)
+vadcj adc_join 0 pulse(0 {vdd} 1024n 1n 1n 40n 1984.375n)
+xadcrp adcp adc_reset vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcrn adcn adc_reset vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcjp adcp adc_join vhp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcjn adcn adc_join vhn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cadcp adcp 0 100f
+cadcn adcn 0 100f
+
+.ic v(voutp)=0.4 v(voutn)=0.4 v(vhp)=0.4 v(vhn)=0.4 v(adcp)=0.4 v(adcn)=0.4

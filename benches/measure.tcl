@@ -129,6 +129,43 @@ proc measure_sign {values bits} {
     report errors $errors
 }
 
+# held sample over the output at the dump; the hold and the adc scale it by a fixed factor
+proc held_ratio {held vout} {
+    if {$vout == 0} {
+        error "output at the dump is zero"
+    }
+    return [expr {double($held) / $vout}]
+}
+
+# difference of two bits' held ratios, in % of their mean
+proc ratio_agreement_pct {first second} {
+    if {$first <= 0 || $second <= 0} {
+        error "a held sample is opposite to its output"
+    }
+    return [expr {200.0 * abs($first - $second) / ($first + $second)}]
+}
+
+# change of the held sample over a bit, the adc's own step left out
+proc hold_droop {open before after end} {
+    return [expr {abs($before - $open) + abs($end - $after)}]
+}
+
+proc measure_hold {values} {
+    set ratios {}
+    foreach bit {1 2} {
+        set held [value $values bit${bit}_held]
+        set ratio [held_ratio $held [value $values bit${bit}_vout]]
+        lappend ratios $ratio
+        report held${bit}_mv [expr {1000.0 * $held}]
+        report hold_ratio$bit $ratio
+    }
+    report hold_factor [expr {([lindex $ratios 0] + [lindex $ratios 1]) / 2}]
+    report hold_match_pct [ratio_agreement_pct {*}$ratios]
+    set droop [hold_droop [value $values hold_open] [value $values hold_before] \
+        [value $values hold_after] [value $values hold_end]]
+    report droop_uv [expr {1e6 * $droop}]
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         error "usage: measure.tcl BENCH \[RUNLOG\]"
@@ -146,6 +183,7 @@ proc main {arguments} {
         correlate {
             measure_sign $values 10
             report power_uw [expr {1e6 * [value $values supply_w]}]
+            measure_hold $values
         }
         sign10 {
             measure_sign $values 10

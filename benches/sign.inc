@@ -4,8 +4,8 @@ set num_threads=1
 * xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
-save vdda voutp voutn dout xdut.pk xdut.p4 i(vdda)
-tran 0.5n 4010n
+save vdda voutp voutn vhp vhn adcp adcn dout xdut.pk xdut.p4 xdut.hr xdut.hs xdut.xclock.dh i(vdda)
+tran 0.5n $&stop_time
 let vd = v(voutp) - v(voutn)
 
 * bit 1 ends at edge 128 and bit 2 at edge 255. each strobe must follow the last p4

@@ -1,14 +1,16 @@
-* despread: correlator core, bias, clock generator and slicer
-.subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP VOUTP VOUTN DOUT
+* despread: correlator core, bias, clock generator, slicer and output hold
+.subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP VOUTP VOUTN VHP VHN DOUT
 
 xbias IBIAS VBP VDDA VSSA bias
 
-xclock CLK PN DUMP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk VDDA VSSA clkgen
+xclock CLK PN DUMP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VDDA VSSA clkgen
 
 xcore VINP VINN VCM VOUTP VOUTN VBP
 + p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA core
 
 xslicer VOUTP VOUTN pk DOUT VDDA VSSA slicer
+
+xhold VOUTP VOUTN VCM VHP VHN hs hsb hr hrb VDDA VSSA hold
 
 * wire-load estimates, phase lines run about 150 um across the core
 cwp1 p1 VSSA 15f
@@ -26,5 +28,10 @@ cwp4b p4b VSSA 15f
 cwpr pr VSSA 15f
 cwprb prb VSSA 15f
 cwpk pk VSSA 10f
+* hold phase lines, about 100 um from the clock generator to the hold
+cwhr hr VSSA 10f
+cwhrb hrb VSSA 10f
+cwhs hs VSSA 10f
+cwhsb hsb VSSA 10f
 cwvbp VBP VSSA 20f
 .ends despread

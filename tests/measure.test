@@ -109,3 +109,54 @@ test main-unknown {an unknown bench fails} {
 } 1
 
 cleanupTests
+
+# output hold
+test held-ratio {a held sample 9% below its output} {
+    list [format %.3f [held_ratio 0.0455 0.05]] [format %.3f [held_ratio -0.0455 -0.05]]
+} {0.910 0.910}
+
+test held-ratio-zero {an output of zero at the dump fails} {
+    catch {held_ratio 0.01 0}
+} 1
+
+test agreement-known {ratios of 0.91 and 0.90 differ by 1.105%} {
+    format %.3f [ratio_agreement_pct 0.91 0.90]
+} 1.105
+
+test agreement-orders {the order of the bits does not matter} {
+    expr {[ratio_agreement_pct 0.91 0.90] == [ratio_agreement_pct 0.90 0.91]}
+} 1
+
+test agreement-sign {a held sample of the wrong sign fails} {
+    list [catch {ratio_agreement_pct 0.91 -0.91}] [catch {ratio_agreement_pct -0.91 0.91}]
+} {1 1}
+
+test droop-known {0.1 mV before the adc and 0.05 mV after it} {
+    format %.5f [hold_droop 0.0455 0.0454 0.0413 0.04125]
+} 0.00015
+
+test droop-sign {a rise counts as much as a fall} {
+    expr {[hold_droop 0.0455 0.0456 0.0413 0.04135] == [hold_droop 0.0455 0.0454 0.0413 0.04125]}
+} 1
+
+test hold-figures {a correlate log gives the ratios, their agreement and the droop} -body {
+    set values [read_values [write_log {
+        "bit1_vout = 0.05" "bit2_vout = -0.05" "bit1_held = 0.0455" "bit2_held = -0.0450"
+        "hold_open = 0.0500" "hold_before = 0.0499" "hold_after = 0.0454" "hold_end = 0.0454"}]]
+    measure_hold $values
+} -output "held1_mv = 45.5\nhold_ratio1 = 0.91\nheld2_mv = -45\nhold_ratio2 = 0.9\nhold_factor = 0.905\nhold_match_pct = 1.10497\ndroop_uv = 100\n"
+
+test hold-missing {a log without bit 2's held sample fails} -body {
+    set values [read_values [write_log {
+        "bit1_vout = 0.05" "bit2_vout = -0.05" "bit1_held = 0.0455"
+        "hold_open = 0.05" "hold_before = 0.05" "hold_after = 0.045" "hold_end = 0.045"}]]
+    catch {measure_hold $values} message
+    set message
+} -match glob -result "*bit2_held*"
+
+test hold-garbled {a held sample that is not a number fails} -body {
+    set values [read_values [write_log {
+        "bit1_vout = 0.05" "bit2_vout = -0.05" "bit1_held = nan" "bit2_held = -0.045"
+        "hold_open = 0.05" "hold_before = 0.05" "hold_after = 0.045" "hold_end = 0.045"}]]
+    catch {measure_hold $values}
+} -result 1
