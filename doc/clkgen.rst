@@ -27,6 +27,10 @@ pk        NAND3 of held DUMP, ``t1n``,    from the start of the low half for the
           ``kp``                          of a separate long-channel chain
 pr        NAND3 of held DUMP, ``k2n``,    from a gap after pk until the next clock rise
           ``ckn``
+hr        NAND3 of DUMP, ``dump_prevb``,  from the arrival of DUMP in a dump period for the
+          ``hr_stop``                     length of its own long-channel chain
+hs        NAND3 of ``hs_start``, p4,      from a gap after hr, or from the start of p4 if that
+          CLK                             is later, until the raw clock falls
 ========  ==============================  ===================================================
 
 The gate that makes ps has one input tied to VDDA, so ps passes through the same gate and driver
@@ -37,6 +41,24 @@ p4b, so they are transparent only while p4 is high. The steering of p1 and p2 an
 only the held values, and every phase gate is also closed by the clock taps outside its own window.
 A change of PN or DUMP therefore cannot reach a switch between the start of sampling and the opening
 of p1 and p2.
+
+The hold phases hr and hs act once per bit, in the period whose held DUMP is high. A third latch
+(``dump_prev``) copies the held DUMP while p4 is low, so through every p4 it holds the DUMP of the
+previous period and never changes. ``first_b``, the NAND of DUMP and ``dump_prevb``, falls when DUMP
+arrives in a dump period and rises again once ``dump_prev`` has taken the new value after p4 opens.
+A chain of three long-channel inverters and one restoring inverter delays ``first_b`` into
+``hr_stop``, which ends hr, and a further segment of the usual form gives ``hs_start``, which starts
+hs. hs ends on the raw CLK input, two inverter delays ahead of the edge that opens p4. In the period
+after a dump, ``dump_prevb`` is low through the whole p4, so neither the late fall of the held DUMP
+nor that of DUMP itself can make a runt hr or hs there.
+
+The hr window starts from DUMP and not from the held DUMP, so hr begins as soon as DUMP arrives,
+0.75 ns to 1.5 ns before p4 in this testbench and between 0.7 ns before and 0.1 ns after the start
+of p4 in the whole circuit, where DUMP reaches the clock generator later. A window started after p4 and after the DUMP latch
+has settled cannot hold hr at 1.0 ns at ff_hot and hs at 3.5 ns at ss_cold together, because p4 is
+6.15 ns at ss_cold and the delay chains are about 1.85 times slower there than at ff_hot. hr touches
+only the hold capacitors, which hs keeps apart from the core until hr has ended, so its place
+before p4 changes nothing else.
 
 Each complementary pair comes from one driver cell (``clkgen_drv``). The active-low gate output
 feeds an inverter on one side and an always-on pass gate on the other, so both final inverters see
@@ -69,6 +91,10 @@ p4b    out        complement of p4
 pr     out        output reset, after pk in a dump period
 prb    out        complement of pr
 pk     out        slicer strobe in a dump period
+hr     out        hold reset, once in a dump period
+hrb    out        complement of hr
+hs     out        hold sampling, after hr until just before p4 opens
+hsb    out        complement of hs
 VDDA   inout      supply
 VSSA   inout      ground
 =====  =========  ==========================================================
@@ -81,6 +107,10 @@ open, a gap later p3 closes, and a gap after p3 opens p4 and pe close. p4 stays 
 clock falls. A gap after p4 opens, the switch picked by the held PN closes together with ps and
 samples until the next rise. In a low half whose held DUMP is high, pk rises a gap after p4 falls,
 and a gap after pk falls, pr rises and stays high until the next clock rise.
+
+In a dump period hr rises soon after DUMP arrives and lasts at least 1.0 ns. A gap after hr falls,
+hs rises (not before p4) and stays high until the raw clock falls, so hs opens before p4. In every
+other period hr and hs stay low.
 
 Gaps must lie between 150 ps at ff_hot and 500 ps at ss_cold. Across the three corners the delay of
 the long-channel inverters changes by a factor of about 1.85, so the segments were set for gaps near
@@ -106,32 +136,50 @@ gap_pe_p12_max_ps           276       394       223       schematic
 gap_p12_p3_ps               263       387       203       schematic
 gap_p12_p3_max_ps           292       432       228       schematic
 p3_width_ps                 371       538       289       schematic
-gap_p3_p4_ps                268       394       202       schematic
-gap_p3_p4_max_ps            269       410       206       schematic
+gap_p3_p4_ps                268       401       205       schematic
+gap_p3_p4_max_ps            274       410       208       schematic
 p4_width_ns                 6.66      6.15      6.92      schematic
-gap_p4_p12_ps               230       329       182       schematic
-gap_p4_p12_max_ps           257       366       199       schematic
+gap_p4_p12_ps               224       323       177       schematic
+gap_p4_p12_max_ps           252       360       194       schematic
 sample_width_ns             7.80      7.77      7.80      schematic
-gap_p4_pk_ps                265       392       202       schematic
+gap_p4_pk_ps                260       387       197       schematic
 pk_width_ns                 1.63      2.26      1.33      schematic
 gap_pk_pr_ps                288       399       231       schematic
 pr_width_ns                 5.64      4.77      6.06      schematic
-gap_pr_p4_ps                1135      1649      876       schematic
+gap_pr_p4_ps                1140      1655      880       schematic
 pr_fall_after_clk_ps        383       548       309       schematic
-skew_ps                     19.9      31.3      22.2      schematic
+hr_width_ns                 1.38      2.01      1.10      schematic
+hs_width_ns                 5.96      5.18      6.32      schematic
+gap_hr_hs_ps                247       354       184       schematic
+gap_hs_p4_ps                89        128       72        schematic
+hr_lead_ps                  1004      1527      749       schematic
+hr_width_late_ns            1.38      2.01      1.10      schematic
+hs_width_late_ns            3.26      2.48      3.62      schematic
+hold_pulse_errors           0         0         0         schematic
+skew_ps                     19.9      31.2      22.2      schematic
 edge_ps                     148       189       140       schematic
 steer_errors                0         0         0         schematic
-power_uw                    119       90        161       schematic
+power_uw                    132       100       179       schematic
 ==========================  ========  ========  ========  =======================
 
 ``skew_ps`` is the largest time between a phase and its complement crossing mid-supply, over every
 edge of the run. ``edge_ps`` is the slowest 10% to 90% edge of any output. ``steer_errors`` counts
 periods in which the wrong one of p1 and p2 sampled, the idle one of them rose above mid-supply while
 the other was closing, or pk or pr fired (or stayed low) against the held DUMP. ``power_uw`` is the
-mean VDDA power over ten periods with the loads above. The sequencer edge arrives at clkgen 0.21 ns to
+mean VDDA power over ten periods with the loads above.
+
+``hold_pulse_errors`` counts, over all ten periods, every hr or hs pulse above a tenth of the supply
+beyond one of each in a dump period and none elsewhere, and every missing one. The widths and the
+gaps from hr to hs and from hs to p4 (``gap_hs_p4_ps``, hs opening before p4) are taken at the dump
+of period 2, whose DUMP edge comes 0.25 ns after the clock as it does in the whole circuit.
+``hr_lead_ps`` is the time by which hr starts before p4. The dump of period 8, with the DUMP edge
+3 ns after the clock, starts hr only when DUMP arrives, so its hs is shorter (``hs_width_late_ns``).
+It is counted like the other but holds no width row, because the sequencer's edge reaches the clock
+generator 0.2 ns to 0.3 ns after the clock. The sequencer edge arrives at clkgen 0.21 ns to
 0.26 ns after the clock in the early half of the run and 2.93 ns to 3.03 ns after it in the late half.
 
-The cell holds 190 transistors and 13 wire-load capacitors of 1 fF to 2 fF.
+The cell holds 254 transistors and 18 wire-load capacitors of 1 fF to 2 fF. The hold phases are
+loaded with 45 fF on hr, 30 fF on hs and 17 fF on each complement.
 
 Design failures
 ---------------
@@ -153,3 +201,14 @@ slowly, and pr crossed up to 65 ps ahead of prb on its rising edge. Ratios of 4 
 pk was first driven by a single inverter, one stage faster than the drivers of p4, so the gap from p4
 to pk was 139 ps at ff_hot. Two more inverters in the pk path fixed it, and the gap from pk to pr
 was restored with longer channels in its own segment.
+
+The first hold phases took the held DUMP. hr ran from the settled latch through a NOR with the
+previous period's DUMP, and hs ended on the raw clock. At tt hr started 0.65 ns after p4, and the
+gap from hr to hs was 136 ps. Scaled to ss_cold, an hr of 1.0 ns at ff_hot would have left hs
+about 3.2 ns of the 6.15 ns p4. hr now starts from DUMP itself, gated by the previous period's
+held DUMP, and the segment between hr and hs has 0.45 um channels.
+
+hs was then also gated by ``t4p``, so that it never rises before p4. The extra gate on that
+minimum-size restoring inverter delayed p4 and pe by 30 ps at tt and 45 ps at ss_cold, and the
+longest gap from p3 to p4 grew from 410 ps to 462 ps at ss_cold. hs now takes p4 itself, whose
+driver barely notices the load.

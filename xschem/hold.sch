@@ -101,10 +101,10 @@ C {devices/ipin.sym} -700 -380 0 0 {name=p8 lab=hs}
 C {devices/ipin.sym} -700 -360 0 0 {name=p9 lab=hsb}
 C {devices/ipin.sym} -700 -340 0 0 {name=p10 lab=hr}
 C {devices/ipin.sym} -700 -320 0 0 {name=p11 lab=hrb}
-T {hs: nmos 4 um, 0.3 ns with CH at ss} -620 -220 0 0 0.2 0.2 {}
+T {hs: nmos 4 um, tau 0.4 ns with CH at ss} -620 -220 0 0 0.2 0.2 {}
 T {pmos minimum, off near 0.4 V} -620 -195 0 0 0.2 0.2 {}
 T {hr: nmos 8 um, resets CH} -360 -220 0 0 0.2 0.2 {}
-T {in 0.15 ns at ss} -360 -195 0 0 0.2 0.2 {}
+T {with tau 0.25 ns at ss} -360 -195 0 0 0.2 0.2 {}
 T {CH 22 um square, 1 pF} -560 140 0 0 0.2 0.2 {}
 T {kT/C 64 uV, 9% to the ADC} -560 165 0 0 0.2 0.2 {}
 T {bottom plate on VSSA} -560 190 0 0 0.2 0.2 {}
