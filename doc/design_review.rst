@@ -100,7 +100,8 @@ that covers it.
        so a slow ADC cannot sample it.
      - Misses the function
      - A track-and-hold after the core, taken after p4 opens and held to the next dump.
-     - Not built yet, listed in signoff/pending
+     - The hold cell, its phases in the clock generator, and the hold rows on the correlate and
+       clock generator testbenches (notes on the output hold)
    * - S2
      - Loading phase word 0 puts the code register in the all-zero state, which reloads 0, so
        DUMP stays high on every chip.
