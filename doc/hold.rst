@@ -141,6 +141,10 @@ the dump, the differential part of the charge that hs injects. The slicer's kick
 17 mV of common mode after p4 opens and leaves VH unchanged. Outside the two dump periods hr and hs
 stay below 1 mV.
 
+With the sequencer's outputs delayed by a further 3 ns (the timing-margin case, run once outside CI
+from the correlate deck at tt), hr starts 2.85 ns into p4 and hs lasts 1.96 ns. The held ratios are
+then 0.9079 and 0.9083, 0.037% apart, and hr and hs still fire once per dump.
+
 The droop is a differential figure. Each side of VH drifts by less than 0.1 mV over a bit at
 ff_hot, and the two sides drift together.
 
