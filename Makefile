@@ -1,4 +1,4 @@
-CELLS := tgate lshift bias clkgen slicer
+CELLS := tgate lshift bias clkgen slicer hold
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

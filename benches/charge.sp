@@ -21,7 +21,7 @@ vin vinn_src 0 0.375
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
 cadcp voutp 0 100f
 cadcn voutn 0 100f
 .ic v(voutp)=0.4 v(voutn)=0.4

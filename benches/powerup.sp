@@ -5,7 +5,7 @@ vamp amp 0 0.025
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=10110010"]
 
 * every capacitor on the outputs and the reference starts empty
-.ic v(voutp)=0 v(voutn)=0 v(vcm)=0
+.ic v(voutp)=0 v(voutn)=0 v(vcm)=0 v(vhp)=0 v(vhn)=0 v(adcp)=0 v(adcn)=0
 
 .control
 set num_threads=1
