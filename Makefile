@@ -7,11 +7,11 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .SECONDEXPANSION:
 
-.PHONY: all views netlists drivers whole test unit signoff technique-runs timing-margin clean
+.PHONY: all views netlists drivers layout layout-png whole test unit signoff technique-runs timing-margin clean
 
 all: views whole
 
-views: netlists drivers
+views: netlists drivers layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $$(wildcard xschem/$$*_*.sch) fl
 	tclsh flow/netlist.tcl $*
 
 drivers: $(DRIVERS)
+
+# the drawn core and the schematic that its layout is compared with
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep '^drc count' build/layout.log
+
+build/layout/core.spice: spice/core.spice build/xschem/tgate.spice build/xschem/lshift.spice
+	mkdir -p build/layout
+	cat $^ > $@
+
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) flow/layout_png.py build/layout/core.gds doc/core_layout.png
 
 build/sim/bench_driver.vvp: tb/bench_driver.sv rtl/sequencer.sv
 	mkdir -p build/sim

@@ -23,8 +23,8 @@ xs10 sn VOUTN p4 p4b VDDA VSSA tgate wn=0.42 wp=0.42
 
 * bottom-plate switches
 * y sits near 1.1 V, where only the pmos conducts
-xs11 yp lp pe peb VDDA VSSA tgate wn=0.42 wp=6
-xs12 yn ln pe peb VDDA VSSA tgate wn=0.42 wp=6
+xs11 yp lp pe peb VDDA VSSA tgate wn=0.42 wp=24
+xs12 yn ln pe peb VDDA VSSA tgate wn=0.42 wp=24
 
 * charge-error cancellation, small since it only equalises cx
 xs13 xp xn p3 p3b VDDA VSSA tgate wn=1 wp=0.42
@@ -36,44 +36,33 @@ xs15 VOUTN VCM pr prb VDDA VSSA tgate wn=8 wp=2
 xs16 VOUTP VOUTN pr prb VDDA VSSA tgate wn=24 wp=4
 
 * sampling capacitors, bottom plate (c1) on y
-* 9.6 um square is 190 fF
-xcsp xp yp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
-xcsn xn yn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
+* two 6.74 um units a side give the former 9.6 um square (190 fF) and sit in a row A B B A
+xcsp1 xp yp sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
+xcsp2 xp yp sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
+xcsn1 xn yn sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
+xcsn2 xn yn sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
 
-* load capacitors, nine 1.61 pF units a side for 14.5 pF
-xclp1 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp2 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp3 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp4 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp5 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp6 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp7 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp8 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xclp9 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln1 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln2 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln3 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln4 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln5 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln6 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln7 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln8 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
-xcln9 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23 mult=1
+* load capacitors, eight 1.82 pF units a side for 14.5 pF
+* eight rather than nine, so the two sides share one centroid in a 4 x 4 array
+xclp1 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp2 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp3 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp4 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp5 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp6 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp7 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp8 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln1 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln2 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln3 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln4 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln5 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln6 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln7 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln8 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 
 * level shifters, each driven from the other side in sampling
 xlsp sp lp VBP VDDA VSSA lshift
 xlsn sn ln VBP VDDA VSSA lshift
 
-* wire-load estimates until the core is drawn
-* y: mim bottom plate to substrate, 92 um2 at 12.37 aF/um2 and 38 um of edge at 40.99 aF/um
-cyp yp VSSA 2.7f
-cyn yn VSSA 2.7f
-cwxp xp VSSA 3f
-cwxn xn VSSA 3f
-cwsp sp VSSA 1.5f
-cwsn sn VSSA 1.5f
-cwlp lp VSSA 3f
-cwln ln VSSA 3f
-cwop VOUTP VSSA 10f
-cwon VOUTN VSSA 10f
 .ends core

@@ -46,10 +46,6 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l35 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l36 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l37 sig_type=std_logic lab=VDDA}
-C {devices/capa.sym} -160 0 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} -160 -30 0 0 {name=l60 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -160 30 0 0 {name=l61 sig_type=std_logic lab=VSSA}
-T {wire load} -200 50 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -400 -80 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=VBP}
