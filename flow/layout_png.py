@@ -24,4 +24,4 @@ for source, name, color in layers:
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, 700, 700)
