@@ -5,7 +5,7 @@ set size {
     xs16 {24 4}
 }
 set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 7}
-set finger_max 9.0
+set finger_max 15.0
 set cs_unit 6.74
 set cl_unit 29.95
 
@@ -16,6 +16,7 @@ file mkdir $out
 proc um {v} {return [format %.3fum $v]}
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::pass eq "plan"} return
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
@@ -33,6 +34,7 @@ proc via3 {x y} {square metal3 $x $y 0.25; square metal4 $x $y 0.25; square via3
 proc via4 {x y} {square metal4 $x $y 0.8; square metal5 $x $y 0.8; square via4 $x $y 0.59}
 
 proc gen {type name args} {
+    if {$::pass eq "plan"} return
     set p [sky130::${type}_defaults]
     foreach {k v} $args {dict set p $k $v}
     magic::gencell sky130::$type $name {*}$p
@@ -82,16 +84,13 @@ box 0 0 0 0
 
 # floorplan
 set pitch 4.5
-set channel_bottom 0.0
-set track_pitch 0.9
-set tracks {VSSA VINP VINN VCM xp xn VOUTP VOUTN sp sn yp yn lp ln VDDA}
+set track_pitch 0.85
+set tracks {xp xn VSSA VINP VINN VCM VOUTP VOUTN sp sn yp yn lp ln VDDA}
+set n_top 0.0
+set slots [llength $tracks]
+set slot [dict create]
 set i 0
-foreach net $tracks {
-    dict set track_y $net [expr {$channel_bottom + 1.5 + $i * $track_pitch}]
-    incr i
-}
-set n_top [expr {$channel_bottom}]
-set p_bottom [expr {$channel_bottom + 3.0 + ([llength $tracks] - 1) * $track_pitch}]
+foreach net $tracks {dict set slot $net $i; incr i}
 
 proc mirror_net {net} {
     set pairs {xp xn xn xp yp yn yn yp sp sn sn sp lp ln ln lp VOUTP VOUTN VOUTN VOUTP VINP VINN VINN VINP}
@@ -99,27 +98,23 @@ proc mirror_net {net} {
     return $net
 }
 
-# columns of the left half, from the axis outwards: switch, left net, right net, gate phase
-set columns {
-    xs7      sp    xn    ps
-    xs1      VINP  xp    p1
-    xs2      VINN  xp    p2
-    xs5      VOUTP xp    p4
-    xs9      VOUTP sp    p4
-    follower sp    lp    -
-    xs11     lp    yp    pe
-    bias     lp    VDDA  VBP
-    xs16     VOUTP VOUTN pr
-    xs14     VCM   VOUTP pr
+# Switches on X sit as nfet and pfet pairs in the lower row, so X needs no riser through the
+# channel and the sampling capacitors take the middle of the upper row, right above it.
+# Columns of the left half from the axis: kind, switch, left net, right net, gate phase.
+set switches {
+    pair  xs7  sp    xn    ps
+    pair  xs1  VINP  xp    p1
+    pair  xs2  VINN  xp    p2
+    pair  xs5  VOUTP xp    p4
+    pair  xs9  VOUTP sp    p4
+    split xs16 VOUTP VOUTN pr
+    split xs14 VCM   VOUTP pr
+    split xs11 lp    yp    pe
 }
 set mirror {xs1 xs3 xs2 xs4 xs5 xs6 xs7 xs8 xs9 xs10 xs11 xs12 xs14 xs15 xs16 xs16}
+# the follower fingers stand in the upper row above the pairs, half a column off their pads
+set follower_column 7.5
 
-# connections: net -> list of {x y} points where an m2 riser meets the channel
-set reach [dict create]
-set n_gates [dict create]
-set p_gates [dict create]
-set n_deep $n_top
-set p_high $p_bottom
 proc reach {net x y} {global reach; dict lappend reach $net [list $x $y]}
 proc n_gate {net x y} {global n_gates; dict lappend n_gates $net [list $x $y]}
 proc p_gate {net x y} {global p_gates; dict lappend p_gates $net [list $x $y]}
@@ -132,46 +127,51 @@ proc fingers {w} {
     return [list $count [expr {round($w / $count / 0.01) * 0.01}]]
 }
 
-# one column: nfet below the channel (body tap on top), pfet above it (body tap below)
-proc column {name x left right phase wn wp} {
-    global n_top p_bottom n_deep p_high
-    if {$wn > 0} {
-        set n [mos ${name}_n nfet_01v8 $wn 0.15 $x [expr {$n_top - (0.155 + $wn / 2.0 + 0.56)}] bottom]
-        lassign [sd_pads $n] xl xr y
-        reach $left $xl $y
-        reach $right $xr $y
-        via1 $x [dict get $n body]
-        reach VSSA $x [dict get $n body]
-        n_gate $phase $x [dict get $n gate]
-        set n_deep [expr {min($n_deep, [dict get $n outer])}]
-    }
-    if {$wp > 0} {
-        set p [mos ${name}_p pfet_01v8 $wp 0.15 $x [expr {$p_bottom + (0.18 + $wp / 2.0 + 0.56)}] top]
-        lassign [sd_pads $p] xl xr y
-        reach $left $xl $y
-        reach $right $xr $y
-        via1 $x [dict get $p body]
-        reach VDDA $x [dict get $p body]
-        p_gate ${phase}b $x [dict get $p gate]
-        set p_high [expr {max($p_high, [dict get $p outer])}]
-    }
+# lower row: hangs from the channel, gate down to the lower phases, body tap up
+proc lower {name type x left right phase w} {
+    global n_top n_deep
+    set d0 [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
+    set d [mos $name $type $w 0.15 $x [expr {$n_top - ($d0 + $w / 2.0 + 0.56)}] bottom]
+    lassign [sd_pads $d] xl xr y
+    reach $left $xl $y
+    reach $right $xr $y
+    via1 $x [dict get $d body]
+    reach [expr {$type eq "nfet_01v8" ? "VSSA" : "VDDA"}] $x [dict get $d body]
+    n_gate $phase $x [dict get $d gate]
+    set n_deep [expr {min($n_deep, [dict get $d outer])}]
 }
 
-# a switch over as many columns as its widest device needs
-proc place_switch {name x direction left right phase wn wp} {
+# upper row: stands on the channel, gate up to the upper phases, body tap down
+proc upper {name x left right phase w l} {
+    global p_bottom p_high
+    set p [mos $name pfet_01v8 $w $l $x [expr {$p_bottom + (0.18 + $w / 2.0 + 0.56)}] top]
+    lassign [sd_pads $p] xl xr y
+    reach $left $xl $y
+    reach $right $xr $y
+    via1 $x [dict get $p body]
+    reach VDDA $x [dict get $p body]
+    p_gate $phase $x [dict get $p gate]
+    set p_high [expr {max($p_high, [dict get $p outer])}]
+}
+
+proc place_pair {name x direction left right phase wn wp} {
+    global pitch
+    lower ${name}_n nfet_01v8 $x $left $right $phase $wn
+    lower ${name}_p pfet_01v8 [expr {$x + $direction * $pitch}] $left $right ${phase}b $wp
+    return [expr {$x + 2 * $direction * $pitch}]
+}
+
+proc place_split {name x direction left right phase wn wp} {
     global pitch
     lassign [fingers $wn] count_n wn
     lassign [fingers $wp] count_p wp
     for {set k 0} {$k < max($count_n, $count_p)} {incr k} {
-        column $name$k $x $left $right $phase [expr {$k < $count_n ? $wn : 0}] [expr {$k < $count_p ? $wp : 0}]
+        if {$k < $count_n} {lower ${name}${k}_n nfet_01v8 $x $left $right $phase $wn}
+        if {$k < $count_p} {upper ${name}${k}_p $x $left $right ${phase}b $wp 0.15}
         set x [expr {$x + $direction * $pitch}]
     }
     return $x
 }
-
-# axis: charge-error cancellation between the two sides
-lassign [dict get $size xs13] wn wp
-place_switch xs13 0 1 xp xn p3 $wn $wp
 
 # level shifter: follower fingers, each with its well on the output
 proc follower {side x direction} {
@@ -197,87 +197,22 @@ proc follower {side x direction} {
         set p_high [expr {max($p_high, [dict get $f inner])}]
         set x [expr {$x + $direction * $pitch}]
     }
-    return $x
 }
 
 # level shifter: bias units
 proc bias {side x direction} {
-    global shifter p_bottom pitch p_high
+    global shifter pitch
     set out [expr {$side eq "p" ? "lp" : "ln"}]
-    set bw [dict get $shifter bias_w]
-    set bl [dict get $shifter bias_l]
+    set width [dict get $shifter bias_w]
+    set length [dict get $shifter bias_l]
     for {set k 1} {$k <= [dict get $shifter bias_units]} {incr k} {
-        set b [mos bias_${side}$k pfet_01v8 $bw $bl $x [expr {$p_bottom + 0.18 + $bw / 2.0 + 0.56}] top]
-        lassign [sd_pads $b] xl xr y
-        if {$direction < 0} {set source $xl; set drain $xr} else {set source $xr; set drain $xl}
-        reach VDDA $source $y
-        reach $out $drain $y
-        via1 $x [dict get $b body]
-        reach VDDA $x [dict get $b body]
-        p_gate VBP $x [dict get $b gate]
-        set p_high [expr {max($p_high, [dict get $b outer])}]
+        set source_net VDDA
+        if {$direction < 0} {set nets [list VDDA $out]} else {set nets [list $out VDDA]}
+        upper bias_${side}$k $x {*}$nets VBP $width $length
         set x [expr {$x + $direction * $pitch}]
     }
-    return $x
 }
 
-set x_left [expr {-$pitch}]
-set x_right $pitch
-foreach {name left right phase} $columns {
-    if {$name in {follower bias}} {
-        set x_left [$name p $x_left -1]
-        set x_right [$name n $x_right 1]
-        continue
-    }
-    lassign [dict get $size $name] wn wp
-    # the cross-connected reset switch is split in two mirrored halves
-    if {$name eq "xs16"} {set wn [expr {$wn / 2.0}]; set wp [expr {$wp / 2.0}]}
-    set x_left [place_switch ${name}l $x_left -1 $left $right $phase $wn $wp]
-    set x_right [place_switch [dict get $mirror $name]r $x_right 1 [mirror_net $right] [mirror_net $left] $phase $wn $wp]
-}
-set outer [expr {-$x_left}]
-
-# channel risers on metal2, each with a via2 at its own track
-set track_span [dict create]
-dict for {net points} $reach {
-    set ty [dict get $track_y $net]
-    set xs {}
-    foreach point $points {
-        lassign $point x y
-        vwire metal2 $x $y $ty 0.23
-        via2 $x $ty
-        lappend xs $x
-    }
-    dict set track_span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-}
-
-# phase channels on metal2, gate stubs on metal1
-set phases_n {p1 p2 ps pe p3 p4 pr}
-set phases_p {p1b p2b psb peb p3b p4b prb VBP}
-set phase_y [dict create]
-set i 0
-foreach net $phases_n {dict set phase_y $net [expr {$n_deep - 1.0 - $i * 1.0}]; incr i}
-set i 0
-foreach net $phases_p {dict set phase_y $net [expr {$p_high + 1.0 + $i * 1.0}]; incr i}
-
-foreach gates [list $n_gates $p_gates] {
-    dict for {net points} $gates {
-        set ty [dict get $phase_y $net]
-        set xs {}
-        foreach point $points {
-            lassign $point x y
-            vwire metal1 $x $y $ty 0.23
-            via1 $x $ty
-            lappend xs $x
-        }
-        hwire metal2 $ty [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] 0.3
-        dict set phase_x $net [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-    }
-}
-set shield_bottom [expr {$p_high + 0.3}]
-set shield_top [expr {$p_high + 1.7 + ([llength $phases_p] - 1) * 1.0}]
-
-# sampling capacitors: two units a side in a row A B B A, dummies at both ends
 proc mim {name s x y} {
     box [um [expr {$x - $s / 2.0 - 0.93}]] [um [expr {$y - $s / 2.0 - 0.2}]] \
         [um [expr {$x - $s / 2.0 - 0.93}]] [um [expr {$y - $s / 2.0 - 0.2}]]
@@ -289,157 +224,255 @@ proc mim_short {s x y} {
     rect metal4 [expr {$x + $s / 2.0 - 1.2}] [expr {$y - 1.0}] [expr {$x + $s / 2.0 + 0.91}] [expr {$y + 1.0}]
 }
 
-# below the row: y lines on metal2, then the x lines on metal5, so every riser is short
-set s $cs_unit
-set cs_pitch [expr {$s + 3.5}]
-set cs_y [expr {$shield_top + 12.0 + $s / 2.0}]
-set yn_line [expr {$cs_y - $s / 2.0 - 2.0}]
-set yp_line [expr {$yn_line - 1.5}]
-set xn_y [expr {$yp_line - 2.5}]
-set xp_y [expr {$xn_y - 3.2}]
-set units {}
-foreach {k net} {-2.5 dummy -1.5 p -0.5 n 0.5 n 1.5 p 2.5 dummy} {
-    set x [expr {$k * $cs_pitch}]
-    mim cs_$k $s $x $cs_y
-    lappend units $net $x
-}
-set cs_tabs [dict create]
-foreach {net x} $units {
-    set tab [mim_strip $s $x]
-    if {$net eq "dummy"} {mim_short $s $x $cs_y; continue}
-    set line [expr {$net eq "p" ? $yp_line : $yn_line}]
-    vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $line 0.8
-    via2 $tab $line
-    dict lappend cs_tabs $net $tab
-    # top plate out of the capacitor on metal4, then to metal5
-    set top_y [expr {$net eq "p" ? $xp_y : $xn_y}]
-    vwire metal4 [mim_top $s $x] $cs_y $top_y 1.6
-    via4 [mim_top $s $x] $top_y
-    dict lappend cs_tops $net [mim_top $s $x]
-}
-hwire metal2 $yp_line [expr {[lindex [dict get $cs_tabs p] 0] - 0.3}] [expr {[lindex [dict get $cs_tabs p] 1] + 0.3}] 0.4
-hwire metal2 $yn_line [expr {[lindex [dict get $cs_tabs n] 0] - 0.3}] [expr {[lindex [dict get $cs_tabs n] 1] + 0.3}] 0.4
+# the first pass plans the channel from the nets' spans, the second draws
+foreach pass {plan draw} {
+    set track_y [dict create]
+    dict for {net k} $slot {dict set track_y $net [expr {$n_top + 1.5 + $k * $track_pitch}]}
+    set p_bottom [expr {$n_top + 3.0 + ($slots - 1) * $track_pitch}]
+    foreach name {reach n_gates p_gates extra cs_tops cs_tabs cl_a cl_b phase_x} {set $name [dict create]}
+    set n_deep $n_top
+    set p_high $p_bottom
 
-set riser 1.5
-hwire metal5 $xp_y [expr {[lindex [dict get $cs_tops p] 0] - 0.8}] [expr {[lindex [dict get $cs_tops p] 1] + 0.8}] 1.6
-hwire metal5 $xn_y [expr {[lindex [dict get $cs_tops n] 0] - 0.8}] [expr {[lindex [dict get $cs_tops n] 1] + 0.8}] 1.6
-foreach {net x y_line} [list xp [expr {-$riser}] $xp_y xn $riser $xn_y] {
-    via4 $x $y_line
-    vwire metal4 $x $y_line [dict get $track_y $net] 0.4
-    via3 $x [dict get $track_y $net]
-    dict set extra $net $x
-}
-# y risers end under their own lines
-foreach {net x line} [list yp -7.5 $yp_line yn 7.5 $yn_line] {
-    vwire metal4 $x [dict get $track_y $net] $line 0.4
-    via3 $x [dict get $track_y $net]
-    via3 $x $line
-    set inward [expr {$x < 0 ? $x + 0.8 : $x - 0.8}]
-    via2 $inward $line
-    hwire metal3 $line $x $inward 0.5
-    dict set extra $net $x
-}
+    # axis: the charge-error cancellation pfet, its nfet split over both sides
+    lassign [dict get $size xs13] wn wp
+    lower xs13_p pfet_01v8 0 xp xn p3b $wp
+    lower xs13_nl nfet_01v8 [expr {-$pitch}] xp xn p3 [expr {$wn / 2.0}]
+    lower xs13_nr nfet_01v8 $pitch xp xn p3 [expr {$wn / 2.0}]
 
-# load capacitors: 4 x 4 units, A B A B rows alternating, in a ring of dummies.
-# A tops leave downwards and B tops upwards on metal4, to metal5 lines in the row gaps.
-set s $cl_unit
-set cl_px [expr {$s + 3.0}]
-set cl_py [expr {$s + 6.0}]
-set cl_y0 [expr {$cs_y + $cs_unit / 2.0 + 8.0 + $s / 2.0}]
-set cl_left [expr {-2.5 * $cl_px - $s / 2.0 - 0.93}]
-for {set i 0} {$i < 6} {incr i} {
-    set y [expr {$cl_y0 + $i * $cl_py}]
-    for {set j 0} {$j < 6} {incr j} {
-        set x [expr {($j - 2.5) * $cl_px}]
-        mim cl_${i}_$j $s $x $y
-        if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
-            mim_short $s $x $y
-        } elseif {($i + $j) % 2 == 0} {
-            set tab [expr {$x - 7.0}]
-            set line [expr {$y - $cl_py / 2.0 - 1.6}]
-            vwire metal4 $tab $y $line 1.6
-            via4 $tab $line
-            dict lappend cl_a $i $tab
-        } else {
-            set tab [expr {$x + 7.0}]
-            set line [expr {$y + $cl_py / 2.0 + 1.6}]
-            vwire metal4 $tab $y $line 1.6
-            via4 $tab $line
-            dict lappend cl_b $i $tab
+    set x_left [expr {-2 * $pitch}]
+    set x_right [expr {2 * $pitch}]
+    set previous pair
+    foreach {kind name left right phase} $switches {
+        # one free column between the pairs and the split switches, for the last follower
+        if {$kind ne $previous} {
+            set x_left [expr {$x_left - $pitch}]
+            set x_right [expr {$x_right + $pitch}]
+            set previous $kind
+        }
+        lassign [dict get $size [expr {[dict exists $size $name] ? $name : [dict get $mirror $name]}]] wn wp
+        # the cross-connected reset switch is split in two mirrored halves
+        if {$name eq "xs16"} {set wn [expr {$wn / 2.0}]; set wp [expr {$wp / 2.0}]}
+        set x_left [place_$kind ${name}l $x_left -1 $left $right $phase $wn $wp]
+        set x_right [place_$kind [dict get $mirror $name]r $x_right 1 [mirror_net $right] [mirror_net $left] $phase $wn $wp]
+    }
+    follower p [expr {-$follower_column * $pitch}] -1
+    follower n [expr {$follower_column * $pitch}] 1
+    bias p $x_left -1
+    bias n $x_right 1
+    set outer [expr {-$x_left + [dict get $shifter bias_units] * $pitch}]
+
+    # channel risers on metal2, each with a via2 at its own track
+    set track_span [dict create]
+    dict for {net points} $reach {
+        set ty [dict get $track_y $net]
+        set xs {}
+        foreach point $points {
+            lassign $point x y
+            vwire metal2 $x $y $ty 0.23
+            via2 $x $ty
+            lappend xs $x
+        }
+        dict set track_span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        # close via pads on a narrow track are joined, to leave no notch
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 1.0} {hwire metal3 $ty $a $b 0.5}
         }
     }
-}
-rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + 5 * $cl_py + $s / 2.0 + 0.2}]
-set trunk [expr {min($cl_left, -$outer) - 3.0}]
-for {set i 1} {$i <= 4} {incr i} {
-    set y [expr {$cl_y0 + $i * $cl_py}]
-    hwire metal5 [expr {$y - $cl_py / 2.0 - 1.6}] [expr {$trunk - 1.5}] [expr {[lindex [dict get $cl_a $i] end] + 0.8}] 1.6
-    hwire metal5 [expr {$y + $cl_py / 2.0 + 1.6}] [expr {[lindex [dict get $cl_b $i] 0] - 0.8}] [expr {-$trunk + 1.5}] 1.6
-}
-set trunk_top [expr {$cl_y0 + 4.5 * $cl_py + 2.4}]
-foreach {net x} [list VOUTP $trunk VOUTN [expr {-$trunk}]] {
-    set ty [dict get $track_y $net]
-    vwire metal5 $x $ty $trunk_top 3.0
-    via4 $x $ty
-    via3 [expr {$x + ($x < 0 ? 1.2 : -1.2)}] $ty
-    hwire metal4 $ty $x [expr {$x + ($x < 0 ? 1.2 : -1.2)}] 1.6
-    dict set extra $net $x
-}
 
-# one ground: the load array's bottom plate and the phase shield tie to VSSA at both sides
-set ground [expr {$trunk - 4.0}]
-set plate_y [expr {$cl_y0 - $s / 2.0 + 2.0}]
-foreach x [list $ground [expr {-$ground}]] {
-    vwire metal4 $x [dict get $track_y VSSA] $plate_y 1.0
-    via3 $x [dict get $track_y VSSA]
-    via3 $x $plate_y
-    hwire metal3 $plate_y $x [expr {$x < 0 ? $cl_left : -$cl_left}] 1.0
-    via3 $x [expr {($shield_bottom + $shield_top) / 2.0}]
-    dict lappend extra VSSA $x
-}
-rect metal3 $ground $shield_bottom [expr {-$ground}] $shield_top
+    # sampling capacitors: two units a side in a row A B B A, dummies at both ends.
+    # Below the row: y lines on metal2, then the x lines on metal5, so every riser is short.
+    set s $cs_unit
+    set cs_pitch [expr {$s + 3.5}]
+    set cs_y [expr {$p_bottom + 11.0 + $s / 2.0}]
+    set yn_line [expr {$cs_y - $s / 2.0 - 2.0}]
+    set yp_line [expr {$yn_line - 1.5}]
+    set xn_y [expr {$yp_line - 2.5}]
+    set xp_y [expr {$xn_y - 3.2}]
+    foreach {k net} {-2.5 dummy -1.5 p -0.5 n 0.5 n 1.5 p 2.5 dummy} {
+        set x [expr {$k * $cs_pitch}]
+        mim cs_$k $s $x $cs_y
+        set tab [mim_strip $s $x]
+        if {$net eq "dummy"} {mim_short $s $x $cs_y; continue}
+        set line [expr {$net eq "p" ? $yp_line : $yn_line}]
+        vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $line 0.8
+        via2 $tab $line
+        dict lappend cs_tabs $net $tab
+        # top plate out of the capacitor on metal4, then to metal5
+        set top_y [expr {$net eq "p" ? $xp_y : $xn_y}]
+        vwire metal4 [mim_top $s $x] $cs_y $top_y 1.6
+        via4 [mim_top $s $x] $top_y
+        dict lappend cs_tops $net [mim_top $s $x]
+    }
+    foreach {net line} [list p $yp_line n $yn_line] {
+        hwire metal2 $line [expr {[lindex [dict get $cs_tabs $net] 0] - 0.3}] [expr {[lindex [dict get $cs_tabs $net] 1] + 0.3}] 0.4
+    }
+    set p_high [expr {max($p_high, $cs_y + $s / 2.0 + 1.0)}]
 
-# channel tracks
-dict for {net xs} $extra {
-    lassign [dict get $track_span $net] lo hi
-    foreach x $xs {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
-    dict set track_span $net [list $lo $hi]
-}
-dict for {net span} $track_span {
-    lassign $span lo hi
-    set width [expr {$net in {xp xn sp sn} ? 0.3 : 0.5}]
-    hwire metal3 [dict get $track_y $net] [expr {$lo - 0.3}] [expr {$hi + 0.3}] $width
-}
+    set riser 1.5
+    hwire metal5 $xp_y [expr {[lindex [dict get $cs_tops p] 0] - 0.8}] [expr {[lindex [dict get $cs_tops p] 1] + 0.8}] 1.6
+    hwire metal5 $xn_y [expr {[lindex [dict get $cs_tops n] 0] - 0.8}] [expr {[lindex [dict get $cs_tops n] 1] + 0.8}] 1.6
+    foreach {net x y_line} [list xp [expr {-$riser}] $xp_y xn $riser $xn_y] {
+        via4 $x $y_line
+        vwire metal4 $x $y_line [dict get $track_y $net] 0.4
+        via3 $x [dict get $track_y $net]
+        dict set extra $net $x
+    }
+    # y risers end under their own lines
+    foreach {net x line} [list yp -7.5 $yp_line yn 7.5 $yn_line] {
+        vwire metal4 $x [dict get $track_y $net] $line 0.4
+        via3 $x [dict get $track_y $net]
+        via3 $x $line
+        set inward [expr {$x < 0 ? $x + 0.8 : $x - 0.8}]
+        via2 $inward $line
+        hwire metal3 $line $x $inward 0.5
+        dict set extra $net $x
+    }
 
-# ports on metal, in the schematic's order, and the inner nets for probes
-set ports {VINP VINN VCM VOUTP VOUTN VBP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA}
-set index 1
-foreach net $ports {
-    if {[dict exists $track_y $net]} {
+    # phase channels on metal2, gate stubs on metal1
+    set phases_n {p1 p1b p2 p2b ps psb pe p3 p3b p4 p4b pr}
+    set phases_p {peb prb VBP}
+    set phase_y [dict create]
+    set i 0
+    foreach net $phases_n {dict set phase_y $net [expr {$n_deep - 1.0 - $i * 1.0}]; incr i}
+    set i 0
+    foreach net $phases_p {dict set phase_y $net [expr {$p_high + 1.0 + $i * 1.0}]; incr i}
+    foreach gates [list $n_gates $p_gates] {
+        dict for {net points} $gates {
+            set ty [dict get $phase_y $net]
+            set xs {}
+            foreach point $points {
+                lassign $point x y
+                vwire metal1 $x $y $ty 0.23
+                via1 $x $ty
+                lappend xs $x
+            }
+            hwire metal2 $ty [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] 0.3
+            dict set phase_x $net [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+        }
+    }
+    set phase_top [expr {$p_high + [llength $phases_p] * 1.0}]
+
+    # load capacitors: 4 x 4 units, A B A B rows alternating, in a ring of dummies.
+    # A tops leave downwards and B tops upwards on metal4, to metal5 lines in the row gaps.
+    set s $cl_unit
+    set cl_px [expr {$s + 3.0}]
+    set cl_py [expr {$s + 6.0}]
+    set cl_y0 [expr {$phase_top + 8.0 + $s / 2.0}]
+    set cl_left [expr {-2.5 * $cl_px - $s / 2.0 - 0.93}]
+    for {set i 0} {$i < 6} {incr i} {
+        set y [expr {$cl_y0 + $i * $cl_py}]
+        for {set j 0} {$j < 6} {incr j} {
+            set x [expr {($j - 2.5) * $cl_px}]
+            mim cl_${i}_$j $s $x $y
+            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+                mim_short $s $x $y
+            } elseif {($i + $j) % 2 == 0} {
+                set tab [expr {$x - 7.0}]
+                set line [expr {$y - $cl_py / 2.0 - 1.6}]
+                vwire metal4 $tab $y $line 1.6
+                via4 $tab $line
+                dict lappend cl_a $i $tab
+            } else {
+                set tab [expr {$x + 7.0}]
+                set line [expr {$y + $cl_py / 2.0 + 1.6}]
+                vwire metal4 $tab $y $line 1.6
+                via4 $tab $line
+                dict lappend cl_b $i $tab
+            }
+        }
+    }
+    rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + 5 * $cl_py + $s / 2.0 + 0.2}]
+    set trunk [expr {min($cl_left, -$outer) - 3.0}]
+    for {set i 1} {$i <= 4} {incr i} {
+        set y [expr {$cl_y0 + $i * $cl_py}]
+        hwire metal5 [expr {$y - $cl_py / 2.0 - 1.6}] [expr {$trunk - 1.5}] [expr {[lindex [dict get $cl_a $i] end] + 0.8}] 1.6
+        hwire metal5 [expr {$y + $cl_py / 2.0 + 1.6}] [expr {[lindex [dict get $cl_b $i] 0] - 0.8}] [expr {-$trunk + 1.5}] 1.6
+    }
+    set trunk_top [expr {$cl_y0 + 4.5 * $cl_py + 2.4}]
+    foreach {net x} [list VOUTP $trunk VOUTN [expr {-$trunk}]] {
+        set ty [dict get $track_y $net]
+        vwire metal5 $x $ty $trunk_top 3.0
+        via4 $x $ty
+        via3 [expr {$x + ($x < 0 ? 1.2 : -1.2)}] $ty
+        hwire metal4 $ty $x [expr {$x + ($x < 0 ? 1.2 : -1.2)}] 1.6
+        dict set extra $net $x
+    }
+
+    # one ground: the load array's bottom plate ties to VSSA at both sides
+    set ground [expr {$trunk - 4.0}]
+    set plate_y [expr {$cl_y0 - $s / 2.0 + 2.0}]
+    foreach x [list $ground [expr {-$ground}]] {
+        vwire metal4 $x [dict get $track_y VSSA] $plate_y 1.0
+        via3 $x [dict get $track_y VSSA]
+        via3 $x $plate_y
+        hwire metal3 $plate_y $x [expr {$x < 0 ? $cl_left : -$cl_left}] 1.0
+        dict lappend extra VSSA $x
+    }
+
+    # channel tracks
+    dict for {net xs} $extra {
+        lassign [dict get $track_span $net] lo hi
+        foreach x $xs {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
+        dict set track_span $net [list $lo $hi]
+    }
+    dict for {net span} $track_span {
+        lassign $span lo hi
+        set width [expr {$net in {xp xn sp sn} ? 0.3 : 0.5}]
+        hwire metal3 [dict get $track_y $net] [expr {$lo - 0.3}] [expr {$hi + 0.3}] $width
+    }
+
+    # Tracks share a slot where their spans leave 2 um between them. X and the shifter
+    # inputs keep the slots beside them free, since every femtofarad there lowers the chip weighting.
+    if {$pass eq "plan"} {
+        set slot [dict create]
+        foreach net $tracks {
+            lassign [dict get $track_span $net] lo hi
+            for {set k 0} {1} {incr k} {
+                set free 1
+                dict for {other k_other} $slot {
+                    lassign [dict get $track_span $other] lo_other hi_other
+                    set apart [expr {$net in {xp xn sp sn} || $other in {xp xn sp sn} ? 1 : 0}]
+                    if {abs($k_other - $k) <= $apart && $lo < $hi_other + 2.0 && $lo_other < $hi + 2.0} {set free 0}
+                }
+                if {$free} break
+            }
+            dict set slot $net $k
+        }
+        set slots [expr {[tcl::mathfunc::max {*}[dict values $slot]] + 1}]
+        continue
+    }
+
+    # ports on metal, in the schematic's order, and the inner nets for probes
+    set ports {VINP VINN VCM VOUTP VOUTN VBP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA}
+    set index 1
+    foreach net $ports {
+        if {[dict exists $track_y $net]} {
+            set y [dict get $track_y $net]
+            set x [lindex [dict get $track_span $net] 0]
+            set layer metal3
+        } else {
+            set y [dict get $phase_y $net]
+            set x [dict get $phase_x $net]
+            set layer metal2
+        }
+        box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.1}]]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+    foreach net {xp xn yp yn sp sn lp ln} {
         set y [dict get $track_y $net]
         set x [lindex [dict get $track_span $net] 0]
-        set layer metal3
-    } else {
-        set y [dict get $phase_y $net]
-        set x [dict get $phase_x $net]
-        set layer metal2
+        box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.1}]]
+        label $net c metal3
     }
-    box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    port make $index
-    incr index
-}
-foreach net {xp xn yp yn sp sn lp ln} {
-    set y [dict get $track_y $net]
-    set x [lindex [dict get $track_span $net] 0]
-    box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.1}]]
-    label $net c metal3
 }
 
 select top cell
 drc check
 drc catchup
 puts "drc count: [drc list count total]"
-foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"}
+foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lrange $boxes 0 5]"}
 gds write $out/core.gds
 quit -noprompt
