@@ -5,9 +5,10 @@ Design
 ------
 
 The core (``spice/core.spice``) holds two 190 fF sampling capacitors, two 14.5 pF load capacitors,
-two level shifters and sixteen transmission gates. The top level (``spice/despread.spice``) adds
-the bias mirror, the clock generator and the slicer, with wire-load estimates of 15 fF on every
-phase line.
+two level shifters and sixteen transmission gates. It is drawn (see the core layout notes), so its
+schematic carries no wire-load estimate and every whole-circuit testbench simulates its extraction.
+The top level (``spice/despread.spice``) adds the bias mirror, the clock generator and the slicer,
+with wire-load estimates of 15 fF on every phase line.
 
 Each chip is handled in three phases. In sampling (p1 for a code bit of 1, p2 for 0) the top plate
 X of each sampling capacitor takes one input line, and its bottom plate Y is driven by a level
@@ -44,7 +45,7 @@ load capacitors whatever their voltage.
    * - xs11, xs12
      - pe
      - Y to the shifter output
-     - 0.42 / 6
+     - 0.42 / 24
    * - xs13
      - p3
      - X+ to X-
@@ -60,10 +61,9 @@ load capacitors whatever their voltage.
 
 The switches that carry 0.25 V to 0.55 V have a minimum PMOS, because it hardly conducts there and
 only adds to the capacitance of the X and shifter-input nodes. The Y switches sit near 1.1 V, where
-only the PMOS conducts. The MIM bottom plate of every sampling capacitor is on Y, and each Y node
-carries 2.7 fF of bottom-plate estimate (92 um^2 at 12.37 aF/um^2 and 38 um of edge at
-40.99 aF/um). The load capacitors are nine 28.23 um square units a side, with their bottom plates on
-VSSA.
+only the PMOS conducts. The MIM bottom plate of every sampling capacitor is on Y. Each sampling
+capacitor is two 6.74 um square units, and each load capacitor eight 29.95 um square units with
+their bottom plates on VSSA, so that both sides share one centroid in the drawn array.
 
 Chip transfer
 -------------

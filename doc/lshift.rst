@@ -103,8 +103,9 @@ Sizes
      - 0.5 / 2
      - metal link between the diode and VBP
 
-Wire-load estimates are 5 fF on OUT, 5 fF on VBP for the route to both
-shifters, and 16 fF from VDDA to VSSA for the MIM bottom plate (12.37 aF/um^2 and
+The shifters are drawn inside the core, so ``lshift`` carries no wire-load
+estimate on OUT. The bias cell keeps 5 fF on VBP for the route to both shifters,
+and 16 fF from VDDA to VSSA for the MIM bottom plate (12.37 aF/um^2 and
 40.99 aF/um of edge for metal3).
 
 Measured figures
