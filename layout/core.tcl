@@ -100,7 +100,8 @@ proc mirror_net {net} {
 
 # Switches on X sit as nfet and pfet pairs in the lower row, so X needs no riser through the
 # channel and the sampling capacitors take the middle of the upper row, right above it.
-# Columns of the left half from the axis: kind, switch, left net, right net, gate phase.
+# Entries of the left half from the axis: kind, switch, first net, second net, gate phase.
+# A pair shares the pad of its second net between its nfet and pfet.
 set switches {
     pair  xs7  sp    xn    ps
     pair  xs1  VINP  xp    p1
@@ -112,8 +113,6 @@ set switches {
     split xs11 lp    yp    pe
 }
 set mirror {xs1 xs3 xs2 xs4 xs5 xs6 xs7 xs8 xs9 xs10 xs11 xs12 xs14 xs15 xs16 xs16}
-# the follower fingers stand in the upper row above the pairs, half a column off their pads
-set follower_column 7.5
 
 proc reach {net x y} {global reach; dict lappend reach $net [list $x $y]}
 proc n_gate {net x y} {global n_gates; dict lappend n_gates $net [list $x $y]}
@@ -135,6 +134,7 @@ proc lower {name type x left right phase w} {
     lassign [sd_pads $d] xl xr y
     reach $left $xl $y
     reach $right $xr $y
+    lappend ::lower_pads $xl $xr $x
     via1 $x [dict get $d body]
     reach [expr {$type eq "nfet_01v8" ? "VSSA" : "VDDA"}] $x [dict get $d body]
     n_gate $phase $x [dict get $d gate]
@@ -154,11 +154,18 @@ proc upper {name x left right phase w l} {
     set p_high [expr {max($p_high, [dict get $p outer])}]
 }
 
-proc place_pair {name x direction left right phase wn wp} {
-    global pitch
-    lower ${name}_n nfet_01v8 $x $left $right $phase $wn
-    lower ${name}_p pfet_01v8 [expr {$x + $direction * $pitch}] $left $right ${phase}b $wp
-    return [expr {$x + 2 * $direction * $pitch}]
+# two devices side by side, the inner one's outer pad shared with the outer one's inner pad
+proc place_pair {name edge direction other shared phase wn wp} {
+    set inner [expr {$edge + $direction * 2.375}]
+    set outer [expr {$inner + $direction * 2.95}]
+    if {$direction < 0} {
+        lower ${name}_n nfet_01v8 $inner $shared $other $phase $wn
+        lower ${name}_p pfet_01v8 $outer $other $shared ${phase}b $wp
+    } else {
+        lower ${name}_n nfet_01v8 $inner $other $shared $phase $wn
+        lower ${name}_p pfet_01v8 $outer $shared $other ${phase}b $wp
+    }
+    return [expr {$outer + $direction * 1.475}]
 }
 
 proc place_split {name x direction left right phase wn wp} {
@@ -174,13 +181,14 @@ proc place_split {name x direction left right phase wn wp} {
 }
 
 # level shifter: follower fingers, each with its well on the output
-proc follower {side x direction} {
-    global shifter p_bottom pitch p_high
+proc follower {side positions direction} {
+    global shifter p_bottom p_high
     set in [expr {$side eq "p" ? "sp" : "sn"}]
     set out [expr {$side eq "p" ? "lp" : "ln"}]
     lassign [fingers [dict get $shifter w]] count w
     set l [dict get $shifter l]
-    for {set k 0} {$k < $count} {incr k} {
+    set k 0
+    foreach x $positions {
         set f [mos follower_$side$k pfet_01v8_lvt $w $l $x [expr {$p_bottom + 0.18 + $w / 2.0 + 0.56}] bottom]
         lassign [sd_pads $f] xl xr y
         if {$direction < 0} {set source $xr; set drain $xl} else {set source $xl; set drain $xr}
@@ -195,8 +203,33 @@ proc follower {side x direction} {
         via1 $x $gate_pad
         reach $in $x $gate_pad
         set p_high [expr {max($p_high, [dict get $f inner])}]
-        set x [expr {$x + $direction * $pitch}]
+        incr k
     }
+}
+
+# follower positions from start outwards, each with its three risers 0.75 um clear of the
+# risers of the lower row
+proc follower_positions {start direction} {
+    global shifter pitch lower_pads
+    lassign [fingers [dict get $shifter w]] count w
+    set pad [expr {[dict get $shifter l] / 2.0 + 1.4}]
+    set positions {}
+    set x $start
+    while {[llength $positions] < $count} {
+        set clear 1
+        foreach riser [list [expr {$x - $pad}] $x [expr {$x + $pad}]] {
+            foreach other $lower_pads {
+                if {abs($riser - $other) < 0.75} {set clear 0}
+            }
+        }
+        if {$clear} {
+            lappend positions $x
+            set x [expr {$x + $direction * $pitch}]
+        } else {
+            set x [expr {$x + $direction * 0.05}]
+        }
+    }
+    return $positions
 }
 
 # level shifter: bias units
@@ -234,29 +267,38 @@ foreach pass {plan draw} {
     set p_high $p_bottom
 
     # axis: the charge-error cancellation pfet, its nfet split over both sides
+    set lower_pads {}
     lassign [dict get $size xs13] wn wp
     lower xs13_p pfet_01v8 0 xp xn p3b $wp
-    lower xs13_nl nfet_01v8 [expr {-$pitch}] xp xn p3 [expr {$wn / 2.0}]
-    lower xs13_nr nfet_01v8 $pitch xp xn p3 [expr {$wn / 2.0}]
+    lower xs13_nl nfet_01v8 -2.95 xn xp p3 [expr {$wn / 2.0}]
+    lower xs13_nr nfet_01v8 2.95 xn xp p3 [expr {$wn / 2.0}]
 
-    set x_left [expr {-2 * $pitch}]
-    set x_right [expr {2 * $pitch}]
-    set previous pair
-    foreach {kind name left right phase} $switches {
-        # one free column between the pairs and the split switches, for the last follower
-        if {$kind ne $previous} {
-            set x_left [expr {$x_left - $pitch}]
-            set x_right [expr {$x_right + $pitch}]
-            set previous $kind
-        }
+    set x_left -4.425
+    set x_right 4.425
+    foreach {kind name first second phase} $switches {
         lassign [dict get $size [expr {[dict exists $size $name] ? $name : [dict get $mirror $name]}]] wn wp
+        if {$kind eq "split" && ![info exists followers]} {
+            # the followers stand above the outer pairs, clear of the sampling row
+            set start [expr {2.5 * ($cs_unit + 3.5) + $cs_unit / 2.0 + 0.93 + 1.6}]
+            set followers [follower_positions [expr {-$start}] -1]
+            set x_left [expr {min($x_left - 2.375, [lindex $followers end] - $pitch)}]
+            set x_right [expr {-$x_left}]
+        }
         # the cross-connected reset switch is split in two mirrored halves
         if {$name eq "xs16"} {set wn [expr {$wn / 2.0}]; set wp [expr {$wp / 2.0}]}
-        set x_left [place_$kind ${name}l $x_left -1 $left $right $phase $wn $wp]
-        set x_right [place_$kind [dict get $mirror $name]r $x_right 1 [mirror_net $right] [mirror_net $left] $phase $wn $wp]
+        if {$kind eq "pair"} {
+            set x_left [place_pair ${name}l $x_left -1 $first $second $phase $wn $wp]
+            set x_right [place_pair [dict get $mirror $name]r $x_right 1 [mirror_net $first] [mirror_net $second] $phase $wn $wp]
+        } else {
+            set x_left [place_split ${name}l $x_left -1 $first $second $phase $wn $wp]
+            set x_right [place_split [dict get $mirror $name]r $x_right 1 [mirror_net $second] [mirror_net $first] $phase $wn $wp]
+        }
     }
-    follower p [expr {-$follower_column * $pitch}] -1
-    follower n [expr {$follower_column * $pitch}] 1
+    follower p $followers -1
+    set mirrored {}
+    foreach x $followers {lappend mirrored [expr {-$x}]}
+    follower n $mirrored 1
+    unset followers
     bias p $x_left -1
     bias n $x_right 1
     set outer [expr {-$x_left + [dict get $shifter bias_units] * $pitch}]
@@ -440,6 +482,8 @@ foreach pass {plan draw} {
             dict set slot $net $k
         }
         set slots [expr {[tcl::mathfunc::max {*}[dict values $slot]] + 1}]
+        puts "slots $slots: $slot"
+        puts "spans: $track_span"
         continue
     }
 
