@@ -85,7 +85,7 @@ box 0 0 0 0
 # floorplan
 set pitch 4.5
 set track_pitch 0.85
-set tracks {xp xn VSSA VINP VINN VCM VOUTP VOUTN sp sn lp ln VDDA yp yn}
+set tracks {xp xn VSSA VINP VINN VCM VOUTP VOUTN sp sn yp yn lp ln VDDA}
 set n_top 0.0
 set slots [llength $tracks]
 set slot [dict create]
@@ -323,15 +323,14 @@ foreach pass {plan draw} {
     }
 
     # sampling capacitors: two units a side in a row A B B A, dummies at both ends.
-    # Y leaves every unit on a metal3 tab to metal2 lines below the row. X stays on metal4:
-    # the A tops go up to a line above the row, the B tops down to a line below it.
+    # Below the row: y lines on metal2, then the x lines on metal5, so every riser is short.
     set s $cs_unit
     set cs_pitch [expr {$s + 3.5}]
-    set cs_y [expr {$p_bottom + 8.0 + $s / 2.0}]
+    set cs_y [expr {$p_bottom + 11.0 + $s / 2.0}]
     set yn_line [expr {$cs_y - $s / 2.0 - 2.0}]
     set yp_line [expr {$yn_line - 1.5}]
-    set xn_y [expr {$yp_line - 1.5}]
-    set xp_y [expr {$cs_y + $s / 2.0 + 1.5}]
+    set xn_y [expr {$yp_line - 2.5}]
+    set xp_y [expr {$xn_y - 3.2}]
     foreach {k net} {-2.5 dummy -1.5 p -0.5 n 0.5 n 1.5 p 2.5 dummy} {
         set x [expr {$k * $cs_pitch}]
         mim cs_$k $s $x $cs_y
@@ -341,28 +340,34 @@ foreach pass {plan draw} {
         vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $line 0.8
         via2 $tab $line
         dict lappend cs_tabs $net $tab
+        # top plate out of the capacitor on metal4, then to metal5
         set top_y [expr {$net eq "p" ? $xp_y : $xn_y}]
-        vwire metal4 [mim_top $s $x] $cs_y $top_y 0.5
+        vwire metal4 [mim_top $s $x] $cs_y $top_y 1.6
+        via4 [mim_top $s $x] $top_y
         dict lappend cs_tops $net [mim_top $s $x]
     }
     foreach {net line} [list p $yp_line n $yn_line] {
         hwire metal2 $line [expr {[lindex [dict get $cs_tabs $net] 0] - 0.3}] [expr {[lindex [dict get $cs_tabs $net] 1] + 0.3}] 0.4
     }
-    set p_high [expr {max($p_high, $xp_y + 1.0)}]
+    set p_high [expr {max($p_high, $cs_y + $s / 2.0 + 1.0)}]
 
-    # xp rises through the gap between the first A and B units, xn ends below the row
-    set gap [expr {(-1.5 * $cs_pitch + $s / 2.0 + 0.91 - 0.5 * $cs_pitch - $s / 2.0 - 0.535) / 2.0}]
-    foreach {net x y_line} [list xp $gap $xp_y xn 1.5 $xn_y] {
-        set tops [concat [dict get $cs_tops [string index $net 1]] $x]
-        hwire metal4 $y_line [expr {[tcl::mathfunc::min {*}$tops] - 0.25}] [expr {[tcl::mathfunc::max {*}$tops] + 0.25}] 0.5
+    set riser 1.5
+    hwire metal5 $xp_y [expr {[lindex [dict get $cs_tops p] 0] - 0.8}] [expr {[lindex [dict get $cs_tops p] 1] + 0.8}] 1.6
+    hwire metal5 $xn_y [expr {[lindex [dict get $cs_tops n] 0] - 0.8}] [expr {[lindex [dict get $cs_tops n] 1] + 0.8}] 1.6
+    foreach {net x y_line} [list xp [expr {-$riser}] $xp_y xn $riser $xn_y] {
+        via4 $x $y_line
         vwire metal4 $x $y_line [dict get $track_y $net] 0.4
         via3 $x [dict get $track_y $net]
         dict set extra $net $x
     }
-    # y rises on metal3 from the top slot of the channel
+    # y risers end under their own lines
     foreach {net x line} [list yp -7.5 $yp_line yn 7.5 $yn_line] {
-        vwire metal3 $x [dict get $track_y $net] $line 0.4
-        via2 $x $line
+        vwire metal4 $x [dict get $track_y $net] $line 0.4
+        via3 $x [dict get $track_y $net]
+        via3 $x $line
+        set inward [expr {$x < 0 ? $x + 0.8 : $x - 0.8}]
+        via2 $inward $line
+        hwire metal3 $line $x $inward 0.5
         dict set extra $net $x
     }
 
@@ -463,7 +468,7 @@ foreach pass {plan draw} {
     # inputs keep the slots beside them free, since every femtofarad there lowers the chip weighting.
     if {$pass eq "plan"} {
         set slot [dict create]
-        foreach net [lrange $tracks 0 end-2] {
+        foreach net $tracks {
             lassign [dict get $track_span $net] lo hi
             for {set k 0} {1} {incr k} {
                 set free 1
@@ -476,11 +481,9 @@ foreach pass {plan draw} {
             }
             dict set slot $net $k
         }
-        # y leaves the channel upwards on metal3, so it takes the top slot
-        set top [expr {[tcl::mathfunc::max {*}[dict values $slot]] + 1}]
-        dict set slot yp $top
-        dict set slot yn $top
-        set slots [expr {$top + 1}]
+        set slots [expr {[tcl::mathfunc::max {*}[dict values $slot]] + 1}]
+        puts "slots $slots: $slot"
+        puts "spans: $track_span"
         continue
     }
 

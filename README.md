@@ -50,9 +50,15 @@ build/signoff/despread/spec/table.md.
 | stretch: power | at most 350 uW | 247 uW | | | correlate | schematic |
 
 The residual of the schematic is zero within the simulator's accuracy, because the two halves are
-identical. Its spread comes from mismatch alone, which the 30-sample row measures. The model, the
-sequencer's testbench and flow, and the drawn core are not built yet, so their rows are open in
-signoff/pending. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
+identical. Its spread comes from mismatch alone, which the 30-sample row measures. The model and
+the sequencer's testbench and flow are not built yet, so their rows are open in signoff/pending.
+
+The core is now drawn (layout/core.tcl, described in doc/layout.rst), passes DRC and LVS in
+signoff/core.toml, and every whole-circuit testbench simulates its extraction. With it the
+chip-transfer ceiling at tt falls from 15.2 to 5.22 and the weighting from 0.817 to 0.605
+(testbench charge), which miss their budgets and are listed in signoff/pending, while the residual
+stays at 0.11 mV to 0.49 mV over the three corners (testbench residual). The table above predates
+the drawn core. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
 all on the schematic. It ended in SIGNOFF OPEN, with every failing item on the pending list.
 
 ## Use
@@ -93,7 +99,8 @@ No package had to be replaced by another.
 | rtl/ | the sequencer |
 | tb/ | the digital side of the whole-circuit testbenches (sequencer, reset, transmitter) |
 | benches/ | ngspice testbenches and their measurement script |
-| flow/ | netlisting and run scripts |
+| layout/ | the drawn core, a Magic script |
+| flow/ | netlisting, run and figure scripts |
 | signoff/ | the signoff configuration, the copy of the locked limits, the pending list |
 | doc/ | design review, block notes, datasheet material |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
