@@ -1,4 +1,4 @@
-# device sizes in um, as in spice/core.spice
+# device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
     xs9  {0.42 0.42} xs11 {0.42 24}  xs13 {1 0.42}   xs14 {8 2}
@@ -239,7 +239,6 @@ proc bias {side x direction} {
     set width [dict get $shifter bias_w]
     set length [dict get $shifter bias_l]
     for {set k 1} {$k <= [dict get $shifter bias_units]} {incr k} {
-        set source_net VDDA
         if {$direction < 0} {set nets [list VDDA $out]} else {set nets [list $out VDDA]}
         upper bias_${side}$k $x {*}$nets VBP $width $length
         set x [expr {$x + $direction * $pitch}]
