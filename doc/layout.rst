@@ -147,8 +147,9 @@ gain R (1 - a^127)               2.82       2.97       2.81       schematic
 gain R (1 - a^127)               2.09       2.33       2.07       extracted
 ===============================  =========  =========  =========  ==========
 
-The whole circuit (testbench ``charge``, tt) gives a ceiling of 5.22, a weighting of 0.605 and
-a gain of 2.08 with the extracted core, against 15.20, 0.817 and 2.81 with the schematic. The deck
+The whole circuit (testbench ``charge``) gives a ceiling of 5.22 at tt, 6.60 at ss_cold and 5.26
+at ff_hot with the extracted core, and a weighting of 0.605, 0.649 and 0.604. At tt the gain is
+2.08. The schematic gives 15.20, 0.817 and 2.81 at tt. The deck
 that signoff writes for it (``cells.spice`` beside ``run.sp``) holds the extracted core and the
 schematics of the other blocks. The shifter gain read in place rises from 0.966 to 1.004.
 
