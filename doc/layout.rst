@@ -129,6 +129,10 @@ and which the schematic does not model. Magic adds the overlap of each MIM unit'
 on its metal3 bottom plate (84 aF/um^2) to the device. That accounts for most of the 782 fF on each
 output (5.4% of CL) and for the 10 fF across each sampling capacitor.
 
+Inside the core the phase lines carry 3 fF (p3b) to 21 fF (prb) of wiring and VBP 44 fF. The top
+level still adds its own estimate of 15 fF on every phase line and 20 fF on VBP for the route from
+the clock generator and the bias cell.
+
 Chip transfer
 -------------
 
