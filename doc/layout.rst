@@ -9,8 +9,9 @@ kit's own generators and draws the wiring as rectangles. ``make layout`` runs it
 writes ``build/layout/core.gds``, and ``make layout-png`` draws ``doc/core_layout.png`` from that
 GDS with KLayout. Every device size is set in the block of variables at the top of the script. A
 device wider than ``finger_max`` (15 um) is split into equal parallel fingers, each in its own
-column, so a change of a switch or shifter width is a one-line edit. The Y switches (xs11, xs12)
-are drawn with a 24 um pfet, and the schematic has the same width.
+column, so a change of a switch or shifter width is a one-line edit. The pfet width of the Y
+switches (xs11, xs12) was not settled when the core was drawn. It is drawn at 24 um, and the
+schematic was set to the same width.
 
 .. image:: core_layout.png
    :width: 500
