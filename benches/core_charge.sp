@@ -1,7 +1,5 @@
 core_charge: chip-by-chip transfer of the core alone at a constant 50 mV, phases from the bench
 .include ../spice/core.spice
-.include ../build/xschem/tgate.spice
-.include ../build/xschem/lshift.spice
 .include ../build/xschem/bias.spice
 
 .param period = 15.625n
