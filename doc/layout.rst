@@ -182,7 +182,9 @@ Design failures met
   device pads and the sampling row still carry most of the wiring.
 * A version with X on metal4 alone (xp rising through the sampling row to a line above it) took
   1.8 fF off each X node, but its X risers were 30 um and 15 um long and the residual at tt rose
-  from 0.11 mV to 1.9 mV. The metal5 lines below the row, with equal risers, were kept.
+  from 0.11 mV to 1.9 mV. Two metal4 lines of equal length below the row, crossed on metal3
+  jumpers, took 1.3 fF of X to VSSA but coupled xp to xn more and X to its own plate less, and the
+  ceiling at tt fell from 5.24 to 5.00. The metal5 lines below the row, with equal risers, were kept.
 * A via4 placed on a MIM top plate fails Magic's rules, because the plate is covered by the cap
   contact. Each top plate now leaves the capacitor on a metal4 tab, with the via4 outside the capm.
 * A Y riser ran through a sampling unit's metal4 tab and shorted xn to yp (LVS). The Y risers moved
