@@ -24,6 +24,7 @@ drivers: $(DRIVERS)
 layout: build/layout/core.gds build/layout/core.spice
 
 build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep '^drc count' build/layout.log
 
