@@ -13,8 +13,11 @@ column, so a change of a switch or shifter width is a one-line edit. The pfet wi
 switches (xs11, xs12) was not settled when the core was drawn. It is drawn at 24 um, and the
 schematic was set to the same width.
 
-.. image:: core_layout.png
+.. figure:: core_layout.png
    :width: 500
+
+   The core as drawn by ``layout/core.tcl``, rendered by ``flow/layout_png.py``
+   (``make layout-png``).
 
 The block is 223 um wide and 280 um tall (62,414 um^2). From the bottom up it holds:
 
