@@ -169,12 +169,12 @@ capacitance of X (19 fF a side, the coupling to its own plate kept) the ceiling 
 8.1, without that of the shifter inputs (18 fF a side) to 7.1, and without both to 12.2.
 The misses are listed in ``signoff/pending``.
 
-Other whole-circuit rows were run with the extracted core at tt alone. The testbench
-``correlate`` decides both bits right, with matched outputs of 52.9 mV and -52.4 mV at 25 mV, and
-draws 283 uW from VDDA. The testbench ``shifted`` gives 5.52% of the matched output, which misses
-its limit of 5%, because the chip weighting decays faster (a^126 of 0.605 against 0.817), so the
-off-peak chips cancel less well. The last CI run on the schematic, which still had the 6 um Y
-switch and the wire-load estimates, gave 56.8 mV and -56.6 mV, 247 uW and 3.93%.
+Other whole-circuit rows were run at tt alone. The testbench ``correlate`` decides both bits right
+with the extracted core, with matched outputs of 52.9 mV and -52.4 mV at 25 mV (69.9 mV and
+-69.6 mV on the schematic), and draws 283 uW from VDDA (253 uW). The testbench ``shifted`` gives
+5.52% of the matched output with the extracted core, which misses its limit of 5% (3.50% on the
+schematic), because the chip weighting decays faster (a^126 of 0.605 against 0.817), so the
+off-peak chips cancel less well.
 
 The zero-input residual of the whole circuit (testbench ``residual``) with the extracted core is
 0.11 mV at tt, 0.49 mV at ss_cold and 0.18 mV at ff_hot, against a limit of 5 mV. Mismatch was
