@@ -56,8 +56,10 @@ the sequencer's testbench and flow are not built yet, so their rows are open in 
 The core is now drawn (layout/core.tcl, described in doc/layout.rst), passes DRC and LVS in
 signoff/core.toml, and every whole-circuit testbench simulates its extraction. With it the
 chip-transfer ceiling at tt falls from 15.2 to 5.22 and the weighting from 0.817 to 0.605
-(testbench charge), which miss their budgets and are listed in signoff/pending, while the residual
-stays at 0.11 mV to 0.49 mV over the three corners (testbench residual). The table above predates
+(testbench charge), and the shifted-code output rises from 3.50% to 5.52% (testbench shifted).
+These miss their limits and are listed in signoff/pending. Both bits are still decided right at tt
+(testbench correlate), and the residual stays at 0.11 mV to 0.49 mV over the three corners
+(testbench residual). The table above predates
 the drawn core. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
 all on the schematic. It ended in SIGNOFF OPEN, with every failing item on the pending list.
 
