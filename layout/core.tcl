@@ -41,7 +41,8 @@ proc gen {type name args} {
 }
 
 # A device is placed by its origin. The kit's generator shifts the diffusion away from the
-# gate contact by d0 and surrounds it with a tap ring whose far side carries metal1.
+# gate contact by d0 and surrounds it with a tap ring whose far side carries metal1. The
+# offsets below were read from the cells that the generator draws in this kit.
 proc mos {name type w l x y gate_side} {
     set d0 [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
     set gsp [expr {$type eq "nfet_01v8" ? 0.275 : 0.32}]
