@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was examined before design work by reviewers who had taken no part in it and who worked
-concrete cases through it by hand. A second reading later added the cases S1 to S4. Each finding
+concrete cases through it by hand. A second reading later added the cases S1 to S4, and a review of the first working circuit,
+its netlists, testbenches and waveforms added C1 to C9. Each finding
 below has the failing case, its severity, the fix or the reason for none, and the testbench or run
 that covers it.
 
@@ -99,7 +100,8 @@ that covers it.
      - The finished output exists for about 3 ns per bit, between the end of p4 and the reset,
        so a slow ADC cannot sample it.
      - Misses the function
-     - A track-and-hold after the core, taken after p4 opens and held to the next dump.
+     - A hold stage whose capacitor is reset to VCM and then joined to VOUT within the p4 of the
+       bit's last chip, and held until the next bit's last chip.
      - The hold cell, its phases in the clock generator, and the hold rows on the correlate and
        clock generator testbenches (notes on the output hold)
    * - S2
@@ -122,6 +124,70 @@ that covers it.
      - DUMP is tied to the fixed start state of a bit; the load only sets the code state.
      - rtl/sequencer.sv; the mid-bit load case in the logic testbench is listed in
        signoff/pending
+   * - C1
+     - When pe opened at the end of sampling, Y was still about 10 mV from the shifter output at
+       tt and ss_cold with 100 mV input, so the charge left on Cs depended on the previous p4 and
+       the chip gain g came out 17% below the relation.
+     - Misses a budget
+     - The Y switch is its own leaf cell (yswitch) with a low-threshold PMOS whose well sits on
+       the shifter side. Cs and CL were rebalanced for the drawn core's wiring.
+     - charge testbench, row y_settling (Y within 0.5 mV of the shifter output when pe opens and
+       when p4 ends) at every corner
+   * - C2
+     - The finished output exists for about 3 ns per bit, so no slow ADC can take it (S1).
+     - Misses the function
+     - Hold stage, as for S1.
+     - correlate testbench, rows hold_match and hold_droop at every corner
+   * - C3
+     - The shifter settling row was held at ss_cold alone, but the shifter settles slowest at
+       ff_hot, and a shorter clock-high half shortens p4 further.
+     - Risk
+     - A row on the margin, p4 width minus the shifter's 0.1% settling, from one run.
+     - settling testbench (real clock generator and shifters), row shifter_margin at every corner
+   * - C4
+     - When pk fires, the StrongARM's tail step kicks both VOUT nodes by about 10 mV of common mode
+       and 2 mV to 3 mV apart while the decision is made.
+     - Risk
+     - The hold takes its sample before p4 opens, so the kick never reaches VH. The kick is
+       measured on the real load.
+     - slicer testbench (kick at every corner) and kick testbench, row slicer_kick with 30
+       seeded samples at tt
+   * - C5
+     - The leaf schematics were grids of devices joined by labels, so their topology could not
+       be read.
+     - Readability
+     - Every leaf schematic drawn with wires, supplies at top and bottom, halves mirrored.
+     - hold and yswitch are drawn so. The older cells are not redrawn yet (signoff/pending,
+       schematics_drawn)
+   * - C6
+     - The whole-circuit decks set xtrtol 7, which reads the outputs about 0.6% low at tt, and
+       its effect on the other figures was not recorded.
+     - Risk
+     - Each whole-circuit figure at tt recorded with xtrtol 7 and with the default.
+     - recorded run in the notes on the correlator core (every figure moved by under 0.1%)
+   * - C7
+     - Gated by the held DUMP and p4 alone, hr would fire a runt at the start of the next bit's
+       first p4, while the held DUMP is still high, and remove a third of the held sample.
+     - Blocks the held output
+     - hr and hs are gated by a latch that holds the previous period's DUMP through every p4, so
+       the period after a dump gets no pulse.
+     - clock generator testbench, row hold_pulses (one hr and one hs per dump, none elsewhere)
+       at every corner
+   * - C8
+     - A sampling ADC whose capacitor still holds the previous bit's sample carries 9% of it into
+       the next reading, which a fixed load can never show.
+     - Misses the hold budget
+     - The interface requires the ADC to reset its capacitor to VCM before each acquisition. The
+       testbenches model the ADC as that switched 100 fF.
+     - correlate testbench with opposite bits, row hold_match at every corner
+   * - C9
+     - Widening the whole Y transmission gate adds load on the shifter, which settles slowest at
+       ff_hot.
+     - Risk to the settling budget
+     - The Y switch's NMOS stays at 4 um, which ff_hot needs where Y is lowest, and its PMOS is a
+       low-threshold device in its own well. Shifter bias raised, settling measured with the final
+       switch.
+     - rows shifter_margin and y_settling at every corner
 
 The figures of the covering runs are kept in the block notes: the timing-margin runs (R1), the chip
 transfer (R3), the CPU time per chip (R11) and the technique runs in the notes on the correlator
