@@ -18,26 +18,22 @@ xbufdump dump_in 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 
 xdut clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vdda 0 clkgen
 
-* switch gates and wiring
-cp1 p1 0 25f
-cp1b p1b 0 10f
-cp2 p2 0 25f
-cp2b p2b 0 10f
-cps ps 0 12f
-cpsb psb 0 12f
-cpe pe 0 12f
-cpeb peb 0 25f
-cp3 p3 0 10f
-cp3b p3b 0 8f
-cp4 p4 0 25f
-cp4b p4b 0 12f
-cpr pr 0 80f
-cprb prb 0 25f
-cpk pk 0 20f
-chr hr 0 45f
-chrb hrb 0 17f
-chs hs 0 30f
-chsb hsb 0 17f
+* the blocks that the phases drive, on a supply of their own
+.include ../spice/despread.spice
+vload vload 0 {vdd}
+iib ibias 0 5u
+vcms vcm_src 0 0.4
+rcm vcm_src vcm 100
+ccm vcm 0 100p
+rip vcm vinp 500
+rin vcm vinn 500
+xbias ibias vbp vload 0 bias
+xcore vinp vinn vcm voutp voutn vbp
++ p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb vload 0 core
+xslicer voutp voutn pk dout vload 0 slicer
+xhold voutp voutn vcm vhp vhn hs hsb hr hrb vload 0 hold
+xwires p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vbp 0 phase_wires
+.ic v(voutp)=0.4 v(voutn)=0.4 v(vhp)=0.4 v(vhn)=0.4
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ xslicer VOUTP VOUTN pk DOUT VDDA VSSA slicer
 
 xhold VOUTP VOUTN VCM VHP VHN hs hsb hr hrb VDDA VSSA hold
 
+xwires p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VBP VSSA phase_wires
+.ends despread
+
+.subckt phase_wires p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VBP VSSA
 * wire-load estimates, phase lines run about 150 um across the core
 cwp1 p1 VSSA 15f
 cwp1b p1b VSSA 15f
@@ -34,4 +38,4 @@ cwhrb hrb VSSA 10f
 cwhs hs VSSA 10f
 cwhsb hsb VSSA 10f
 cwvbp VBP VSSA 20f
-.ends despread
+.ends phase_wires
