@@ -1,4 +1,4 @@
-charge: chip-by-chip transfer of the core at a constant 50 mV, for a, g and the shifter gain
+charge: chip-by-chip transfer of the core at a constant 100 mV, for a, g, the shifter gain and the y error
 .include ../spice/core.spice
 .include ../spice/despread.spice
 vdda vdda 0 {vdd}
@@ -16,8 +16,8 @@ vdump dump_logic 0 pwl(0 {vddd} 33n {vddd} 33.1n 0)
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 
-vip vinp_src 0 0.425
-vin vinn_src 0 0.375
+vip vinp_src 0 0.45
+vin vinn_src 0 0.35
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
@@ -28,7 +28,8 @@ cadcn voutn 0 100f
 
 .control
 set num_threads=1
-save voutp voutn xdut.xcore.lp xdut.xcore.sp
+save voutp voutn xdut.xcore.lp xdut.xcore.sp xdut.xcore.ln xdut.xcore.yp xdut.xcore.yn
++ xdut.peb xdut.p4 vdda
 tran 0.5n 700n
 let vd = v(voutp) - v(voutn)
 
@@ -51,6 +52,41 @@ meas tran out_a find v(xdut.xcore.lp) at=$&t_a
 meas tran out_b find v(xdut.xcore.lp) at=$&t_b
 let shifter_gain = (out_b - out_a) / (in_b - in_a)
 echo "shifter_gain = $&shifter_gain"
-echo "input_v = 0.05"
+echo "input_v = 0.1"
+
+* y against the shifter output when pe and p4 begin to open, both sides
+* read as the gate starts to move (2% of its swing), before the switch injects its charge
+let v_lo = 0.02 * mean(v(vdda))
+let v_hi = 0.98 * mean(v(vdda))
+let e = 4
+while e < 42
+  let edge = 7.8125n + e * period
+  let before = edge - 1n
+  let t_pe = -1
+  let t_p4 = -1
+  meas tran t_pe when v(xdut.peb)=$&v_lo rise=1 td=$&before
+  meas tran t_p4 when v(xdut.p4)=$&v_hi fall=1 td=$&edge
+  if t_pe > before
+    meas tran ysp find v(xdut.xcore.yp) at=$&t_pe
+    meas tran lsp find v(xdut.xcore.lp) at=$&t_pe
+    meas tran ysn find v(xdut.xcore.yn) at=$&t_pe
+    meas tran lsn find v(xdut.xcore.ln) at=$&t_pe
+    let error_p = (ysp - lsp) * 1e3
+    let error_n = (ysn - lsn) * 1e3
+    echo "y_sample_p$&e = $&error_p"
+    echo "y_sample_n$&e = $&error_n"
+  end
+  if t_p4 > edge
+    meas tran yip find v(xdut.xcore.yp) at=$&t_p4
+    meas tran lip find v(xdut.xcore.lp) at=$&t_p4
+    meas tran yin find v(xdut.xcore.yn) at=$&t_p4
+    meas tran lin find v(xdut.xcore.ln) at=$&t_p4
+    let error_p = (yip - lip) * 1e3
+    let error_n = (yin - lin) * 1e3
+    echo "y_p4_p$&e = $&error_p"
+    echo "y_p4_n$&e = $&error_n"
+  end
+  let e = e + 1
+end
 .endc
 .end

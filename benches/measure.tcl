@@ -111,6 +111,46 @@ proc ratio_pct {matched shifted} {
     return [expr {100.0 * abs($shifted) / abs($matched)}]
 }
 
+# largest magnitude of the named values, for the y error of every chip and side
+proc worst_magnitude {values names} {
+    if {[llength $names] == 0} {
+        error "no values to compare"
+    }
+    set worst 0.0
+    foreach name $names {
+        set magnitude [expr {abs([value $values $name])}]
+        if {$magnitude > $worst} {
+            set worst $magnitude
+        }
+    }
+    return $worst
+}
+
+# names in the log that start with prefix, so a chip the deck could not read is missed
+proc names_with_prefix {values prefix} {
+    return [lsort [lsearch -all -inline -glob [dict keys $values] ${prefix}*]]
+}
+
+# p4 width minus the slowest settling, both in ns
+proc settling_margin {p4_width settles} {
+    if {$p4_width <= 0} {
+        error "p4 width $p4_width is not positive"
+    }
+    if {[llength $settles] == 0} {
+        error "no settling time"
+    }
+    set slowest 0.0
+    foreach settle $settles {
+        if {$settle <= 0} {
+            error "settling time $settle is not positive"
+        }
+        if {$settle > $slowest} {
+            set slowest $settle
+        }
+    }
+    return [list [expr {$p4_width - $slowest}] $slowest]
+}
+
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -185,6 +225,29 @@ proc main {arguments} {
             report ceiling_r $ceiling
             report weight_126 [expr {pow($a, 126)}]
             report gain [expr {$ceiling * (1 - pow($a, 127))}]
+
+            set sample_names [names_with_prefix $values y_sample_]
+            set p4_names [names_with_prefix $values y_p4_]
+            foreach names [list $sample_names $p4_names] {
+                if {[llength $names] != 76} {
+                    error "expected 76 y errors, got [llength $names]"
+                }
+            }
+            set sample_error [worst_magnitude $values $sample_names]
+            set p4_error [worst_magnitude $values $p4_names]
+            report y_sample_mv $sample_error
+            report y_p4_mv $p4_error
+            report y_error_mv [expr {max($sample_error, $p4_error)}]
+        }
+        settling {
+            lassign [settling_margin [value $values p4_width_ns] \
+                [list [value $values settle_ns_lp] [value $values settle_ns_ln]]] margin slowest
+            lassign [settling_margin [value $values p4_width_ns] \
+                [list [value $values settle_ns_yp] [value $values settle_ns_yn]]] y_margin y_slowest
+            report settle_ns $slowest
+            report margin_ns $margin
+            report y_settle_ns $y_slowest
+            report y_margin_ns $y_margin
         }
         default {
             error "no measurement for bench $bench"

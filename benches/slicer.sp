@@ -35,11 +35,11 @@ vdif dif 0 pwl
 ep srcp 0 vol='v(cm) + 0.5 * v(dif)'
 en srcn 0 vol='v(cm) - 0.5 * v(dif)'
 
-* load capacitors of the core, charged through 10 k
+* load capacitors of the core, charged through 10 k, which is open for the kick
 rp srcp inp 10k
 rn srcn inn 10k
-cp inp 0 13.6p
-cn inn 0 13.6p
+cp inp 0 14.5p
+cn inn 0 14.5p
 
 * output reset shorts the inputs for 100 ns after each strobe
 vrst rst 0 pulse(0 1 {period + 3n} 1n 1n 100n {period})
@@ -53,7 +53,7 @@ cload dout 0 10f
 
 .control
 set num_threads=1
-save v(ck) v(dout) v(vdda) i(vdda)
+save v(ck) v(dout) v(vdda) i(vdda) v(inp) v(inn)
 tran 0.1n 67.46u
 
 let period = 1.984e-6
@@ -65,6 +65,11 @@ compose dif values (-5) 5 (-5) 1 (-5) 5 (-5) 5 (-1) 5 (-5) 5 (-5) 1 (-5) 5
 + (-8) (-7) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6 7 8
 let strobes = length(dif)
 let main = 16
+
+let vd = v(inp) - v(inn)
+let vc = 0.5 * (v(inp) + v(inn))
+let kick = 0
+let kick_cm = 0
 
 let errors = 0
 let hold_errors = 0
@@ -80,6 +85,22 @@ while k < strobes
   let before = edge + period - 0.1n
   let start = edge - 1n
   let difference = dif[k]
+
+  * kick on the inputs from just before the strobe to its end
+  let ahead = edge - 50p
+  let strobe_end = edge + 1.6n
+  let vd_before = 1
+  let vd_top = 1
+  let vd_bottom = 1
+  let vc_before = 1
+  let vc_top = 1
+  meas tran vd_before find vd at=$&ahead
+  meas tran vd_top max vd from=$&edge to=$&strobe_end
+  meas tran vd_bottom min vd from=$&edge to=$&strobe_end
+  meas tran vc_before find vc at=$&ahead
+  meas tran vc_top max vc from=$&edge to=$&strobe_end
+  let kick = max(kick, max(abs(vd_top - vd_before), abs(vd_bottom - vd_before)))
+  let kick_cm = max(kick_cm, abs(vc_top - vc_before))
 
   * decision, read after the input reset has begun
   let level = -1
@@ -161,6 +182,10 @@ end
 if idle < 1
   echo "idle_na = $&idle_na"
 end
+let kick_mv = 1e3 * kick
+let kick_cm_mv = 1e3 * kick_cm
+echo "kick_mv = $&kick_mv"
+echo "kick_cm_mv = $&kick_cm_mv"
 if first_high < 99
   if last_low > -99
     let offset_mv = 0.5 * (first_high + last_low)

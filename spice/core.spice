@@ -22,9 +22,11 @@ xs9 sp VOUTP p4 p4b VDDA VSSA tgate wn=0.42 wp=0.42
 xs10 sn VOUTN p4 p4b VDDA VSSA tgate wn=0.42 wp=0.42
 
 * bottom-plate switches
-* y sits near 1.1 V, where only the pmos conducts
-xs11 yp lp pe peb VDDA VSSA tgate wn=0.42 wp=6
-xs12 yn ln pe peb VDDA VSSA tgate wn=0.42 wp=6
+* y sits at 0.7 V to 1.25 V, where both devices lose 0.3 V or more to body effect.
+* the 96 um pmos settles y within 0.5 mV of the shifter at ss_cold and tt (6 um left
+* 9 mV), and the 4 um nmos does it at ff_hot, where y is lowest
+xs11 yp lp pe peb VDDA VSSA tgate wn=4 wp=96
+xs12 yn ln pe peb VDDA VSSA tgate wn=4 wp=96
 
 * charge-error cancellation, small since it only equalises cx
 xs13 xp xn p3 p3b VDDA VSSA tgate wn=1 wp=0.42

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 180 -230 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 180 -170 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-T {bias diode unit, 7 for 35 ua, short for low cgd} 120 -150 0 0 0.2 0.2 {}
+T {bias diode unit, 9 for 45 ua, settles the y switch load in p4 at ff_hot, short for low cgd} 120 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l15 sig_type=std_logic lab=OUT}
@@ -46,6 +46,16 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l35 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l36 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l37 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -200 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -230 0 1 {name=l38 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1160 -170 0 1 {name=l39 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l40 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1160 -200 0 1 {name=l41 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -200 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -230 0 1 {name=l42 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l43 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1260 -200 0 0 {name=l44 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1300 -200 0 1 {name=l45 sig_type=std_logic lab=VDDA}
 C {devices/capa.sym} -160 0 0 0 {name=C1 m=1 value=5f}
 C {devices/lab_pin.sym} -160 -30 0 0 {name=l60 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -160 30 0 0 {name=l61 sig_type=std_logic lab=VSSA}
