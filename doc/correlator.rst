@@ -44,7 +44,7 @@ load capacitors whatever their voltage.
    * - xs11, xs12
      - pe
      - Y to the shifter output
-     - 0.42 / 6
+     - 4 / 96
    * - xs13
      - p3
      - X+ to X-
@@ -59,8 +59,10 @@ load capacitors whatever their voltage.
      - 24 / 4
 
 The switches that carry 0.25 V to 0.55 V have a minimum PMOS, because it hardly conducts there and
-only adds to the capacitance of the X and shifter-input nodes. The Y switches sit near 1.1 V, where
-only the PMOS conducts. The MIM bottom plate of every sampling capacitor is on Y, and each Y node
+only adds to the capacitance of the X and shifter-input nodes. The Y switches carry 0.7 V to 1.25 V
+(one shifter VSG above the input or output), where both devices lose 0.3 V or more of overdrive to
+body effect. The wide PMOS settles Y at ss_cold and tt, and the 4 um NMOS at ff_hot, where Y is
+lowest. The MIM bottom plate of every sampling capacitor is on Y, and each Y node
 carries 2.7 fF of bottom-plate estimate (92 um^2 at 12.37 aF/um^2 and 38 um of edge at
 40.99 aF/um). The load capacitors are nine 28.23 um square units a side, with their bottom plates on
 VSSA.
@@ -68,7 +70,7 @@ VSSA.
 Chip transfer
 -------------
 
-The testbench ``charge`` runs the whole circuit with PN held at 1 and a constant 50 mV input and
+The testbench ``charge`` runs the whole circuit with PN held at 1 and a constant 100 mV input and
 fits v[k+1] = a v[k] + g u over 40 chips. The shifter gain G is read in place from the p4 levels of
 two chips.
 
@@ -77,38 +79,143 @@ two chips.
 
    * - figure
      - first sizes
+     - 6 um Y switch, 35 uA
      - present sizes
      - budget
    * - G (in place)
      - 0.962
-     - 0.963
+     - 0.967
+     - 0.959
      -
    * - a
      - 0.99756
-     - 0.99803
+     - 0.99806
+     - 0.99819
      -
    * - g
      - 0.0219
-     - 0.0203
+     - 0.0204
+     - 0.0248
      -
    * - ceiling R = g / (1 - a)
      - 8.95
-     - 10.27
+     - 10.50
+     - 13.69
      - at least 8
    * - weighting a^126
      - 0.735
-     - 0.780
+     - 0.783
+     - 0.796
      - at least 0.75
    * - gain R (1 - a^127)
      - 2.39
-     - 2.28
+     - 2.30
+     - 2.82
      - 2 to 4
 
-From the relation, D (1 - a) = Cx + Cin + (1 - G) Cs. With D = CL / a this gives
-Cx + Cin of about 22 fF for the present sizes, against a budget of 20 fF. The relation's g with
-that G, Cs = 190 fF and a floating Y of about 11 fF is 0.0243, while the transistors give 0.0203.
-The 17% shortfall is not explained yet and is listed for the model, which takes a and g from
-the transistors.
+The first two columns were read at 50 mV. The 6 um Y switch column is the same circuit at 100 mV,
+where g differs from the 50 mV reading by under 1%.
+
+@@RELATION@@
+
+Bottom-plate and shifter settling
+---------------------------------
+
+Y must follow the shifter output in sampling and in p4, or the charge left on Cs depends on the
+previous p4 level. ``charge`` reads Y against the shifter output, on both sides and for every chip
+from the fourth on, at the instants when the gates of pe and p4 start to open (2% of their swing).
+Later in the edge the switch's own charge injection moves Y, which is not a settling error. The
+figure is the largest magnitude.
+
+The settling margin is measured by ``settling``, which runs the whole circuit with the real clock
+generator. The input is 100 mV, and VOUTP and VOUTN are held at 0.55 V and 0.25 V, so one shifter
+steps 0.35 V to 0.55 V (up, the slow direction) and the other 0.45 V to 0.25 V at the start of p4.
+After six chips at 64 MHz one chip has a 100 ns high half, in which every node settles. The settling
+time runs from p4 rising through half supply until the node stays within 0.1% of its step around
+the level at the end of that long p4. The margin is the shortest p4 of the normal chips, measured
+at half supply in the same run, minus the slower shifter.
+
+.. list-table:: Settling, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - budget
+     - testbench
+   * - Y error when pe opens (mV)
+     - 0.400
+     - 0.144
+     - 0.454
+     -
+     - charge
+   * - Y error when p4 opens (mV)
+     - 0.252
+     - 0.174
+     - 0.228
+     -
+     - charge
+   * - Y error, worst (mV)
+     - 0.400
+     - 0.174
+     - 0.454
+     - at most 0.5
+     - charge
+   * - p4 width (ns)
+     - 6.62
+     - 6.15
+     - 6.89
+     -
+     - settling
+   * - shifter settling, rising step (ns)
+     - 5.13
+     - 10.13
+     - 6.04
+     -
+     - settling
+   * - shifter settling, falling step (ns)
+     - 4.58
+     - 9.55
+     - 3.59
+     -
+     - settling
+   * - Y settling, worst (ns)
+     - 5.37
+     - 10.75
+     - 6.43
+     -
+     - settling
+   * - settling margin (ns)
+     - 1.49
+     - -3.99
+     - 0.85
+     - at least 0.5
+     - settling
+
+With the first Y switch (0.42 um / 6 um) Y was 8.2 mV (tt) and 8.7 mV (ss_cold) from the shifter
+output when pe opened, and 9.2 mV and 8.6 mV when p4 opened. With 35 uA of shifter bias, widening
+the PMOS alone to 24 um, 48 um and 64 um brought the worst ss_cold figure to 1.03 mV, 0.49 mV and
+0.38 mV. At ff_hot Y sits lowest (about 0.7 V in sampling) and the PMOS is off. With the 96 um PMOS
+and 45 uA, the 0.42 um NMOS left 0.59 mV when pe opened, and 1 um, 2 um and 4 um gave 0.57 mV,
+0.55 mV and 0.45 mV.
+
+The wider switch loads the shifter, and at ff_hot, where the shifter is slowest, its rising step
+took 6.79 ns of a 6.90 ns p4 with 40 uA of shifter bias. At 45 uA (nine mirror units) it takes
+6.04 ns, a margin of 0.85 ns. Shifter bias was raised for that reason, from 35 uA.
+
+At ss_cold the margin is missed on both sides, and the settling testbench shows two causes. On the
+low side the output is at 0.25 V and Y near 0.95 V, where the NMOS of the Y switch has 0.67 V of
+gate drive and the pfet_01v8, with its well at VDDA, is barely on, so Y creeps towards the shifter
+output (9.5 ns with the 96 um PMOS, 35 ns with the first 6 um). On the high side the shifter input
+switch xs9 passes 0.55 V with its NMOS alone. While the shifter input floats between sampling and p4,
+the opening pe edge kicks the shifter output through the PMOS overlap, and the floating input
+follows it through the follower's bootstrapped gate capacitance. In p4 the weak xs9 then brings the
+input back slowly, and the output rings for about 8 ns. A 2 um xs9 shortens the rising step at
+ss_cold from 10.1 ns to 7.6 ns and does not help the low side. A Y switch whose PMOS is a
+pfet_01v8_lvt in its own well, with the body on the shifter side, conducts near 0.95 V. In a trial
+with that device (48 um / 0.35 um) and a 2 um xs9 the falling step settled in 2.4 ns at ss_cold,
+and the rising step in 7.3 ns. That device needs its own leaf cell and is not in the design yet.
 
 Measured figures
 ----------------

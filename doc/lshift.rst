@@ -8,7 +8,7 @@ The level shifter ``lshift`` is a PMOS source follower. The follower is a
 ``pfet_01v8_lvt`` in its own n-well with the body tied to the source at OUT, so
 there is no body effect and the gate-source and gate-body capacitances are
 bootstrapped by the output. Its drain goes to VSSA. A ``pfet_01v8`` current
-source from VDDA, gated by VBP, supplies 35 uA at tt. The output sits one
+source from VDDA, gated by VBP, supplies 45 uA at tt. The output sits one
 follower VSG above the input, and the voltage gain G is set by the follower's
 gm against its own output conductance and that of the current source.
 
@@ -19,8 +19,8 @@ output node (0.25 V to 0.57 V). Only the gate-drain overlap and the unbootstrapp
 fraction (1 - G) of the gate-source and gate-body capacitance appear at IN.
 
 The bias cell ``bias`` is a diode-connected ``pfet_01v8`` that takes the 5 uA
-drawn from IBIAS. Each shifter's current source is seven separate copies of the
-diode device, which gives a 1:7 mirror without shared mismatch. A metal-1 link
+drawn from IBIAS. Each shifter's current source is nine separate copies of the
+diode device, which gives a 1:9 mirror without shared mismatch. A metal-1 link
 joins the diode to VBP, so IBIAS and VBP stay separate pins. VBP is decoupled to
 VDDA by a 30 um x 30 um ``cap_mim_m3_1`` (about 1.9 pF), with the bottom plate on
 VDDA so that its substrate parasitic lands on the supply.
@@ -85,8 +85,8 @@ Sizes
    * - lshift M1
      - pfet_01v8_lvt
      - 45 / 0.55
-     - wide for gm at 35 uA, length for gain of at least 0.95 at ff_hot
-   * - lshift M2 to M8
+     - wide for gm, length for gain of at least 0.95 at ff_hot
+   * - lshift M2 to M10
      - pfet_01v8
      - 2 / 0.5 each
      - copies of the bias diode, short to keep the gate-drain coupling into VBP small
@@ -202,6 +202,11 @@ Design failures
    * - Gain of 0.93 at tt with a 0.35 um follower
      - follower output conductance at minimum length
      - follower length raised to 0.55 um
+   * - Settling of 6.79 ns against a 6.90 ns p4 at ff_hot in the correlator, with the Y switch
+       widened to 96 um and 40 uA of bias
+     - the Y switch adds its junction and overlap capacitance to OUT, and the follower's gm is
+       lowest at ff_hot
+     - nine mirror units (45 uA), which gave 6.04 ns
    * - Settling of 12 ns at ss_cold with 1 pF on VBP and 4 um / 1 um mirror units
      - a 0.3 V step on OUT moves VBP by about 0.5 mV through the current source
        gate-drain capacitance, and VBP recovers only through the diode's 1/gm

@@ -76,7 +76,8 @@ Measured figures
 ----------------
 
 All figures are from the testbench ``benches/slicer.sp`` on the schematic netlist. The testbench
-drives each input from an ideal source through 10 kohm with 13.6 pF to ground, shorts INP to INN
+drives each input from an ideal source through 10 kohm with 14.5 pF to ground, as the load
+capacitors of the core do, shorts INP to INN
 for 100 ns after each strobe, strobes every 1.984 us with a 1.5 ns CK pulse with 100 ps edges, and
 loads DOUT with a sky130_fd_sc_hd__buf_2 input and 10 fF. It strobes +5, -5, +1 and -5 mV in
 alternating order at common modes 0.25 V, 0.4 V and 0.55 V, then -8 mV to +8 mV in 1 mV steps at
@@ -93,7 +94,21 @@ power_uw at one decision per bit    0.65       0.37       1.47       slicer, sch
 idle_na, supply current, CK low     1.9        0.8        318        slicer, schematic
 offset_mv, trip point               -0.5       0.5        -0.5       slicer, schematic
 offset sigma (mV), 20 samples       2.7        2.9        2.8        mismatch estimate
+kick_mv, differential               0.35                             slicer, schematic
+kick_cm_mv, common mode             12.1                             slicer, schematic
 =================================== ========== ========== ========== ===================
+
+The figures at ss_cold and ff_hot were taken with 13.6 pF on each input, before the kick
+measurement was added. The kick is read on every strobe from 50 ps before CK rises to 1.6 ns
+after, as the largest change of the differential (kick_mv) and of the common-mode (kick_cm_mv)
+input voltage. The StrongARM's tail step moves both inputs by about 12 mV at tt, and the two
+sides differ by 0.35 mV on the matched schematic. With the 10 kohm sources open for that short
+time, the inputs see the load capacitors alone, as in the correlator.
+
+Mismatch changes the split of the kick between the sides. The row on it runs 30 seeded samples at
+tt and holds every sample to 4 mV. The kick lands on the inputs while the latch decides, so at worst
+it acts as added offset, and 4 mV is what the 5 mV offset sigma budget leaves beside the measured
+2.9 mV (root sum of squares).
 
 The energy per decision includes the leakage over one bit period. At ff_hot that leakage is
 about 1.2 pJ of the 2.9 pJ, mostly through the off tail switch and the off PMOS devices of the
