@@ -116,7 +116,29 @@ two chips.
 The first two columns were read at 50 mV. The 6 um Y switch column is the same circuit at 100 mV,
 where g differs from the 50 mV reading by under 1%.
 
-@@RELATION@@
+The relation in the plan takes the charge lost in p3 as (1 + G) Cs Cy / (Cs + Cy). In p3 the X
+nodes are shorted while Y floats, so Y follows X by Cs / (Cs + Cy), and the charge left on the X
+plate of Cs is Cs ((1 + G) Cs + G Cy) / (Cs + Cy) times u / 2. The loss is therefore only
+Cs Cy / (Cs + Cy), and
+
+    g = ((1 + G) Cs - Cs Cy / (Cs + Cy) - Cin) / D
+
+Two runs of ``charge`` at tt with the Y switches replaced by ideal 300 ohm switches check this. With
+Y carrying only its 2.7 fF bottom-plate estimate, g is 0.02460. With 60 fF added on each Y node, g
+is 0.02160, 12.2% lower, which the corrected relation predicts (12.2%), while the plan's form
+predicts 24%. With G = 0.958, Cin = 4.2 fF (testbench lshift at tt), Cs = 190 fF and D = 14.64 pF
+(CL, the ADC's 100 fF, wiring and the 26 fF that the measured a gives), the corrected relation
+gives 0.02494 for the ideal switch, 1.4% above the transistors. That remainder is of the order of
+the input settling through 500 ohm and is not resolved further.
+
+With the real switch, Y also carries the junction and overlap capacitance of the 96 um PMOS and
+the 4 um NMOS, of the order of 60 fF by the kit's junction parameters, which alone would lower g by
+about 12%. The measured g (0.0248) is instead 0.8% above the ideal switch. When pe opens, part of
+the switch's channel charge lands on the floating Y, and that charge follows the sampled Y level,
+which carries the signal (-G u / 2 on the positive side), so it acts as added gain and nearly
+cancels the capacitive loss at tt. The model takes a and g from the transistors and carries both
+effects. The injected charge follows the switch's overdrive, which is not linear in Y and vanishes
+where the switch is near cut-off, so it is one of the candidates for the bend at ss_cold.
 
 Bottom-plate and shifter settling
 ---------------------------------
@@ -220,8 +242,9 @@ and the rising step in 7.3 ns. That device needs its own leaf cell and is not in
 Measured figures
 ----------------
 
-Every figure below comes from the schematic netlist, in the CI run of ``signoff run`` on a clean
-clone.
+Every figure below comes from the schematic netlist, one testbench at one corner at a time with
+``signoff sim``, with xtrtol 7 as the whole-circuit decks set it. The budget column gives the plan's
+budget and, where it differs, the specification's limit.
 
 .. list-table:: Whole circuit, schematic
    :header-rows: 1
@@ -230,72 +253,160 @@ clone.
      - tt
      - ss_cold
      - ff_hot
+     - budget
      - testbench
    * - ceiling R
-     - 10.27
-     - 13.01
-     - 12.36
+     - 13.69
+     - 16.56
+     - 12.53
+     - at least 8
      - charge
    * - weighting a^126
+     - 0.796
+     - 0.826
      - 0.780
-     - 0.808
-     - 0.783
+     - at least 0.75 at tt, 0.70
      - charge
    * - gain R (1 - a^127)
-     - 2.28
-     - 2.52
-     - 2.70
+     - 2.82
+     - 2.89
+     - 2.77
+     - 2 to 4
      - charge
    * - shifter gain G in place
-     - 0.963
-     - 0.978
-     - 0.955
+     - 0.959
+     - 0.972
+     - 0.958
+     -
      - charge
-   * - matched output at 25 mV, bits 1 and 2 (mV)
-     - 56.8, -56.6
-     - 62.7, -62.2
-     - 67.5, -67.5
+   * - Y error, worst (mV)
+     - 0.400
+     - 0.174
+     - 0.454
+     - at most 0.5
+     - charge
+   * - settling margin (ns)
+     - 1.49
+     - -3.99
+     - 0.85
+     - at least 0.5
+     - settling
+   * - sign errors at 25 mV (of 2 bits)
+     - 0
+     - 0
+     - 0
+     - 0
      - correlate
-   * - matched output at 10 mV, bits 1 and 2 (mV)
-     - 22.6, -22.5
-     - 25.2, -24.9
-     - 27.0, -27.0
+   * - matched output at 25 mV, bits 1 and 2 (mV)
+     - 70.45, -70.43
+     - 72.06, -71.60
+     - 69.34, -69.33
+     -
+     - correlate
+   * - sign errors at 10 mV (of 2 bits)
+     - 0
+     - 0
+     - 0
+     - 0
      - sign10
+   * - matched output at 10 mV, bits 1 and 2 (mV)
+     - 28.18, -28.17
+     - 28.85, -28.70
+     - 27.73, -27.73
+     -
+     - sign10
+   * - zero-input residual (mV)
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - at most 5
+     - residual
    * - deviation from best-fit line (% of full scale)
-     - 0.79
-     - 1.73
-     - 0.06
+     - 0.03
+     - 1.99
+     - 0.04
+     - 1 (limit 2)
      - linearity
    * - full scale at 100 mV (mV)
-     - 232
-     - 233
-     - 270
+     - 281.5
+     - 270.4
+     - 277.4
+     -
      - linearity
    * - shifted-code output (% of matched)
-     - 3.93
+     - 4.07
      -
      -
+     - 4.5 (limit 5)
      - shifted
    * - supply ripple error (mV)
-     - 0.20
-     - 1.14
-     - 0.03
+     - 0.05
+     - 2.53
+     - 0.14
+     - 1.5 (limit 3)
      - supply
-   * - residual sigma, 30 samples (mV)
-     - 0.64
-     -
-     -
-     - residual
    * - VDDA power (uW)
-     - 247
-     - 201
-     - 307
+     - 310
+     - 254
+     - 381
+     - 290 (limit 800, stretch 350 at tt)
      - correlate
+   * - residual sigma, 30 samples (mV)
+     - @@SIGMA@@
+     -
+     -
+     - 2.5 (limit 4)
+     - residual
 
 The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
-identical. Over the nine linearity inputs the output expands slightly at tt (the step per 25 mV
-grows from 56.5 mV to 59.9 mV) and compresses at ss_cold (from 61.9 mV to 54.1 mV), which sets the
-larger deviation there.
+identical. Its spread comes from mismatch alone, which the 30-sample row measures. The power at
+ss_cold and ff_hot is given for reference, since the row holds it at tt. The shifters now take
+2 x 45 uA, so the power at tt is 310 uW against the plan's 290 uW.
+
+Linearity at ss_cold
+--------------------
+
+With the wider Y switch the deviation fell from 0.79% to 0.03% at tt, and is 0.04% at ff_hot. At
+ss_cold it is 1.99%, under the 2% limit and above the plan's 1% budget. The step per 25 mV at
+ss_cold (testbench linearity) is 71.3 mV next to zero and falls to 69.9 mV between -75 mV and
+-100 mV and to 63.1 mV between 75 mV and 100 mV, so the transfer compresses at full scale, more
+on the positive side. The circuit and its phases are mirror-symmetric between the halves, so the
+difference between the two sides is not explained by the mechanism below. It was not traced
+further, and the run at the default truncation tolerance, which would show a numerical part, was
+made at tt only.
+
+The shifter's headroom is not the cause. With the outputs at 0.55 V and 0.25 V (settling testbench,
+ss_cold, 100 mV input), the current source keeps 350 mV of VSD (testbench lshift: 331 mV at 0.57 V)
+and the follower's VGS is 0.72 V at the high output and 0.73 V at the low one. What changes at full
+scale is settling. On the high side (read with the 0.42 um NMOS in the Y switch, which is off at
+ss_cold), at the moment p4 opens, X is still 2.7 mV below the output and
+the shifter output and Y are 3.7 mV and 4.0 mV from their final levels, after a 200 mV step. On the
+low side Y creeps, because the Y switch barely conducts near 0.95 V (see Bottom-plate and shifter
+settling). Each chip then hands over less than its full charge, and less the further the output is
+from VCM, which is a compression. A second candidate is the charge that the Y switch injects when pe
+opens, which follows the switch's overdrive and vanishes where it is near cut-off (see Chip
+transfer).
+
+.. list-table:: Linearity attempts, schematic, testbench linearity at ss_cold
+   :header-rows: 1
+
+   * - design
+     - deviation (%)
+     - full scale (mV)
+   * - first circuit: Y switch 0.42 um / 6 um, 35 uA
+     - 1.73
+     - 233
+   * - Y switch 4 um / 96 um, 45 uA (present design)
+     - 1.99
+     - 270.4
+   * - present design with the shifter input switches xs9 and xs10 at 2 um
+     - 1.78
+     - 268.8
+
+The wider input switches shorten the high-side settling (10.1 ns to 7.6 ns) and take 0.2% off the
+deviation, and they are not in the design, because the low side is unchanged and they add to Cin.
+The step that remains is a Y switch that conducts near 0.95 V at ss_cold, such as a pfet_01v8_lvt in
+its own well with the body on the shifter side, which settled the low side in 2.4 ns in a trial.
 
 Recorded runs outside CI
 ------------------------
@@ -374,6 +485,22 @@ Design failures
        nodes, above the 20 fF budget
      - minimum PMOS where the node stays below 0.6 V, 2 um input switches, a 1 um p3 switch and
        14.5 pF loads, which gave 0.780 and 10.27
+   * - Y 8 mV to 9 mV from the shifter output when pe and p4 opened (tt and ss_cold, 100 mV), g
+       17% below the relation
+     - the 6 um PMOS of the Y switch, with its well at VDDA, has little overdrive at 0.9 V to
+       1.2 V, and the NMOS is nearly off there
+     - PMOS widened to 96 um (0.17 mV at ss_cold, 0.40 mV at tt)
+   * - Y 0.59 mV from the shifter output when pe opened at ff_hot with the 96 um PMOS
+     - Y sits near 0.7 V in sampling at ff_hot, where the PMOS is off and the 0.42 um NMOS
+       carries the current
+     - NMOS widened to 4 um (0.45 mV)
+   * - shifter settling of 10 ns in a 6.15 ns p4 at ss_cold, full-scale outputs
+     - the Y switch barely conducts near 0.95 V, and the shifter input switch passes 0.55 V on
+       its NMOS alone while the floating input has been kicked through the follower
+     - open, see Bottom-plate and shifter settling
+   * - the relation overstated the loss to the floating Y node by a factor 1 + G
+     - Y follows X in p3 through Cs, so only Cs Cy / (Cs + Cy) of charge is lost
+     - relation corrected, checked with ideal switches and 60 fF added on Y
    * - the first testbenches read no output
      - ngspice's meas inside .control does not take v(voutp,voutn)
      - the difference is formed with let and measured as a vector

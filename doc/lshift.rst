@@ -132,58 +132,57 @@ within 0.1% of its final step. All figures below are from the schematic.
      - 0.955
      - at least 0.95
    * - cin_ff
-     - 4.18
-     - 3.42
-     - 4.89
+     - 4.41
+     - 3.62
+     - 5.17
      - at most 6
    * - settle_ns
-     - 5.53
-     - 4.94
-     - 5.99
-     - at most 5.0 at ss_cold
+     - 4.59
+     - 4.04
+     - 5.06
+     -
    * - settle_up_ns
-     - 5.53
-     - 4.94
-     - 5.99
+     - 4.59
+     - 4.04
+     - 5.06
      -
    * - settle_down_ns
-     - 3.89
-     - 3.09
-     - 4.52
+     - 3.32
+     - 2.59
+     - 3.93
      -
    * - vgs_mv (IN at 0.4 V)
-     - 511
-     - 709
-     - 333
+     - 532
+     - 726
+     - 357
      -
    * - vgs_hi_mv (IN at 0.57 V)
-     - 504
-     - 702
-     - 326
+     - 525
+     - 719
+     - 350
      -
    * - vsd_cs_mv (IN at 0.57 V)
-     - 726
-     - 348
-     - 1084
+     - 705
+     - 331
+     - 1060
      - at least 150
    * - ishift_ua
-     - 34.3
-     - 32.8
-     - 35.7
-     - 35 at tt
+     - 44.1
+     - 42.1
+     - 45.8
+     - 45 at tt
    * - power_uw
-     - 133
-     - 114
-     - 151
+     - 168
+     - 144
+     - 191
      -
 
 The rising step is the slow one. The follower turns off and the current source
-slews OUT, then the follower settles with a time constant of about C/gm. The
-5 ns limit holds at ss_cold, where p4 is shortest. At tt and ff_hot the rising
-step needs 5.5 ns and 6.0 ns, because the follower runs closer to strong inversion
-there (higher temperature, higher mobility) and its gm at 35 uA is lower.
+slews OUT, then the follower settles with a time constant of about C/gm. In the
+correlator the shifter drives Cs through the Y switch, and its settling against
+p4 is held by the settling testbench of the core at every corner.
 
-The mirror gives 32.8 uA at ss_cold and 35.7 uA at ff_hot. The diode's
+The mirror gives 42.1 uA at ss_cold and 45.8 uA at ff_hot. The diode's
 source-drain voltage (its VSG, 1.3 V at ss_cold) differs from that of the
 current source, and the 0.5 um units have finite output resistance.
 
