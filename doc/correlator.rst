@@ -226,6 +226,14 @@ The wider switch loads the shifter, and at ff_hot, where the shifter is slowest,
 took 6.79 ns of a 6.90 ns p4 with 40 uA of shifter bias. At 45 uA (nine mirror units) it takes
 6.04 ns, a margin of 0.85 ns. Shifter bias was raised for that reason, from 35 uA.
 
+The two 96 um PMOS gates put roughly 0.3 pF on peb (gate area and overlap, estimated). In the whole
+circuit (testbench charge, waveforms read around one clock edge) peb rises in 0.35 ns at tt and
+0.47 ns at ss_cold from 10% to 90%, and p1 falls through half supply 0.18 ns (tt) and 0.11 ns
+(ss_cold) after peb rises through it. The Y switch's PMOS turns off early in that edge, once peb
+exceeds Y less its threshold, while the input switch's NMOS opens late in the fall of p1, so the
+bottom plate still opens first, by about 0.25 ns at ss_cold. The clock generator's testbench loads
+peb with 25 fF and does not show this.
+
 At ss_cold the margin is missed on both sides, and the settling testbench shows two causes. On the
 low side the output is at 0.25 V and Y near 0.95 V, where the NMOS of the Y switch has 0.67 V of
 gate drive and the pfet_01v8, with its well at VDDA, is barely on, so Y creeps towards the shifter
@@ -379,9 +387,8 @@ The shifter's headroom is not the cause. With the outputs at 0.55 V and 0.25 V (
 ss_cold, 100 mV input), the current source keeps 350 mV of VSD (testbench lshift: 331 mV at 0.57 V)
 and the follower's VGS is 0.72 V at the high output and 0.73 V at the low one. What changes at full
 scale is settling. On the high side (read with the 0.42 um NMOS in the Y switch, which is off at
-ss_cold), at the moment p4 opens, X is still 2.7 mV below the output and
-the shifter output and Y are 3.7 mV and 4.0 mV from their final levels, after a 200 mV step. On the
-low side Y creeps, because the Y switch barely conducts near 0.95 V (see Bottom-plate and shifter
+ss_cold), at the moment p4 opens, X is still 2.7 mV below the output and the shifter output and
+Y are 3.7 mV and 4.0 mV from their final levels, after a 200 mV step. On the low side Y creeps, because the Y switch barely conducts near 0.95 V (see Bottom-plate and shifter
 settling). Each chip then hands over less than its full charge, and less the further the output is
 from VCM, which is a compression. A second candidate is the charge that the Y switch injects when pe
 opens, which follows the switch's overdrive and vanishes where it is near cut-off (see Chip
