@@ -1,10 +1,10 @@
 # device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
-    xs9  {0.42 0.42} xs11 {0.42 24}  xs13 {1 0.42}   xs14 {8 2}
+    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {8 2}
     xs16 {24 4}
 }
-set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 7}
+set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 9}
 set finger_max 15.0
 set cs_unit 6.74
 set cl_unit 29.95
