@@ -226,6 +226,25 @@ proc measure_hold {values} {
     report droop_uv [expr {1e6 * $droop}]
 }
 
+# a, g and the figures that follow from them, over 40 chips
+proc measure_transfer {values} {
+    set outputs {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend outputs [value $values chip$k]
+    }
+    lassign [chip_recursion $outputs] a b
+    set g [expr {$b / [value $values input_v]}]
+    if {$a >= 1} {
+        error "chip weight a = $a does not decay"
+    }
+    set ceiling [expr {$g / (1 - $a)}]
+    report a $a
+    report g $g
+    report ceiling_r $ceiling
+    report weight_126 [expr {pow($a, 126)}]
+    report gain [expr {$ceiling * (1 - pow($a, 127))}]
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         error "usage: measure.tcl BENCH \[RUNLOG\]"
@@ -273,22 +292,11 @@ proc main {arguments} {
         powerup {
             report right_from_bit [right_from [measure_sign $values 10110010]]
         }
+        core_charge {
+            measure_transfer $values
+        }
         charge {
-            set outputs {}
-            for {set k 0} {$k < 40} {incr k} {
-                lappend outputs [value $values chip$k]
-            }
-            lassign [chip_recursion $outputs] a b
-            set g [expr {$b / [value $values input_v]}]
-            if {$a >= 1} {
-                error "chip weight a = $a does not decay"
-            }
-            set ceiling [expr {$g / (1 - $a)}]
-            report a $a
-            report g $g
-            report ceiling_r $ceiling
-            report weight_126 [expr {pow($a, 126)}]
-            report gain [expr {$ceiling * (1 - pow($a, 127))}]
+            measure_transfer $values
 
             set sample_names [names_with_prefix $values y_sample_]
             set p4_names [names_with_prefix $values y_p4_]

@@ -1,13 +1,15 @@
 # device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
-    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {8 2}
-    xs16 {24 4}
+    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {16 4}
+    xs16 {48 8}
 }
-set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 9}
+set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 14}
 set finger_max 15.0
-set cs_unit 6.74
+set cs_unit 9.6
 set cl_unit 29.95
+set cl_columns 8
+set cl_rows 4
 
 set out build/layout
 file mkdir $out
@@ -119,10 +121,11 @@ proc reach {net x y} {global reach; dict lappend reach $net [list $x $y]}
 proc n_gate {net x y} {global n_gates; dict lappend n_gates $net [list $x $y]}
 proc p_gate {net x y} {global p_gates; dict lappend p_gates $net [list $x $y]}
 
-# a wide device is split into parallel fingers of at most finger_max, each in its own column
+# a wide device is split into equal parallel fingers of at most finger_max, each in its own column
 proc fingers {w} {
     global finger_max
     if {$w == 0} {return {0 0}}
+    set w [expr {double($w)}]
     set count [expr {int(ceil($w / $finger_max - 1e-6))}]
     return [list $count [expr {round($w / $count / 0.01) * 0.01}]]
 }
@@ -360,8 +363,9 @@ foreach pass {plan draw} {
         via3 $x [dict get $track_y $net]
         dict set extra $net $x
     }
-    # y risers end under their own lines
-    foreach {net x line} [list yp -7.5 $yp_line yn 7.5 $yn_line] {
+    # y risers end under their own lines, between the top-plate tabs of the inner and outer units
+    set y_riser [expr {$cs_pitch / 2.0 + 2.5}]
+    foreach {net x line} [list yp [expr {-$y_riser}] $yp_line yn $y_riser $yn_line] {
         vwire metal4 $x [dict get $track_y $net] $line 0.4
         via3 $x [dict get $track_y $net]
         via3 $x $line
@@ -395,19 +399,21 @@ foreach pass {plan draw} {
     }
     set phase_top [expr {$p_high + [llength $phases_p] * 1.0}]
 
-    # load capacitors: 4 x 4 units, A B A B rows alternating, in a ring of dummies.
+    # load capacitors: A B A B rows alternating, in a ring of dummies.
     # A tops leave downwards and B tops upwards on metal4, to metal5 lines in the row gaps.
     set s $cl_unit
     set cl_px [expr {$s + 3.0}]
     set cl_py [expr {$s + 6.0}]
+    set last_row [expr {$cl_rows + 1}]
+    set last_column [expr {$cl_columns + 1}]
     set cl_y0 [expr {$phase_top + 8.0 + $s / 2.0}]
-    set cl_left [expr {-2.5 * $cl_px - $s / 2.0 - 0.93}]
-    for {set i 0} {$i < 6} {incr i} {
+    set cl_left [expr {-$last_column / 2.0 * $cl_px - $s / 2.0 - 0.93}]
+    for {set i 0} {$i <= $last_row} {incr i} {
         set y [expr {$cl_y0 + $i * $cl_py}]
-        for {set j 0} {$j < 6} {incr j} {
-            set x [expr {($j - 2.5) * $cl_px}]
+        for {set j 0} {$j <= $last_column} {incr j} {
+            set x [expr {($j - $last_column / 2.0) * $cl_px}]
             mim cl_${i}_$j $s $x $y
-            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+            if {$i == 0 || $i == $last_row || $j == 0 || $j == $last_column} {
                 mim_short $s $x $y
             } elseif {($i + $j) % 2 == 0} {
                 set tab [expr {$x - 7.0}]
@@ -424,14 +430,14 @@ foreach pass {plan draw} {
             }
         }
     }
-    rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + 5 * $cl_py + $s / 2.0 + 0.2}]
+    rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + $last_row * $cl_py + $s / 2.0 + 0.2}]
     set trunk [expr {min($cl_left, -$outer) - 3.0}]
-    for {set i 1} {$i <= 4} {incr i} {
+    for {set i 1} {$i <= $cl_rows} {incr i} {
         set y [expr {$cl_y0 + $i * $cl_py}]
         hwire metal5 [expr {$y - $cl_py / 2.0 - 1.6}] [expr {$trunk - 1.5}] [expr {[lindex [dict get $cl_a $i] end] + 0.8}] 1.6
         hwire metal5 [expr {$y + $cl_py / 2.0 + 1.6}] [expr {[lindex [dict get $cl_b $i] 0] - 0.8}] [expr {-$trunk + 1.5}] 1.6
     }
-    set trunk_top [expr {$cl_y0 + 4.5 * $cl_py + 2.4}]
+    set trunk_top [expr {$cl_y0 + ($cl_rows + 0.5) * $cl_py + 2.4}]
     foreach {net x} [list VOUTP $trunk VOUTN [expr {-$trunk}]] {
         set ty [dict get $track_y $net]
         vwire metal5 $x $ty $trunk_top 3.0

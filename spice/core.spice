@@ -32,20 +32,24 @@ xs12 yn ln pe peb VDDA VSSA tgate wn=4 wp=96
 xs13 xp xn p3 p3b VDDA VSSA tgate wn=1 wp=0.42
 
 * output reset
-* the cross switch sets ron cl / 2 near 0.5 ns at ss, the common mode follows slower
-xs14 VOUTP VCM pr prb VDDA VSSA tgate wn=8 wp=2
-xs15 VOUTN VCM pr prb VDDA VSSA tgate wn=8 wp=2
-xs16 VOUTP VOUTN pr prb VDDA VSSA tgate wn=24 wp=4
+* the cross switch sets ron cl / 2 near 0.5 ns at ss for the 29 pf loads, the common mode
+* follows slower
+xs14 VOUTP VCM pr prb VDDA VSSA tgate wn=16 wp=4
+xs15 VOUTN VCM pr prb VDDA VSSA tgate wn=16 wp=4
+xs16 VOUTP VOUTN pr prb VDDA VSSA tgate wn=48 wp=8
 
 * sampling capacitors, bottom plate (c1) on y
-* two 6.74 um units a side give the former 9.6 um square (190 fF) and sit in a row A B B A
-xcsp1 xp yp sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
-xcsp2 xp yp sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
-xcsn1 xn yn sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
-xcsn2 xn yn sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74 mult=1
+* two 9.6 um units a side (380 fF) in a row A B B A. the drawn wiring leaks about 40 fF a
+* chip from x and the shifter inputs, and cs twice the first 190 fF keeps the ceiling g / (1 - a)
+* above 8 against it
+xcsp1 xp yp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
+xcsp2 xp yp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
+xcsn1 xn yn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
+xcsn2 xn yn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
 
-* load capacitors, eight 1.82 pF units a side for 14.5 pF
-* eight rather than nine, so the two sides share one centroid in a 4 x 4 array
+* load capacitors, sixteen 1.82 pF units a side for 29 pF
+* the leak sets 1 - a, so cl is doubled with cs to hold the chip weighting a^126 above 0.75.
+* sixteen a side fill an 8 x 4 array with one centroid
 xclp1 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp2 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp3 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
@@ -54,6 +58,14 @@ xclp5 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp6 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp7 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp8 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp9 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp10 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp11 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp12 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp13 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp14 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp15 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp16 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln1 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln2 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln3 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
@@ -62,6 +74,14 @@ xcln5 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln6 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln7 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln8 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln9 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln10 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln11 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln12 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln13 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln14 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln15 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln16 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 
 * level shifters, each driven from the other side in sampling
 xlsp sp lp VBP VDDA VSSA lshift

@@ -127,6 +127,26 @@ test main-supply {the supply figures keep the sign of each timing} {
     set output
 } "err_mv = 2.1\nerr_rise_mv = 1.2\nerr_late_mv = -2.1\n"
 
+test main-core-charge {the core alone gives its transfer without the y readings} {
+    set lines {"input_v = 0.05"}
+    set v 0.0
+    for {set k 0} {$k < 40} {incr k} {
+        set v [expr {0.998 * $v + 0.0013}]
+        lappend lines "chip$k = $v"
+    }
+    set log [write_log $lines]
+    set channel [open |[list [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] core_charge $log]]
+    set output [read $channel]
+    catch {close $channel}
+    regexp {ceiling_r = ([0-9.]+)} $output -> ceiling
+    format %.1f $ceiling
+} 13.0
+
+test main-core-charge-short {a run that stops before the 40th chip fails} {
+    set log [write_log {"input_v = 0.05" "chip0 = 0.0013" "chip1 = 0.0026"}]
+    catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] core_charge $log}
+} 1
+
 test main-unknown {an unknown bench fails} {
     set log [write_log {"matched = 0.1"}]
     catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] nobench $log}
