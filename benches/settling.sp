@@ -35,7 +35,7 @@ von voutn_src 0 0.25
 rop voutp_src voutp 1
 ron voutn_src voutn 1
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
 
 .control
 set num_threads=1

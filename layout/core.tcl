@@ -1,15 +1,15 @@
 # device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
-    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {16 4}
-    xs16 {48 8}
+    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {18 4}
+    xs16 {54 9}
 }
 set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 14}
 set finger_max 15.0
 set cs_unit 9.6
 set cl_unit 29.95
-set cl_columns 8
-set cl_rows 4
+set cl_columns 6
+set cl_rows 6
 
 set out build/layout
 file mkdir $out

@@ -32,11 +32,11 @@ xs12 yn ln pe peb VDDA VSSA tgate wn=4 wp=96
 xs13 xp xn p3 p3b VDDA VSSA tgate wn=1 wp=0.42
 
 * output reset
-* the cross switch sets ron cl / 2 near 0.5 ns at ss for the 29 pf loads, the common mode
+* the cross switch sets ron cl / 2 near 0.5 ns at ss for the 32.8 pf loads, the common mode
 * follows slower
-xs14 VOUTP VCM pr prb VDDA VSSA tgate wn=16 wp=4
-xs15 VOUTN VCM pr prb VDDA VSSA tgate wn=16 wp=4
-xs16 VOUTP VOUTN pr prb VDDA VSSA tgate wn=48 wp=8
+xs14 VOUTP VCM pr prb VDDA VSSA tgate wn=18 wp=4
+xs15 VOUTN VCM pr prb VDDA VSSA tgate wn=18 wp=4
+xs16 VOUTP VOUTN pr prb VDDA VSSA tgate wn=54 wp=9
 
 * sampling capacitors, bottom plate (c1) on y
 * two 9.6 um units a side (380 fF) in a row A B B A. the drawn wiring leaks about 40 fF a
@@ -47,9 +47,10 @@ xcsp2 xp yp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
 xcsn1 xn yn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
 xcsn2 xn yn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 mult=1
 
-* load capacitors, sixteen 1.82 pF units a side for 29 pF
-* the leak sets 1 - a, so cl is doubled with cs to hold the chip weighting a^126 above 0.75.
-* sixteen a side fill an 8 x 4 array with one centroid
+* load capacitors, eighteen 1.82 pF units a side for 32.8 pF
+* the leak sets 1 - a, so cl grows with cs to hold the chip weighting a^126 near 0.78, where
+* the gain r (1 - a^127) keeps a margin above 2. eighteen a side fill a 6 x 6 array with one
+* centroid
 xclp1 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp2 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp3 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
@@ -66,6 +67,8 @@ xclp13 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp14 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp15 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xclp16 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp17 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xclp18 VOUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln1 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln2 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln3 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
@@ -82,6 +85,8 @@ xcln13 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln14 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln15 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 xcln16 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln17 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
+xcln18 VOUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 mult=1
 
 * level shifters, each driven from the other side in sampling
 xlsp sp lp VBP VDDA VSSA lshift
