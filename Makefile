@@ -1,4 +1,4 @@
-CELLS := tgate lshift bias clkgen slicer hold
+CELLS := tgate yswitch lshift bias clkgen slicer hold
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -31,7 +31,7 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep '^drc count' build/layout.log
 
-build/layout/core.spice: spice/core.spice build/xschem/tgate.spice build/xschem/lshift.spice
+build/layout/core.spice: spice/core.spice build/xschem/tgate.spice build/xschem/yswitch.spice build/xschem/lshift.spice
 	mkdir -p build/layout
 	cat $^ > $@
 

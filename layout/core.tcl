@@ -1,7 +1,7 @@
 # device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
-    xs9  {0.42 0.42} xs11 {4 96}  xs13 {1 0.42}   xs14 {18 4}
+    xs9  {0.42 0.42} xs11 {4 48}  xs13 {1 0.42}   xs14 {18 4}
     xs16 {54 9}
 }
 set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 14}
@@ -146,14 +146,21 @@ proc lower {name type x left right phase w} {
 }
 
 # upper row: stands on the channel, gate up to the upper phases, body tap down
-proc upper {name x left right phase w l} {
+proc upper {name x left right phase w l {type pfet_01v8} {well VDDA}} {
     global p_bottom p_high
-    set p [mos $name pfet_01v8 $w $l $x [expr {$p_bottom + (0.18 + $w / 2.0 + 0.56)}] top]
+    set p [mos $name $type $w $l $x [expr {$p_bottom + (0.18 + $w / 2.0 + 0.56)}] top]
     lassign [sd_pads $p] xl xr y
     reach $left $xl $y
     reach $right $xr $y
-    via1 $x [dict get $p body]
-    reach VDDA $x [dict get $p body]
+    if {$well eq "VDDA"} {
+        via1 $x [dict get $p body]
+        reach VDDA $x [dict get $p body]
+    } else {
+        # own well, tied by metal1 to the pad of its net
+        set tie [expr {$well eq $left ? $xl : $xr}]
+        vwire metal1 $tie $y [dict get $p body] 0.3
+        hwire metal1 [dict get $p body] $tie $x 0.23
+    }
     p_gate $phase $x [dict get $p gate]
     set p_high [expr {max($p_high, [dict get $p outer])}]
 }
@@ -172,13 +179,15 @@ proc place_pair {name edge direction other shared phase wn wp} {
     return [expr {$outer + $direction * 1.475}]
 }
 
-proc place_split {name x direction left right phase wn wp} {
+proc place_split {name x direction left right phase wn wp {well VDDA}} {
     global pitch
     lassign [fingers $wn] count_n wn
     lassign [fingers $wp] count_p wp
+    set type [expr {$well eq "VDDA" ? "pfet_01v8" : "pfet_01v8_lvt"}]
+    set l [expr {$well eq "VDDA" ? 0.15 : 0.35}]
     for {set k 0} {$k < max($count_n, $count_p)} {incr k} {
         if {$k < $count_n} {lower ${name}${k}_n nfet_01v8 $x $left $right $phase $wn}
-        if {$k < $count_p} {upper ${name}${k}_p $x $left $right ${phase}b $wp 0.15}
+        if {$k < $count_p} {upper ${name}${k}_p $x $left $right ${phase}b $wp $l $type $well}
         set x [expr {$x + $direction * $pitch}]
     }
     return $x
@@ -293,8 +302,10 @@ foreach pass {plan draw} {
             set x_left [place_pair ${name}l $x_left -1 $first $second $phase $wn $wp]
             set x_right [place_pair [dict get $mirror $name]r $x_right 1 [mirror_net $first] [mirror_net $second] $phase $wn $wp]
         } else {
-            set x_left [place_split ${name}l $x_left -1 $first $second $phase $wn $wp]
-            set x_right [place_split [dict get $mirror $name]r $x_right 1 [mirror_net $second] [mirror_net $first] $phase $wn $wp]
+            # the y switches' pfets stand in wells of their own on the shifter side
+            set well [expr {$name eq "xs11" ? $first : "VDDA"}]
+            set x_left [place_split ${name}l $x_left -1 $first $second $phase $wn $wp $well]
+            set x_right [place_split [dict get $mirror $name]r $x_right 1 [mirror_net $second] [mirror_net $first] $phase $wn $wp [mirror_net $well]]
         }
     }
     follower p $followers -1

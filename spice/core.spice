@@ -22,11 +22,10 @@ xs9 sp VOUTP p4 p4b VDDA VSSA tgate wn=0.42 wp=0.42
 xs10 sn VOUTN p4 p4b VDDA VSSA tgate wn=0.42 wp=0.42
 
 * bottom-plate switches
-* y sits at 0.7 V to 1.25 V, where both devices lose 0.3 V or more to body effect.
-* the 96 um pmos settles y within 0.5 mV of the shifter at ss_cold and tt (6 um left
-* 9 mV), and the 4 um nmos does it at ff_hot, where y is lowest
-xs11 yp lp pe peb VDDA VSSA tgate wn=4 wp=96
-xs12 yn ln pe peb VDDA VSSA tgate wn=4 wp=96
+* y sits at 0.7 V to 1.25 V. the yswitch cell's low-threshold pfet has its well on the shifter
+* side and conducts near 0.95 V at ss_cold, where a pfet with its well at VDDA barely does
+xs11 yp lp pe peb VSSA yswitch
+xs12 yn ln pe peb VSSA yswitch
 
 * charge-error cancellation, small since it only equalises cx
 xs13 xp xn p3 p3b VDDA VSSA tgate wn=1 wp=0.42
