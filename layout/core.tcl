@@ -4,7 +4,7 @@ set size {
     xs9  {0.42 0.42} xs11 {4 48}  xs13 {1 0.42}   xs14 {18 4}
     xs16 {54 9}
 }
-set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 14}
+set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 9}
 set finger_max 15.0
 set cs_unit 9.6
 set cl_unit 29.95

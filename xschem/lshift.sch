@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 180 -230 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 180 -170 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-T {bias diode unit, 14 for 70 ua, settles the 380 ff sampling capacitor through the y switch in p4, short for low cgd} 120 -150 0 0 0.2 0.2 {}
+T {bias diode unit, 9 for 45 ua, settles the y switch load in p4 at ff_hot, short for low cgd} 120 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l15 sig_type=std_logic lab=OUT}
@@ -56,31 +56,6 @@ C {devices/lab_pin.sym} 1300 -230 0 1 {name=l42 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l43 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l44 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l45 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -200 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -230 0 1 {name=l46 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1440 -170 0 1 {name=l47 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1400 -200 0 0 {name=l48 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1440 -200 0 1 {name=l49 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -200 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -230 0 1 {name=l50 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1580 -170 0 1 {name=l51 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1540 -200 0 0 {name=l52 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1580 -200 0 1 {name=l53 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M13 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -230 0 1 {name=l54 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1720 -170 0 1 {name=l55 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1680 -200 0 0 {name=l56 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l57 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -200 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 -230 0 1 {name=l58 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1860 -170 0 1 {name=l59 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1820 -200 0 0 {name=l60 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1860 -200 0 1 {name=l61 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -200 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -230 0 1 {name=l62 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2000 -170 0 1 {name=l63 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1960 -200 0 0 {name=l64 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2000 -200 0 1 {name=l65 sig_type=std_logic lab=VDDA}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -400 -80 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=VBP}
