@@ -9,9 +9,8 @@ kit's own generators and draws the wiring as rectangles. ``make layout`` runs it
 writes ``build/layout/core.gds``, and ``make layout-png`` draws ``doc/core_layout.png`` from that
 GDS with KLayout. Every device size is set in the block of variables at the top of the script. A
 device wider than ``finger_max`` (15 um) is split into equal parallel fingers, each in its own
-column, so a change of a switch or shifter width is a one-line edit. The pfet width of the Y
-switches (xs11, xs12) was not settled when the core was drawn. It is drawn at 24 um, and the
-schematic was set to the same width.
+column, so a change of a switch or shifter width is a one-line edit. The finger width is computed
+in floating point, because Tcl divides two integers to an integer.
 
 .. figure:: core_layout.png
    :width: 500
@@ -19,7 +18,7 @@ schematic was set to the same width.
    The core as drawn by ``layout/core.tcl``, rendered by ``flow/layout_png.py``
    (``make layout-png``).
 
-The block is 223 um wide and 280 um tall (62,414 um^2). From the bottom up it holds:
+The block is 277 um wide and 356 um tall. From the bottom up it holds:
 
 * the lower phase channel (p1, p1b, p2, p2b, ps, psb, pe, p3, p3b, p4, p4b, pr) on metal2, with
   gate stubs on metal1;
@@ -32,8 +31,10 @@ The block is 223 um wide and 280 um tall (62,414 um^2). From the bottom up it ho
 * the load capacitor array, with the VOUTP and VOUTN trunks on metal5 at its left and right.
 
 Each device keeps the tap ring that the generator draws. The nfet rings and the follower drains
-go to VSSA, the only net that taps the substrate. The pfet rings go to VDDA, except that each
-follower finger has its well tied to its own source at the shifter output, as in the schematic.
+go to VSSA, the only net that taps the substrate. The pfet rings go to VDDA, except in two places
+where the schematic puts the body on a signal. Each follower finger has its well tied to its own
+source at the shifter output, and each finger of a Y-switch pfet (``pfet_01v8_lvt``, in the
+``yswitch`` cell) has its well tied by metal1 to its pad on the shifter output.
 The script plans the channel in a first pass: every net gets a slot, nets whose spans are 2 um
 apart share one, and the slots beside X and the shifter inputs stay free over their spans.
 
@@ -54,37 +55,38 @@ The mirror is broken in three places. The MIM units are all drawn the same way r
 bottom-plate contact on their right. The two X nets cross at the shifter input switches (xs7 takes
 xn to the left half, xs8 takes xp to the right) and at xs13, so they take two different slots. In
 the sampling row the line that joins the outer units (xp) is longer than the one that joins the
-inner units (xn). The extraction shows the result (see below): X differs by 1.3 fF between the
-halves, Y by 2.9 fF and the shifter inputs by 0.1 fF.
+inner units (xn). The extraction shows the result (see below): X differs by 1.9 fF between the
+halves, Y by 3.6 fF and the shifter inputs by less than 0.1 fF.
 
 Capacitor arrays
 ----------------
 
-Each sampling capacitor is two 6.74 um square units, drawn in one row as D A B B A D (A on xp,
-B on xn, D a dummy). Both sides have their centroid on the axis. The bottom plates (Y) leave the
-units on metal3 tabs to two metal2 lines below the row. The top plates (X) leave on metal4 tabs
-to two metal5 lines further down. X and Y reach these lines on metal4 risers from the channel,
-X at 1.5 um and Y at 7.5 um from the axis.
+Each sampling capacitor is two 9.6 um square units (190 fF each, 380 fF a side), drawn in one row
+as D A B B A D (A on xp, B on xn, D a dummy). Both sides have their centroid on the axis. The
+bottom plates (Y) leave the units on metal3 tabs to two metal2 lines below the row. The top plates
+(X) leave on metal4 tabs to two metal5 lines further down. X and Y reach these lines on metal4
+risers from the channel, X at 1.5 um from the axis and Y halfway between the top-plate tabs of the
+inner and outer units (9.05 um), where neither riser meets a tab. The row is 79 um wide, and the
+followers stand just outside it.
 
-Each load capacitor is eight 29.95 um square units (1.82 pF, 14.5 pF a side). The sixteen units
-form a 4 x 4 array in the pattern below, inside a ring of 20 dummy units of the same size:
+Each load capacitor is eighteen 29.95 um square units (1.82 pF, 32.8 pF a side). The 36 units
+form a 6 x 6 array in the pattern below, inside a ring of 28 dummy units of the same size:
 
-====  ====  ====  ====
-A     B     A     B
-B     A     B     A
-A     B     A     B
-B     A     B     A
-====  ====  ====  ====
+====  ====  ====  ====  ====  ====
+A     B     A     B     A     B
+B     A     B     A     B     A
+A     B     A     B     A     B
+B     A     B     A     B     A
+A     B     A     B     A     B
+B     A     B     A     B     A
+====  ====  ====  ====  ====  ====
 
 Both outputs have their centroid at the centre of the array, and the pattern maps onto itself
-when it is mirrored and A and B are exchanged. All bottom plates sit on one metal3 plate on VSSA.
-The A tops leave downwards and the B tops upwards on metal4, to metal5 lines in the gaps between
-rows, which end on the VOUTP trunk at the left and on the VOUTN trunk at the right. Every dummy has
-its top plate shorted to its bottom plate.
-
-The schematic was regrouped from nine units a side to eight for this array (``spice/core.spice``).
-The sampling capacitor was regrouped from one 9.6 um unit to two 6.74 um units. Both keep their
-capacitance within 0.3%.
+when it is mirrored and A and B are exchanged. The script takes the number of rows and columns
+as variables, and any even number of each keeps both properties. All bottom plates sit on one
+metal3 plate on VSSA. The A tops leave downwards and the B tops upwards on metal4, to metal5 lines
+in the gaps between rows, which end on the VOUTP trunk at the left and on the VOUTN trunk at the
+right. Every dummy has its top plate shorted to its bottom plate.
 
 Phase lines
 -----------
@@ -97,16 +99,17 @@ because those pfets stand in the lower row. No shield was needed.
 Verification
 ------------
 
-``signoff run signoff/core.toml -j 2`` checks the core alone. The results of the last run:
+``signoff run signoff/core.toml -j 4`` checks the core alone. The results of the last run:
 
 =============================  ==========================================================
 check                          result
 =============================  ==========================================================
 DRC, KLayout deck              0 errors
 DRC, Magic full rules          0 errors
-LVS (Magic and netgen)         match: 57 transistors and 42 MIM units against the schematic
+LVS (Magic and netgen)         match, 69 transistors (wide devices as fingers) and 70 MIM
+                               units in the extraction
 planted fault                  caught by LVS (``load_unit_crossed``, one A unit taken to VOUTN)
-chip-transfer ceiling          5.12 to 6.56 against at least 8 (open, see below)
+chip-transfer ceiling          9.24 to 11.45 against at least 8 (testbench core_charge)
 =============================  ==========================================================
 
 The extraction is capacitance only (``parasitics = "c"``). It gives the wiring capacitance below,
@@ -117,23 +120,25 @@ coupling from X to the Y plate of its own sampling capacitor, which adds to Cs.
 net      former      to VSSA   own plate  to other  largest couplings to other nets
          estimate
 =======  ==========  ========  =========  ========  =========================================
-xp       3 fF        11.2 fF   9.9 fF     8.7 fF    xn 2.8 fF, VDDA 1.9 fF
-xn       3 fF        10.0 fF   10.0 fF    8.6 fF    xp 2.8 fF, VDDA 1.9 fF
-yp       2.7 fF      10.0 fF   9.9 fF     20.7 fF   VDDA 8.9 fF, lp 5.2 fF
-yn       2.7 fF      7.8 fF    10.0 fF    19.8 fF   VDDA 8.9 fF, ln 5.2 fF
-sp       1.5 fF      6.4 fF               11.2 fF   lp 3.2 fF, VOUTN 2.2 fF, yp 2.1 fF
-sn       1.5 fF      6.4 fF               11.1 fF   ln 3.2 fF, VOUTN 2.4 fF, yn 2.1 fF
-lp       3 + 5 fF    45.4 fF              20.2 fF   VDDA 8.6 fF, yp 5.2 fF
-VOUTP    10 fF       782 fF               70.5 fF   VOUTN 48.6 fF, VCM 13.7 fF
-VOUTN    10 fF       785 fF               64.3 fF   VOUTP 48.6 fF, VCM 2.8 fF
+xp       3 fF        12.5 fF   18.4 fF    9.1 fF    xn 3.0 fF, VDDA 2.0 fF
+xn       3 fF        10.6 fF   18.6 fF    8.9 fF    xp 3.0 fF, VDDA 1.9 fF
+yp       2.7 fF      14.5 fF   18.4 fF    30.4 fF   lp 13.6 fF, VDDA 8.3 fF
+yn       2.7 fF      11.9 fF   18.6 fF    29.2 fF   ln 13.6 fF, VDDA 8.3 fF
+sp       1.5 fF      6.4 fF               11.2 fF   lp 3.2 fF, VOUTN 2.2 fF, yp 2.0 fF
+sn       1.5 fF      6.4 fF               11.2 fF   ln 3.2 fF, VOUTN 2.4 fF, yn 2.0 fF
+lp       3 + 5 fF    69.8 fF              31.4 fF   yp 13.6 fF, VDDA 8.3 fF
+ln       3 + 5 fF    69.8 fF              31.5 fF   yn 13.6 fF, VDDA 8.3 fF
+VOUTP    10 fF       1716 fF              156 fF    VOUTN 127 fF, VCM 17.9 fF
+VOUTN    10 fF       1720 fF              149 fF    VOUTP 127 fF, VCM 5.9 fF
 =======  ==========  ========  =========  ========  =========================================
 
-Most of the 45 fF on lp and ln is the junction of the follower wells, which are tied to the output
-and which the schematic does not model. Magic adds the overlap of each MIM unit's metal4 top plate
-on its metal3 bottom plate (84 aF/um^2) to the device. That accounts for most of the 782 fF on each
-output (5.4% of CL) and for the 10 fF across each sampling capacitor.
+Most of the 70 fF on lp and ln is the junction of the wells of the followers and of the Y-switch
+pfets, which are tied to the output and which the schematic does not model. Magic adds the overlap
+of each MIM unit's metal4 top plate on its metal3 bottom plate (84 aF/um^2) to the device. That
+accounts for most of the 1.7 pF on each output (5.3% of CL) and for the 18 fF across each sampling
+capacitor. The coupling of Y to lp and ln is the source and drain wiring of the Y switch itself.
 
-Inside the core the phase lines carry 3 fF (p3b) to 21 fF (prb) of wiring and VBP 44 fF. The top
+Inside the core the phase lines carry 3 fF (p3b) to 31 fF (peb) of wiring and VBP 59 fF. The top
 level still adds its own estimate of 15 fF on every phase line and 20 fF on VBP for the route from
 the clock generator and the bias cell.
 
@@ -142,43 +147,48 @@ Chip transfer
 
 The testbench ``core_charge`` drives the core alone, with every phase from a pulse source through
 50 ohm with 100 ps edges, the input at 50 mV through 500 ohm a side, VBP from the bias cell and
-100 fF on each output, and fits v[k+1] = a v[k] + g u over 40 chips like ``charge``.
+100 fF on each output, and fits v[k+1] = a v[k] + g u over 40 chips like ``charge``. Its own
+measurement (``measure.tcl core_charge``) leaves out the Y readings of ``charge``, which this
+testbench does not print.
 
-===============================  =========  =========  =========  ==========
-figure                           tt         ss_cold    ff_hot     netlist
-===============================  =========  =========  =========  ==========
-ceiling R = g / (1 - a)          15.85      18.03      15.81      schematic
-ceiling R = g / (1 - a)          5.24       6.56       5.12       extracted
-weighting a^126                  0.824      0.837      0.824      schematic
-weighting a^126                  0.604      0.647      0.597      extracted
-gain R (1 - a^127)               2.82       2.97       2.81       schematic
-gain R (1 - a^127)               2.09       2.33       2.07       extracted
-===============================  =========  =========  =========  ==========
+.. list-table:: Chip transfer of the core alone, testbench core_charge
+   :header-rows: 1
 
-The whole circuit (testbench ``charge``) gives a ceiling of 5.22 at tt, 6.60 at ss_cold and 5.26
-at ff_hot with the extracted core, and a weighting of 0.605, 0.649 and 0.604. At tt the gain is
-2.08. The schematic gives 15.20, 0.817 and 2.81 at tt. The deck
-that signoff writes for it (``cells.spice`` beside ``run.sp``) holds the extracted core and the
-schematics of the other blocks. The shifter gain read in place rises from 0.966 to 1.004.
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - netlist
+   * - ceiling R = g / (1 - a), first drawn core
+     - 5.77
+     - 6.63
+     - 5.14
+     - extracted
+   * - ceiling R = g / (1 - a), present core
+     - 9.86
+     - 11.45
+     - 9.24
+     - extracted
+   * - weighting a^126, present core
+     - 0.784
+     - 0.799
+     - 0.782
+     - extracted
+   * - gain R (1 - a^127), present core
+     - 2.14
+     - 2.31
+     - 2.03
+     - extracted
 
-The extracted core misses the ceiling (at least 8) and the weighting (at least 0.70) at every
-corner. From D (1 - a) = Cx + Cin + (1 - G) Cs, the extraction raises (1 - a) from 0.0015 to
-0.0040 at tt, about 36 fF more leakage a chip than the schematic. Removing the extracted
-capacitance of single nets from the tt netlist shows where it comes from. Without the wiring
-capacitance of X (19 fF a side, the coupling to its own plate kept) the ceiling rises from 5.2 to
-8.1, without that of the shifter inputs (18 fF a side) to 7.1, and without both to 12.2.
-The misses are listed in ``signoff/pending``.
+The first drawn core had 190 fF sampling and 14.5 pF load capacitors and a 96 um ``pfet_01v8``
+in the Y switch. The whole-circuit figures of the present core, and how the sizes were chosen,
+are in the correlator notes (section Drawn core).
 
-Other whole-circuit rows were run at tt alone. The testbench ``correlate`` decides both bits right
-with the extracted core, with matched outputs of 52.9 mV and -52.4 mV at 25 mV (69.9 mV and
--69.6 mV on the schematic), and draws 283 uW from VDDA (253 uW). The testbench ``shifted`` gives
-5.52% of the matched output with the extracted core, which misses its limit of 5% (3.50% on the
-schematic), because the chip weighting decays faster (a^126 of 0.605 against 0.817), so the
-off-peak chips cancel less well.
-
-The zero-input residual of the whole circuit (testbench ``residual``) with the extracted core is
-0.11 mV at tt, 0.49 mV at ss_cold and 0.18 mV at ff_hot, against a limit of 5 mV. Mismatch was
-not simulated on the extraction.
+The waveforms of ``core_charge`` at tt show X 1.2 mV above its output at the end of p4 (0.7 mV
+at ss_cold), after a step of about 140 mV, and the shifter output still moving by about 0.6 mV/ns.
+At the end of sampling X is within 0.3 mV of its input (0.45 mV at ss_cold). The fit takes both
+into a and g, since they repeat from chip to chip. Their cause is the slow rising step of the
+shifter (see the settling figures in the correlator notes).
 
 Design failures met
 -------------------
@@ -195,18 +205,23 @@ Design failures met
   from 0.11 mV to 1.9 mV. Two metal4 lines of equal length below the row, crossed on metal3
   jumpers, took 1.3 fF of X to VSSA but coupled xp to xn more and X to its own plate less, and the
   ceiling at tt fell from 5.24 to 5.00. The metal5 lines below the row, with equal risers, were kept.
+* With 380 fF sampling capacitors, a metal3 strip on each Y node under its own X line (reached by
+  via3 from the Y riser) moved 0.8 fF of xp and 0.6 fF of xn from VSSA to their own plates, but
+  the xn riser crossing the yp strip added 0.5 fF from xn to yp, and the ceiling at tt (core_charge)
+  went from 9.68 to 9.65. The strips were left out.
 * A via4 placed on a MIM top plate fails Magic's rules, because the plate is covered by the cap
   contact. Each top plate now leaves the capacitor on a metal4 tab, with the via4 outside the capm.
-* A Y riser ran through a sampling unit's metal4 tab and shorted xn to yp (LVS). The Y risers moved
-  to 7.5 um from the axis, clear of the tabs.
+* A Y riser ran through a sampling unit's metal4 tab and shorted xn to yp (LVS). The Y risers now
+  stand halfway between the tabs of the inner and outer units, which keeps them clear for any unit
+  size.
 * With VDDA placed below VSSA in the channel, the body risers of a split switch's nfet and pfet met
   in one column and shorted the supplies (LVS). VSSA is kept below VDDA.
 * Two via pads of one net 0.275 um apart on a 0.3 um track left a metal3 notch. Close pads on a
   track are now joined at full pad width.
 * The 45 um follower and the 24 um Y-switch pfet drawn as single fingers made the upper row 47 um
   tall. They are now split into fingers of at most 15 um.
-* Fingers of 11.25 um came out as 11 um from the generator, and LVS reported the follower at
-  44 um. The finger limit was set to 15 um, which divides both widths into whole fingers.
+* LVS reported the 96 um Y-switch pfet at 91 um, and an earlier follower of 45 um at 44 um.
+  The finger width was computed as an integer quotient in Tcl (96 / 7 gives 13, 45 / 4 gives 11).
+  It is now computed in floating point.
 * The operating point of ``core_charge`` converges only through ngspice's transient fallback.
-  The testbench starts from a reset, and its waveforms show X within 0.15 mV of its output at the
-  end of p4 and within 0.12 mV of its input at the end of sampling.
+  The testbench starts from a reset.
