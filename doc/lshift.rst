@@ -12,9 +12,10 @@ source from VDDA, gated by VBP, supplies 45 uA at tt. The output sits one
 follower VSG above the input, and the voltage gain G is set by the follower's
 gm against its own output conductance and that of the current source.
 
-In the correlator each shifter drives the bottom plate of a 190 fF sampling
+In the correlator each shifter drives the bottom plate of a 380 fF sampling
 capacitor whose top plate is held at low impedance, so OUT is loaded with about
-200 fF. The input is switched between an input line (0.35 V to 0.45 V) and an
+400 fF, and with about 100 fF of its own drawn wiring and well junctions. The
+testbench below keeps the 200 fF of the first design. The input is switched between an input line (0.35 V to 0.45 V) and an
 output node (0.25 V to 0.57 V). Only the gate-drain overlap and the unbootstrapped
 fraction (1 - G) of the gate-source and gate-body capacitance appear at IN.
 
