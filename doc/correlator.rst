@@ -511,3 +511,194 @@ Design failures
    * - the first testbenches read no output
      - ngspice's meas inside .control does not take v(voutp,voutn)
      - the difference is formed with let and measured as a vector
+
+Drawn core
+----------
+
+The drawn wiring (see the core layout notes) leaks charge from X and the shifter inputs on every
+chip, far more than the estimates that the schematic carried. With the first drawn core (190 fF
+sampling and 14.5 pF load capacitors) the whole circuit gave a ceiling of 5.22 and a weighting of
+0.605 at tt (testbench charge, extracted). The core was therefore rebalanced, and its Y switch was
+made a leaf cell of its own. The sizes below replace those in Design and in the Switches table
+above. Every figure in this section is from the extracted core.
+
+.. list-table:: Sizes of the drawn core
+   :header-rows: 1
+
+   * - part
+     - size
+     - reason
+   * - Cs
+     - two 9.6 um units a side, 380 fF
+     - holds the ceiling above 8 against about 40 fF of wiring leak on X and the shifter input
+   * - CL
+     - eighteen 29.95 um units a side, 32.8 pF
+     - weighting near 0.78 at tt with the gain still above 2
+   * - xs11, xs12 (``yswitch``)
+     - pfet_01v8_lvt 48 / 0.35, nfet_01v8 4 / 0.15
+     - the pfet's well is on the shifter side, so it conducts with Y near 0.95 V at ss_cold
+   * - xs14, xs15
+     - 18 / 4 (wn / wp, um)
+     - common-mode reset, scaled with CL
+   * - xs16
+     - 54 / 9
+     - Ron CL / 2 under 0.5 ns at ss, scaled with CL
+   * - shifters
+     - 45 uA, nine bias units
+     - unchanged
+
+Ports of the ``yswitch`` cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - A
+     - Y, the bottom plate of Cs
+   * - B
+     - shifter output, also the pfet's well
+   * - CK, CKB
+     - pe and peb
+   * - VSSA
+     - nfet body
+
+Choice of Cs and CL
+~~~~~~~~~~~~~~~~~~~
+
+The relation of the plan gives R = ((1 + G) Cs Cs / (Cs + Cy) - Cin) / (Cx + Cin + (1 - G) Cs),
+independent of CL. A larger Cs raises R against fixed wiring, and CL then sets the weighting. The
+leak D (1 - a) measured at tt grew with Cs more than the relation predicts: 57 fF at 190 fF,
+66 fF at 279 fF and 77 fF at 380 fF, about 37 fF plus 0.1 Cs, where (1 - G) Cs is near 0.04 Cs.
+The waveforms show the shifter output still moving at the end of p4 and of sampling, so a part of
+each step, which grows with the load that Cs puts on the shifter, is carried into the next chip.
+The trials below were run on the extraction of the first drawn core with its netlist edited (units
+resized, load units repeated, wiring capacitance scaled), so their wiring is that of the 190 fF
+layout.
+
+.. list-table:: Trials, edited extraction, testbench core_charge at tt
+   :header-rows: 1
+
+   * - variant
+     - ceiling R
+     - weighting a^126
+     - gain
+   * - 190 fF, 14.5 pF (first drawn core)
+     - 5.77
+     - 0.629
+     - 2.15
+   * - 190 fF, 14.5 pF, X and shifter-input wiring halved
+     - 8.52
+     - 0.725
+     - 2.36
+   * - 279 fF, 29 pF
+     - 7.56
+     - 0.764
+     - 1.80
+   * - 380 fF, 29 pF
+     - 8.64
+     - 0.731
+     - 2.34
+   * - 380 fF, 29 pF, shifter bias 68 uA
+     - 9.53
+     - 0.744
+     - 2.46
+   * - 380 fF, 29 pF, X and shifter-input wiring halved
+     - 11.57
+     - 0.789
+     - 2.45
+
+On the drawn 380 fF and 29 pF core, removing the X wiring from the netlist (own plate kept) raised
+the ceiling at tt from 9.67 to 14.6, removing the shifter-input wiring to 12.3, and removing the Y
+wiring to 10.8. Halving the X and shifter-input wiring would allow Cs near 250 fF, as the plan's
+estimate said, but the one wiring change tried (metal3 strips on Y under the X lines, see the
+layout notes) gained nothing. The remaining floorplan changes (followers beside their input
+switches, a shorter X channel track) were not tried, so the leak is met by Cs and CL alone.
+
+.. list-table:: Whole circuit, extracted core, testbench charge
+   :header-rows: 1
+
+   * - design
+     - ceiling R (tt, ss_cold, ff_hot)
+     - weighting a^126
+     - gain
+     - Y error (mV)
+   * - first drawn core
+     - 5.22, 6.60, 5.26
+     - 0.605, 0.649, 0.604
+     - 2.08 at tt
+     -
+   * - 380 fF, 29.1 pF, 70 uA, 96 um pfet_01v8 Y switch
+     - 10.19 at tt
+     - 0.754 at tt
+     - 2.52 at tt
+     - 1.28 at tt
+   * - 380 fF, 32.8 pF, 70 uA, 96 um pfet_01v8 Y switch
+     - 10.19, 11.31, 9.04
+     - 0.778, 0.790, 0.755
+     - 2.27, 2.39, 2.23
+     - 1.30, 1.35, 1.08
+   * - as above with the ``yswitch`` cell
+     - 11.23, 12.40, 9.85
+     - 0.783, 0.795, 0.760
+     - 2.46, 2.56, 2.38
+     - 1.28, 1.02, 1.80
+   * - present core (45 uA)
+     - 10.54, 11.60, 9.39
+     - 0.776, 0.789, 0.755
+     - 2.38, 2.47, 2.32
+     - 1.09, 0.89, 1.36
+   * - budget
+     - at least 8
+     - at least 0.75 at tt, 0.70
+     - 2 to 4
+     - at most 0.5
+
+The 70 uA shifters (fourteen bias units) were tried to hold the shifter's settling with the doubled
+Cs. With the ``yswitch`` cell the ceiling no longer needs them, and they shortened only the
+falling step (5.1 ns against 7.0 ns at tt) while adding 90 uW, so the shifters stay at 45 uA.
+
+Y error and shifter settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Y error when pe opens is 1.09 mV, 0.89 mV and 1.36 mV on the present core (testbench charge),
+against 0.40 mV, 0.17 mV and 0.45 mV on the schematic with 190 fF. It changes by less than
+0.03 mV from chip 5 to chip 40 and has the same sign on both sides, so it is not a settling error.
+It points to charge that the pe and peb edges put on Y through the switch's gate capacitance
+before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV at ff_hot) and an
+8 um nfet (0.99 mV at ff_hot) did not bring it under 0.5 mV, and it was not traced further.
+
+.. list-table:: Settling, present core, testbench settling
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - p4 width (ns)
+     - 6.64
+     - 6.12
+     - 6.90
+   * - falling step, ln (ns)
+     - 6.97
+     - 6.67
+     - 6.50
+   * - rising step, lp, as read (ns)
+     - 24.3
+     - 11.2
+     - 47.0
+   * - settling margin (ns)
+     - -17.7
+     - -5.13
+     - -40.1
+
+The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
+the 96 um pfet_01v8, 11.4 ns now). The rising step is limited by the follower. When p4 opens, the
+shifter output rises by about 140 mV and the follower's VSG falls to about 480 mV, and the output
+then follows with a time constant near 1.3 ns, which is the follower's gm at 45 uA against Cs, Y
+and its own well. The output is within 0.2 mV of its final level about 7 ns after p4 opens at tt.
+After that, VBP drifts by 0.1 mV over the 95 ns reading window as it recovers from the kicks of
+earlier chips, and the shifter output with it, and this drift crosses the 0.1% band (0.13 mV),
+which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. A 2 um shifter input switch
+(xs9, xs10) with the 96 um pfet_01v8 lengthened the rising step at tt from 7.0 ns to 9.3 ns, and
+140 uA of shifter bias gave 6.7 ns at tt and 29 ns at ss_cold, so neither is in the design.
