@@ -610,9 +610,9 @@ layout.
 
 On the drawn 380 fF and 29 pF core, removing the X wiring from the netlist (own plate kept) raised
 the ceiling at tt from 9.67 to 14.6, removing the shifter-input wiring to 12.3, and removing the Y
-wiring to 10.8. Halving the X and shifter-input wiring would allow Cs near 250 fF, as the plan's
-estimate said, but the one wiring change tried (metal3 strips on Y under the X lines, see the
-layout notes) gained nothing. The remaining floorplan changes (followers beside their input
+wiring to 10.8. With the X and shifter-input wiring halved, even 190 fF gave a ceiling of 8.52,
+but the one wiring change tried (metal3 strips on Y under the X lines, see the layout notes)
+gained nothing. The remaining floorplan changes (followers beside their input
 switches, a shorter X channel track) were not tried, so the leak is met by Cs and CL alone.
 
 .. list-table:: Whole circuit, extracted core, testbench charge
@@ -693,12 +693,14 @@ before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV a
      - -40.1
 
 The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
-the 96 um pfet_01v8, 11.4 ns now). The rising step is limited by the follower. When p4 opens, the
-shifter output rises by about 140 mV and the follower's VSG falls to about 480 mV, and the output
-then follows with a time constant near 1.3 ns, which is the follower's gm at 45 uA against Cs, Y
-and its own well. The output is within 0.2 mV of its final level about 7 ns after p4 opens at tt.
-After that, VBP drifts by 0.1 mV over the 95 ns reading window as it recovers from the kicks of
-earlier chips, and the shifter output with it, and this drift crosses the 0.1% band (0.13 mV),
-which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. A 2 um shifter input switch
-(xs9, xs10) with the 96 um pfet_01v8 lengthened the rising step at tt from 7.0 ns to 9.3 ns, and
-140 uA of shifter bias gave 6.7 ns at tt and 29 ns at ss_cold, so neither is in the design.
+the 96 um pfet_01v8, 11.4 ns now). The rising step is limited by the follower. When p4 opens at tt,
+the shifter output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against
+0.53 V when settled, and the output then follows with a time constant near 1.4 ns, which is the
+follower's gm at 45 uA against Cs, Y and its own well. It is within 0.2 mV of its final level
+about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns reading window
+as it recovers from the kicks of earlier chips, and the shifter output with it. The drift crosses
+the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. With
+the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9, xs10)
+lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
+at tt and 29 ns at ss_cold, so neither is in the design. A faster rising step needs a follower
+with more gm for its load, which was not tried.
