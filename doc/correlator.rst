@@ -704,3 +704,24 @@ the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs
 lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
 at tt and 29 ns at ss_cold, so neither is in the design. A faster rising step needs a follower
 with more gm for its load, which was not tried.
+
+.. list-table:: Design failures, drawn core
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - ceiling 5.22 and weighting 0.605 at tt with the first drawn core (testbench charge)
+     - about 19 fF of wiring on each X node and 18 fF on each shifter input, against 3 fF and
+       1.5 fF estimated
+     - Cs doubled to 380 fF and CL raised to 32.8 pF, Y switch as its own cell
+   * - the settling testbench stopped at ngspice's netlist check
+     - the top level gained the hold outputs VHP and VHN, and the testbench's instance did not
+       have them
+     - pins added to the instance
+   * - core_charge gave no figure
+     - its measurement expected the Y readings of charge, which it does not print
+     - a measurement of its own (``measure.tcl core_charge``), with tests
+   * - 434.5 uW at tt (testbench correlate) with 70 uA shifters, above the 350 uW stretch row
+     - fourteen bias units a shifter
+     - back to nine units once the ``yswitch`` cell held the ceiling
