@@ -705,6 +705,53 @@ lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bi
 at tt and 29 ns at ss_cold, so neither is in the design. A faster rising step needs a follower
 with more gm for its load, which was not tried.
 
+Whole-circuit rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Present core, extracted, one testbench and corner at a time
+   :header-rows: 1
+
+   * - figure
+     - value
+     - budget (limit)
+     - testbench, corner
+   * - sign errors at 25 mV (of 2 bits)
+     - 0
+     - 0
+     - correlate, tt
+   * - matched output at 25 mV, bits 1 and 2
+     - 60.0 mV, -55.0 mV
+     -
+     - correlate, tt
+   * - VDDA power
+     - 343 uW
+     - 290 uW (800 uW, stretch 350 uW)
+     - correlate, tt
+   * - shifted-code output, % of matched
+     - 2.09
+     - 4.5 (5)
+     - shifted, tt
+   * - supply ripple error (rise, late)
+     - 0.296 mV (0.296, 0.195)
+     - 1.5 mV (3 mV)
+     - supply, ss_cold
+   * - deviation from best-fit line
+     - @@LIN@@
+     - 1% (2%)
+     - linearity, ss_cold
+   * - zero-input residual
+     - @@RES@@
+     - 5 mV
+     - residual, tt, ss_cold, ff_hot
+
+The shifted-code output fell from 5.52% (first drawn core) to 2.09%, because the chip weighting is
+flatter (a^126 of 0.776 against 0.605), so the off-peak chips cancel better. The supply error at
+ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV, which supports
+the reading that the junction of that pfet's drain to its VDDA well coupled the ripple onto the
+floating Y node. The new pfet's well is on the shifter output. The two bits differ by 5 mV in
+magnitude at tt, and this was not traced. Supply at tt and ff_hot, linearity at tt and ff_hot, and
+correlate at ss_cold and ff_hot were not run on the present core.
+
 .. list-table:: Design failures, drawn core
    :header-rows: 1
 

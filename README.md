@@ -13,8 +13,8 @@ sampling and integration. A SystemVerilog sequencer supplies the code and the du
           VINP VINN  VCM                         IBIAS
             |   |     |                            |
           +-v---v-----v---------------+     +------v-----+
-          | core: 16 tgate, Cs+ Cs-,  |<----| bias       |  VBP
-          | CL+ CL-, 2 lshift         |     +------------+
+          | core: 14 tgate, 2 yswitch,|<----| bias       |  VBP
+          | Cs, CL, 2 lshift          |     +------------+
           +---^-------------+---------+
    phases     |             | VOUTP VOUTN ----> slow ADC
    p1..pr     |             v
@@ -54,12 +54,14 @@ identical. Its spread comes from mismatch alone, which the 30-sample row measure
 the sequencer's testbench and flow are not built yet, so their rows are open in signoff/pending.
 
 The core is now drawn (layout/core.tcl, described in doc/layout.rst), passes DRC and LVS in
-signoff/core.toml, and every whole-circuit testbench simulates its extraction. With it the
-chip-transfer ceiling at tt falls from 15.2 to 5.22 and the weighting from 0.817 to 0.605
-(testbench charge), and the shifted-code output rises from 3.50% to 5.52% (testbench shifted).
-These miss their limits and are listed in signoff/pending. Both bits are still decided right at tt
-(testbench correlate), and the residual stays at 0.11 mV to 0.49 mV over the three corners
-(testbench residual). The table above predates
+signoff/core.toml, and every whole-circuit testbench simulates its extraction. Its drawn wiring
+leaks far more charge than the schematic's estimates, so the sampling capacitors were doubled to
+380 fF, the loads raised to 32.8 pF and the Y switches given a low-threshold pfet in a well of its
+own (the yswitch cell; doc/correlator.rst, section Drawn core). With the extracted core the
+chip-transfer ceiling is 10.54 at tt (9.39 to 11.60 over the corners) and the weighting 0.776
+(testbench charge), the shifted-code output is 2.09% (testbench shifted), and both bits are decided
+right at tt (testbench correlate) with 343 uW from VDDA. The shifter settling margin and the Y
+error miss their rows on the extracted core and are listed in signoff/pending. The table above predates
 the drawn core. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
 all on the schematic. It ended in SIGNOFF OPEN, with every failing item on the pending list.
 
