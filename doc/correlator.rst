@@ -746,9 +746,10 @@ Whole-circuit rows
 
 The shifted-code output fell from 5.52% (first drawn core) to 2.09%, because the chip weighting is
 flatter (a^126 of 0.776 against 0.605), so the off-peak chips cancel better. The supply error at
-ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV, which supports
-the reading that the junction of that pfet's drain to its VDDA well coupled the ripple onto the
-floating Y node. The new pfet's well is on the shifter output. The two bits differ by 5 mV in
+ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV. That agrees
+with the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto
+the floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in
+the same step, so the run does not separate the causes. The two bits differ by 5 mV in
 magnitude at tt, and this was not traced. Supply at tt and ff_hot, linearity at tt and ff_hot, and
 correlate at ss_cold and ff_hot were not run on the present core.
 
