@@ -3,8 +3,9 @@
 + p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA
 
 * input switches
-* 2 um keeps (500 ohm + ron) (cx + (1 + g) cs) near 0.55 ns at ss. the pmos is
-* minimum since it barely conducts at 0.4 V and only adds to cx
+* 2 um keeps (500 ohm + ron) (cx + (1 + g) cs) near 1.1 ns at ss with the 380 fF cs, six time
+* constants of the 7 ns sampling phase, since a wider switch adds to cx. the pmos is minimum
+* since it barely conducts at 0.4 V and only adds to cx
 xs1 xp VINP p1 p1b VDDA VSSA tgate wn=2 wp=0.42
 xs2 xp VINN p2 p2b VDDA VSSA tgate wn=2 wp=0.42
 xs3 xn VINN p1 p1b VDDA VSSA tgate wn=2 wp=0.42
