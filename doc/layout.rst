@@ -18,7 +18,7 @@ in floating point, because Tcl divides two integers to an integer.
    The core as drawn by ``layout/core.tcl``, rendered by ``flow/layout_png.py``
    (``make layout-png``).
 
-The block is 277 um wide and 356 um tall. From the bottom up it holds:
+The block is 277 um wide and 356 um tall (98,885 um^2). From the bottom up it holds:
 
 * the lower phase channel (p1, p1b, p2, p2b, ps, psb, pe, p3, p3b, p4, p4b, pr) on metal2, with
   gate stubs on metal1;
@@ -99,7 +99,8 @@ because those pfets stand in the lower row. No shield was needed.
 Verification
 ------------
 
-``signoff run signoff/core.toml -j 4`` checks the core alone. The results of the last run:
+``signoff run signoff/core.toml`` checks the core alone. The results of the last run, which ended
+in SIGNOFF PASS:
 
 =============================  ==========================================================
 check                          result
