@@ -736,11 +736,11 @@ Whole-circuit rows
      - 1.5 mV (3 mV)
      - supply, ss_cold
    * - deviation from best-fit line
-     - @@LIN@@
+     - 0.20% (full scale 240.9 mV)
      - 1% (2%)
      - linearity, ss_cold
    * - zero-input residual
-     - @@RES@@
+     - 2.39 mV, 2.00 mV, 3.29 mV
      - 5 mV
      - residual, tt, ss_cold, ff_hot
 
@@ -750,7 +750,12 @@ ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 
 with the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto
 the floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in
 the same step, so the run does not separate the causes. The two bits differ by 5 mV in
-magnitude at tt, and this was not traced. Supply at tt and ff_hot, linearity at tt and ff_hot, and
+magnitude at tt, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn
+core) to 2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halves of the present
+core, which still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV
+at tt and 0.44 mV at ss_cold but not at ff_hot, where the residual is largest, so it does not
+explain the offset, and the offset was not traced further. The deviation at ss_cold fell from
+1.99% (schematic, first sizes) to 0.20%. Supply at tt and ff_hot, linearity at tt and ff_hot, and
 correlate at ss_cold and ff_hot were not run on the present core.
 
 .. list-table:: Design failures, drawn core
