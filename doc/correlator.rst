@@ -612,8 +612,9 @@ On the drawn 380 fF and 29 pF core, removing the X wiring from the netlist (own 
 the ceiling at tt from 9.67 to 14.6, removing the shifter-input wiring to 12.3, and removing the Y
 wiring to 10.8. With the X and shifter-input wiring halved, even 190 fF gave a ceiling of 8.52,
 but the one wiring change tried (metal3 strips on Y under the X lines, see the layout notes)
-gained nothing. The remaining floorplan changes (followers beside their input
-switches, a shorter X channel track) were not tried, so the leak is met by Cs and CL alone.
+gained nothing. The remaining floorplan changes (followers beside their input switches, a
+shorter X channel track) were not tried, so the budgets are met by Cs, CL and the Y switch, with
+the drawn wiring as it was.
 
 .. list-table:: Whole circuit, extracted core, testbench charge
    :header-rows: 1
