@@ -756,7 +756,7 @@ core) to 2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halve
 core, which still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV
 at tt and 0.44 mV at ss_cold but not at ff_hot, where the residual is largest, so it does not
 explain the offset, and the offset was not traced further. The deviation at ss_cold fell from
-1.99% (schematic, first sizes) to 0.20%. Supply at tt and ff_hot, linearity at tt and ff_hot, and
+1.99% (schematic with the 96 um pfet_01v8 Y switch) to 0.20%. Supply at tt and ff_hot, linearity at tt and ff_hot, and
 correlate at ss_cold and ff_hot were not run on the present core.
 
 .. list-table:: Design failures, drawn core
