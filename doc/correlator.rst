@@ -717,13 +717,13 @@ Whole-circuit rows
      - budget (limit)
      - testbench, corner
    * - sign errors at 25 mV (of 2 bits)
+     - 0, 0, 0
      - 0
-     - 0
-     - correlate, tt
+     - correlate, tt, ss_cold, ff_hot
    * - matched output at 25 mV, bits 1 and 2
-     - 60.0 mV, -55.0 mV
+     - 60.0 and -55.0 mV, 61.5 and -58.4 mV, 59.1 and -52.3 mV
      -
-     - correlate, tt
+     - correlate, tt, ss_cold, ff_hot
    * - VDDA power
      - 343 uW
      - 290 uW (800 uW, stretch 350 uW)
@@ -732,10 +732,10 @@ Whole-circuit rows
      - 2.09
      - 4.5 (5)
      - shifted, tt
-   * - supply ripple error (rise, late)
-     - 0.296 mV (0.296, 0.195)
+   * - supply ripple error
+     - 0.36 mV, 0.30 mV, 0.29 mV
      - 1.5 mV (3 mV)
-     - supply, ss_cold
+     - supply, tt, ss_cold, ff_hot
    * - deviation from best-fit line
      - 0.20% (full scale 240.9 mV)
      - 1% (2%)
@@ -750,14 +750,14 @@ flatter (a^126 of 0.776 against 0.605), so the off-peak chips cancel better. The
 ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV. That agrees
 with the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto
 the floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in
-the same step, so the run does not separate the causes. The two bits differ by 5 mV in
-magnitude at tt, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn
+the same step, so the run does not separate the causes. The two bits differ by 3 mV to 7 mV in
+magnitude, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn
 core) to 2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halves of the present
 core, which still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV
 at tt and 0.44 mV at ss_cold but not at ff_hot, where the residual is largest, so it does not
 explain the offset, and the offset was not traced further. The deviation at ss_cold fell from
-1.99% (schematic with the 96 um pfet_01v8 Y switch) to 0.20%. Supply at tt and ff_hot, linearity at tt and ff_hot, and
-correlate at ss_cold and ff_hot were not run on the present core.
+1.99% (schematic with the 96 um pfet_01v8 Y switch) to 0.20%. Linearity at tt and ff_hot, sign10,
+and the 30-sample residual sigma were not run on the present core.
 
 .. list-table:: Design failures, drawn core
    :header-rows: 1
