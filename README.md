@@ -60,7 +60,9 @@ leaks far more charge than the schematic's estimates, so the sampling capacitors
 own (the yswitch cell; doc/correlator.rst, section Drawn core). With the extracted core the
 chip-transfer ceiling is 10.54 at tt (9.39 to 11.60 over the corners) and the weighting 0.776
 (testbench charge), the shifted-code output is 2.09% (testbench shifted), and both bits are decided
-right at tt (testbench correlate) with 343 uW from VDDA. The shifter settling margin and the Y
+right at every corner (testbench correlate), with 343 uW from VDDA at tt. The zero-input residual
+is 2.00 mV to 3.29 mV (testbench residual) and the supply ripple error 0.29 mV to 0.36 mV
+(testbench supply) over the corners. The shifter settling margin and the Y
 error miss their rows on the extracted core and are listed in signoff/pending. The table above predates
 the drawn core. The figures above come from the CI run of `signoff run signoff/despread.toml` on a clean clone,
 all on the schematic. It ended in SIGNOFF OPEN, with every failing item on the pending list.
