@@ -703,8 +703,12 @@ as it recovers from the kicks of earlier chips, and the shifter output with it. 
 the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. With
 the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9, xs10)
 lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
-at tt and 29 ns at ss_cold, so neither is in the design. A faster rising step needs a follower
-with more gm for its load, which was not tried.
+at tt and 29 ns at ss_cold, so neither is in the design. On the present core, a follower of twice
+the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the
+rising step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the
+shifter input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near
+1.5 ns. The ceiling at tt stayed at 10.58 (testbench charge). A wider follower together with a
+wider xs9 was not tried.
 
 Whole-circuit rows
 ~~~~~~~~~~~~~~~~~~
