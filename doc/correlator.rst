@@ -696,8 +696,7 @@ before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV a
 The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
 the 96 um pfet_01v8, 11.4 ns now). The rising step is limited by the follower. When p4 opens at tt,
 the shifter output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against
-0.53 V when settled, and the output then follows with a time constant near 1.4 ns, which is the
-follower's gm at 45 uA against Cs, Y and its own well. It is within 0.2 mV of its final level
+0.53 V when settled, and the output then follows with a time constant near 1.4 ns. It is within 0.2 mV of its final level
 about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns reading window
 as it recovers from the kicks of earlier chips, and the shifter output with it. The drift crosses
 the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. With
@@ -707,8 +706,10 @@ at tt and 29 ns at ss_cold, so neither is in the design. On the present core, a 
 the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the
 rising step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the
 shifter input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near
-1.5 ns. The ceiling at tt stayed at 10.58 (testbench charge). A wider follower together with a
-wider xs9 was not tried.
+1.5 ns. The ceiling at tt stayed at 10.58 (testbench charge). With a 2 um xs9 as well, the shifter input
+stays within 6 mV of its level, yet the output still follows with a time constant near 1.7 ns and
+the falling step takes 7.1 ns. The follower's gm is therefore not the whole limit, and the rest of
+the cause was not found.
 
 Whole-circuit rows
 ~~~~~~~~~~~~~~~~~~
