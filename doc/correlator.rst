@@ -694,22 +694,22 @@ before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV a
      - -40.1
 
 The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
-the 96 um pfet_01v8, 11.4 ns now). The rising step is limited by the follower. When p4 opens at tt,
-the shifter output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against
-0.53 V when settled, and the output then follows with a time constant near 1.4 ns. It is within 0.2 mV of its final level
-about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns reading window
-as it recovers from the kicks of earlier chips, and the shifter output with it. The drift crosses
-the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at ff_hot. With
-the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9, xs10)
-lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
+the 96 um pfet_01v8, 11.4 ns now). The rising step is the slow one. When p4 opens at tt, the shifter
+output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against 0.53 V when
+settled, and the output then follows with a time constant near 1.4 ns. It is within 0.2 mV of its
+final level about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns
+reading window as it recovers from the kicks of earlier chips, and the shifter output with it. The
+drift crosses the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at
+ff_hot. With the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9,
+xs10) lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
 at tt and 29 ns at ss_cold, so neither is in the design. On the present core, a follower of twice
-the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the
-rising step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the
-shifter input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near
-1.5 ns. The ceiling at tt stayed at 10.58 (testbench charge). With a 2 um xs9 as well, the shifter input
-stays within 6 mV of its level, yet the output still follows with a time constant near 1.7 ns and
-the falling step takes 7.1 ns. The follower's gm is therefore not the whole limit, and the rest of
-the cause was not found.
+the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the rising
+step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the shifter
+input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near 1.5 ns. The
+ceiling at tt stayed at 10.58 (testbench charge). With a 2 um xs9 as well, the shifter input stays
+within 6 mV of its level, yet the output still follows with a time constant near 1.7 ns and the
+falling step takes 7.1 ns. The follower's gm is therefore not the whole limit, and the rest of the
+cause was not found.
 
 Whole-circuit rows
 ~~~~~~~~~~~~~~~~~~
@@ -752,17 +752,17 @@ Whole-circuit rows
 
 The shifted-code output fell from 5.52% (first drawn core) to 2.09%, because the chip weighting is
 flatter (a^126 of 0.776 against 0.605), so the off-peak chips cancel better. The supply error at
-ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV. That agrees
-with the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto
-the floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in
-the same step, so the run does not separate the causes. The two bits differ by 3 mV to 7 mV in
-magnitude, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn
-core) to 2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halves of the present
-core, which still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV
-at tt and 0.44 mV at ss_cold but not at ff_hot, where the residual is largest, so it does not
-explain the offset, and the offset was not traced further. The deviation at ss_cold fell from
-1.99% (schematic with the 96 um pfet_01v8 Y switch) to 0.20%. Linearity at tt and ff_hot, sign10,
-and the 30-sample residual sigma were not run on the present core.
+ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV. That agrees with
+the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto the
+floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in the
+same step, so the run does not separate the causes. The two bits differ by 3 mV to 7 mV in
+magnitude, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn core) to
+2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halves of the present core, which
+still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV at tt and 0.44
+mV at ss_cold but not at ff_hot, where the residual is largest, so it does not explain the offset,
+and the offset was not traced further. The deviation at ss_cold fell from 1.99% (schematic with the
+96 um pfet_01v8 Y switch) to 0.20%. Linearity at tt and ff_hot, sign10, and the 30-sample residual
+sigma were not run on the present core.
 
 .. list-table:: Design failures, drawn core
    :header-rows: 1
