@@ -45,7 +45,7 @@ load capacitors whatever their voltage.
    * - xs11, xs12
      - pe
      - Y to the shifter output
-     - 0.42 / 24
+     - 4 / 96
    * - xs13
      - p3
      - X+ to X-
@@ -60,15 +60,17 @@ load capacitors whatever their voltage.
      - 24 / 4
 
 The switches that carry 0.25 V to 0.55 V have a minimum PMOS, because it hardly conducts there and
-only adds to the capacitance of the X and shifter-input nodes. The Y switches sit near 1.1 V, where
-only the PMOS conducts. The MIM bottom plate of every sampling capacitor is on Y. Each sampling
-capacitor is two 6.74 um square units, and each load capacitor eight 29.95 um square units with
-their bottom plates on VSSA, so that both sides share one centroid in the drawn array.
+only adds to the capacitance of the X and shifter-input nodes. The Y switches carry 0.7 V to 1.25 V
+(one shifter VSG above the input or output), where both devices lose 0.3 V or more of overdrive to
+body effect. The wide PMOS settles Y at ss_cold and tt, and the 4 um NMOS at ff_hot, where Y is
+lowest. The MIM bottom plate of every sampling capacitor is on Y. Each sampling capacitor is two
+6.74 um square units, and each load capacitor eight 29.95 um square units with their bottom plates
+on VSSA, so that both sides share one centroid in the drawn array.
 
 Chip transfer
 -------------
 
-The testbench ``charge`` runs the whole circuit with PN held at 1 and a constant 50 mV input and
+The testbench ``charge`` runs the whole circuit with PN held at 1 and a constant 100 mV input and
 fits v[k+1] = a v[k] + g u over 40 chips. The shifter gain G is read in place from the p4 levels of
 two chips.
 
@@ -77,44 +79,180 @@ two chips.
 
    * - figure
      - first sizes
+     - 6 um Y switch, 35 uA
      - present sizes
      - budget
    * - G (in place)
      - 0.962
-     - 0.963
+     - 0.967
+     - 0.959
      -
    * - a
      - 0.99756
-     - 0.99803
+     - 0.99806
+     - 0.99819
      -
    * - g
      - 0.0219
-     - 0.0203
+     - 0.0204
+     - 0.0248
      -
    * - ceiling R = g / (1 - a)
      - 8.95
-     - 10.27
+     - 10.50
+     - 13.69
      - at least 8
    * - weighting a^126
      - 0.735
-     - 0.780
+     - 0.783
+     - 0.796
      - at least 0.75
    * - gain R (1 - a^127)
      - 2.39
-     - 2.28
+     - 2.30
+     - 2.82
      - 2 to 4
 
-From the relation, D (1 - a) = Cx + Cin + (1 - G) Cs. With D = CL / a this gives
-Cx + Cin of about 22 fF for the present sizes, against a budget of 20 fF. The relation's g with
-that G, Cs = 190 fF and a floating Y of about 11 fF is 0.0243, while the transistors give 0.0203.
-The 17% shortfall is not explained yet and is listed for the model, which takes a and g from
-the transistors.
+The first two columns were read at 50 mV. The 6 um Y switch column is the same circuit at 100 mV,
+where g differs from the 50 mV reading by under 1%.
+
+The relation in the plan takes the charge lost in p3 as (1 + G) Cs Cy / (Cs + Cy). In p3 the X
+nodes are shorted while Y floats, so Y follows X by Cs / (Cs + Cy), and the charge left on the X
+plate of Cs is Cs ((1 + G) Cs + G Cy) / (Cs + Cy) times u / 2. The loss is therefore only
+Cs Cy / (Cs + Cy), and
+
+    g = ((1 + G) Cs - Cs Cy / (Cs + Cy) - Cin) / D
+
+Two runs of ``charge`` at tt with the Y switches replaced by ideal 300 ohm switches check this. With
+Y carrying only its 2.7 fF bottom-plate estimate, g is 0.02460. With 60 fF added on each Y node, g
+is 0.02160, 12.2% lower, which the corrected relation predicts (12.2%), while the plan's form
+predicts 24%. With G = 0.958, Cin = 4.2 fF (testbench lshift at tt), Cs = 190 fF and D = 14.64 pF
+(CL, the ADC's 100 fF, wiring and the 26 fF that the measured a gives), the corrected relation
+gives 0.02494 for the ideal switch, 1.4% above the transistors. That remainder is of the order of
+the input settling through 500 ohm and is not resolved further.
+
+With the real switch, Y also carries the junction and overlap capacitance of the 96 um PMOS and
+the 4 um NMOS, of the order of 60 fF by the kit's junction parameters, which alone would lower g by
+about 12%. The measured g (0.0248) is instead 0.8% above the ideal switch. When pe opens, part of
+the switch's channel charge lands on the floating Y, and that charge follows the sampled Y level,
+which carries the signal (-G u / 2 on the positive side), so it acts as added gain and nearly
+cancels the capacitive loss at tt. The model takes a and g from the transistors and carries both
+effects. The injected charge follows the switch's overdrive, which is not linear in Y and vanishes
+where the switch is near cut-off, so it is one of the candidates for the bend at ss_cold.
+
+Bottom-plate and shifter settling
+---------------------------------
+
+Y must follow the shifter output in sampling and in p4, or the charge left on Cs depends on the
+previous p4 level. ``charge`` reads Y against the shifter output, on both sides and for every chip
+from the fourth on, at the instants when the gates of pe and p4 start to open (2% of their swing).
+Later in the edge the switch's own charge injection moves Y, which is not a settling error. The
+figure is the largest magnitude.
+
+The settling margin is measured by ``settling``, which runs the whole circuit with the real clock
+generator. The input is 100 mV, and VOUTP and VOUTN are held at 0.55 V and 0.25 V, so one shifter
+steps 0.35 V to 0.55 V (up, the slow direction) and the other 0.45 V to 0.25 V at the start of p4.
+After six chips at 64 MHz one chip has a 100 ns high half, in which every node settles. The settling
+time runs from p4 rising through half supply until the node stays within 0.1% of its step around
+the level at the end of that long p4. The margin is the shortest p4 of the normal chips, measured
+at half supply in the same run, minus the slower shifter.
+
+.. list-table:: Settling, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - budget
+     - testbench
+   * - Y error when pe opens (mV)
+     - 0.400
+     - 0.144
+     - 0.454
+     -
+     - charge
+   * - Y error when p4 opens (mV)
+     - 0.252
+     - 0.174
+     - 0.228
+     -
+     - charge
+   * - Y error, worst (mV)
+     - 0.400
+     - 0.174
+     - 0.454
+     - at most 0.5
+     - charge
+   * - p4 width (ns)
+     - 6.62
+     - 6.15
+     - 6.89
+     -
+     - settling
+   * - shifter settling, rising step (ns)
+     - 5.13
+     - 10.13
+     - 6.04
+     -
+     - settling
+   * - shifter settling, falling step (ns)
+     - 4.58
+     - 9.55
+     - 3.59
+     -
+     - settling
+   * - Y settling, worst (ns)
+     - 5.37
+     - 10.75
+     - 6.43
+     -
+     - settling
+   * - settling margin (ns)
+     - 1.49
+     - -3.99
+     - 0.85
+     - at least 0.5
+     - settling
+
+With the first Y switch (0.42 um / 6 um) Y was 8.2 mV (tt) and 8.7 mV (ss_cold) from the shifter
+output when pe opened, and 9.2 mV and 8.6 mV when p4 opened. With 35 uA of shifter bias, widening
+the PMOS alone to 24 um, 48 um and 64 um brought the worst ss_cold figure to 1.03 mV, 0.49 mV and
+0.38 mV. At ff_hot Y sits lowest (about 0.7 V in sampling) and the PMOS is off. With the 96 um PMOS
+and 45 uA, the 0.42 um NMOS left 0.59 mV when pe opened, and 1 um, 2 um and 4 um gave 0.57 mV,
+0.55 mV and 0.45 mV.
+
+The wider switch loads the shifter, and at ff_hot, where the shifter is slowest, its rising step
+took 6.79 ns of a 6.90 ns p4 with 40 uA of shifter bias. At 45 uA (nine mirror units) it takes
+6.04 ns, a margin of 0.85 ns. Shifter bias was raised for that reason, from 35 uA.
+
+The two 96 um PMOS gates put roughly 0.3 pF on peb (gate area and overlap, estimated). In the whole
+circuit (testbench charge, waveforms read around one clock edge) peb rises in 0.35 ns at tt and
+0.47 ns at ss_cold from 10% to 90%, and p1 falls through half supply 0.18 ns (tt) and 0.11 ns
+(ss_cold) after peb rises through it. The Y switch's PMOS turns off early in that edge, once peb
+exceeds Y less its threshold, while the input switch's NMOS opens late in the fall of p1, so the
+bottom plate still opens first, by about 0.25 ns at ss_cold. The clock generator's testbench loads
+peb with 25 fF and does not show this.
+
+At ss_cold the margin is missed on both sides, and the settling testbench shows two causes. On the
+low side the output is at 0.25 V and Y near 0.95 V, where the NMOS of the Y switch has 0.67 V of
+gate drive and the pfet_01v8, with its well at VDDA, is barely on, so Y creeps towards the shifter
+output (9.5 ns with the 96 um PMOS, 35 ns with the first 6 um). On the high side the shifter input
+switch xs9 passes 0.55 V with its NMOS alone. While the shifter input floats between sampling and p4,
+the opening pe edge kicks the shifter output through the PMOS overlap, and the floating input
+follows it through the follower's bootstrapped gate capacitance. In p4 the weak xs9 then brings the
+input back slowly, and the output rings for about 8 ns. A 2 um xs9 shortens the rising step at
+ss_cold from 10.1 ns to 7.6 ns and does not help the low side. A Y switch whose PMOS is a
+pfet_01v8_lvt in its own well, with the body on the shifter side, conducts near 0.95 V. In a trial
+with that device (48 um / 0.35 um) and a 2 um xs9 the falling step settled in 2.4 ns at ss_cold,
+and the rising step in 7.3 ns. That device needs its own leaf cell and is not in the design yet.
 
 Measured figures
 ----------------
 
-Every figure below comes from the schematic netlist, in the CI run of ``signoff run`` on a clean
-clone.
+Every figure below comes from the schematic netlist, one testbench at one corner at a time with
+``signoff sim``, with xtrtol 7 as the whole-circuit decks set it. The budget column gives the plan's
+budget and, where it differs, the specification's limit.
 
 .. list-table:: Whole circuit, schematic
    :header-rows: 1
@@ -123,72 +261,159 @@ clone.
      - tt
      - ss_cold
      - ff_hot
+     - budget
      - testbench
    * - ceiling R
-     - 10.27
-     - 13.01
-     - 12.36
+     - 13.69
+     - 16.56
+     - 12.53
+     - at least 8
      - charge
    * - weighting a^126
+     - 0.796
+     - 0.826
      - 0.780
-     - 0.808
-     - 0.783
+     - at least 0.75 at tt, 0.70
      - charge
    * - gain R (1 - a^127)
-     - 2.28
-     - 2.52
-     - 2.70
+     - 2.82
+     - 2.89
+     - 2.77
+     - 2 to 4
      - charge
    * - shifter gain G in place
-     - 0.963
-     - 0.978
-     - 0.955
+     - 0.959
+     - 0.972
+     - 0.958
+     -
      - charge
-   * - matched output at 25 mV, bits 1 and 2 (mV)
-     - 56.8, -56.6
-     - 62.7, -62.2
-     - 67.5, -67.5
+   * - Y error, worst (mV)
+     - 0.400
+     - 0.174
+     - 0.454
+     - at most 0.5
+     - charge
+   * - settling margin (ns)
+     - 1.49
+     - -3.99
+     - 0.85
+     - at least 0.5
+     - settling
+   * - sign errors at 25 mV (of 2 bits)
+     - 0
+     - 0
+     - 0
+     - 0
      - correlate
-   * - matched output at 10 mV, bits 1 and 2 (mV)
-     - 22.6, -22.5
-     - 25.2, -24.9
-     - 27.0, -27.0
+   * - matched output at 25 mV, bits 1 and 2 (mV)
+     - 70.45, -70.43
+     - 72.06, -71.60
+     - 69.34, -69.33
+     -
+     - correlate
+   * - sign errors at 10 mV (of 2 bits)
+     - 0
+     - 0
+     - 0
+     - 0
      - sign10
+   * - matched output at 10 mV, bits 1 and 2 (mV)
+     - 28.18, -28.17
+     - 28.85, -28.70
+     - 27.73, -27.73
+     -
+     - sign10
+   * - zero-input residual (mV)
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - at most 5
+     - residual
    * - deviation from best-fit line (% of full scale)
-     - 0.79
-     - 1.73
-     - 0.06
+     - 0.03
+     - 1.99
+     - 0.04
+     - 1 (limit 2)
      - linearity
    * - full scale at 100 mV (mV)
-     - 232
-     - 233
-     - 270
+     - 281.5
+     - 270.4
+     - 277.4
+     -
      - linearity
    * - shifted-code output (% of matched)
-     - 3.93
+     - 4.07
      -
      -
+     - 4.5 (limit 5)
      - shifted
    * - supply ripple error (mV)
-     - 0.20
-     - 1.14
-     - 0.03
+     - 0.05
+     - 2.53
+     - 0.14
+     - 1.5 (limit 3)
      - supply
-   * - residual sigma, 30 samples (mV)
-     - 0.64
-     -
-     -
-     - residual
    * - VDDA power (uW)
-     - 247
-     - 201
-     - 307
+     - 310
+     - 254
+     - 381
+     - 290 (limit 800, stretch 350 at tt)
      - correlate
+   * - residual sigma, 30 samples (mV)
+     - @@SIGMA@@
+     -
+     -
+     - 2.5 (limit 4)
+     - residual
 
 The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
-identical. Over the nine linearity inputs the output expands slightly at tt (the step per 25 mV
-grows from 56.5 mV to 59.9 mV) and compresses at ss_cold (from 61.9 mV to 54.1 mV), which sets the
-larger deviation there.
+identical. Its spread comes from mismatch alone, which the 30-sample row measures. The power at
+ss_cold and ff_hot is given for reference, since the row holds it at tt. The shifters now take
+2 x 45 uA, so the power at tt is 310 uW against the plan's 290 uW.
+
+Linearity at ss_cold
+--------------------
+
+With the wider Y switch the deviation fell from 0.79% to 0.03% at tt, and is 0.04% at ff_hot. At
+ss_cold it is 1.99%, under the 2% limit and above the plan's 1% budget. The step per 25 mV at
+ss_cold (testbench linearity) is 71.3 mV next to zero and falls to 69.9 mV between -75 mV and
+-100 mV and to 63.1 mV between 75 mV and 100 mV, so the transfer compresses at full scale, more
+on the positive side. The circuit and its phases are mirror-symmetric between the halves, so the
+difference between the two sides is not explained by the mechanism below. It was not traced
+further, and the run at the default truncation tolerance, which would show a numerical part, was
+made at tt only.
+
+The shifter's headroom is not the cause. With the outputs at 0.55 V and 0.25 V (settling testbench,
+ss_cold, 100 mV input), the current source keeps 350 mV of VSD (testbench lshift: 331 mV at 0.57 V)
+and the follower's VGS is 0.72 V at the high output and 0.73 V at the low one. What changes at full
+scale is settling. On the high side (read with the 0.42 um NMOS in the Y switch, which is off at
+ss_cold), at the moment p4 opens, X is still 2.7 mV below the output and the shifter output and
+Y are 3.7 mV and 4.0 mV from their final levels, after a 200 mV step. On the low side Y creeps, because the Y switch barely conducts near 0.95 V (see Bottom-plate and shifter
+settling). Each chip then hands over less than its full charge, and less the further the output is
+from VCM, which is a compression. A second candidate is the charge that the Y switch injects when pe
+opens, which follows the switch's overdrive and vanishes where it is near cut-off (see Chip
+transfer).
+
+.. list-table:: Linearity attempts, schematic, testbench linearity at ss_cold
+   :header-rows: 1
+
+   * - design
+     - deviation (%)
+     - full scale (mV)
+   * - first circuit: Y switch 0.42 um / 6 um, 35 uA
+     - 1.73
+     - 233
+   * - Y switch 4 um / 96 um, 45 uA (present design)
+     - 1.99
+     - 270.4
+   * - present design with the shifter input switches xs9 and xs10 at 2 um
+     - 1.78
+     - 268.8
+
+The wider input switches shorten the high-side settling (10.1 ns to 7.6 ns) and take 0.2% off the
+deviation, and they are not in the design, because the low side is unchanged and they add to Cin.
+The step that remains is a Y switch that conducts near 0.95 V at ss_cold, such as a pfet_01v8_lvt in
+its own well with the body on the shifter side, which settled the low side in 2.4 ns in a trial.
 
 Recorded runs outside CI
 ------------------------
@@ -267,6 +492,295 @@ Design failures
        nodes, above the 20 fF budget
      - minimum PMOS where the node stays below 0.6 V, 2 um input switches, a 1 um p3 switch and
        14.5 pF loads, which gave 0.780 and 10.27
+   * - Y 8 mV to 9 mV from the shifter output when pe and p4 opened (tt and ss_cold, 100 mV), g
+       17% below the relation
+     - the 6 um PMOS of the Y switch, with its well at VDDA, has little overdrive at 0.9 V to
+       1.2 V, and the NMOS is nearly off there
+     - PMOS widened to 96 um (0.17 mV at ss_cold, 0.40 mV at tt)
+   * - Y 0.59 mV from the shifter output when pe opened at ff_hot with the 96 um PMOS
+     - Y sits near 0.7 V in sampling at ff_hot, where the PMOS is off and the 0.42 um NMOS
+       carries the current
+     - NMOS widened to 4 um (0.45 mV)
+   * - shifter settling of 10 ns in a 6.15 ns p4 at ss_cold, full-scale outputs
+     - the Y switch barely conducts near 0.95 V, and the shifter input switch passes 0.55 V on
+       its NMOS alone while the floating input has been kicked through the follower
+     - open, see Bottom-plate and shifter settling
+   * - the relation overstated the loss to the floating Y node by a factor 1 + G
+     - Y follows X in p3 through Cs, so only Cs Cy / (Cs + Cy) of charge is lost
+     - relation corrected, checked with ideal switches and 60 fF added on Y
    * - the first testbenches read no output
      - ngspice's meas inside .control does not take v(voutp,voutn)
      - the difference is formed with let and measured as a vector
+
+Drawn core
+----------
+
+The drawn wiring (see the core layout notes) leaks charge from X and the shifter inputs on every
+chip, far more than the estimates that the schematic carried. With the first drawn core (190 fF
+sampling and 14.5 pF load capacitors) the whole circuit gave a ceiling of 5.22 and a weighting of
+0.605 at tt (testbench charge, extracted). The core was therefore rebalanced, and its Y switch was
+made a leaf cell of its own. The sizes below replace those in Design and in the Switches table
+above. Every figure in this section is from the extracted core.
+
+.. list-table:: Sizes of the drawn core
+   :header-rows: 1
+
+   * - part
+     - size
+     - reason
+   * - Cs
+     - two 9.6 um units a side, 380 fF
+     - holds the ceiling above 8 against about 40 fF of wiring leak on X and the shifter input
+   * - CL
+     - eighteen 29.95 um units a side, 32.8 pF
+     - weighting near 0.78 at tt with the gain still above 2
+   * - xs11, xs12 (``yswitch``)
+     - pfet_01v8_lvt 48 / 0.35, nfet_01v8 4 / 0.15
+     - the pfet's well is on the shifter side, so it conducts with Y near 0.95 V at ss_cold
+   * - xs14, xs15
+     - 18 / 4 (wn / wp, um)
+     - common-mode reset, scaled with CL
+   * - xs16
+     - 54 / 9
+     - Ron CL / 2 under 0.5 ns at ss, scaled with CL
+   * - shifters
+     - 45 uA, nine bias units
+     - unchanged
+
+Ports of the ``yswitch`` cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - A
+     - Y, the bottom plate of Cs
+   * - B
+     - shifter output, also the pfet's well
+   * - CK, CKB
+     - pe and peb
+   * - VSSA
+     - nfet body
+
+Choice of Cs and CL
+~~~~~~~~~~~~~~~~~~~
+
+The relation of the plan gives R = ((1 + G) Cs Cs / (Cs + Cy) - Cin) / (Cx + Cin + (1 - G) Cs),
+independent of CL. A larger Cs raises R against fixed wiring, and CL then sets the weighting. The
+leak D (1 - a) measured at tt grew with Cs more than the relation predicts: 57 fF at 190 fF,
+66 fF at 279 fF and 77 fF at 380 fF, about 37 fF plus 0.1 Cs, where (1 - G) Cs is near 0.04 Cs.
+The waveforms show the shifter output still moving at the end of p4 and of sampling, so a part of
+each step, which grows with the load that Cs puts on the shifter, is carried into the next chip.
+The trials below were run on the extraction of the first drawn core with its netlist edited (units
+resized, load units repeated, wiring capacitance scaled), so their wiring is that of the 190 fF
+layout.
+
+.. list-table:: Trials, edited extraction, testbench core_charge at tt
+   :header-rows: 1
+
+   * - variant
+     - ceiling R
+     - weighting a^126
+     - gain
+   * - 190 fF, 14.5 pF (first drawn core)
+     - 5.77
+     - 0.629
+     - 2.15
+   * - 190 fF, 14.5 pF, X and shifter-input wiring halved
+     - 8.52
+     - 0.725
+     - 2.36
+   * - 279 fF, 29 pF
+     - 7.56
+     - 0.764
+     - 1.80
+   * - 380 fF, 29 pF
+     - 8.64
+     - 0.731
+     - 2.34
+   * - 380 fF, 29 pF, shifter bias 68 uA
+     - 9.53
+     - 0.744
+     - 2.46
+   * - 380 fF, 29 pF, X and shifter-input wiring halved
+     - 11.57
+     - 0.789
+     - 2.45
+
+On the drawn 380 fF and 29 pF core, removing the X wiring from the netlist (own plate kept) raised
+the ceiling at tt from 9.67 to 14.6, removing the shifter-input wiring to 12.3, and removing the Y
+wiring to 10.8. With the X and shifter-input wiring halved, even 190 fF gave a ceiling of 8.52,
+but the one wiring change tried (metal3 strips on Y under the X lines, see the layout notes)
+gained nothing. The remaining floorplan changes (followers beside their input switches, a
+shorter X channel track) were not tried, so the budgets are met by Cs, CL and the Y switch, with
+the drawn wiring as it was.
+
+.. list-table:: Whole circuit, extracted core, testbench charge
+   :header-rows: 1
+
+   * - design
+     - ceiling R (tt, ss_cold, ff_hot)
+     - weighting a^126
+     - gain
+     - Y error (mV)
+   * - first drawn core
+     - 5.22, 6.60, 5.26
+     - 0.605, 0.649, 0.604
+     - 2.08 at tt
+     -
+   * - 380 fF, 29.1 pF, 70 uA, 96 um pfet_01v8 Y switch
+     - 10.19 at tt
+     - 0.754 at tt
+     - 2.52 at tt
+     - 1.28 at tt
+   * - 380 fF, 32.8 pF, 70 uA, 96 um pfet_01v8 Y switch
+     - 10.19, 11.31, 9.04
+     - 0.778, 0.790, 0.755
+     - 2.27, 2.39, 2.23
+     - 1.30, 1.35, 1.08
+   * - as above with the ``yswitch`` cell
+     - 11.23, 12.40, 9.85
+     - 0.783, 0.795, 0.760
+     - 2.46, 2.56, 2.38
+     - 1.28, 1.02, 1.80
+   * - present core (45 uA)
+     - 10.54, 11.60, 9.39
+     - 0.776, 0.789, 0.755
+     - 2.38, 2.47, 2.32
+     - 1.09, 0.89, 1.36
+   * - budget
+     - at least 8
+     - at least 0.75 at tt, 0.70
+     - 2 to 4
+     - at most 0.5
+
+The 70 uA shifters (fourteen bias units) were tried to hold the shifter's settling with the doubled
+Cs. With the ``yswitch`` cell the ceiling no longer needs them, and they shortened only the
+falling step (5.1 ns against 7.0 ns at tt) while adding 90 uW, so the shifters stay at 45 uA.
+
+Y error and shifter settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Y error when pe opens is 1.09 mV, 0.89 mV and 1.36 mV on the present core (testbench charge),
+against 0.40 mV, 0.17 mV and 0.45 mV on the schematic with 190 fF. It changes by less than
+0.03 mV from chip 5 to chip 40 and has the same sign on both sides, so it is not a settling error.
+It points to charge that the pe and peb edges put on Y through the switch's gate capacitance
+before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV at ff_hot) and an
+8 um nfet (0.99 mV at ff_hot) did not bring it under 0.5 mV, and it was not traced further.
+
+.. list-table:: Settling, present core, testbench settling
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - p4 width (ns)
+     - 6.64
+     - 6.12
+     - 6.90
+   * - falling step, ln (ns)
+     - 6.97
+     - 6.67
+     - 6.50
+   * - rising step, lp, as read (ns)
+     - 24.3
+     - 11.2
+     - 47.0
+   * - settling margin (ns)
+     - -17.7
+     - -5.13
+     - -40.1
+
+The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
+the 96 um pfet_01v8, 11.4 ns now). The rising step is the slow one. When p4 opens at tt, the shifter
+output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against 0.53 V when
+settled, and the output then follows with a time constant near 1.4 ns. It is within 0.2 mV of its
+final level about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns
+reading window as it recovers from the kicks of earlier chips, and the shifter output with it. The
+drift crosses the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at
+ff_hot. With the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9,
+xs10) lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
+at tt and 29 ns at ss_cold, so neither is in the design. On the present core, a follower of twice
+the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the rising
+step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the shifter
+input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near 1.5 ns. The
+ceiling at tt stayed at 10.58 (testbench charge). With a 2 um xs9 as well, the shifter input stays
+within 6 mV of its level, yet the output still follows with a time constant near 1.7 ns and the
+falling step takes 7.1 ns. The follower's gm is therefore not the whole limit, and the rest of the
+cause was not found.
+
+Whole-circuit rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Present core, extracted, one testbench and corner at a time
+   :header-rows: 1
+
+   * - figure
+     - value
+     - budget (limit)
+     - testbench, corner
+   * - sign errors at 25 mV (of 2 bits)
+     - 0, 0, 0
+     - 0
+     - correlate, tt, ss_cold, ff_hot
+   * - matched output at 25 mV, bits 1 and 2
+     - 60.0 and -55.0 mV, 61.5 and -58.4 mV, 59.1 and -52.3 mV
+     -
+     - correlate, tt, ss_cold, ff_hot
+   * - VDDA power
+     - 343 uW
+     - 290 uW (800 uW, stretch 350 uW)
+     - correlate, tt
+   * - shifted-code output, % of matched
+     - 2.09
+     - 4.5 (5)
+     - shifted, tt
+   * - supply ripple error
+     - 0.36 mV, 0.30 mV, 0.29 mV
+     - 1.5 mV (3 mV)
+     - supply, tt, ss_cold, ff_hot
+   * - deviation from best-fit line
+     - 0.20% (full scale 240.9 mV)
+     - 1% (2%)
+     - linearity, ss_cold
+   * - zero-input residual
+     - 2.39 mV, 2.00 mV, 3.29 mV
+     - 5 mV
+     - residual, tt, ss_cold, ff_hot
+
+The shifted-code output fell from 5.52% (first drawn core) to 2.09%, because the chip weighting is
+flatter (a^126 of 0.776 against 0.605), so the off-peak chips cancel better. The supply error at
+ss_cold fell from 2.53 mV (schematic with the 96 um pfet_01v8 Y switch) to 0.30 mV. That agrees with
+the reading that the drain junction of that pfet coupled the ripple from its VDDA well onto the
+floating Y node, since the new pfet's well is on the shifter output, but Cs and CL changed in the
+same step, so the run does not separate the causes. The two bits differ by 3 mV to 7 mV in
+magnitude, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (first drawn core) to
+2.39 mV, 2.00 mV and 3.29 mV. Both point to an offset between the halves of the present core, which
+still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV at tt and 0.44
+mV at ss_cold but not at ff_hot, where the residual is largest, so it does not explain the offset,
+and the offset was not traced further. The deviation at ss_cold fell from 1.99% (schematic with the
+96 um pfet_01v8 Y switch) to 0.20%. Linearity at tt and ff_hot, sign10, and the 30-sample residual
+sigma were not run on the present core.
+
+.. list-table:: Design failures, drawn core
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - ceiling 5.22 and weighting 0.605 at tt with the first drawn core (testbench charge)
+     - about 19 fF of wiring on each X node and 18 fF on each shifter input, against 3 fF and
+       1.5 fF estimated
+     - Cs doubled to 380 fF and CL raised to 32.8 pF, Y switch as its own cell
+   * - the settling testbench stopped at ngspice's netlist check
+     - the top level gained the hold outputs VHP and VHN, and the testbench's instance did not
+       have them
+     - pins added to the instance
+   * - core_charge gave no figure
+     - its measurement expected the Y readings of charge, which it does not print
+     - a measurement of its own (``measure.tcl core_charge``), with tests
+   * - 434.5 uW at tt (testbench correlate) with 70 uA shifters, above the 350 uW stretch row
+     - fourteen bias units a shifter
+     - back to nine units once the ``yswitch`` cell held the ceiling

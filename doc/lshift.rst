@@ -8,19 +8,20 @@ The level shifter ``lshift`` is a PMOS source follower. The follower is a
 ``pfet_01v8_lvt`` in its own n-well with the body tied to the source at OUT, so
 there is no body effect and the gate-source and gate-body capacitances are
 bootstrapped by the output. Its drain goes to VSSA. A ``pfet_01v8`` current
-source from VDDA, gated by VBP, supplies 35 uA at tt. The output sits one
+source from VDDA, gated by VBP, supplies 45 uA at tt. The output sits one
 follower VSG above the input, and the voltage gain G is set by the follower's
 gm against its own output conductance and that of the current source.
 
-In the correlator each shifter drives the bottom plate of a 190 fF sampling
+In the correlator each shifter drives the bottom plate of a 380 fF sampling
 capacitor whose top plate is held at low impedance, so OUT is loaded with about
-200 fF. The input is switched between an input line (0.35 V to 0.45 V) and an
+400 fF, and with about 100 fF of its own drawn wiring and well junctions. The
+testbench below keeps the 200 fF of the first design. The input is switched between an input line (0.35 V to 0.45 V) and an
 output node (0.25 V to 0.57 V). Only the gate-drain overlap and the unbootstrapped
 fraction (1 - G) of the gate-source and gate-body capacitance appear at IN.
 
 The bias cell ``bias`` is a diode-connected ``pfet_01v8`` that takes the 5 uA
-drawn from IBIAS. Each shifter's current source is seven separate copies of the
-diode device, which gives a 1:7 mirror without shared mismatch. A metal-1 link
+drawn from IBIAS. Each shifter's current source is nine separate copies of the
+diode device, which gives a 1:9 mirror without shared mismatch. A metal-1 link
 joins the diode to VBP, so IBIAS and VBP stay separate pins. VBP is decoupled to
 VDDA by a 30 um x 30 um ``cap_mim_m3_1`` (about 1.9 pF), with the bottom plate on
 VDDA so that its substrate parasitic lands on the supply.
@@ -85,8 +86,8 @@ Sizes
    * - lshift M1
      - pfet_01v8_lvt
      - 45 / 0.55
-     - wide for gm at 35 uA, length for gain of at least 0.95 at ff_hot
-   * - lshift M2 to M8
+     - wide for gm, length for gain of at least 0.95 at ff_hot
+   * - lshift M2 to M10
      - pfet_01v8
      - 2 / 0.5 each
      - copies of the bias diode, short to keep the gate-drain coupling into VBP small
@@ -133,58 +134,57 @@ within 0.1% of its final step. All figures below are from the schematic.
      - 0.955
      - at least 0.95
    * - cin_ff
-     - 4.18
-     - 3.42
-     - 4.89
+     - 4.41
+     - 3.62
+     - 5.17
      - at most 6
    * - settle_ns
-     - 5.53
-     - 4.94
-     - 5.99
-     - at most 5.0 at ss_cold
+     - 4.59
+     - 4.04
+     - 5.06
+     -
    * - settle_up_ns
-     - 5.53
-     - 4.94
-     - 5.99
+     - 4.59
+     - 4.04
+     - 5.06
      -
    * - settle_down_ns
-     - 3.89
-     - 3.09
-     - 4.52
+     - 3.32
+     - 2.59
+     - 3.93
      -
    * - vgs_mv (IN at 0.4 V)
-     - 511
-     - 709
-     - 333
+     - 532
+     - 726
+     - 357
      -
    * - vgs_hi_mv (IN at 0.57 V)
-     - 504
-     - 702
-     - 326
+     - 525
+     - 719
+     - 350
      -
    * - vsd_cs_mv (IN at 0.57 V)
-     - 726
-     - 348
-     - 1084
+     - 705
+     - 331
+     - 1060
      - at least 150
    * - ishift_ua
-     - 34.3
-     - 32.8
-     - 35.7
-     - 35 at tt
+     - 44.1
+     - 42.1
+     - 45.8
+     - 45 at tt
    * - power_uw
-     - 133
-     - 114
-     - 151
+     - 168
+     - 144
+     - 191
      -
 
 The rising step is the slow one. The follower turns off and the current source
-slews OUT, then the follower settles with a time constant of about C/gm. The
-5 ns limit holds at ss_cold, where p4 is shortest. At tt and ff_hot the rising
-step needs 5.5 ns and 6.0 ns, because the follower runs closer to strong inversion
-there (higher temperature, higher mobility) and its gm at 35 uA is lower.
+slews OUT, then the follower settles with a time constant of about C/gm. In the
+correlator the shifter drives Cs through the Y switch, and its settling against
+p4 is held by the settling testbench of the core at every corner.
 
-The mirror gives 32.8 uA at ss_cold and 35.7 uA at ff_hot. The diode's
+The mirror gives 42.1 uA at ss_cold and 45.8 uA at ff_hot. The diode's
 source-drain voltage (its VSG, 1.3 V at ss_cold) differs from that of the
 current source, and the 0.5 um units have finite output resistance.
 
@@ -203,6 +203,11 @@ Design failures
    * - Gain of 0.93 at tt with a 0.35 um follower
      - follower output conductance at minimum length
      - follower length raised to 0.55 um
+   * - Settling of 6.79 ns against a 6.90 ns p4 at ff_hot in the correlator, with the Y switch
+       widened to 96 um and 40 uA of bias
+     - the Y switch adds its junction and overlap capacitance to OUT, and the follower's gm is
+       lowest at ff_hot
+     - nine mirror units (45 uA), which gave 6.04 ns
    * - Settling of 12 ns at ss_cold with 1 pF on VBP and 4 um / 1 um mirror units
      - a 0.3 V step on OUT moves VBP by about 0.5 mV through the current source
        gate-drain capacitance, and VBP recovers only through the diode's 1/gm

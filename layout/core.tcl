@@ -1,13 +1,15 @@
 # device sizes in um, as in spice/core.spice: switch {wn wp}, shifter, capacitor units
 set size {
     xs1  {2 0.42}   xs2  {2 0.42}   xs5  {2 0.42}   xs7  {0.42 0.42}
-    xs9  {0.42 0.42} xs11 {0.42 24}  xs13 {1 0.42}   xs14 {8 2}
-    xs16 {24 4}
+    xs9  {0.42 0.42} xs11 {4 48}  xs13 {1 0.42}   xs14 {18 4}
+    xs16 {54 9}
 }
-set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 7}
+set shifter {w 45 l 0.55 bias_w 2 bias_l 0.5 bias_units 9}
 set finger_max 15.0
-set cs_unit 6.74
+set cs_unit 9.6
 set cl_unit 29.95
+set cl_columns 6
+set cl_rows 6
 
 set out build/layout
 file mkdir $out
@@ -119,10 +121,11 @@ proc reach {net x y} {global reach; dict lappend reach $net [list $x $y]}
 proc n_gate {net x y} {global n_gates; dict lappend n_gates $net [list $x $y]}
 proc p_gate {net x y} {global p_gates; dict lappend p_gates $net [list $x $y]}
 
-# a wide device is split into parallel fingers of at most finger_max, each in its own column
+# a wide device is split into equal parallel fingers of at most finger_max, each in its own column
 proc fingers {w} {
     global finger_max
     if {$w == 0} {return {0 0}}
+    set w [expr {double($w)}]
     set count [expr {int(ceil($w / $finger_max - 1e-6))}]
     return [list $count [expr {round($w / $count / 0.01) * 0.01}]]
 }
@@ -143,14 +146,21 @@ proc lower {name type x left right phase w} {
 }
 
 # upper row: stands on the channel, gate up to the upper phases, body tap down
-proc upper {name x left right phase w l} {
+proc upper {name x left right phase w l {type pfet_01v8} {well VDDA}} {
     global p_bottom p_high
-    set p [mos $name pfet_01v8 $w $l $x [expr {$p_bottom + (0.18 + $w / 2.0 + 0.56)}] top]
+    set p [mos $name $type $w $l $x [expr {$p_bottom + (0.18 + $w / 2.0 + 0.56)}] top]
     lassign [sd_pads $p] xl xr y
     reach $left $xl $y
     reach $right $xr $y
-    via1 $x [dict get $p body]
-    reach VDDA $x [dict get $p body]
+    if {$well eq "VDDA"} {
+        via1 $x [dict get $p body]
+        reach VDDA $x [dict get $p body]
+    } else {
+        # own well, tied by metal1 to the pad of its net
+        set tie [expr {$well eq $left ? $xl : $xr}]
+        vwire metal1 $tie $y [dict get $p body] 0.3
+        hwire metal1 [dict get $p body] $tie $x 0.23
+    }
     p_gate $phase $x [dict get $p gate]
     set p_high [expr {max($p_high, [dict get $p outer])}]
 }
@@ -169,13 +179,15 @@ proc place_pair {name edge direction other shared phase wn wp} {
     return [expr {$outer + $direction * 1.475}]
 }
 
-proc place_split {name x direction left right phase wn wp} {
+proc place_split {name x direction left right phase wn wp {well VDDA}} {
     global pitch
     lassign [fingers $wn] count_n wn
     lassign [fingers $wp] count_p wp
+    set type [expr {$well eq "VDDA" ? "pfet_01v8" : "pfet_01v8_lvt"}]
+    set l [expr {$well eq "VDDA" ? 0.15 : 0.35}]
     for {set k 0} {$k < max($count_n, $count_p)} {incr k} {
         if {$k < $count_n} {lower ${name}${k}_n nfet_01v8 $x $left $right $phase $wn}
-        if {$k < $count_p} {upper ${name}${k}_p $x $left $right ${phase}b $wp 0.15}
+        if {$k < $count_p} {upper ${name}${k}_p $x $left $right ${phase}b $wp $l $type $well}
         set x [expr {$x + $direction * $pitch}]
     }
     return $x
@@ -290,8 +302,10 @@ foreach pass {plan draw} {
             set x_left [place_pair ${name}l $x_left -1 $first $second $phase $wn $wp]
             set x_right [place_pair [dict get $mirror $name]r $x_right 1 [mirror_net $first] [mirror_net $second] $phase $wn $wp]
         } else {
-            set x_left [place_split ${name}l $x_left -1 $first $second $phase $wn $wp]
-            set x_right [place_split [dict get $mirror $name]r $x_right 1 [mirror_net $second] [mirror_net $first] $phase $wn $wp]
+            # the y switches' pfets stand in wells of their own on the shifter side
+            set well [expr {$name eq "xs11" ? $first : "VDDA"}]
+            set x_left [place_split ${name}l $x_left -1 $first $second $phase $wn $wp $well]
+            set x_right [place_split [dict get $mirror $name]r $x_right 1 [mirror_net $second] [mirror_net $first] $phase $wn $wp [mirror_net $well]]
         }
     }
     follower p $followers -1
@@ -360,8 +374,9 @@ foreach pass {plan draw} {
         via3 $x [dict get $track_y $net]
         dict set extra $net $x
     }
-    # y risers end under their own lines
-    foreach {net x line} [list yp -7.5 $yp_line yn 7.5 $yn_line] {
+    # y risers end under their own lines, between the top-plate tabs of the inner and outer units
+    set y_riser [expr {$cs_pitch / 2.0 + 2.5}]
+    foreach {net x line} [list yp [expr {-$y_riser}] $yp_line yn $y_riser $yn_line] {
         vwire metal4 $x [dict get $track_y $net] $line 0.4
         via3 $x [dict get $track_y $net]
         via3 $x $line
@@ -395,19 +410,21 @@ foreach pass {plan draw} {
     }
     set phase_top [expr {$p_high + [llength $phases_p] * 1.0}]
 
-    # load capacitors: 4 x 4 units, A B A B rows alternating, in a ring of dummies.
+    # load capacitors: A B A B rows alternating, in a ring of dummies.
     # A tops leave downwards and B tops upwards on metal4, to metal5 lines in the row gaps.
     set s $cl_unit
     set cl_px [expr {$s + 3.0}]
     set cl_py [expr {$s + 6.0}]
+    set last_row [expr {$cl_rows + 1}]
+    set last_column [expr {$cl_columns + 1}]
     set cl_y0 [expr {$phase_top + 8.0 + $s / 2.0}]
-    set cl_left [expr {-2.5 * $cl_px - $s / 2.0 - 0.93}]
-    for {set i 0} {$i < 6} {incr i} {
+    set cl_left [expr {-$last_column / 2.0 * $cl_px - $s / 2.0 - 0.93}]
+    for {set i 0} {$i <= $last_row} {incr i} {
         set y [expr {$cl_y0 + $i * $cl_py}]
-        for {set j 0} {$j < 6} {incr j} {
-            set x [expr {($j - 2.5) * $cl_px}]
+        for {set j 0} {$j <= $last_column} {incr j} {
+            set x [expr {($j - $last_column / 2.0) * $cl_px}]
             mim cl_${i}_$j $s $x $y
-            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+            if {$i == 0 || $i == $last_row || $j == 0 || $j == $last_column} {
                 mim_short $s $x $y
             } elseif {($i + $j) % 2 == 0} {
                 set tab [expr {$x - 7.0}]
@@ -424,14 +441,14 @@ foreach pass {plan draw} {
             }
         }
     }
-    rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + 5 * $cl_py + $s / 2.0 + 0.2}]
+    rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + $last_row * $cl_py + $s / 2.0 + 0.2}]
     set trunk [expr {min($cl_left, -$outer) - 3.0}]
-    for {set i 1} {$i <= 4} {incr i} {
+    for {set i 1} {$i <= $cl_rows} {incr i} {
         set y [expr {$cl_y0 + $i * $cl_py}]
         hwire metal5 [expr {$y - $cl_py / 2.0 - 1.6}] [expr {$trunk - 1.5}] [expr {[lindex [dict get $cl_a $i] end] + 0.8}] 1.6
         hwire metal5 [expr {$y + $cl_py / 2.0 + 1.6}] [expr {[lindex [dict get $cl_b $i] 0] - 0.8}] [expr {-$trunk + 1.5}] 1.6
     }
-    set trunk_top [expr {$cl_y0 + 4.5 * $cl_py + 2.4}]
+    set trunk_top [expr {$cl_y0 + ($cl_rows + 0.5) * $cl_py + 2.4}]
     foreach {net x} [list VOUTP $trunk VOUTN [expr {-$trunk}]] {
         set ty [dict get $track_y $net]
         vwire metal5 $x $ty $trunk_top 3.0
