@@ -360,14 +360,19 @@ budget and, where it differs, the specification's limit.
      - 290 (limit 800, stretch 350 at tt)
      - correlate
    * - residual sigma, 30 samples (mV)
-     - @@SIGMA@@
+     - 2.56
      -
      -
      - 2.5 (limit 4)
      - residual
 
 The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
-identical. Its spread comes from mismatch alone, which the 30-sample row measures. The power at
+identical. Its spread comes from mismatch alone, which the 30-sample row measures (``signoff sim``
+with three cores, the 30 seeded samples of the row). With the first 6 um Y switch the sigma was
+0.64 mV, and with the 96 um switch it is 2.56 mV, just above the plan's 2.5 mV. Every chip, whatever
+its code bit, the two Y switches open and leave part of their channel charge on Y, and a threshold
+or size mismatch between them leaves a differential charge that adds up over the period in the same
+direction. The wider the switch, the larger that charge. The power at
 ss_cold and ff_hot is given for reference, since the row holds it at tt. The shifters now take
 2 x 45 uA, so the power at tt is 310 uW against the plan's 290 uW.
 
