@@ -477,10 +477,67 @@ Simulation time
 ---------------
 
 With XSPICE devices in a deck, ngspice lowers the truncation-error tolerance trtol from 7 to 1,
-which doubled the run time of the whole circuit. The whole-circuit testbenches set xtrtol to 7.
-On correlate at tt this moved v1 from 57.14 mV to 56.82 mV and v2 from -56.94 mV to -56.61 mV
-(0.6% low). On the charge testbench, which has no XSPICE device, trtol 7 reads the 40th chip 0.2%
-below trtol 1, and trtol 1 agrees with a run at reltol 1e-4 within 0.01%.
+which doubles to triples the run time of the whole circuit. The whole-circuit testbenches set
+xtrtol to 7. On the first circuit this moved v1 of correlate at tt from 57.14 mV to 56.82 mV (0.6%
+low). On the charge testbench, which has no XSPICE device, trtol 7 reads the 40th chip 0.2% below
+trtol 1, and trtol 1 agrees with a run at reltol 1e-4 within 0.01%.
+
+Every whole-circuit figure of the present design was run at tt once as the decks stand and once
+from a copy of the decks without the xtrtol line. Both are from the schematic.
+
+.. list-table:: Truncation tolerance, schematic, tt
+   :header-rows: 1
+
+   * - figure
+     - xtrtol 7
+     - default
+     - testbench
+   * - matched output at 25 mV, bits 1 and 2 (mV)
+     - 70.449, -70.427
+     - 70.465, -70.451
+     - correlate
+   * - sign errors at 25 mV
+     - 0
+     - 0
+     - correlate
+   * - VDDA power (uW)
+     - 310.1
+     - 308.7
+     - correlate
+   * - matched output at 10 mV, bits 1 and 2 (mV)
+     - 28.180, -28.172
+     - 28.184, -28.180
+     - sign10
+   * - sign errors at 10 mV
+     - 0
+     - 0
+     - sign10
+   * - zero-input residual (mV)
+     - 7.5e-8
+     - 3.3e-9
+     - residual
+   * - deviation from best-fit line (%)
+     - 0.030
+     - 0.015
+     - linearity
+   * - full scale at 100 mV (mV)
+     - 281.5
+     - 281.7
+     - linearity
+   * - shifted-code output (% of matched)
+     - 4.066
+     - 4.025
+     - shifted
+   * - supply ripple error (mV)
+     - 0.050
+     - @@SUPPLY@@
+     - supply
+
+In the present design the default tolerance moves the matched outputs by 0.02% to 0.03% and the full
+scale by 0.08%, the deviation from 0.030% to 0.015% and the shifted-code ratio from 4.066% to
+4.025%, so xtrtol 7 costs well under 0.1% of any whole-circuit figure at tt, and the 0.6% seen on the
+first circuit does not recur. The default runs took 2.2 to 2.4 times as long (correlate 451 s
+against 189 s, linearity 1847 s against about 830 s).
 
 Design failures
 ---------------
