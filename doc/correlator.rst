@@ -423,6 +423,9 @@ its own well with the body on the shifter side, which settled the low side in 2.
 Recorded runs outside CI
 ------------------------
 
+The runs in this section were made on the first circuit (0.42 um / 6 um Y switch, 35 uA of shifter
+bias) and have not been repeated on the present design.
+
 ``make timing-margin`` runs correlate and shifted at tt with the sequencer outputs as they are and
 delayed by a further 3 ns, which moves the PN and DUMP edges at clkgen from about 0.25 ns to about
 3.2 ns after the clock rise. The matched outputs at 25 mV were 56.763 mV and -56.556 mV without the
