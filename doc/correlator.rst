@@ -533,7 +533,7 @@ from a copy of the decks without the xtrtol line. Both are from the schematic.
      - shifted
    * - supply ripple error (mV)
      - 0.050
-     - @@SUPPLY@@
+     - 0.047
      - supply
 
 In the present design the default tolerance moves the matched outputs by 0.02% to 0.03% and the full
