@@ -360,14 +360,19 @@ budget and, where it differs, the specification's limit.
      - 290 (limit 800, stretch 350 at tt)
      - correlate
    * - residual sigma, 30 samples (mV)
-     - @@SIGMA@@
+     - 2.56
      -
      -
      - 2.5 (limit 4)
      - residual
 
 The nominal residual is below 0.001 mV at every corner, because the schematic's two halves are
-identical. Its spread comes from mismatch alone, which the 30-sample row measures. The power at
+identical. Its spread comes from mismatch alone, which the 30-sample row measures (``signoff sim``
+with three cores, the 30 seeded samples of the row). With the first 6 um Y switch the sigma was
+0.64 mV, and with the 96 um switch it is 2.56 mV, just above the plan's 2.5 mV. Every chip, whatever
+its code bit, the two Y switches open and leave part of their channel charge on Y, and a threshold
+or size mismatch between them leaves a differential charge that adds up over the period in the same
+direction. The wider the switch, the larger that charge. The power at
 ss_cold and ff_hot is given for reference, since the row holds it at tt. The shifters now take
 2 x 45 uA, so the power at tt is 310 uW against the plan's 290 uW.
 
@@ -417,6 +422,9 @@ its own well with the body on the shifter side, which settled the low side in 2.
 
 Recorded runs outside CI
 ------------------------
+
+The runs in this section were made on the first circuit (0.42 um / 6 um Y switch, 35 uA of shifter
+bias) and have not been repeated on the present design.
 
 ``make timing-margin`` runs correlate and shifted at tt with the sequencer outputs as they are and
 delayed by a further 3 ns, which moves the PN and DUMP edges at clkgen from about 0.25 ns to about
@@ -472,10 +480,67 @@ Simulation time
 ---------------
 
 With XSPICE devices in a deck, ngspice lowers the truncation-error tolerance trtol from 7 to 1,
-which doubled the run time of the whole circuit. The whole-circuit testbenches set xtrtol to 7.
-On correlate at tt this moved v1 from 57.14 mV to 56.82 mV and v2 from -56.94 mV to -56.61 mV
-(0.6% low). On the charge testbench, which has no XSPICE device, trtol 7 reads the 40th chip 0.2%
-below trtol 1, and trtol 1 agrees with a run at reltol 1e-4 within 0.01%.
+which doubles to triples the run time of the whole circuit. The whole-circuit testbenches set
+xtrtol to 7. On the first circuit this moved v1 of correlate at tt from 57.14 mV to 56.82 mV (0.6%
+low). On the charge testbench, which has no XSPICE device, trtol 7 reads the 40th chip 0.2% below
+trtol 1, and trtol 1 agrees with a run at reltol 1e-4 within 0.01%.
+
+Every whole-circuit figure of the present design was run at tt once as the decks stand and once
+from a copy of the decks without the xtrtol line. Both are from the schematic.
+
+.. list-table:: Truncation tolerance, schematic, tt
+   :header-rows: 1
+
+   * - figure
+     - xtrtol 7
+     - default
+     - testbench
+   * - matched output at 25 mV, bits 1 and 2 (mV)
+     - 70.449, -70.427
+     - 70.465, -70.451
+     - correlate
+   * - sign errors at 25 mV
+     - 0
+     - 0
+     - correlate
+   * - VDDA power (uW)
+     - 310.1
+     - 308.7
+     - correlate
+   * - matched output at 10 mV, bits 1 and 2 (mV)
+     - 28.180, -28.172
+     - 28.184, -28.180
+     - sign10
+   * - sign errors at 10 mV
+     - 0
+     - 0
+     - sign10
+   * - zero-input residual (mV)
+     - 7.5e-8
+     - 3.3e-9
+     - residual
+   * - deviation from best-fit line (%)
+     - 0.030
+     - 0.015
+     - linearity
+   * - full scale at 100 mV (mV)
+     - 281.5
+     - 281.7
+     - linearity
+   * - shifted-code output (% of matched)
+     - 4.066
+     - 4.025
+     - shifted
+   * - supply ripple error (mV)
+     - 0.050
+     - 0.047
+     - supply
+
+In the present design the default tolerance moves the matched outputs by 0.02% to 0.03% and the full
+scale by 0.08%, the deviation from 0.030% to 0.015% and the shifted-code ratio from 4.066% to
+4.025%, so xtrtol 7 costs well under 0.1% of any whole-circuit figure at tt, and the 0.6% seen on the
+first circuit does not recur. The default runs took 2.2 to 2.4 times as long (correlate 451 s
+against 189 s, linearity 1847 s against about 830 s).
 
 Design failures
 ---------------
