@@ -11,7 +11,7 @@ rp srcp inp 10k
 rn srcn inn 10k
 cp inp 0 {cload}
 cn inn 0 {cload}
-.param cload=29p
+.param cload=32.8p
 .ic v(inp)=0.4025 v(inn)=0.3975
 
 * three strobes, 50 ns apart

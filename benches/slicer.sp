@@ -38,8 +38,8 @@ en srcn 0 vol='v(cm) - 0.5 * v(dif)'
 * load capacitors of the core, charged through 10 k, which is open for the kick
 rp srcp inp 10k
 rn srcn inn 10k
-cp inp 0 14.5p
-cn inn 0 14.5p
+cp inp 0 32.8p
+cn inn 0 32.8p
 
 * output reset shorts the inputs for 100 ns after each strobe
 vrst rst 0 pulse(0 1 {period + 3n} 1n 1n 100n {period})

@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 2460 590 0 1 {name=l100 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 2340 630 0 0 {name=l101 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2460 610 0 1 {name=l102 sig_type=std_logic lab=VSSA}
 T {transparent while p4 is high} 2360 655 0 0 0.2 0.2 {}
-C {clkgen_nor2.sym} -100 800 0 0 {name=x25 wn=0.42 wp=1.68}
+C {clkgen_nor2.sym} -100 800 0 0 {name=x25 wn=0.84 wp=3.36}
 C {devices/lab_pin.sym} -160 780 0 0 {name=l103 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} -160 800 0 0 {name=l104 sig_type=std_logic lab=t4p}
 C {devices/lab_pin.sym} -40 780 0 1 {name=l105 sig_type=std_logic lab=pe_i}
@@ -235,13 +235,13 @@ C {devices/lab_pin.sym} 460 970 0 1 {name=l142 sig_type=std_logic lab=pr_i}
 C {devices/lab_pin.sym} 340 1030 0 0 {name=l143 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 460 990 0 1 {name=l144 sig_type=std_logic lab=VSSA}
 T {wide, pr must fall soon after the clock} 360 1055 0 0 0.2 0.2 {}
-C {clkgen_drv.sym} 900 1000 0 0 {name=x33 wan=0.42 wap=1.68 wtn=0.42 wtp=1.26 wn=0.7 wp=2.45 wnb=1.3 wpb=4.55 wkn=0.42 wkp=0.84}
+C {clkgen_drv.sym} 900 1000 0 0 {name=x33 wan=1.0 wap=4.0 wtn=0.6 wtp=1.8 wn=1.4 wp=4.9 wnb=4.0 wpb=14.0 wkn=0.65 wkp=1.3}
 C {devices/lab_pin.sym} 840 980 0 0 {name=l145 sig_type=std_logic lab=pe_i}
 C {devices/lab_pin.sym} 960 980 0 1 {name=l146 sig_type=std_logic lab=pe}
 C {devices/lab_pin.sym} 960 1000 0 1 {name=l147 sig_type=std_logic lab=peb}
 C {devices/lab_pin.sym} 840 1000 0 0 {name=l148 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 960 1020 0 1 {name=l149 sig_type=std_logic lab=VSSA}
-T {outputs sized for 12 fF and 25 fF} 860 1045 0 0 0.2 0.2 {}
+T {outputs sized for the y switch gates, 30 fF and 340 fF} 860 1045 0 0 0.2 0.2 {}
 C {clkgen_drv.sym} 1400 1000 0 0 {name=x34 wan=0.42 wap=1.68 wtn=0.63 wtp=1.89 wn=1.4 wp=4.9 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
 C {devices/lab_pin.sym} 1340 980 0 0 {name=l150 sig_type=std_logic lab=p4_i}
 C {devices/lab_pin.sym} 1460 980 0 1 {name=l151 sig_type=std_logic lab=p4}
