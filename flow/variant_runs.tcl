@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh flow/variant_runs.tcl technique|delay
 # runs testbenches at tt on copies of the design, all copies at once:
-#   technique  residual, linearity, shifted code and residual sigma as built and with each
-#              patch in tests/cases/technique
+#   technique  residual, linearity, shifted code and residual sigma with each patch in
+#              tests/cases/technique
 #   delay      correlate and shifted with the sequencer outputs delayed by 0 ns and 3 ns
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -37,7 +37,8 @@ proc delay_decks {folder picoseconds} {
 }
 
 if {$mode eq "technique"} {
-    set variants [list normal]
+    # the design as built is the signoff run of the same commit, so only the patched copies run here
+    set variants {}
     foreach patch [lsort [glob -nocomplain tests/cases/technique/*.patch]] {
         lappend variants [file rootname [file tail $patch]]
     }
