@@ -120,8 +120,9 @@ the long-channel inverters changes by a factor of about 1.85, so the segments we
 Measured figures
 ----------------
 
-Every figure below comes from ``benches/clkgen.sp`` on the schematic netlist, with the output loads
-of the core switches and the slicer (25 fF on p1 and p2 down to 8 fF on p3b, 80 fF on pr). The
+Every figure below comes from ``benches/clkgen.sp``, with the clock generator's schematic driving
+the blocks it drives in the product: the extracted core, the hold, the slicer and the bias, on a
+supply of their own, and the top level's phase wiring estimates. The
 testbench runs a warm-up period and ten measured clock periods. PN follows 1, 0, 1, 1, 0 twice and
 DUMP is high in two periods. The sequencer outputs change near 0.3 ns after the clock rise in the
 first five periods and near 3 ns after it in the last five. Each gap or width is the worst case over
@@ -166,7 +167,7 @@ power_uw                    132       100       179       schematic
 edge of the run. ``edge_ps`` is the slowest 10% to 90% edge of any output. ``steer_errors`` counts
 periods in which the wrong one of p1 and p2 sampled, the idle one of them rose above mid-supply while
 the other was closing, or pk or pr fired (or stayed low) against the held DUMP. ``power_uw`` is the
-mean VDDA power over ten periods with the loads above.
+mean power of the clock generator's own supply over ten periods.
 
 ``hold_pulse_errors`` counts, over all ten periods, every hr or hs pulse above a tenth of the supply
 beyond one of each in a dump period and none elsewhere, and every missing one. The widths and the
@@ -178,8 +179,7 @@ It is counted like the other but holds no width row, because the sequencer's edg
 generator 0.2 ns to 0.3 ns after the clock. The sequencer edge arrives at clkgen 0.21 ns to
 0.26 ns after the clock in the early half of the run and 2.93 ns to 3.03 ns after it in the late half.
 
-The cell holds 254 transistors and 18 wire-load capacitors of 1 fF to 2 fF. The hold phases are
-loaded with 45 fF on hr, 30 fF on hs and 17 fF on each complement.
+The cell holds 254 transistors and 18 wire-load capacitors of 1 fF to 2 fF.
 
 Design failures
 ---------------
@@ -212,3 +212,12 @@ hs was then also gated by ``t4p``, so that it never rises before p4. The extra g
 minimum-size restoring inverter delayed p4 and pe by 30 ps at tt and 45 ps at ss_cold, and the
 longest gap from p3 to p4 grew from 410 ps to 462 ps at ss_cold. hs now takes p4 itself, whose
 driver barely notices the load.
+
+The testbench first loaded the phases with fixed capacitors sized for the first switches. Once the
+drawn core took a low-threshold 48 um Y switch, peb carried about 340 fF against the 25 fF of the
+testbench, and the shortest gap from pe to p1 or p2 read 126 ps at ff_hot when the testbench was
+given the real loads. The testbench now drives the blocks themselves (the extracted core, the hold,
+the slicer and the bias, on a supply of their own) with the phase wiring estimates of the top
+level. The pe driver's output stages were widened (pe 1.4 / 4.9 um, peb 4.0 / 14.0 um, with a wider
+inverter and pass gate ahead of them) and the NOR that makes pe doubled, which gave 206 ps at
+ff_hot, 264 ps at tt and 385 ps at ss_cold (testbench clkgen, extracted core).

@@ -4,8 +4,10 @@ Correlator core and top level
 Design
 ------
 
-The core (``spice/core.spice``) holds two 190 fF sampling capacitors, two 14.5 pF load capacitors,
-two level shifters and sixteen transmission gates. It is drawn (see the core layout notes), so its
+The core (``spice/core.spice``) holds two 380 fF sampling capacitors, two 32.8 pF load capacitors,
+two level shifters and sixteen switches (fourteen transmission gates and two Y switches). These are
+the sizes of the drawn core, chosen for its extracted wiring (section Drawn core below); the tables
+of the earlier sections keep the 190 fF and 14.5 pF of the schematic stage where they say so. It is drawn (see the core layout notes), so its
 schematic carries no wire-load estimate and every whole-circuit testbench simulates its extraction.
 The top level (``spice/despread.spice``) adds the bias mirror, the clock generator and the slicer,
 with wire-load estimates of 15 fF on every phase line.
@@ -44,8 +46,8 @@ load capacitors whatever their voltage.
      - 0.42 / 0.42
    * - xs11, xs12
      - pe
-     - Y to the shifter output
-     - 4 / 96
+     - Y to the shifter output (yswitch cell, low-threshold PMOS 48 / 0.35 in its own well)
+     - 4 / 48
    * - xs13
      - p3
      - X+ to X-
@@ -53,19 +55,19 @@ load capacitors whatever their voltage.
    * - xs14, xs15
      - pr
      - outputs to VCM
-     - 8 / 2
+     - 18 / 4
    * - xs16
      - pr
      - VOUTP to VOUTN
-     - 24 / 4
+     - 54 / 9
 
 The switches that carry 0.25 V to 0.55 V have a minimum PMOS, because it hardly conducts there and
 only adds to the capacitance of the X and shifter-input nodes. The Y switches carry 0.7 V to 1.25 V
 (one shifter VSG above the input or output), where both devices lose 0.3 V or more of overdrive to
 body effect. The wide PMOS settles Y at ss_cold and tt, and the 4 um NMOS at ff_hot, where Y is
 lowest. The MIM bottom plate of every sampling capacitor is on Y. Each sampling capacitor is two
-6.74 um square units, and each load capacitor eight 29.95 um square units with their bottom plates
-on VSSA, so that both sides share one centroid in the drawn array.
+9.6 um square units, and each load capacitor eighteen 29.95 um square units with their bottom plates
+on VSSA, so that both sides share one centroid in the drawn 6 x 6 array.
 
 Chip transfer
 -------------
