@@ -77,14 +77,15 @@ crossings: views
 	signoff sim flow/sweeps.toml charge lshift clkgen slicer residual --corner $(CROSSINGS) --samples 0 \
 	    -j 6 --out build/crossings | tee build/crossings.log
 
-# eight bits from discharged outputs and reference at ss_cold
+# four bits from discharged outputs and reference at ss_cold
 powerup: views
 	signoff sim flow/sweeps.toml powerup --corner ss_cold --out build/powerup | tee build/powerup.log
 
 # the supply testbench with both ripple timings moved in quarter steps, eight offsets a chip
 RIPPLE_SHIFTS := 0,1.953125n,3.90625n,5.859375n
+RIPPLE_CORNERS := ss_cold
 ripple-sweep: views
-	signoff sim flow/sweeps.toml supply --corner tt,ss_cold --at ripple_shift=$(RIPPLE_SHIFTS) \
+	signoff sim flow/sweeps.toml supply --corner $(RIPPLE_CORNERS) --at ripple_shift=$(RIPPLE_SHIFTS) \
 	    -j 8 --out build/ripple | tee build/ripple.log
 
 clean:

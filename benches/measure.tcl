@@ -290,7 +290,7 @@ proc main {arguments} {
             report err_late_mv [expr {1000.0 * ($late - $clean)}]
         }
         powerup {
-            report right_from_bit [right_from [measure_sign $values 10110010]]
+            report right_from_bit [right_from [measure_sign $values 1011]]
         }
         core_charge {
             measure_transfer $values

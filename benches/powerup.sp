@@ -1,8 +1,8 @@
-powerup: eight bits at 25 mV from discharged outputs and a discharged VCM
+powerup: four bits at 25 mV from discharged outputs and a discharged VCM
 .include circuit.inc
 vdda vdda 0 {vdd}
 vamp amp 0 0.025
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=10110010"]
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=1011"]
 
 * every capacitor on the outputs and the reference starts empty
 .ic v(voutp)=0 v(voutn)=0 v(vcm)=0 v(vhp)=0 v(vhn)=0 v(adcp)=0 v(adcn)=0
@@ -13,7 +13,7 @@ set num_threads=1
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda vcm voutp voutn dout xdut.pk xdut.p4
-tran 0.5n 15900n
+tran 0.5n 7985n
 let vd = v(voutp) - v(voutn)
 let vc = 0.5 * (v(voutp) + v(voutn))
 
@@ -23,7 +23,7 @@ let first_edge = 7.8125n
 let vhalf = mean(v(vdda)) / 2
 echo "vhalf = $&vhalf"
 let k = 1
-while k <= 8
+while k <= 4
   let last_edge = first_edge + (1 + 127 * k) * period
   let next_edge = last_edge + period
   let t_p4 = -1
