@@ -130,41 +130,43 @@ the run, measured at mid-supply crossings. A gap figure is the shortest gap and 
 the longest.
 
 ==========================  ========  ========  ========  =======================
-figure                      tt        ss_cold   ff_hot    view
+figure                      tt        ss_cold   ff_hot    load
 ==========================  ========  ========  ========  =======================
-gap_pe_p12_ps               245       346       198       schematic
-gap_pe_p12_max_ps           276       394       223       schematic
-gap_p12_p3_ps               263       387       203       schematic
-gap_p12_p3_max_ps           292       432       228       schematic
-p3_width_ps                 371       538       289       schematic
-gap_p3_p4_ps                268       401       205       schematic
-gap_p3_p4_max_ps            274       410       208       schematic
-p4_width_ns                 6.66      6.15      6.92      schematic
-gap_p4_p12_ps               224       323       177       schematic
-gap_p4_p12_max_ps           252       360       194       schematic
-sample_width_ns             7.80      7.77      7.80      schematic
-gap_p4_pk_ps                260       387       197       schematic
-pk_width_ns                 1.63      2.26      1.33      schematic
-gap_pk_pr_ps                288       399       231       schematic
-pr_width_ns                 5.64      4.77      6.06      schematic
-gap_pr_p4_ps                1140      1655      880       schematic
-pr_fall_after_clk_ps        383       548       309       schematic
-hr_width_ns                 1.38      2.01      1.10      schematic
-hs_width_ns                 5.96      5.18      6.32      schematic
-gap_hr_hs_ps                247       354       184       schematic
-gap_hs_p4_ps                89        128       72        schematic
-hr_lead_ps                  1004      1527      749       schematic
-hr_width_late_ns            1.38      2.01      1.10      schematic
-hs_width_late_ns            3.26      2.48      3.62      schematic
-hold_pulse_errors           0         0         0         schematic
-skew_ps                     19.9      31.2      22.2      schematic
-edge_ps                     148       189       140       schematic
-steer_errors                0         0         0         schematic
-power_uw                    132       100       179       schematic
+gap_pe_p12_ps               264       385       206       extracted core load
+gap_pe_p12_max_ps           271       394       212       extracted core load
+gap_p12_p3_ps               291       435       225       extracted core load
+gap_p12_p3_max_ps           297       445       230       extracted core load
+p3_width_ps                 378       540       294       extracted core load
+gap_p3_p4_ps                251       384       191       extracted core load
+gap_p3_p4_max_ps            272       413       204       extracted core load
+p4_width_ns                 6.65      6.12      6.92      extracted core load
+gap_p4_p12_ps               220       328       164       extracted core load
+gap_p4_p12_max_ps           226       338       174       extracted core load
+sample_width_ns             7.80      7.77      7.80      extracted core load
+gap_p4_pk_ps                221       341       163       extracted core load
+pk_width_ns                 1.63      2.26      1.33      extracted core load
+gap_pk_pr_ps                318       437       256       extracted core load
+pr_width_ns                 5.66      4.78      6.08      extracted core load
+gap_pr_p4_ps                1133      1670      867       extracted core load
+pr_fall_after_clk_ps        447       619       367       extracted core load
+hr_width_ns                 1.38      2.02      1.10      extracted core load
+hs_width_ns                 5.96      5.19      6.32      extracted core load
+gap_hr_hs_ps                245       349       181       extracted core load
+gap_hs_p4_ps                156       208       131       extracted core load
+hr_lead_ps                  1085      1647      812       extracted core load
+hr_width_late_ns            1.38      2.02      1.10      extracted core load
+hs_width_late_ns            3.26      2.49      3.62      extracted core load
+hold_pulse_errors           0         0         0         extracted core load
+skew_ps                     58.5      61.6      54.1      extracted core load
+edge_ps                     222       308       198       extracted core load
+steer_errors                0         0         0         extracted core load
+power_uw                    206       159       273       extracted core load
 ==========================  ========  ========  ========  =======================
 
-``skew_ps`` is the largest time between a phase and its complement crossing mid-supply, over every
-edge of the run. ``edge_ps`` is the slowest 10% to 90% edge of any output. ``steer_errors`` counts
+The figures are from the clean-clone CI run. ``skew_ps`` is the largest time between a phase and its
+complement crossing mid-supply, over every edge of the run. With the real loads it is 54 ps to 62 ps,
+against the 31 ps of the first fixed loads, and the slowest edge is 308 ps at ss_cold; no row holds
+either, and the gap rows above hold the order of the phases. ``edge_ps`` is the slowest 10% to 90% edge of any output. ``steer_errors`` counts
 periods in which the wrong one of p1 and p2 sampled, the idle one of them rose above mid-supply while
 the other was closing, or pk or pr fired (or stayed low) against the held DUMP. ``power_uw`` is the
 mean power of the clock generator's own supply over ten periods.

@@ -716,11 +716,23 @@ the drawn wiring as it was.
      - 0.776, 0.789, 0.755
      - 2.38, 2.47, 2.32
      - 1.09, 0.89, 1.36
+   * - present core, stronger pe driver (CI run)
+     - 10.15, 10.68, 8.97
+     - 0.775, 0.783, 0.750
+     - 2.30, 2.34, 2.26
+     - 1.72, 1.64, 1.84
    * - budget
      - at least 8
      - at least 0.75 at tt, 0.70
      - 2 to 4
      - at most 0.5
+
+The last row is the clean-clone CI run after the pe driver of the clock generator was widened for
+the 48 um Y switch gates (notes on the clock generator). The faster pe edge lowered the zero-input
+residual from 2.39 mV, 2.00 mV and 3.29 mV to 0.11 mV, 1.30 mV and 1.16 mV (testbench residual at
+tt, ss_cold and ff_hot), within the plan's 1.5 mV and 2.5 mV, and the residual sigma of 30 samples
+at tt is 1.16 mV. The shifted-code output rose from 2.09% to 3.93% at tt and the Y error from about
+1.1 mV to 1.7 mV. Neither change was traced further.
 
 The 70 uA shifters (fourteen bias units) were tried to hold the shifter's settling with the doubled
 Cs. With the ``yswitch`` cell the ceiling no longer needs them, and they shortened only the
