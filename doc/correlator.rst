@@ -425,8 +425,9 @@ its own well with the body on the shifter side, which settled the low side in 2.
 Recorded runs outside CI
 ------------------------
 
-The runs in this section were made on the first circuit (0.42 um / 6 um Y switch, 35 uA of shifter
-bias) and have not been repeated on the present design.
+The timing-margin and technique runs below were made on the first circuit (0.42 um / 6 um Y switch,
+35 uA of shifter bias) and have not been repeated on the present design. The crossings at the end of
+the section were run on the present design.
 
 ``make timing-margin`` runs correlate and shifted at tt with the sequencer outputs as they are and
 delayed by a further 3 ns, which moves the PN and DUMP edges at clkgen from about 0.25 ns to about
@@ -477,6 +478,54 @@ CPU time per chip was measured with ``/usr/bin/time`` on the correlate deck of t
 (257 chips, xtrtol 7, one thread, with the machine fully loaded by other runs): 0.92 s of user time
 per chip at tt and 0.94 s at ss_cold, inside the 1 s budget. The whole CI run on a clean clone,
 with all 41 rows and the planted fault, took 24 minutes of wall time on 8 cores.
+
+.. rubric:: Crossings of the ranges, present design
+
+``make crossings`` runs the shortest testbench of each block (charge, lshift, clkgen, slicer and,
+for the whole circuit with the hold, residual) at four corners kept in flow/sweeps.toml, which CI
+does not run: ss at -40 C and 1.98 V (ss_cold_high), ff at 85 C and 1.62 V (ff_hot_low), ss at
+-40 C and 1.62 V with low R and C (ss_rc_low), and ff at 85 C and 1.98 V with high R and C
+(ff_rc_high). The core is extracted and the other blocks are schematics. Every row of
+signoff/despread.toml that these testbenches carry holds at all four crossings except y_settling,
+which is missed at every corner already and stands in signoff/pending (1.58 mV to 1.89 mV here).
+No block stopped working, so no crossing became a row of its own.
+
+.. list-table:: Crossings, make crossings
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - zero-input residual (mV)
+     - 1.04
+     - 1.79
+     - 1.38
+     - 0.74
+   * - ceiling R, weighting a^126 (charge)
+     - 11.2, 0.791
+     - 8.92, 0.751
+     - 9.63, 0.763
+     - 9.76, 0.767
+   * - shifter settling of a 0.3 V step (ns), current-source VSD (mV)
+     - 3.79, 688
+     - 5.12, 703
+     - 4.04, 331
+     - 4.84, 1060
+   * - shortest of the gaps held to 150 ps (ps), p4 width (ns)
+     - 203, 6.75
+     - 225, 6.59
+     - 328, 6.12
+     - 163, 6.92
+   * - slicer errors, decision time at 5 mV (ps)
+     - 0, 595
+     - 0, 757
+     - 0, 871
+     - 0, 600
+
+The slicer's idle current at the two hot crossings is 159 nA and 318 nA, leakage at 85 C, against
+under 1 nA cold. The make target exits non-zero because y_settling is missed.
 
 Simulation time
 ---------------
