@@ -54,15 +54,17 @@ that covers it.
        at the same point of each chip and misses either the end of sampling or the end of p4.
      - Risk
      - Ripple edges 0 ns and 7.8 ns after a CLK rising edge.
-     - supply testbench at both timings; the eight-offset sweep is not built yet and is listed
-       in signoff/pending
+     - supply testbench at both timings in CI; ``make ripple-sweep`` moves both timings over
+       eight offsets across a chip (results in the notes on the correlator core, or listed in
+       signoff/pending while not run)
    * - R6
      - The reference's source impedance shares charge with both load capacitors, so one reset
        leaves a large common-mode error and a cold start needs several bits to settle.
      - Risk
      - VCM from 0.4 V through 100 ohm with 100 pF, stated in the datasheet. Every testbench
        starts from a reset with the outputs at VCM.
-     - Power-up run from discharged outputs at ss_cold, outside CI, not run yet and listed in
+     - ``make powerup``, from discharged outputs at ss_cold, outside CI (results in the notes on
+       the correlator core, or listed in
        signoff/pending
    * - R7
      - With a separate free-running chip counter, one upset moves the dump for good and every
@@ -89,13 +91,15 @@ that covers it.
      - Risk
      - None needed. The extraction holds the same devices plus their wiring, and the figure says
        extracted.
-     - The mismatch row itself, once the core is drawn
+     - The mismatch row itself, which now runs its 30 samples on the extracted core (1.16 mV at
+       tt in the CI run)
    * - R11
      - About 13,700 chips of whole-circuit simulation at 0.4 s to 1.6 s of CPU each is 1.5 to 6
        CPU-hours, and linearity alone can pass a 30 minute limit.
      - Risk
      - linearity gets 60 minutes; CPU per chip is measured at tt and ss_cold.
-     - CPU time per chip and the CI run time, recorded in the design notes
+     - CPU time per chip and the CI run time, recorded in the design notes. With the drawn core
+       the clean-clone CI run takes 56 minutes, over the 30 minute aim (signoff/pending, ci_time)
    * - S1
      - The finished output exists for about 3 ns per bit, between the end of p4 and the reset,
        so a slow ADC cannot sample it.
@@ -164,7 +168,8 @@ that covers it.
        its effect on the other figures was not recorded.
      - Risk
      - Each whole-circuit figure at tt recorded with xtrtol 7 and with the default.
-     - recorded run in the notes on the correlator core (every figure moved by under 0.1%)
+     - recorded run in the notes on the correlator core, made on the schematic before the core was
+       drawn (every figure moved by under 0.1%)
    * - C7
      - Gated by the held DUMP and p4 alone, hr would fire a runt at the start of the next bit's
        first p4, while the held DUMP is still high, and remove a third of the held sample.

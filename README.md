@@ -107,8 +107,8 @@ Other targets record runs outside CI, with the results in the block notes:
 | `make technique-runs` | residual and linearity at the three corners, shifted code at tt and the 30 mismatch samples of the residual, with the charge-error cancellation switch held open and with the bottom plate opening after the input switch |
 | `make timing-margin` | correlate and shifted at tt with the sequencer outputs delayed by 3 ns |
 | `make crossings` | the shortest testbench of each block at the crossings of the ranges: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, ss with low R and C, ff with high R and C (flow/sweeps.toml, which CI does not run) |
-| `make powerup` | eight bits from discharged outputs and a discharged reference at ss_cold |
-| `make ripple-sweep` | the supply testbench with its ripple moved in eight steps across a chip, at tt and ss_cold |
+| `make powerup` | four bits from discharged outputs and a discharged reference at ss_cold |
+| `make ripple-sweep` | the supply testbench with its ripple moved in eight steps across a chip, at ss_cold |
 | `make layout-png` | the layout figure doc/core_layout.png |
 
 ## Tools
