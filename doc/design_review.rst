@@ -64,8 +64,7 @@ that covers it.
      - VCM from 0.4 V through 100 ohm with 100 pF, stated in the datasheet. Every testbench
        starts from a reset with the outputs at VCM.
      - ``make powerup``, from discharged outputs at ss_cold, outside CI (results in the notes on
-       the correlator core, or listed in
-       signoff/pending
+       the correlator core, or listed in signoff/pending while not run)
    * - R7
      - With a separate free-running chip counter, one upset moves the dump for good and every
        later bit becomes a shifted-code case.
