@@ -527,6 +527,49 @@ No block stopped working, so no crossing became a row of its own.
 The slicer's idle current at the two hot crossings is 159 nA and 318 nA, leakage at 85 C, against
 under 1 nA cold. The make target exits non-zero because y_settling is missed.
 
+.. rubric:: Power-up, present design
+
+``make powerup`` runs four bits (1, 0, 1, 1) at 25 mV and ss_cold from outputs, hold capacitors,
+ADC capacitors and the VCM node all at 0 V, with the VCM source at 0.4 V behind 100 ohm and
+100 pF. Every decision is right from the first bit (``right_from_bit = 1``). VCM is within 4 mV of
+0.4 V at the end of the first bit. The output common mode at the end of a bit is 245 mV after the
+first bit and 254 mV, 257 mV and 259 mV after the next three, so the first bit carries a 14 mV
+common-mode error that decays over about three bits. The matched outputs are 56.6 mV, -58.3 mV,
+56.5 mV and 56.4 mV, within 2 mV of a run that starts from a reset at VCM.
+
+.. rubric:: Ripple sweep, present design
+
+``make ripple-sweep`` runs the supply testbench at ss_cold, the worst corner of the supply row in
+CI, with both ripple timings moved by 0, 1.95, 3.91 and 5.86 ns, so the ripple edge falls at eight
+offsets across a chip. The error is the change of the output at 50 mV against the clean period of
+the same run.
+
+.. list-table:: Ripple sweep, make ripple-sweep, ss_cold
+   :header-rows: 1
+
+   * - ripple edge after the CLK rise (ns)
+     - 0
+     - 1.95
+     - 3.91
+     - 5.86
+     - 7.8
+     - 9.77
+     - 11.7
+     - 13.7
+   * - output error (mV)
+     - 0.48
+     - 0.43
+     - 0.53
+     - 0.50
+     - 0.63
+     - 0.61
+     - 0.70
+     - 0.65
+
+Every offset stays under the plan's 1.5 mV and the 3 mV limit. The clean output itself moves by
+0.3 mV between these runs, which only differ in where the ripple source puts its breakpoints, so
+differences between offsets of that size are the simulator's.
+
 Simulation time
 ---------------
 
