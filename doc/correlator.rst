@@ -570,6 +570,45 @@ Every offset stays under the plan's 1.5 mV and the 3 mV limit. The clean output 
 0.3 mV between these runs, which only differ in where the ripple source puts its breakpoints, so
 differences between offsets of that size are the simulator's.
 
+.. rubric:: Technique runs on the extracted core, in part
+
+The two technique patches of tests/cases/technique were applied to copies of the present design,
+the cancellation one to both the core's schematic and its layout script so that the extraction
+still matches. Residual ran at the three corners and shifted code at tt. Linearity and the 30
+mismatch samples of ``make technique-runs`` were not run on the extracted core, for lack of time,
+and stand in signoff/pending. The as-built figures are those of the clean-clone CI run.
+
+.. list-table:: Technique runs, extracted core
+   :header-rows: 1
+
+   * - figure
+     - as built
+     - p3 held open
+     - pe opening late
+   * - residual at tt (mV)
+     - 0.11
+     - 2.57
+     - 1.96
+   * - residual at ss_cold (mV)
+     - 1.30
+     - 0.96
+     - 0.08
+   * - residual at ff_hot (mV)
+     - 1.16
+     - 3.78
+     - 4.53
+   * - shifted-code output at tt (%)
+     - 3.93
+     - 1.98
+     - 3.04
+
+On the extraction the two techniques together hold the residual within 1.3 mV at every corner,
+while either one removed leaves up to 3.8 mV or 4.5 mV at ff_hot, close to the 5 mV limit. At
+ss_cold the design as built is the worst of the three, so the residual there is set by something
+other than the charge that these techniques remove. The shifted-code output is lower without either
+technique at tt, which suggests that the residual and the off-peak code term partly cancel as
+built. Neither observation was traced further.
+
 Simulation time
 ---------------
 
