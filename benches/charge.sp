@@ -55,7 +55,9 @@ echo "shifter_gain = $&shifter_gain"
 echo "input_v = 0.1"
 
 * y against the shifter output when pe and p4 begin to open, both sides
-* read as the gate starts to move (2% of its swing), before the switch injects its charge
+* read 0.1 ns before the gate has moved 2% of its swing. the 48 um y switch couples the edge
+* onto y and, through cs and the shifter input, onto the shifter output, so a reading inside
+* the edge gives that feedthrough rather than the settling of y
 let v_lo = 0.02 * mean(v(vdda))
 let v_hi = 0.98 * mean(v(vdda))
 let e = 4
@@ -67,20 +69,22 @@ while e < 42
   meas tran t_pe when v(xdut.peb)=$&v_lo rise=1 td=$&before
   meas tran t_p4 when v(xdut.p4)=$&v_hi fall=1 td=$&edge
   if t_pe > before
-    meas tran ysp find v(xdut.xcore.yp) at=$&t_pe
-    meas tran lsp find v(xdut.xcore.lp) at=$&t_pe
-    meas tran ysn find v(xdut.xcore.yn) at=$&t_pe
-    meas tran lsn find v(xdut.xcore.ln) at=$&t_pe
+    let t_read = t_pe - 0.1n
+    meas tran ysp find v(xdut.xcore.yp) at=$&t_read
+    meas tran lsp find v(xdut.xcore.lp) at=$&t_read
+    meas tran ysn find v(xdut.xcore.yn) at=$&t_read
+    meas tran lsn find v(xdut.xcore.ln) at=$&t_read
     let error_p = (ysp - lsp) * 1e3
     let error_n = (ysn - lsn) * 1e3
     echo "y_sample_p$&e = $&error_p"
     echo "y_sample_n$&e = $&error_n"
   end
   if t_p4 > edge
-    meas tran yip find v(xdut.xcore.yp) at=$&t_p4
-    meas tran lip find v(xdut.xcore.lp) at=$&t_p4
-    meas tran yin find v(xdut.xcore.yn) at=$&t_p4
-    meas tran lin find v(xdut.xcore.ln) at=$&t_p4
+    let t_read = t_p4 - 0.1n
+    meas tran yip find v(xdut.xcore.yp) at=$&t_read
+    meas tran lip find v(xdut.xcore.lp) at=$&t_read
+    meas tran yin find v(xdut.xcore.yn) at=$&t_read
+    meas tran lin find v(xdut.xcore.ln) at=$&t_read
     let error_p = (yip - lip) * 1e3
     let error_n = (yin - lin) * 1e3
     echo "y_p4_p$&e = $&error_p"

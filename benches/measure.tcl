@@ -313,9 +313,9 @@ proc main {arguments} {
         }
         settling {
             lassign [settling_margin [value $values p4_width_ns] \
-                [list [value $values settle_ns_lp] [value $values settle_ns_ln]]] margin slowest
+                [list [value $values settle_ns_shifter]]] margin slowest
             lassign [settling_margin [value $values p4_width_ns] \
-                [list [value $values settle_ns_yp] [value $values settle_ns_yn]]] y_margin y_slowest
+                [list [value $values settle_ns_y]]] y_margin y_slowest
             report settle_ns $slowest
             report margin_ns $margin
             report y_settle_ns $y_slowest

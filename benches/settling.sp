@@ -39,7 +39,7 @@ xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
 
 .control
 set num_threads=1
-save xdut.p4 xdut.xcore.lp xdut.xcore.ln xdut.xcore.yp xdut.xcore.yn vdda
+save xdut.p4 xdut.peb xdut.xcore.lp xdut.xcore.ln xdut.xcore.yp xdut.xcore.yn vdda
 tran 0.1n 242n
 let vh = 0.5 * mean(v(vdda))
 
@@ -72,23 +72,33 @@ if p4_min < 1
   echo "p4_width_ns = $&p4_width_ns"
 end
 
-* settling in the long p4, from p4 rising until the node stays within 0.1% of its step
+* settling in the long p4, from p4 rising until the node stays within 0.1% of its step. the
+* step starts from the sampling level, read 0.1 ns before pe begins to open, and both shifters
+* and both y nodes are taken as differences. the bias line drifts about 0.4 mV over the 95 ns
+* window as it relaxes from the chip-rate kicks, which moves both sides alike and only a p4
+* this long shows
 let from = 7.8125n + 6 * 15.625n - 1n
+let v_lo = 0.02 * mean(v(vdda))
+let t_pe = -1
 let t_start = -1
+meas tran t_pe when v(xdut.peb)=$&v_lo rise=1 td=$&from
 meas tran t_start when v(xdut.p4)=$&vh rise=1 td=$&from
+let t_begin = t_pe - 0.1n
 let t_final = t_start + 95n
-foreach node lp ln yp yn
+let shifter = v(xdut.xcore.lp) - v(xdut.xcore.ln)
+let y = v(xdut.xcore.yp) - v(xdut.xcore.yn)
+foreach node shifter y
   let begin = -10
   let final = -10
-  meas tran begin find v(xdut.xcore.$node) at=$&t_start
-  meas tran final find v(xdut.xcore.$node) at=$&t_final
+  meas tran begin find $node at=$&t_begin
+  meas tran final find $node at=$&t_final
   let band = 1e-3 * abs(final - begin)
   let upper = final + band
   let lower = final - band
   let t_upper = 0
   let t_lower = 0
-  meas tran t_upper when v(xdut.xcore.$node)=$&upper cross=last from=$&t_start to=$&t_final
-  meas tran t_lower when v(xdut.xcore.$node)=$&lower cross=last from=$&t_start to=$&t_final
+  meas tran t_upper when $node=$&upper cross=last from=$&t_start to=$&t_final
+  meas tran t_lower when $node=$&lower cross=last from=$&t_start to=$&t_final
   let settle = (max(t_upper, t_lower) - t_start) * 1e9
   let step = (final - begin) * 1e3
   echo "step_mv_$node = $&step"

@@ -147,17 +147,21 @@ Bottom-plate and shifter settling
 
 Y must follow the shifter output in sampling and in p4, or the charge left on Cs depends on the
 previous p4 level. ``charge`` reads Y against the shifter output, on both sides and for every chip
-from the fourth on, at the instants when the gates of pe and p4 start to open (2% of their swing).
-Later in the edge the switch's own charge injection moves Y, which is not a settling error. The
-figure is the largest magnitude.
+from the fourth on, 0.1 ns before the gates of pe and p4 have moved 2% of their swing. Within the
+edge the switch's own feedthrough moves Y, which is not a settling error. The figure is the
+largest magnitude.
 
 The settling margin is measured by ``settling``, which runs the whole circuit with the real clock
 generator. The input is 100 mV, and VOUTP and VOUTN are held at 0.55 V and 0.25 V, so one shifter
 steps 0.35 V to 0.55 V (up, the slow direction) and the other 0.45 V to 0.25 V at the start of p4.
 After six chips at 64 MHz one chip has a 100 ns high half, in which every node settles. The settling
-time runs from p4 rising through half supply until the node stays within 0.1% of its step around
-the level at the end of that long p4. The margin is the shortest p4 of the normal chips, measured
-at half supply in the same run, minus the slower shifter.
+time runs from p4 rising through half supply until the difference of the two shifter outputs stays
+within 0.1% of its step, taken from the sampling level to the level at the end of that long p4. The
+margin is the shortest p4 of the normal chips, measured at half supply in the same run, minus that
+time. Y is read the same way.
+
+The schematic-stage table below was read with the first versions of both testbenches (each node
+alone, reading inside the edges), which the section Drawn core corrects.
 
 .. list-table:: Settling, schematic
    :header-rows: 1
@@ -872,54 +876,121 @@ falling step (5.1 ns against 7.0 ns at tt) while adding 90 uW, so the shifters s
 Y error and shifter settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Y error when pe opens is 1.09 mV, 0.89 mV and 1.36 mV on the present core (testbench charge),
-against 0.40 mV, 0.17 mV and 0.45 mV on the schematic with 190 fF. It changes by less than
-0.03 mV from chip 5 to chip 40 and has the same sign on both sides, so it is not a settling error.
-It points to charge that the pe and peb edges put on Y through the switch's gate capacitance
-before the reading instant. A 96 um low-threshold pfet (0.74 mV at tt, 1.16 mV at ff_hot) and an
-8 um nfet (0.99 mV at ff_hot) did not bring it under 0.5 mV, and it was not traced further.
+Both settling testbenches first read their nodes at instants where the clock edges had already
+moved them, and the figures of the previous CI run (Y error 1.72 mV, 1.64 mV and 1.84 mV, margin
+-42.1 ns, -19.1 ns and -27.2 ns at tt, ss_cold and ff_hot) came from those readings.
 
-.. list-table:: Settling, present core, testbench settling
+``charge`` read Y against the shifter output once the gate of pe had moved 2% of its swing. Around
+one edge (testbench charge at tt, chip 10, waveforms read every 0.1 ns) Y stays within 0.2 mV of the
+shifter output up to the edge. Within the next 0.1 ns the 48 um switch couples the edge onto Y, Y
+moves X through Cs, X moves the shifter input through the still-closed input switch, and Y and the
+shifter output then move by tens of millivolts at different rates. The 2% instant lies inside that
+feedthrough. The testbench now reads 0.1 ns before it. The feedthrough itself is charge injection,
+which the residual and linearity rows and the technique runs cover.
+
+``settling`` took the step from the level at p4 rising, where the nodes are still moving from the
+same edges, and so read a 108 mV step and a 0.11 mV band on the falling side instead of about
+188 mV. It also took each shifter alone against its level at the end of the 95 ns p4, by which time
+VBP has drifted 0.4 mV as it relaxes from the chip-rate kicks. That drift moves both shifters
+alike, is absent from the charge that p4 transfers, and only a p4 this long shows it. The
+testbench now takes the step from the sampling level, read 0.1 ns before pe starts to open, and
+reads the difference of the two shifter outputs and of the two Y nodes.
+
+.. list-table:: Settling, present core, extracted, corrected testbenches
    :header-rows: 1
 
    * - figure
      - tt
      - ss_cold
      - ff_hot
+     - budget
+   * - Y error when pe opens (mV)
+     - 0.233
+     - 0.220
+     - 0.107
+     -
+   * - Y error when p4 opens (mV)
+     - 0.243
+     - 0.371
+     - 0.130
+     - at most 0.5 for both
    * - p4 width (ns)
-     - 6.64
-     - 6.12
-     - 6.90
-   * - falling step, ln (ns)
-     - 6.97
-     - 6.67
-     - 6.50
-   * - rising step, lp, as read (ns)
-     - 24.3
-     - 11.2
-     - 47.0
+     - 6.62
+     - 6.09
+     - 6.89
+     -
+   * - shifter settling, differential, 0.1% (ns)
+     - 10.15
+     - 10.72
+     - 10.65
+     -
+   * - Y settling, differential, 0.1% (ns)
+     - 10.31
+     - 10.79
+     - 11.24
+     -
    * - settling margin (ns)
-     - -17.7
-     - -5.13
-     - -40.1
+     - -3.52
+     - -4.63
+     - -3.77
+     - at least 0.5
 
-The low-threshold Y switch removed the creep of Y near 0.95 V at ss_cold (Y settled in 24 ns with
-the 96 um pfet_01v8, 11.4 ns now). The rising step is the slow one. When p4 opens at tt, the shifter
-output must rise by about 140 mV, the follower's VSG falls to about 0.42 V against 0.53 V when
-settled, and the output then follows with a time constant near 1.4 ns. It is within 0.2 mV of its
-final level about 10 ns after p4 opens. After that, VBP drifts by about 0.1 mV over the 95 ns
-reading window as it recovers from the kicks of earlier chips, and the shifter output with it. The
-drift crosses the 0.1% band (0.13 mV), which is why the rising step reads 24 ns at tt and 47 ns at
-ff_hot. With the 96 um pfet_01v8 Y switch and 70 uA shifters, a 2 um shifter input switch (xs9,
-xs10) lengthened the rising step at tt from 7.0 ns to 9.3 ns, and 140 uA of shifter bias gave 6.7 ns
-at tt and 29 ns at ss_cold, so neither is in the design. On the present core, a follower of twice
-the width (90 um, edited extraction) settled the falling step in 5.2 ns at tt and brought the rising
-step within 0.2 mV about 7.5 ns after p4 opens. Its larger gate capacitance then kicks the shifter
-input 19 mV above its level, which the 0.42 um xs9 removes with a time constant near 1.5 ns. The
-ceiling at tt stayed at 10.58 (testbench charge). With a 2 um xs9 as well, the shifter input stays
-within 6 mV of its level, yet the output still follows with a time constant near 1.7 ns and the
-falling step takes 7.1 ns. The follower's gm is therefore not the whole limit, and the rest of the
-cause was not found.
+The Y error now meets its budget at every corner. The shifter does not settle to 0.1% within p4.
+At tt the differential output follows a single time constant near 1.45 ns from about 1 ns after p4
+opens, so it is the follower's gm against the Y node, Cs and the two switch wells. At ss_cold the
+positive shifter input also overshoots by about 60 mV, since it floats between sampling and p4 and
+the opening pe edge moves it, and the 0.42 um xs9 restores it at 0.55 V with a time constant near
+1 ns.
+
+Trials on the extraction with its netlist edited (testbench settling, corrected, shifter settling
+in ns against a p4 of 6.62 ns at tt, 6.10 ns at ss_cold and 6.89 ns at ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - present core (45 uA, nine bias units)
+     - 10.15
+     - 10.73
+     - 10.65
+   * - xs9 and xs10 at 2 um
+     - 11.81
+     -
+     -
+   * - xs5 and xs6 NMOS at 4 um
+     - 9.59
+     -
+     -
+   * - 70 uA (fourteen units)
+     - 6.56
+     -
+     -
+   * - 80 uA (sixteen units)
+     - 5.60
+     - 11.02
+     - 6.48
+   * - 90 uA (eighteen units)
+     - 4.74
+     - 10.71
+     - 5.86
+   * - 90 uA, xs9 and xs10 NMOS at 2 um
+     -
+     - 8.08
+     -
+   * - 90 uA, xs9 and xs10 NMOS at 2 um, xs5 and xs6 NMOS at 4 um
+     -
+     - 6.78
+     -
+
+Shifter bias closes the margin at tt and ff_hot from about 80 uA, which costs about 130 uW at tt
+(the power stretch row is already missed at 354 uW). At ss_cold the restoring of the shifter input
+sets the settling, and the best trial there still misses by 0.7 ns. None of these is in the design.
+Linearity, the figure this budget protects, is 0.10% to 0.42% against the 1% budget, and the matched
+gain is within its budget at every corner. A design that meets the margin at ss_cold would keep the
+shifter input driven through the gap between sampling and p4, which changes the phase plan.
 
 Whole-circuit rows
 ~~~~~~~~~~~~~~~~~~
@@ -994,3 +1065,10 @@ sigma were not run on the present core.
    * - 434.5 uW at tt (testbench correlate) with 70 uA shifters, above the 350 uW stretch row
      - fourteen bias units a shifter
      - back to nine units once the ``yswitch`` cell held the ceiling
+   * - Y error 1.6 mV to 1.8 mV at every corner against 0.5 mV (CI run of the drawn core)
+     - ``charge`` read Y inside the pe edge, where the switch's feedthrough already moved it
+     - reading 0.1 ns before the gate starts to move
+   * - settling margin -19 ns to -42 ns (CI run of the drawn core)
+     - ``settling`` took the step from a level still moving at p4 rising and read each shifter
+       against a level that the bias drift of a 95 ns p4 had moved
+     - step from the sampling level, outputs read as differences

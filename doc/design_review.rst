@@ -133,7 +133,8 @@ that covers it.
        the chip gain g came out 17% below the relation.
      - Misses a budget
      - The Y switch is its own leaf cell (yswitch) with a low-threshold PMOS whose well sits on
-       the shifter side. Cs and CL were rebalanced for the drawn core's wiring.
+       the shifter side. Cs and CL were rebalanced for the drawn core's wiring. The Y error is
+       0.13 mV to 0.37 mV on the extracted core.
      - charge testbench, row y_settling (Y within 0.5 mV of the shifter output when pe opens and
        when p4 ends) at every corner
    * - C2
@@ -145,7 +146,10 @@ that covers it.
      - The shifter settling row was held at ss_cold alone, but the shifter settles slowest at
        ff_hot, and a shorter clock-high half shortens p4 further.
      - Risk
-     - A row on the margin, p4 width minus the shifter's 0.1% settling, from one run.
+     - A row on the margin, p4 width minus the shifter's 0.1% settling, from one run. On the
+       extracted core the margin is missed by 3.5 ns to 4.6 ns. Shifter bias closes it at tt and
+       ff_hot from about 80 uA, not at ss_cold, and no trial is in the design (notes on the
+       correlator core). The row stays open.
      - settling testbench (real clock generator and shifters), row shifter_margin at every corner
    * - C4
      - When pk fires, the StrongARM's tail step kicks both VOUT nodes by about 10 mV of common mode

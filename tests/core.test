@@ -63,14 +63,31 @@ test charge-y-missing {a chip whose y error is missing fails} {
     catch {run_measure charge $lines}
 } 1
 
-test settling-known {margin from the p4 width and the slower shifter} {
-    run_measure settling {"p4_width_ns = 6.9" "settle_ns_lp = 5.5" "settle_ns_ln = 3.1"
-        "settle_ns_yp = 5.8" "settle_ns_yn = 3.3" "step_mv_lp = 190"}
+test settling-known {margin from the p4 width and the differential shifter and y settling} {
+    run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5" "settle_ns_y = 5.8"
+        "step_mv_shifter = 377"}
 } "settle_ns = 5.5\nmargin_ns = 1.4\ny_settle_ns = 5.8\ny_margin_ns = 1.1"
 
+test settling-slow {a settling longer than p4 gives a negative margin} {
+    run_measure settling {"p4_width_ns = 6.1" "settle_ns_shifter = 10.7" "settle_ns_y = 10.8"}
+} "settle_ns = 10.7\nmargin_ns = -4.6\ny_settle_ns = 10.8\ny_margin_ns = -4.7"
+
 test settling-garbled {a settling time that is no number fails} {
-    catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_lp = nan" "settle_ns_ln = 3.1"
-        "settle_ns_yp = 5.8" "settle_ns_yn = 3.3"}}
+    catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = nan" "settle_ns_y = 5.8"}}
 } 1
+
+test settling-missing {a missing y settling time fails} {
+    catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5"}}
+} 1
+
+test linearity-unset {the linearity command fails outside signoff, with no netlist to run} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set status [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches linearity.tcl] 2>@1} output]
+    array set ::env $saved
+    list $status [string match "*SIGNOFF_HEADER is not set*" $output]
+} {1 1}
 
 cleanupTests

@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/linearity.tcl, from the project root under signoff
+# nine inputs from -100 mV to +100 mV, each one code period from a reset in its own ngspice run,
+# all nine at once, then the best-fit deviation of benches/measure.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the shared fixture without its own copies of the cells, which the netlist carries
+proc fixture {root} {
+    set lines {}
+    foreach line [split [read_file [file join $root benches circuit.inc]] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc point_deck {root header netlist driver amplitude} {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @AMP@ $amplitude \
+        @DRIVER@ $driver @FIXTURE@ [fixture $root]] {linearity: one code period at a fixed input
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/despread.spice
+@FIXTURE@
+vdda vdda 0 {vdd}
+vamp amp 0 @AMP@
+.model driver d_cosim simulation="ivlng" sim_args=["@DRIVER@" "+bits=1"]
+
+.control
+set num_threads=1
+* xspice devices cut trtol to 1 by default, which doubles the run time. trtol 7
+* reads the outputs about 0.6% low (correlate at tt), recorded in the notes
+set xtrtol=7
+save vdda voutp voutn xdut.p4
+tran 0.5n 2025n
+let vd = v(voutp) - v(voutn)
+
+* the period from the reset dumps ends at edge 128
+let last_edge = 7.8125n + 128 * 15.625n
+let vhalf = mean(v(vdda)) / 2
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran vout find vd at=$&t_read
+echo "out = $&vout"
+.endc
+.end
+}]
+}
+
+proc run_points {} {
+    global root
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set folder [environment SIGNOFF_DIR]
+    set driver [file join $root build sim bench_driver.vvp]
+    if {![file exists $driver]} {
+        error "no sequencer driver at $driver"
+    }
+
+    # start every point
+    set jobs {}
+    set amplitudes {}
+    foreach step {1 2 3 4 5 6 7 8 9} {
+        set amplitude [format %.3f [expr {-0.100 + 0.025 * ($step - 1)}]]
+        lappend amplitudes $amplitude
+        set run [file join $folder point$step]
+        file mkdir $run
+        file copy -force $driver [file join $run driver.vvp]
+        set handle [open [file join $run run.sp] w]
+        puts $handle [point_deck $root $header $netlist ./driver.vvp $amplitude]
+        close $handle
+        lappend jobs [open "|sh -c [list "cd [list $run] && ngspice -b run.sp > run.log 2>&1; echo \$?"]"]
+    }
+
+    # collect them
+    set failed {}
+    set points [open [file join $folder points.log] w]
+    foreach step {1 2 3 4 5 6 7 8 9} amplitude $amplitudes job $jobs {
+        set status [string trim [read $job]]
+        close $job
+        set log [file join $folder point$step run.log]
+        set text [read_file $log]
+        if {$status ne "0" || [regexp -line {^\s*Error} $text]
+                || ![regexp -line {^out = (\S+)\s*$} $text -> output]
+                || ![string is double -strict $output]} {
+            lappend failed $step
+            continue
+        }
+        puts $points "in$step = $amplitude"
+        puts $points "out$step = $output"
+        puts "in$step = $amplitude"
+        puts "out$step = $output"
+    }
+    close $points
+    if {[llength $failed] > 0} {
+        error "ngspice failed at point [join $failed {, }], see point*/run.log"
+    }
+    main [list linearity [file join $folder points.log]]
+}
+
+if {[catch run_points message]} {
+    puts stderr "linearity.tcl: $message"
+    exit 1
+}
