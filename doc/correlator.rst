@@ -490,8 +490,10 @@ for the whole circuit with the hold, residual) at four corners kept in flow/swee
 does not run: ss at -40 C and 1.98 V (ss_cold_high), ff at 85 C and 1.62 V (ff_hot_low), ss at
 -40 C and 1.62 V with low R and C (ss_rc_low), and ff at 85 C and 1.98 V with high R and C
 (ff_rc_high). The core is extracted and the other blocks are schematics. Every row of
-signoff/despread.toml that these testbenches carry holds at all four crossings except y_settling,
-which is missed at every corner already and stands in signoff/pending (1.58 mV to 1.89 mV here).
+signoff/despread.toml that these testbenches carry holds at all four crossings. y_settling read
+1.58 mV to 1.89 mV there with the first reading inside the pe edge (section Drawn core), and
+0.173 mV to 0.287 mV with the corrected charge testbench, run alone at the same four corners
+(``signoff sim flow/sweeps.toml charge --corner ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high``).
 No block stopped working, so no crossing became a row of its own.
 
 .. list-table:: Crossings, make crossings
@@ -529,7 +531,8 @@ No block stopped working, so no crossing became a row of its own.
      - 0, 600
 
 The slicer's idle current at the two hot crossings is 159 nA and 318 nA, leakage at 85 C, against
-under 1 nA cold. The make target exits non-zero because y_settling is missed.
+under 1 nA cold. The make target exited non-zero on that run because of the first y_settling
+reading. It was not run whole again.
 
 .. rubric:: Power-up, present design
 
