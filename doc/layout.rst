@@ -88,10 +88,10 @@ metal3 plate on VSSA. The A tops leave downwards and the B tops upwards on metal
 in the gaps between rows, which end on the VOUTP trunk at the left and on the VOUTN trunk at the
 right. Every dummy has its top plate shorted to its bottom plate.
 
-The load dummies sit on the VSSA plate. The two dummies at the ends of the sampling row have their
-plates joined but tied to nothing, so each is a floating node in the extraction (coupled mostly to
-VSSA, about 4 fF, and to Y and peb by under 1 fF). ngspice reports a singular matrix for that node
-while it finds the operating point and then goes on. Tying them to VSSA is not done yet.
+The load dummies sit on the VSSA plate. The two dummies at the ends of the sampling row reach that
+plate by a metal3 strap each, across the metal2 phase lines above the row. Before the straps they
+were joined plates tied to nothing, a floating node in the extraction for which ngspice reported a
+singular matrix at the operating point.
 
 Phase lines
 -----------

@@ -345,11 +345,16 @@ foreach pass {plan draw} {
     set yp_line [expr {$yn_line - 1.5}]
     set xn_y [expr {$yp_line - 2.5}]
     set xp_y [expr {$xn_y - 3.2}]
+    set cs_dummies {}
     foreach {k net} {-2.5 dummy -1.5 p -0.5 n 0.5 n 1.5 p 2.5 dummy} {
         set x [expr {$k * $cs_pitch}]
         mim cs_$k $s $x $cs_y
         set tab [mim_strip $s $x]
-        if {$net eq "dummy"} {mim_short $s $x $cs_y; continue}
+        if {$net eq "dummy"} {
+            mim_short $s $x $cs_y
+            lappend cs_dummies $tab
+            continue
+        }
         set line [expr {$net eq "p" ? $yp_line : $yn_line}]
         vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $line 0.8
         via2 $tab $line
@@ -442,6 +447,10 @@ foreach pass {plan draw} {
         }
     }
     rect metal3 $cl_left [expr {$cl_y0 - $s / 2.0 - 0.2}] [expr {-$cl_left}] [expr {$cl_y0 + $last_row * $cl_py + $s / 2.0 + 0.2}]
+    # the sampling row's dummies tie up to that plate on metal3, across the metal2 phase lines
+    foreach tab $cs_dummies {
+        vwire metal3 $tab $cs_y [expr {$cl_y0 - $s / 2.0}] 0.8
+    }
     set trunk [expr {min($cl_left, -$outer) - 3.0}]
     for {set i 1} {$i <= $cl_rows} {incr i} {
         set y [expr {$cl_y0 + $i * $cl_py}]
