@@ -37,13 +37,15 @@ proc delay_decks {folder picoseconds} {
 }
 
 if {$mode eq "technique"} {
-    # the design as built is the signoff run of the same commit, so only the patched copies run here
+    # the design as built is the signoff run of the same commit, so only the patched copies run here.
+    # linearity takes one corner at a time, since each corner runs nine ngspice processes
     set variants {}
     foreach patch [lsort [glob -nocomplain tests/cases/technique/*.patch]] {
         lappend variants [file rootname [file tail $patch]]
     }
     set runs [list \
-        "signoff sim signoff/despread.toml residual linearity --corner tt,ss_cold,ff_hot --samples 0 -j 3" \
+        "signoff sim signoff/despread.toml residual --corner tt,ss_cold,ff_hot --samples 0 -j 3" \
+        "signoff sim signoff/despread.toml linearity --corner tt,ss_cold,ff_hot -j 1" \
         "signoff sim signoff/despread.toml shifted --corner tt --out build/signoff/shifted" \
         "signoff sim signoff/despread.toml residual --corner tt --samples 30 -j 3 --out build/signoff/mismatch"]
 } else {
