@@ -899,7 +899,7 @@ alike, is absent from the charge that p4 transfers, and only a p4 this long show
 testbench now takes the step from the sampling level, read 0.1 ns before pe starts to open, and
 reads the difference of the two shifter outputs and of the two Y nodes.
 
-.. list-table:: Settling, present core, extracted, corrected testbenches
+.. list-table:: Settling, present core, extracted, corrected testbenches, clean-clone CI run of 139ef1a
    :header-rows: 1
 
    * - figure
@@ -908,14 +908,14 @@ reads the difference of the two shifter outputs and of the two Y nodes.
      - ff_hot
      - budget
    * - Y error when pe opens (mV)
-     - 0.233
      - 0.220
-     - 0.107
+     - 0.229
+     - 0.105
      -
    * - Y error when p4 opens (mV)
-     - 0.243
-     - 0.371
-     - 0.130
+     - 0.326
+     - 0.449
+     - 0.164
      - at most 0.5 for both
    * - p4 width (ns)
      - 6.62
@@ -923,22 +923,25 @@ reads the difference of the two shifter outputs and of the two Y nodes.
      - 6.89
      -
    * - shifter settling, differential, 0.1% (ns)
-     - 10.15
+     - 10.14
      - 10.72
-     - 10.65
+     - 10.64
      -
    * - Y settling, differential, 0.1% (ns)
-     - 10.31
+     - 10.26
      - 10.79
-     - 11.24
+     - 11.05
      -
    * - settling margin (ns)
      - -3.52
      - -4.63
-     - -3.77
+     - -3.76
      - at least 0.5
 
-The Y error now meets its budget at every corner. The shifter does not settle to 0.1% within p4.
+Before the sampling-row dummies were tied to VSSA (layout notes), the same testbenches gave a Y
+error of 0.243 mV, 0.371 mV and 0.130 mV when p4 opens, and the same margins within 0.02 ns.
+
+The Y error now meets its budget at every corner, with the least room at ss_cold. The shifter does not settle to 0.1% within p4.
 At tt the differential output follows a single time constant near 1.45 ns from about 1 ns after p4
 opens, so it is the follower's gm against the Y node, Cs and the two switch wells. At ss_cold the
 positive shifter input also overshoots by about 60 mV, since it floats between sampling and p4 and
@@ -1045,8 +1048,10 @@ magnitude, and the zero-input residual rose from 0.11 mV, 0.49 mV and 0.18 mV (f
 still meets the 5 mV limit. The Y error reading differs between the sides by 0.32 mV at tt and 0.44
 mV at ss_cold but not at ff_hot, where the residual is largest, so it does not explain the offset,
 and the offset was not traced further. The deviation at ss_cold fell from 1.99% (schematic with the
-96 um pfet_01v8 Y switch) to 0.20%. Linearity at tt and ff_hot, sign10, and the 30-sample residual
-sigma were not run on the present core.
+96 um pfet_01v8 Y switch) to 0.20%. This table was read before the pe driver was widened. On the
+present core the clean-clone CI run of 139ef1a gives a zero-input residual of 0.35 mV, 1.20 mV and
+1.53 mV, a deviation of 0.17%, 0.32% and 0.11% (tt, ss_cold, ff_hot), a shifted-code output of
+3.69%, a residual sigma of 1.17 mV over 30 samples, and no sign error at 10 mV at any corner.
 
 .. list-table:: Design failures, drawn core
    :header-rows: 1

@@ -51,36 +51,39 @@ in the middle of each bit.
 
 ## Results
 
-Every figure comes from the clean-clone CI run of `signoff run` on this commit, with the core
-extracted from its layout (layout/core.tcl) and every other block simulated from its schematic.
-signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the schematic",
-because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure comes from the clean-clone CI run of `signoff run` on commit 139ef1a, whose circuits
+and testbenches this commit keeps, with the core extracted from its layout (layout/core.tcl) and
+every other block simulated from its schematic. signoff's own table
+(build/signoff/despread/spec/table.md) labels such rows "on the schematic", because the other
+blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|
 | sign at 25 mV (errors of 2 bits) | 0 | 0 | 0 | 0 | correlate |
-| matched output at 25 mV, bit 1 and bit 2 | | 55.9 mV, -55.4 mV | 55.9 mV, -58.4 mV | 56.0 mV, -53.3 mV | correlate |
-| held sample after the ADC's acquisition, bit 1 and bit 2 | | 50.9 mV, -50.4 mV | 51.4 mV, -53.6 mV | 50.4 mV, -48.0 mV | correlate |
+| matched output at 25 mV, bit 1 and bit 2 | | 56.2 mV, -55.2 mV | 56.0 mV, -58.3 mV | 56.4 mV, -53.0 mV | correlate |
+| held sample after the ADC's acquisition, bit 1 and bit 2 | | 51.1 mV, -50.2 mV | 51.4 mV, -53.5 mV | 50.7 mV, -47.6 mV | correlate |
 | held sample over VOUT at the dump | | 0.909 | 0.918 | 0.899 | correlate |
-| zero-input residual | at most 5 mV | 0.11 mV | 1.30 mV | 1.16 mV | residual |
-| deviation from best-fit line, % of full scale | at most 2% | 0.14% | 0.42% | 0.10% | linearity |
-| full scale (output at 100 mV) | | 223 mV | 227 mV | 220 mV | linearity |
-| shifted-code output, % of matched | at most 5% | 3.93% | | | shifted |
-| output error with 50 mV supply ripple | at most 3 mV | 0.53 mV | 0.63 mV | 0.32 mV | supply |
-| residual sigma, 30 seeded samples | at most 4 mV | 1.16 mV | | | residual |
-| VDDA power with clock generator | at most 800 uW | 354 uW | 287 uW | 441 uW | correlate |
+| zero-input residual | at most 5 mV | 0.35 mV | 1.20 mV | 1.53 mV | residual |
+| deviation from best-fit line, % of full scale | at most 2% | 0.17% | 0.32% | 0.11% | linearity |
+| full scale (output at 100 mV) | | 222 mV | 226 mV | 220 mV | linearity |
+| shifted-code output, % of matched | at most 5% | 3.69% | | | shifted |
+| output error with 50 mV supply ripple | at most 3 mV | 0.56 mV | 0.65 mV | 0.33 mV | supply |
+| residual sigma, 30 seeded samples | at most 4 mV | 1.17 mV | | | residual |
+| VDDA power with clock generator | at most 800 uW | 353 uW | 287 uW | 441 uW | correlate |
 | stretch: sign at 10 mV (errors) | 0 | 0 | 0 | 0 | sign10 |
-| stretch: power | at most 350 uW | 354 uW (missed) | | | correlate |
+| stretch: power | at most 350 uW | 353 uW (missed) | | | correlate |
 
-The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of 10.1, 10.7
-and 8.97, a weighting a^126 of 0.775, 0.783 and 0.750, and a matched gain of 2.30, 2.34 and 2.26 at
-tt, ss_cold and ff_hot. The core is 277 um by 356 um and passes DRC and LVS in signoff/core.toml.
-Two of the project's own budget rows are missed and stand in signoff/pending with their figures:
-the shifter's settling margin in p4 and the Y node's error when pe opens. The model, the
-sequencer's testbench and flow, and the datasheet are not built yet, so their rows are open there
-too. The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit, with every
-failing item on the pending list.
+The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of 10.5, 10.9
+and 9.16, a weighting a^126 of 0.783, 0.788 and 0.755, and a matched gain of 2.30, 2.32 and 2.26 at
+tt, ss_cold and ff_hot. Y is within 0.33 mV, 0.45 mV and 0.16 mV of the shifter output when pe and
+p4 open (budget 0.5 mV). The core is 277 um by 356 um and passes DRC and LVS in signoff/core.toml.
+One of the project's own budget rows is missed and stands in signoff/pending with its figures and
+trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns against at least
+0.5 ns). The model, the sequencer's testbench and flow, and the datasheet are not built yet, so
+their rows are open there too. The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the
+whole circuit, with every failing item on the pending list. It took 57 min 52 s on 8 cores (369
+CPU-minutes), against the 30 minute aim.
 
 ## Use
 
