@@ -577,15 +577,15 @@ Every offset stays under the plan's 1.5 mV and the 3 mV limit. The clean output 
 0.3 mV between these runs, which only differ in where the ripple source puts its breakpoints, so
 differences between offsets of that size are the simulator's.
 
-.. rubric:: Technique runs on the extracted core, in part
+.. rubric:: Technique runs on the extracted core
 
-The two technique patches of tests/cases/technique were applied to copies of the present design,
-the cancellation one to both the core's schematic and its layout script so that the extraction
-still matches. Residual ran at the three corners and shifted code at tt. Linearity and the 30
-mismatch samples of ``make technique-runs`` were not run on the extracted core, for lack of time,
-and stand in signoff/pending. The as-built figures are those of the clean-clone CI run.
+``make technique-runs`` applies the two technique patches of tests/cases/technique to copies of the
+present design (the cancellation one to both the core's schematic and its layout script, so that
+the extraction still matches) and runs residual and linearity at the three corners, shifted code
+at tt and the 30 mismatch samples of the residual at tt. The as-built figures are those of the
+clean-clone CI run of 139ef1a, and the patched runs were made on the same commit's design.
 
-.. list-table:: Technique runs, extracted core
+.. list-table:: Technique runs, extracted core, make technique-runs
    :header-rows: 1
 
    * - figure
@@ -593,28 +593,55 @@ and stand in signoff/pending. The as-built figures are those of the clean-clone 
      - p3 held open
      - pe opening late
    * - residual at tt (mV)
-     - 0.11
-     - 2.57
-     - 1.96
+     - 0.35
+     - 2.95
+     - 1.67
    * - residual at ss_cold (mV)
-     - 1.30
-     - 0.96
-     - 0.08
+     - 1.20
+     - 1.17
+     - 0.09
    * - residual at ff_hot (mV)
-     - 1.16
-     - 3.78
-     - 4.53
+     - 1.53
+     - 4.27
+     - 4.91
+   * - residual sigma, 30 samples at tt (mV)
+     - 1.17
+     - 3.92
+     - 0.44
+   * - deviation at tt (%)
+     - 0.17
+     - 0.17
+     - 0.14
+   * - deviation at ss_cold (%)
+     - 0.32
+     - 0.25
+     - 0.18
+   * - deviation at ff_hot (%)
+     - 0.11
+     - 0.08
+     - 0.08
+   * - full scale at tt (mV)
+     - 222
+     - 251
+     - 235
    * - shifted-code output at tt (%)
-     - 3.93
-     - 1.98
-     - 3.04
+     - 3.69
+     - 1.68
+     - 2.93
 
-On the extraction the two techniques together hold the residual within 1.3 mV at every corner,
-while either one removed leaves up to 3.8 mV or 4.5 mV at ff_hot, close to the 5 mV limit. At
-ss_cold the design as built is the worst of the three, so the residual there is set by something
-other than the charge that these techniques remove. The shifted-code output is lower without either
-technique at tt, which suggests that the residual and the off-peak code term partly cancel as
-built. Neither observation was traced further.
+On the extraction the two techniques together hold the residual within 1.6 mV at every corner,
+while either one removed leaves 4.3 mV or 4.9 mV at ff_hot, close to the 5 mV limit. At ss_cold the
+design as built is the worst of the three, so the residual there is set by something other than
+the charge that these techniques remove. Neither technique lowers the deviation from the best-fit
+line, which is slightly lower without either one, and the matched gain is 6% to 13% higher without
+them. Both point to a charge that the techniques remove and that scales with the signal, so that
+removing it costs gain and buys nothing in linearity, while it sets the zero-input residual. The
+shifted-code output is lower without either technique at tt, which suggests that the residual and
+the off-peak code term partly cancel as built. Under mismatch the cancellation matters most. Without p3 the residual sigma of 30 samples at tt
+rises from 1.17 mV to 3.92 mV, and single samples reach 13.2 mV, beyond the 5 mV residual limit.
+With pe opening late the sigma falls to 0.44 mV, so the bottom-plate order as built adds mismatch
+at tt while it removes 3.4 mV of residual at ff_hot. None of these observations was traced
+further.
 
 Simulation time
 ---------------
