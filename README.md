@@ -83,7 +83,8 @@ trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns aga
 0.5 ns). The model, the sequencer's testbench and flow, and the datasheet are not built yet, so
 their rows are open there too. The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the
 whole circuit, with every failing item on the pending list. It took 57 min 52 s on 8 cores (369
-CPU-minutes), against the 30 minute aim.
+CPU-minutes), against the 30 minute aim. A second clean-clone run, of commit 608c9f2, gave the same
+figures in 60 min 39 s.
 
 ## Use
 
