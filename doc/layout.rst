@@ -231,3 +231,7 @@ Design failures met
   It is now computed in floating point.
 * The operating point of ``core_charge`` converges only through ngspice's transient fallback.
   The testbench starts from a reset.
+* The two end dummies of the sampling row had their plates joined but tied to nothing, so each
+  was a floating node of the extraction, and ngspice reported a singular matrix at the operating
+  point of every whole-circuit testbench. Each now reaches the VSSA plate of the load array by a
+  metal3 strap.
