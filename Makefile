@@ -10,7 +10,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .SECONDEXPANSION:
 
 .PHONY: all views netlists drivers layout layout-png whole test unit signoff technique-runs \
-	timing-margin crossings powerup ripple-sweep clean
+	timing-margin crossings powerup ripple-sweep conditions noise link-model ber users clean
 
 all: views whole
 
@@ -87,6 +87,38 @@ RIPPLE_CORNERS := ss_cold
 ripple-sweep: views
 	signoff sim flow/sweeps.toml supply --corner $(RIPPLE_CORNERS) --at ripple_shift=$(RIPPLE_SHIFTS) \
 	    -j 8 --out build/ripple | tee build/ripple.log
+
+# sampled noise from .noise with the phases held, referred to the output of one period with the
+# chip transfer of the charge testbench; an estimate, since ngspice has no periodic noise analysis
+noise: views
+	signoff sim flow/sweeps.toml noise charge --corner tt,ss_cold,ff_hot -j 3 --out build/noise \
+	    > build/noise.sim.log 2>&1 || (tail -5 build/noise.sim.log; exit 1)
+	tclsh flow/noise_estimate.tcl build/noise | tee build/noise.log
+
+# long records of the model with the parameters of the model testbench at tt and the noise
+# estimate: the bit error rate against the chip amplitude, 10^5 bits a point, and ten users at
+# equal power on other code phases with random data
+LINK_MODEL := build/link/model/spec/model/tt/run.log
+link-model: views
+	signoff sim signoff/despread.toml model --corner tt --out build/link/model > build/link-model.log 2>&1 \
+	    || (tail -5 build/link-model.log; exit 1)
+
+ber: link-model noise
+	tclsh flow/link_runs.tcl ber $(LINK_MODEL) build/noise.log build/link 4 | tee build/ber.log
+
+users: link-model noise
+	tclsh flow/link_runs.tcl users $(LINK_MODEL) build/noise.log build/link 4 | tee build/users.log
+
+# correlate at the ends of the input common mode, clock duty cycle and chip edge time, at the
+# slow and fast corners, three sweeps at once
+CONDITIONS := vin_cm=0.35,0.45 clock_duty=0.45,0.55 chip_edge=0.25n,4n
+conditions: views
+	@mkdir -p build/conditions; status=0; pids=""; \
+	for sweep in $(CONDITIONS); do name=$${sweep%%=*}; \
+	    signoff sim flow/sweeps.toml correlate --corner ss_cold,ff_hot --at $$sweep -j 1 \
+	        --out build/conditions/$$name > build/conditions/$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h '^correlate ' build/conditions/*.log | tee build/conditions.log; exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,9 @@
 .include ../spice/core.spice
 .include ../spice/despread.spice
 
+* operating conditions, swept outside ci by make conditions
+.param vin_cm=0.4 clock_duty=0.5 chip_edge=1n
+
 * logic supply and references
 vddd vddd 0 {vddd}
 vcms vcm_src 0 0.4
@@ -12,7 +15,7 @@ ccm vcm 0 100p
 iib ibias 0 5u
 
 * chip clock, 100 ps edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 7.8125n 100p 100p 7.7125n 15.625n)
+vclk clk_src 0 pulse(0 {vdd} 7.8125n 100p 100p {clock_duty * 15.625n - 100p} 15.625n)
 rclk clk_src clk 50
 
 * sequencer and transmitter under icarus, each logic output through a buf_2
@@ -27,9 +30,9 @@ xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 
 * input chips, 1 ns edges through 500 ohm a side
 adacc [dchip] [chip] dac_chip
-.model dac_chip dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-bip vinp_src 0 v = 0.4 + 0.5 * v(amp) * (2 * v(chip) - 1)
-bin vinn_src 0 v = 0.4 - 0.5 * v(amp) * (2 * v(chip) - 1)
+.model dac_chip dac_bridge out_low=0 out_high=1 t_rise={chip_edge} t_fall={chip_edge}
+bip vinp_src 0 v = {vin_cm} + 0.5 * v(amp) * (2 * v(chip) - 1)
+bin vinn_src 0 v = {vin_cm} - 0.5 * v(amp) * (2 * v(chip) - 1)
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
