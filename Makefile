@@ -10,7 +10,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .SECONDEXPANSION:
 
 .PHONY: all views netlists drivers layout layout-png whole test unit signoff technique-runs \
-	timing-margin crossings powerup ripple-sweep conditions noise link-model ber users clean
+	timing-margin crossings powerup ripple-sweep conditions noise link-model ber users offsets plots clean
 
 all: views whole
 
@@ -108,6 +108,19 @@ ber: link-model noise
 
 users: link-model noise
 	tclsh flow/link_runs.tcl users $(LINK_MODEL) build/noise.log build/link 4 | tee build/users.log
+
+# the model's output against the code offset at 50 mV
+offsets: link-model noise
+	tclsh flow/link_runs.tcl offsets $(LINK_MODEL) build/noise.log build/link 4 | tee build/offsets.log
+
+# the datasheet's curves, from the spec folder of a signoff run of signoff/despread.toml and the
+# records above; PLOT_LABEL names that run in the titles
+PLOT_SPEC := build/signoff/despread/spec
+PLOT_LABEL := signoff run
+plots:
+	command -v gnuplot >/dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y --no-install-recommends gnuplot-nox)
+	tclsh flow/plots.tcl $(PLOT_SPEC) build/link "$(PLOT_LABEL)"
 
 # correlate at the ends of the input common mode, clock duty cycle and chip edge time, at the
 # slow and fast corners, three sweeps at once

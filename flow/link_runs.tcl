@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh flow/link_runs.tcl ber|users MODEL_LOG NOISE_LOG OUT [JOBS]
+# usage: tclsh flow/link_runs.tcl ber|users|offsets MODEL_LOG NOISE_LOG OUT [JOBS]
 # long records of the correlator model in tb/link_tb.sv, with the parameters of a model testbench
 # run (MODEL_LOG) and the chip noise of make noise (NOISE_LOG, typical corner)
 
@@ -100,8 +100,8 @@ proc run_points {binary points jobs} {
 }
 
 proc main_link {arguments} {
-    if {[llength $arguments] < 4 || [lindex $arguments 0] ni {ber users}} {
-        error "usage: link_runs.tcl ber|users MODEL_LOG NOISE_LOG OUT \[JOBS\]"
+    if {[llength $arguments] < 4 || [lindex $arguments 0] ni {ber users offsets}} {
+        error "usage: link_runs.tcl ber|users|offsets MODEL_LOG NOISE_LOG OUT \[JOBS\]"
     }
     lassign $arguments mode model_log noise_log out jobs
     if {$jobs eq ""} {
@@ -139,6 +139,28 @@ proc main_link {arguments} {
             puts $line
         }
         close $table
+    } elseif {$mode eq "offsets"} {
+        # the output at 50 mV against the code offset, without noise, three equal bits each
+        set points {}
+        for {set offset 0} {$offset < 127} {incr offset} {
+            lappend points "+amplitude=0.05 +bits=3 +data=1 +offset=$offset"
+        }
+        set binary [compile $parameters 0.0 $out]
+        set results [run_points $binary $points $jobs]
+        set table [open [file join $out offsets.csv] w]
+        puts $table "offset,output_mv,percent"
+        set matched [dict get [lindex $results 0] mean_mv]
+        set worst 0.0
+        for {set offset 0} {$offset < 127} {incr offset} {
+            set output [dict get [lindex $results $offset] mean_mv]
+            set percent [expr {100.0 * $output / $matched}]
+            if {$offset > 0 && abs($percent) > abs($worst)} {
+                set worst $percent
+            }
+            puts $table [format "%d,%.4f,%.3f" $offset $output $percent]
+        }
+        close $table
+        puts [format "matched = %.3f mV, largest off-peak output = %.2f %% of matched" $matched $worst]
     } else {
         # ten users at 10 mV chips, so that the sum stays within +-100 mV, four phase sets
         set points {}

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// the correlator model in a chip-synchronous DS-CDMA link: user 0 is received at code phase 0,
-// the other users at their own code phases, all at the same chip amplitude, with random data
+// the correlator model in a chip-synchronous DS-CDMA link: user 0 is received at code phase 0
+// (or +offset chips away), the other users at their own code phases, all at the same chip
+// amplitude, with random data
 module link_tb #(
     parameter real A = 0.99806,
     parameter real G = 0.0204,
@@ -20,6 +21,8 @@ module link_tb #(
     integer bits = 1000;
     integer data_seed = 11;
     integer phase_seed = 23;
+    integer offset = 0;
+    integer data = -1;
 
     logic   clk = 1'b0;
     logic   rst_n = 1'b0;
@@ -76,10 +79,16 @@ module link_tb #(
         void'($value$plusargs("bits=%d", bits));
         void'($value$plusargs("data_seed=%d", data_seed));
         void'($value$plusargs("phase_seed=%d", phase_seed));
+        void'($value$plusargs("offset=%d", offset));
+        void'($value$plusargs("data=%d", data));
         if (users < 1 || users > MAX_USERS)
             $fatal(1, "link_tb: +users=%0d", users);
         if (bits < 1)
             $fatal(1, "link_tb: +bits=%0d", bits);
+        if (offset < 0 || offset > 126 || (offset != 0 && users != 1))
+            $fatal(1, "link_tb: +offset=%0d with %0d users", offset, users);
+        if (data < -1 || data > 1)
+            $fatal(1, "link_tb: +data=%0d", data);
 
         // user 0 on the receiver's phase, the others 1 to 126 chips away, each phase once
         for (int user = 0; user < MAX_USERS; user++) begin
@@ -97,15 +106,21 @@ module link_tb #(
                         taken = 1'b1;
             end while (taken);
             tx_state[user] = phase_state(offset);
-            tx_bit[user] = $random(data_seed);
+            tx_bit[user] = next_data();
         end
-        tx_bit[0] = $random(data_seed);
+        tx_state[0] = phase_state(offset);
+        tx_bit[0] = next_data();
         sent.push_back(tx_bit[0]);
     end
 
-    function automatic logic [6:0] phase_state(input integer offset);
+    // +data=0 or 1 sends that bit throughout, otherwise the data are random
+    function automatic logic next_data();
+        return (data >= 0) ? data[0] : $random(data_seed);
+    endfunction
+
+    function automatic logic [6:0] phase_state(input integer chips);
         logic [6:0] state = START;
-        for (int k = 0; k < offset; k++)
+        for (int k = 0; k < chips; k++)
             state = step(state);
         return state;
     endfunction
@@ -120,7 +135,7 @@ module link_tb #(
                 tx_state[user] <= step(tx_state[user]);
                 if (step(tx_state[user]) == START) begin
                     logic next_bit;
-                    next_bit = $random(data_seed);
+                    next_bit = next_data();
                     tx_bit[user] <= next_bit;
                     if (user == 0)
                         sent.push_back(next_bit);
