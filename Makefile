@@ -10,7 +10,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .SECONDEXPANSION:
 
 .PHONY: all views netlists drivers layout layout-png whole test unit signoff technique-runs \
-	timing-margin crossings powerup ripple-sweep clean
+	timing-margin crossings powerup ripple-sweep logic sequencer-flow clean
 
 all: views whole
 
@@ -56,6 +56,13 @@ whole: views
 
 unit:
 	tclsh tests/all.tcl
+
+# the sequencer's testbench and reset test, and its run through the stock flow
+logic:
+	signoff sim signoff/despread.toml logic --corner tt
+
+sequencer-flow:
+	signoff sim signoff/despread.toml flow --corner tt
 
 signoff: views
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; \

@@ -41,7 +41,15 @@ module sequencer #(
     end
 
     assign pn = state[6];
-    assign dump = (state == START);
+
+    // register dump from next_state so that it equals (state == START) with no
+    // decoder glitch, because the clock generator starts hr from the raw DUMP
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            dump <= 1'b1;
+        else
+            dump <= (next_state == START);
+    end
 
     // dout settles in the low half after the dump and is taken at the next edge
     always_ff @(posedge clk or negedge rst_n) begin

@@ -1,0 +1,83 @@
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    localparam real PERIOD = 15.625;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       load = 1'bx;
+    logic [6:0] phase = 7'bx;
+    logic       dout = 1'bx;
+    logic       pn;
+    logic       dump;
+    logic       rx_bit;
+    logic       bit_valid;
+
+    sequencer dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .load     (load),
+        .phase    (phase),
+        .dout     (dout),
+        .pn       (pn),
+        .dump     (dump),
+        .rx_bit   (rx_bit),
+        .bit_valid(bit_valid)
+    );
+
+    // every output bit that is ever X or Z once reset has been applied
+    logic [3:0] unknown = 4'b0;
+    string      names [4] = '{"bit_valid", "rx_bit", "dump", "pn"};
+    integer     samples = 0;
+
+    task automatic sample();
+        logic [3:0] outputs;
+        outputs = {pn, dump, rx_bit, bit_valid};
+        samples++;
+        for (int i = 0; i < 4; i++)
+            if ($isunknown(outputs[i]) && !unknown[i]) begin
+                unknown[i] = 1'b1;
+                $display("%s unknown at %0t ps", names[i], $time);
+            end
+    endtask
+
+    integer seed = 3;
+    logic   running = 1'b0;
+
+    always #(PERIOD / 2.0) if (running) clk = ~clk;
+    always @(clk) if (running) #1 sample();
+
+    initial begin
+        // reset with no clock and every other input unknown, so reset alone must set the outputs
+        #5;
+        rst_n = 1'b0;
+        #1;
+        sample();
+
+        // clock in reset, inputs still unknown
+        running = 1'b1;
+        repeat (4) @(negedge clk);
+
+        // release with known inputs, then loads, words and decisions at random
+        load = 1'b0;
+        phase = 7'd0;
+        dout = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (600) begin
+            @(negedge clk);
+            load = ($random(seed) % 50 == 0);
+            phase = $random(seed);
+            dout = $random(seed);
+        end
+
+        running = 1'b0;
+        $display("samples %0d", samples);
+        if (samples < 1000)
+            unknown = 4'b1111;
+        $display("logic.unknown_outputs = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule
