@@ -71,7 +71,8 @@ that covers it.
      - Risk
      - DUMP is decoded from the code state and the all-zero state reloads a valid state, so no
        counter exists.
-     - Sequencer testbench with a forced state upset, not built yet and listed in signoff/pending
+     - the logic testbench (``tb/sequencer_tb.sv``, in CI) deposits two state upsets, checks that
+       code and dump follow each together, and judges the decisions after the next load
    * - R8
      - DOUT holds from one strobe to the next, so a missing strobe would let a stale DOUT pass.
      - Risk
