@@ -4,183 +4,288 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=60 nf=1 mult=1 ad="'60 * 0.29'" pd="'2 * (60 + 0.29)'" as="'60 * 0.29'" ps="'2 * (60 + 0.29)'" nrd="'0.29 / 60'" nrs="'0.29 / 60'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {input pair, lvt to conduct at 0.55 v at ss, area for 2 mv sigma} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=60 nf=1 mult=1 ad="'60 * 0.29'" pd="'2 * (60 + 0.29)'" as="'60 * 0.29'" ps="'2 * (60 + 0.29)'" nrd="'0.29 / 60'" nrs="'0.29 / 60'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {input pair, matches m1} 360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l10 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-T {tail, narrow so the pair runs at lower overdrive} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l14 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-T {latch pmos, lvt for speed at ss} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l18 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {latch pmos, matches m4} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l23 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {latch nmos, regular vt so it joins late} 1960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l25 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l27 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-T {latch nmos, matches m6} -40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l29 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l30 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l31 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-T {reset, small to limit clock kick} 360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 220 0 1 {name=l33 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 820 280 0 1 {name=l34 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 820 250 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {reset, small to limit clock kick} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 220 0 1 {name=l37 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1220 280 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l39 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 1220 250 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-T {reset, small to limit clock kick} 1160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 220 0 1 {name=l41 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1620 280 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1580 250 0 0 {name=l43 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 1620 250 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {reset, small to limit clock kick} 1560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'4 * 0.29'" pd="'2 * (4 + 0.29)'" as="'4 * 0.29'" ps="'2 * (4 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 220 0 1 {name=l45 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2020 280 0 1 {name=l46 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 1980 250 0 0 {name=l47 sig_type=std_logic lab=CK}
-C {devices/lab_pin.sym} 2020 250 0 1 {name=l48 sig_type=std_logic lab=VDDA}
-T {ck inverter, resets fast} 1960 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13 L=0.15 W=3 nf=1 mult=1 ad="'3 * 0.29'" pd="'2 * (3 + 0.29)'" as="'3 * 0.29'" ps="'2 * (3 + 0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l49 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l51 sig_type=std_logic lab=CK}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l52 sig_type=std_logic lab=VSSA}
-T {ck inverter, turns the tail on} -40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 470 0 1 {name=l53 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 420 530 0 1 {name=l54 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l55 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 420 500 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-T {buffer, high threshold} 360 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 470 0 1 {name=l57 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 820 530 0 1 {name=l58 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l59 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 820 500 0 1 {name=l60 sig_type=std_logic lab=VSSA}
-T {buffer, weak so both sides rising do not set} 760 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l62 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l63 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1220 500 0 1 {name=l64 sig_type=std_logic lab=VDDA}
-T {buffer, same as m14} 1160 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 1620 530 0 1 {name=l66 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1580 500 0 0 {name=l67 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1620 500 0 1 {name=l68 sig_type=std_logic lab=VSSA}
-T {buffer, same as m15} 1560 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l69 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2020 530 0 1 {name=l70 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l71 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 2020 500 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {nand, drives buf_2 plus 10 ff} 1960 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l74 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l75 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {nand} -40 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 420 780 0 1 {name=l78 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l79 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-T {nand stack} 360 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 720 0 1 {name=l81 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 820 780 0 1 {name=l82 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 780 750 0 0 {name=l83 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 820 750 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-T {nand stack} 760 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 720 0 1 {name=l85 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 780 0 1 {name=l86 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l87 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 1220 750 0 1 {name=l88 sig_type=std_logic lab=VDDA}
-T {nand, light load} 1160 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 750 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 720 0 1 {name=l89 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1620 780 0 1 {name=l90 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1580 750 0 0 {name=l91 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 1620 750 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-T {nand} 1560 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 720 0 1 {name=l93 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2020 780 0 1 {name=l94 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 1980 750 0 0 {name=l95 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 2020 750 0 1 {name=l96 sig_type=std_logic lab=VSSA}
-T {nand stack} 1960 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l97 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l99 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l100 sig_type=std_logic lab=VSSA}
-T {nand stack} -40 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=C1 m=1 value=2f}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l101 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-T {wire load estimate} -40 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1200 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 400 1170 0 1 {name=l103 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 400 1230 0 1 {name=l104 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 360 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1200 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=l105 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 760 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1200 0 0 {name=C4 m=1 value=3f}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=l107 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1160 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1200 0 0 {name=C5 m=1 value=3f}
-C {devices/lab_pin.sym} 1600 1170 0 1 {name=l109 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1600 1230 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1560 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1200 0 0 {name=C6 m=1 value=3f}
-C {devices/lab_pin.sym} 2000 1170 0 1 {name=l111 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 2000 1230 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1960 1250 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -300 20 0 0 {name=p2 lab=INN}
-C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=CK}
-C {devices/opin.sym} -300 60 0 0 {name=p4 lab=DOUT}
-C {devices/iopin.sym} -300 80 0 0 {name=p5 lab=VDDA}
-C {devices/iopin.sym} -300 100 0 0 {name=p6 lab=VSSA}
+N 0 -510 0 -560 {}
+N 0 -480 110 -480 {}
+N 110 -480 110 -530 {}
+N 110 -530 0 -530 {}
+N -40 -480 -80 -480 {}
+N 0 -450 0 -410 {}
+N -180 -410 0 -410 {}
+N 0 -410 180 -410 {}
+N -180 -410 -180 -370 {}
+N 180 -410 180 -370 {}
+N -180 -340 -70 -340 {}
+N 180 -340 70 -340 {}
+N -880 -340 -220 -340 {}
+N 220 -340 300 -340 {}
+N -180 -310 -180 -270 {}
+N -180 -270 -180 -230 {}
+N 180 -310 180 -270 {}
+N 180 -270 180 -230 {}
+N -180 -170 -180 -130 {}
+N -180 -130 -180 -120 {}
+N -180 -120 -180 -90 {}
+N 180 -170 180 -140 {}
+N 180 -140 180 -130 {}
+N 180 -130 180 -90 {}
+N -180 -200 -290 -200 {}
+N 180 -200 290 -200 {}
+N -180 -30 -180 300 {}
+N 180 -30 180 300 {}
+N -180 -60 -290 -60 {}
+N -290 -60 -290 -10 {}
+N -290 -10 -180 -10 {}
+N 180 -60 290 -60 {}
+N 290 -60 290 -10 {}
+N 290 -10 180 -10 {}
+N -140 -200 -120 -200 {}
+N -120 -200 -120 -140 {}
+N -120 -140 -120 -60 {}
+N -120 -60 -140 -60 {}
+N 140 -200 120 -200 {}
+N 120 -200 120 -120 {}
+N 120 -120 120 -60 {}
+N 120 -60 140 -60 {}
+N -120 -140 180 -140 {}
+N -180 -120 120 -120 {}
+N -740 -270 -420 -270 {}
+N -420 -270 -180 -270 {}
+N 740 -270 420 -270 {}
+N 420 -270 180 -270 {}
+N -560 -130 -360 -130 {}
+N -360 -130 -180 -130 {}
+N 560 -130 360 -130 {}
+N 360 -130 180 -130 {}
+N -740 -210 -740 300 {}
+N -740 -240 -630 -240 {}
+N -630 -240 -630 -190 {}
+N -630 -190 -740 -190 {}
+N -780 -240 -820 -240 {}
+N -560 -70 -560 300 {}
+N -560 -100 -450 -100 {}
+N -450 -100 -450 -50 {}
+N -450 -50 -560 -50 {}
+N -600 -100 -640 -100 {}
+N 740 -210 740 300 {}
+N 740 -240 630 -240 {}
+N 630 -240 630 -190 {}
+N 630 -190 740 -190 {}
+N 780 -240 820 -240 {}
+N 560 -70 560 300 {}
+N 560 -100 450 -100 {}
+N 450 -100 450 -50 {}
+N 450 -50 560 -50 {}
+N 600 -100 640 -100 {}
+N 0 -330 0 -410 {}
+N 0 -270 0 -250 {}
+N -420 -210 -420 -190 {}
+N 420 -210 420 -190 {}
+N -360 -70 -360 -50 {}
+N 360 -70 360 -50 {}
+N -1100 -450 -1100 -560 {}
+N -1100 -90 -1100 300 {}
+N -1100 -420 -990 -420 {}
+N -990 -420 -990 -470 {}
+N -990 -470 -1100 -470 {}
+N -1100 -120 -990 -120 {}
+N -990 -120 -990 -70 {}
+N -990 -70 -1100 -70 {}
+N -1140 -420 -1160 -420 {}
+N -1160 -420 -1160 -270 {}
+N -1160 -270 -1160 -120 {}
+N -1160 -120 -1140 -120 {}
+N -1260 -270 -1160 -270 {}
+N -1100 -390 -1100 -270 {}
+N -1100 -270 -1100 -150 {}
+N -1100 -270 -1020 -270 {}
+N -1020 -270 -980 -270 {}
+N -1020 -210 -1020 300 {}
+N 1020 -450 1020 -560 {}
+N 1020 -90 1020 300 {}
+N 1020 -420 1130 -420 {}
+N 1130 -420 1130 -470 {}
+N 1130 -470 1020 -470 {}
+N 1020 -120 1130 -120 {}
+N 1130 -120 1130 -70 {}
+N 1130 -70 1020 -70 {}
+N 980 -420 960 -420 {}
+N 960 -420 960 -270 {}
+N 960 -270 960 -120 {}
+N 960 -120 980 -120 {}
+N 920 -270 960 -270 {}
+N 1020 -390 1020 -270 {}
+N 1020 -270 1020 -150 {}
+N 1020 -270 1260 -270 {}
+N 1320 -450 1320 -560 {}
+N 1320 -420 1430 -420 {}
+N 1430 -420 1430 -470 {}
+N 1430 -470 1320 -470 {}
+N 1580 -450 1580 -560 {}
+N 1580 -420 1690 -420 {}
+N 1690 -420 1690 -470 {}
+N 1690 -470 1580 -470 {}
+N 1320 -70 1320 300 {}
+N 1320 -100 1430 -100 {}
+N 1430 -100 1430 -50 {}
+N 1430 -50 1320 -50 {}
+N 1320 -240 1430 -240 {}
+N 1430 -240 1430 -100 {}
+N 1320 -390 1320 -340 {}
+N 1320 -340 1320 -270 {}
+N 1580 -390 1580 -340 {}
+N 1320 -340 1580 -340 {}
+N 1320 -210 1320 -130 {}
+N 1280 -420 1260 -420 {}
+N 1260 -420 1260 -270 {}
+N 1260 -270 1260 -240 {}
+N 1260 -240 1280 -240 {}
+N 1540 -420 1500 -420 {}
+N 1280 -100 1240 -100 {}
+N 1580 -340 1660 -340 {}
+N 1880 -450 1880 -560 {}
+N 1880 -90 1880 300 {}
+N 1880 -420 1990 -420 {}
+N 1990 -420 1990 -470 {}
+N 1990 -470 1880 -470 {}
+N 1880 -120 1990 -120 {}
+N 1990 -120 1990 -70 {}
+N 1990 -70 1880 -70 {}
+N 1840 -420 1820 -420 {}
+N 1820 -420 1820 -270 {}
+N 1820 -270 1820 -120 {}
+N 1820 -120 1840 -120 {}
+N 1780 -270 1820 -270 {}
+N 1880 -390 1880 -270 {}
+N 1880 -270 1880 -150 {}
+N 1880 -270 2120 -270 {}
+N 2180 -450 2180 -560 {}
+N 2180 -420 2290 -420 {}
+N 2290 -420 2290 -470 {}
+N 2290 -470 2180 -470 {}
+N 2440 -450 2440 -560 {}
+N 2440 -420 2550 -420 {}
+N 2550 -420 2550 -470 {}
+N 2550 -470 2440 -470 {}
+N 2180 -70 2180 300 {}
+N 2180 -100 2290 -100 {}
+N 2290 -100 2290 -50 {}
+N 2290 -50 2180 -50 {}
+N 2180 -240 2290 -240 {}
+N 2290 -240 2290 -100 {}
+N 2180 -390 2180 -340 {}
+N 2180 -340 2180 -270 {}
+N 2440 -390 2440 -340 {}
+N 2180 -340 2440 -340 {}
+N 2180 -210 2180 -130 {}
+N 2140 -420 2120 -420 {}
+N 2120 -420 2120 -270 {}
+N 2120 -270 2120 -240 {}
+N 2120 -240 2140 -240 {}
+N 2400 -420 2360 -420 {}
+N 2140 -100 2100 -100 {}
+N 2440 -340 2520 -340 {}
+N -1260 -560 -1100 -560 {}
+N -1100 -560 0 -560 {}
+N 0 -560 1020 -560 {}
+N 1020 -560 1320 -560 {}
+N 1320 -560 1580 -560 {}
+N 1580 -560 1880 -560 {}
+N 1880 -560 2180 -560 {}
+N 2180 -560 2440 -560 {}
+N -1260 300 -1100 300 {}
+N -1100 300 -1020 300 {}
+N -1020 300 -740 300 {}
+N -740 300 -560 300 {}
+N -560 300 -180 300 {}
+N -180 300 180 300 {}
+N 180 300 560 300 {}
+N 560 300 740 300 {}
+N 740 300 1020 300 {}
+N 1020 300 1320 300 {}
+N 1320 300 1880 300 {}
+N 1880 300 2180 300 {}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -480 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 -480 0 0 {name=l1 sig_type=std_logic lab=CKB}
+C {devices/lab_wire.sym} -100 -410 0 0 {name=l2 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -340 0 0 {name=M1 L=0.5 W=60 nf=1 mult=1 ad="'60 * 0.29'" pd="'2 * (60 + 0.29)'" as="'60 * 0.29'" ps="'2 * (60 + 0.29)'" nrd="'0.29 / 60'" nrs="'0.29 / 60'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 1 {name=M2 L=0.5 W=60 nf=1 mult=1 ad="'60 * 0.29'" pd="'2 * (60 + 0.29)'" as="'60 * 0.29'" ps="'2 * (60 + 0.29)'" nrd="'0.29 / 60'" nrs="'0.29 / 60'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -70 -340 0 1 {name=l3 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 70 -340 0 0 {name=l4 sig_type=std_logic lab=VDDA}
+C {devices/ipin.sym} -880 -340 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 300 -340 0 1 {name=p2 lab=INN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -200 0 1 {name=M5 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -200 0 0 {name=M4 L=0.35 W=8 nf=1 mult=1 ad="'8 * 0.29'" pd="'2 * (8 + 0.29)'" as="'8 * 0.29'" ps="'2 * (8 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -60 0 1 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -60 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -290 -200 0 0 {name=l5 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 290 -200 0 1 {name=l6 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} -760 -240 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -100 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -240 0 1 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -100 0 1 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -820 -240 0 0 {name=l7 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} -640 -100 0 0 {name=l8 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 820 -240 0 1 {name=l9 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 640 -100 0 1 {name=l10 sig_type=std_logic lab=CKB}
+C {devices/lab_wire.sym} -260 -270 0 0 {name=l11 sig_type=std_logic lab=FN}
+C {devices/lab_wire.sym} 260 -270 0 1 {name=l12 sig_type=std_logic lab=FP}
+C {devices/lab_wire.sym} -260 -130 0 0 {name=l13 sig_type=std_logic lab=ON}
+C {devices/lab_wire.sym} 260 -130 0 1 {name=l14 sig_type=std_logic lab=OP}
+C {devices/capa.sym} 0 -300 0 0 {name=C1 m=1 value=2f}
+C {devices/lab_pin.sym} 0 -250 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -420 -240 0 1 {name=C3 m=1 value=2f}
+C {devices/capa.sym} 420 -240 0 0 {name=C2 m=1 value=2f}
+C {devices/capa.sym} -360 -100 0 1 {name=C5 m=1 value=3f}
+C {devices/capa.sym} 360 -100 0 0 {name=C4 m=1 value=3f}
+C {devices/lab_pin.sym} -420 -190 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=l17 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -360 -50 0 1 {name=l18 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 360 -50 0 1 {name=l19 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -420 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'4 * 0.29'" pd="'2 * (4 + 0.29)'" as="'4 * 0.29'" ps="'2 * (4 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1120 -120 0 0 {name=M13 L=0.15 W=3 nf=1 mult=1 ad="'3 * 0.29'" pd="'2 * (3 + 0.29)'" as="'3 * 0.29'" ps="'2 * (3 + 0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} -1260 -270 0 0 {name=p3 lab=CK}
+C {devices/lab_pin.sym} -980 -270 0 1 {name=l20 sig_type=std_logic lab=CKB}
+C {devices/capa.sym} -1020 -240 0 0 {name=C6 m=1 value=3f}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -420 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -120 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l21 sig_type=std_logic lab=OP}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -420 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -420 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -240 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -420 0 0 {name=l22 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1240 -100 0 0 {name=l23 sig_type=std_logic lab=QB}
+C {devices/lab_wire.sym} 1200 -270 0 0 {name=l24 sig_type=std_logic lab=SB}
+C {devices/lab_wire.sym} 1320 -175 0 0 {name=l25 sig_type=std_logic lab=S1}
+C {devices/opin.sym} 1660 -340 0 0 {name=p4 lab=DOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -420 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'2 * 0.29'" pd="'2 * (2 + 0.29)'" as="'2 * 0.29'" ps="'2 * (2 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -120 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'0.5 * 0.29'" pd="'2 * (0.5 + 0.29)'" as="'0.5 * 0.29'" ps="'2 * (0.5 + 0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -270 0 0 {name=l26 sig_type=std_logic lab=ON}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -420 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -420 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -240 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -100 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'1 * 0.29'" pd="'2 * (1 + 0.29)'" as="'1 * 0.29'" ps="'2 * (1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -420 0 0 {name=l27 sig_type=std_logic lab=DOUT}
+C {devices/lab_pin.sym} 2100 -100 0 0 {name=l28 sig_type=std_logic lab=DOUT}
+C {devices/lab_wire.sym} 2060 -270 0 0 {name=l29 sig_type=std_logic lab=RB}
+C {devices/lab_wire.sym} 2180 -175 0 0 {name=l30 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 2520 -340 0 1 {name=l31 sig_type=std_logic lab=QB}
+C {devices/iopin.sym} -1260 -560 0 1 {name=p5 lab=VDDA}
+C {devices/iopin.sym} -1260 300 0 1 {name=p6 lab=VSSA}
+T {tail, narrow so the pair runs} 120 -540 0 0 0.2 0.2 {}
+T {at a lower overdrive} 120 -520 0 0 0.2 0.2 {}
+T {M1, M2: input pair, lvt to conduct at 0.55 V} -540 40 0 0 0.2 0.2 {}
+T {at ss, area for 2 mV threshold sigma} -540 60 0 0 0.2 0.2 {}
+T {M4, M5: latch pmos, lvt for speed at ss} -160 40 0 0 0.2 0.2 {}
+T {M6, M7: latch nmos, regular threshold} -160 60 0 0 0.2 0.2 {}
+T {so that it joins late} -160 80 0 0 0.2 0.2 {}
+T {C1 to C6: wire-load estimates} -160 120 0 0 0.2 0.2 {}
+T {M8 to M11: resets, small} 200 40 0 0 0.2 0.2 {}
+T {to limit the clock kick} 200 60 0 0 0.2 0.2 {}
+T {CK inverter, M12 resets fast,} -1000 40 0 0 0.2 0.2 {}
+T {M13 turns the tail on} -1000 60 0 0 0.2 0.2 {}
+T {buffers, strong pmos for a} 1040 40 0 0 0.2 0.2 {}
+T {high threshold, weak nmos so} 1040 60 0 0 0.2 0.2 {}
+T {that both sides rising do not set} 1040 80 0 0 0.2 0.2 {}
+T {NAND, drives a buf_2 and 10 fF} 1340 40 0 0 0.2 0.2 {}
+T {NAND, light load} 2200 40 0 0 0.2 0.2 {}
