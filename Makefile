@@ -9,8 +9,8 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .SECONDEXPANSION:
 
-.PHONY: all views netlists drivers layout layout-png whole test unit signoff technique-runs \
-	timing-margin crossings powerup ripple-sweep clean
+.PHONY: all views netlists drivers layout layout-png schematic-png schematics-check whole test unit \
+	signoff technique-runs timing-margin crossings powerup ripple-sweep clean
 
 all: views whole
 
@@ -37,6 +37,16 @@ build/layout/core.spice: spice/core.spice build/xschem/tgate.spice build/xschem/
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) flow/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# every leaf cell and sub-cell against its netlist in tests/cases/netlists
+SUBCELLS := clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch clkgen_drv
+schematics-check:
+	tclsh tests/schematics.tcl $(CELLS) $(SUBCELLS)
+
+schematic-png:
+	command -v rsvg-convert > /dev/null || apt-get install -y librsvg2-bin
+	command -v pngquant > /dev/null || apt-get install -y pngquant
+	tclsh flow/schematic_png.tcl doc/schematics $(CELLS) $(SUBCELLS)
 
 build/sim/bench_driver.vvp: tb/bench_driver.sv rtl/sequencer.sv
 	mkdir -p build/sim

@@ -9,11 +9,9 @@ S {}
 E {}
 N 60 -10 200 -10 {}
 N -200 -10 -60 -10 {}
-N 320 -10 440 -10 {}
-N 440 -10 480 -10 {}
-N 100 -10 100 80 {}
-N 100 80 200 80 {}
-N 200 80 420 80 {}
+N 100 -10 100 110 {}
+N 100 110 300 110 {}
+N 300 110 420 110 {}
 N -100 410 -60 410 {}
 N -100 430 -60 430 {}
 N -200 390 -60 390 {}
@@ -27,9 +25,10 @@ N -200 810 -60 810 {}
 N 60 810 160 810 {}
 N 160 810 200 810 {}
 N 60 830 200 830 {}
-N 540 -10 580 -10 {}
 N 700 -10 840 -10 {}
 N 960 -10 1100 -10 {}
+N 320 -10 420 -10 {}
+N 420 -10 580 -10 {}
 N 1220 -10 1340 -10 {}
 N 1340 -10 1380 -10 {}
 N 540 200 580 200 {}
@@ -143,357 +142,356 @@ C {devices/lab_pin.sym} 200 10 0 0 {name=l3 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 320 10 0 1 {name=l4 sig_type=std_logic lab=VSSA}
 C {devices/ipin.sym} -200 -10 0 0 {name=p1 lab=CLK}
 C {devices/lab_wire.sym} 100 -10 0 0 {name=l5 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 480 -10 0 1 {name=l6 sig_type=std_logic lab=ck}
-C {devices/capa.sym} 440 -40 2 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 440 -70 0 1 {name=l7 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 420 80 0 1 {name=l8 sig_type=std_logic lab=ckn}
-C {devices/capa.sym} 200 110 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 140 0 1 {name=l9 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l6 sig_type=std_logic lab=ckn}
+C {devices/capa.sym} 300 140 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 170 0 1 {name=l7 sig_type=std_logic lab=VSSA}
 C {clkgen_latch.sym} 0 420 0 0 {name=x23}
-C {devices/lab_pin.sym} -60 450 0 0 {name=l10 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 60 430 0 1 {name=l11 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -100 410 0 0 {name=l12 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} -100 430 0 0 {name=l13 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} -60 450 0 0 {name=l8 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 60 430 0 1 {name=l9 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -100 410 0 0 {name=l10 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} -100 430 0 0 {name=l11 sig_type=std_logic lab=p4b}
 C {devices/ipin.sym} -200 390 0 0 {name=p2 lab=PN}
-C {devices/lab_pin.sym} 200 390 0 1 {name=l14 sig_type=std_logic lab=pnh}
-C {devices/lab_pin.sym} 200 410 0 1 {name=l15 sig_type=std_logic lab=pnl}
+C {devices/lab_pin.sym} 200 390 0 1 {name=l12 sig_type=std_logic lab=pnh}
+C {devices/lab_pin.sym} 200 410 0 1 {name=l13 sig_type=std_logic lab=pnl}
 C {devices/capa.sym} 160 360 2 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 330 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 160 330 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 180 440 0 0 {name=C10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 470 0 1 {name=l17 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 180 470 0 1 {name=l15 sig_type=std_logic lab=VSSA}
 C {clkgen_latch.sym} 0 840 0 0 {name=x24}
-C {devices/lab_pin.sym} -60 870 0 0 {name=l18 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 60 850 0 1 {name=l19 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -100 830 0 0 {name=l20 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} -100 850 0 0 {name=l21 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} -60 870 0 0 {name=l16 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 60 850 0 1 {name=l17 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -100 830 0 0 {name=l18 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} -100 850 0 0 {name=l19 sig_type=std_logic lab=p4b}
 C {devices/ipin.sym} -200 810 0 0 {name=p3 lab=DUMP}
-C {devices/lab_pin.sym} 200 810 0 1 {name=l22 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l23 sig_type=std_logic lab=dl}
+C {devices/lab_pin.sym} 200 810 0 1 {name=l20 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 200 830 0 1 {name=l21 sig_type=std_logic lab=dl}
 C {devices/capa.sym} 160 780 2 0 {name=C11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 750 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 160 750 0 1 {name=l22 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 0 0 0 {name=x3 wn=0.42 wp=0.84 l=0.3}
-C {devices/lab_pin.sym} 580 10 0 0 {name=l25 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 10 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 -10 0 0 {name=l27 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 580 10 0 0 {name=l23 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 10 0 1 {name=l24 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 900 0 0 0 {name=x4 wn=0.42 wp=0.84 l=0.3}
-C {devices/lab_pin.sym} 840 10 0 0 {name=l28 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 10 0 1 {name=l29 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 -10 0 0 {name=l30 sig_type=std_logic lab=g1a}
+C {devices/lab_pin.sym} 840 10 0 0 {name=l25 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 10 0 1 {name=l26 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 -10 0 0 {name=l27 sig_type=std_logic lab=g1a}
 C {clkgen_inv.sym} 1160 0 0 0 {name=x5 wn=0.84 wp=1.68 l=0.15}
-C {devices/lab_pin.sym} 1100 10 0 0 {name=l31 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 10 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 -10 0 0 {name=l33 sig_type=std_logic lab=g1b}
-C {devices/lab_pin.sym} 1380 -10 0 1 {name=l34 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 1100 10 0 0 {name=l28 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 10 0 1 {name=l29 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 -10 0 0 {name=l30 sig_type=std_logic lab=g1b}
+C {devices/lab_wire.sym} 370 -10 0 0 {name=l31 sig_type=std_logic lab=ck}
+C {devices/capa.sym} 420 -40 2 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l32 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1380 -10 0 1 {name=l33 sig_type=std_logic lab=t1n}
 C {devices/capa.sym} 1340 -40 2 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 -70 0 1 {name=l35 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 -70 0 1 {name=l34 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 210 0 0 {name=x6 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 220 0 1 {name=l37 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l38 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 580 220 0 0 {name=l35 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 220 0 1 {name=l36 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l37 sig_type=std_logic lab=t1n}
 C {clkgen_inv.sym} 900 210 0 0 {name=x7 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 840 220 0 0 {name=l39 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 220 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 200 0 0 {name=l41 sig_type=std_logic lab=g2a}
+C {devices/lab_pin.sym} 840 220 0 0 {name=l38 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 220 0 1 {name=l39 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 200 0 0 {name=l40 sig_type=std_logic lab=g2a}
 C {clkgen_inv.sym} 1160 210 0 0 {name=x8 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=l42 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 220 0 1 {name=l43 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 200 0 0 {name=l44 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 1380 200 0 1 {name=l45 sig_type=std_logic lab=t2p}
+C {devices/lab_pin.sym} 1100 220 0 0 {name=l41 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 220 0 1 {name=l42 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 200 0 0 {name=l43 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 1380 200 0 1 {name=l44 sig_type=std_logic lab=t2p}
 C {devices/capa.sym} 1340 170 2 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 140 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 140 0 1 {name=l45 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 420 0 0 {name=x9 wn=0.42 wp=0.84 l=0.5}
-C {devices/lab_pin.sym} 580 430 0 0 {name=l47 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 430 0 1 {name=l48 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l49 sig_type=std_logic lab=t2p}
+C {devices/lab_pin.sym} 580 430 0 0 {name=l46 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 430 0 1 {name=l47 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 410 0 0 {name=l48 sig_type=std_logic lab=t2p}
 C {clkgen_inv.sym} 900 420 0 0 {name=x10 wn=0.42 wp=0.84 l=0.5}
-C {devices/lab_pin.sym} 840 430 0 0 {name=l50 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 430 0 1 {name=l51 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 410 0 0 {name=l52 sig_type=std_logic lab=w3a}
+C {devices/lab_pin.sym} 840 430 0 0 {name=l49 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 430 0 1 {name=l50 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 410 0 0 {name=l51 sig_type=std_logic lab=w3a}
 C {clkgen_inv.sym} 1160 420 0 0 {name=x11 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l53 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l54 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 410 0 0 {name=l55 sig_type=std_logic lab=w3b}
-C {devices/lab_pin.sym} 1380 410 0 1 {name=l56 sig_type=std_logic lab=t3n}
+C {devices/lab_pin.sym} 1100 430 0 0 {name=l52 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l53 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 410 0 0 {name=l54 sig_type=std_logic lab=w3b}
+C {devices/lab_pin.sym} 1380 410 0 1 {name=l55 sig_type=std_logic lab=t3n}
 C {devices/capa.sym} 1340 380 2 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 350 0 1 {name=l57 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 350 0 1 {name=l56 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 630 0 0 {name=x12 wn=0.42 wp=0.84 l=0.35}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l58 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 640 0 1 {name=l59 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 620 0 0 {name=l60 sig_type=std_logic lab=t3n}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l57 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 640 0 1 {name=l58 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 620 0 0 {name=l59 sig_type=std_logic lab=t3n}
 C {clkgen_inv.sym} 900 630 0 0 {name=x13 wn=0.42 wp=0.84 l=0.35}
-C {devices/lab_pin.sym} 840 640 0 0 {name=l61 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 640 0 1 {name=l62 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 620 0 0 {name=l63 sig_type=std_logic lab=g4a}
+C {devices/lab_pin.sym} 840 640 0 0 {name=l60 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 640 0 1 {name=l61 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 620 0 0 {name=l62 sig_type=std_logic lab=g4a}
 C {clkgen_inv.sym} 1160 630 0 0 {name=x14 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 640 0 0 {name=l64 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 640 0 1 {name=l65 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 620 0 0 {name=l66 sig_type=std_logic lab=g4b}
-C {devices/lab_pin.sym} 1380 620 0 1 {name=l67 sig_type=std_logic lab=t4p}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=l63 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 640 0 1 {name=l64 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 620 0 0 {name=l65 sig_type=std_logic lab=g4b}
+C {devices/lab_pin.sym} 1380 620 0 1 {name=l66 sig_type=std_logic lab=t4p}
 C {devices/capa.sym} 1340 590 2 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 560 0 1 {name=l68 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 560 0 1 {name=l67 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 840 0 0 {name=x15 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 580 850 0 0 {name=l69 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 850 0 1 {name=l70 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l71 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 580 850 0 0 {name=l68 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 850 0 1 {name=l69 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 830 0 0 {name=l70 sig_type=std_logic lab=t1n}
 C {clkgen_inv.sym} 900 840 0 0 {name=x16 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 840 850 0 0 {name=l72 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 850 0 1 {name=l73 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 830 0 0 {name=l74 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 840 850 0 0 {name=l71 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 850 0 1 {name=l72 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 830 0 0 {name=l73 sig_type=std_logic lab=k1}
 C {clkgen_inv.sym} 1160 840 0 0 {name=x17 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1100 850 0 0 {name=l75 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 850 0 1 {name=l76 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 830 0 0 {name=l77 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 1100 850 0 0 {name=l74 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=l75 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 830 0 0 {name=l76 sig_type=std_logic lab=k2}
 C {clkgen_inv.sym} 1420 840 0 0 {name=x18 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1360 850 0 0 {name=l78 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1480 850 0 1 {name=l79 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1270 830 0 0 {name=l80 sig_type=std_logic lab=k3}
+C {devices/lab_pin.sym} 1360 850 0 0 {name=l77 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1480 850 0 1 {name=l78 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1270 830 0 0 {name=l79 sig_type=std_logic lab=k3}
 C {clkgen_inv.sym} 1680 840 0 0 {name=x19 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1620 850 0 0 {name=l81 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1740 850 0 1 {name=l82 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1530 830 0 0 {name=l83 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 1900 830 0 1 {name=l84 sig_type=std_logic lab=kp}
+C {devices/lab_pin.sym} 1620 850 0 0 {name=l80 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1740 850 0 1 {name=l81 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1530 830 0 0 {name=l82 sig_type=std_logic lab=k4}
+C {devices/lab_pin.sym} 1900 830 0 1 {name=l83 sig_type=std_logic lab=kp}
 C {devices/capa.sym} 1860 800 2 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1860 770 0 1 {name=l85 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1860 770 0 1 {name=l84 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 1050 0 0 {name=x20 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 580 1060 0 0 {name=l86 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1060 0 1 {name=l87 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1040 0 0 {name=l88 sig_type=std_logic lab=kp}
+C {devices/lab_pin.sym} 580 1060 0 0 {name=l85 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 1060 0 1 {name=l86 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 1040 0 0 {name=l87 sig_type=std_logic lab=kp}
 C {clkgen_inv.sym} 900 1050 0 0 {name=x21 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 840 1060 0 0 {name=l89 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 1060 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 1040 0 0 {name=l91 sig_type=std_logic lab=k5}
+C {devices/lab_pin.sym} 840 1060 0 0 {name=l88 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 1060 0 1 {name=l89 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 1040 0 0 {name=l90 sig_type=std_logic lab=k5}
 C {clkgen_inv.sym} 1160 1050 0 0 {name=x22 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 1060 0 0 {name=l92 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 1060 0 1 {name=l93 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 1040 0 0 {name=l94 sig_type=std_logic lab=k6}
-C {devices/lab_pin.sym} 1380 1040 0 1 {name=l95 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} 1100 1060 0 0 {name=l91 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 1060 0 1 {name=l92 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 1040 0 0 {name=l93 sig_type=std_logic lab=k6}
+C {devices/lab_pin.sym} 1380 1040 0 1 {name=l94 sig_type=std_logic lab=k2n}
 C {devices/capa.sym} 1340 1010 2 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 980 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 980 0 1 {name=l95 sig_type=std_logic lab=VSSA}
 C {clkgen_latch.sym} 640 1260 0 0 {name=x43}
-C {devices/lab_pin.sym} 580 1290 0 0 {name=l97 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1230 0 0 {name=l99 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 540 1250 0 0 {name=l100 sig_type=std_logic lab=p4b}
-C {devices/lab_pin.sym} 540 1270 0 0 {name=l101 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 580 1290 0 0 {name=l96 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 1270 0 1 {name=l97 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 1230 0 0 {name=l98 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 540 1250 0 0 {name=l99 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} 540 1270 0 0 {name=l100 sig_type=std_logic lab=p4}
 C {clkgen_nand2.sym} 1000 1250 0 0 {name=x44 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 940 1270 0 0 {name=l102 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1060 1250 0 1 {name=l103 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l104 sig_type=std_logic lab=DUMP}
-C {devices/lab_wire.sym} 850 1250 0 0 {name=l105 sig_type=std_logic lab=dump_prevb}
-C {devices/lab_pin.sym} 880 1170 0 1 {name=l106 sig_type=std_logic lab=dump_prev}
+C {devices/lab_pin.sym} 940 1270 0 0 {name=l101 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1060 1250 0 1 {name=l102 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l103 sig_type=std_logic lab=DUMP}
+C {devices/lab_wire.sym} 850 1250 0 0 {name=l104 sig_type=std_logic lab=dump_prevb}
+C {devices/lab_pin.sym} 880 1170 0 1 {name=l105 sig_type=std_logic lab=dump_prev}
 C {devices/capa.sym} 820 1140 2 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 1110 0 1 {name=l107 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 820 1110 0 1 {name=l106 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 1300 1240 0 0 {name=x45 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1240 1250 0 0 {name=l108 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1360 1250 0 1 {name=l109 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1240 1250 0 0 {name=l107 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1360 1250 0 1 {name=l108 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 1560 1240 0 0 {name=x46 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1500 1250 0 0 {name=l110 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1620 1250 0 1 {name=l111 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1410 1230 0 0 {name=l112 sig_type=std_logic lab=h1a}
+C {devices/lab_pin.sym} 1500 1250 0 0 {name=l109 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1620 1250 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1410 1230 0 0 {name=l111 sig_type=std_logic lab=h1a}
 C {clkgen_inv.sym} 1820 1240 0 0 {name=x47 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1760 1250 0 0 {name=l113 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1880 1250 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1670 1230 0 0 {name=l115 sig_type=std_logic lab=h1b}
+C {devices/lab_pin.sym} 1760 1250 0 0 {name=l112 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1880 1250 0 1 {name=l113 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1670 1230 0 0 {name=l114 sig_type=std_logic lab=h1b}
 C {clkgen_inv.sym} 2080 1240 0 0 {name=x48 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 2020 1250 0 0 {name=l116 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2140 1250 0 1 {name=l117 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1930 1230 0 0 {name=l118 sig_type=std_logic lab=h1c}
-C {devices/lab_wire.sym} 1110 1230 0 0 {name=l119 sig_type=std_logic lab=first_b}
+C {devices/lab_pin.sym} 2020 1250 0 0 {name=l115 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2140 1250 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1930 1230 0 0 {name=l117 sig_type=std_logic lab=h1c}
+C {devices/lab_wire.sym} 1110 1230 0 0 {name=l118 sig_type=std_logic lab=first_b}
 C {devices/capa.sym} 1160 1200 2 0 {name=C13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 1170 0 1 {name=l120 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2300 1230 0 1 {name=l121 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 1160 1170 0 1 {name=l119 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 1230 0 1 {name=l120 sig_type=std_logic lab=hr_stop}
 C {devices/capa.sym} 2260 1200 2 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2260 1170 0 1 {name=l122 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2260 1170 0 1 {name=l121 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 640 1470 0 0 {name=x49 wn=0.42 wp=0.84 l=0.45}
-C {devices/lab_pin.sym} 580 1480 0 0 {name=l123 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1480 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1460 0 0 {name=l125 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 580 1480 0 0 {name=l122 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 700 1480 0 1 {name=l123 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 1460 0 0 {name=l124 sig_type=std_logic lab=hr_stop}
 C {clkgen_inv.sym} 900 1470 0 0 {name=x50 wn=0.42 wp=0.84 l=0.45}
-C {devices/lab_pin.sym} 840 1480 0 0 {name=l126 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 1480 0 1 {name=l127 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 1460 0 0 {name=l128 sig_type=std_logic lab=h2a}
+C {devices/lab_pin.sym} 840 1480 0 0 {name=l125 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 1480 0 1 {name=l126 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 750 1460 0 0 {name=l127 sig_type=std_logic lab=h2a}
 C {clkgen_inv.sym} 1160 1470 0 0 {name=x51 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 1480 0 0 {name=l129 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 1480 0 1 {name=l130 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 1460 0 0 {name=l131 sig_type=std_logic lab=h2b}
-C {devices/lab_pin.sym} 1380 1460 0 1 {name=l132 sig_type=std_logic lab=hs_start}
+C {devices/lab_pin.sym} 1100 1480 0 0 {name=l128 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 1480 0 1 {name=l129 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1010 1460 0 0 {name=l130 sig_type=std_logic lab=h2b}
+C {devices/lab_pin.sym} 1380 1460 0 1 {name=l131 sig_type=std_logic lab=hs_start}
 C {devices/capa.sym} 1340 1430 2 0 {name=C15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 1400 0 1 {name=l133 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1340 1400 0 1 {name=l132 sig_type=std_logic lab=VSSA}
 C {clkgen_nor2.sym} 2540 0 0 0 {name=x25 wn=0.84 wp=3.36}
-C {devices/lab_pin.sym} 2480 20 0 0 {name=l134 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 0 0 1 {name=l135 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 -20 0 0 {name=l136 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 2440 0 0 0 {name=l137 sig_type=std_logic lab=t4p}
+C {devices/lab_pin.sym} 2480 20 0 0 {name=l133 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 0 0 1 {name=l134 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 -20 0 0 {name=l135 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 2440 0 0 0 {name=l136 sig_type=std_logic lab=t4p}
 C {clkgen_drv.sym} 2860 0 0 0 {name=x33 wan=1.0 wap=4.0 wtn=0.6 wtp=1.8 wn=1.4 wp=4.9 wnb=4.0 wpb=14.0 wkn=0.65 wkp=1.3}
-C {devices/lab_pin.sym} 2800 0 0 0 {name=l138 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 20 0 1 {name=l139 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 -20 0 0 {name=l140 sig_type=std_logic lab=pe_i}
+C {devices/lab_pin.sym} 2800 0 0 0 {name=l137 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 20 0 1 {name=l138 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 -20 0 0 {name=l139 sig_type=std_logic lab=pe_i}
 C {devices/opin.sym} 3000 -20 0 0 {name=p4 lab=pe}
 C {devices/opin.sym} 3000 0 0 0 {name=p5 lab=peb}
 C {clkgen_nand2.sym} 2540 210 0 0 {name=x26 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 230 0 0 {name=l141 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 210 0 1 {name=l142 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 190 0 0 {name=l143 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 2440 210 0 0 {name=l144 sig_type=std_logic lab=t4p}
+C {devices/lab_pin.sym} 2480 230 0 0 {name=l140 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 210 0 1 {name=l141 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 190 0 0 {name=l142 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 2440 210 0 0 {name=l143 sig_type=std_logic lab=t4p}
 C {clkgen_drv.sym} 2860 210 0 0 {name=x34 wan=0.42 wap=1.68 wtn=0.63 wtp=1.89 wn=1.4 wp=4.9 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 210 0 0 {name=l145 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 230 0 1 {name=l146 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 190 0 0 {name=l147 sig_type=std_logic lab=p4_i}
+C {devices/lab_pin.sym} 2800 210 0 0 {name=l144 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l145 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 190 0 0 {name=l146 sig_type=std_logic lab=p4_i}
 C {devices/opin.sym} 3000 190 0 0 {name=p6 lab=p4}
 C {devices/opin.sym} 3000 210 0 0 {name=p7 lab=p4b}
 C {clkgen_nand2.sym} 2540 420 0 0 {name=x27 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 440 0 0 {name=l148 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 420 0 1 {name=l149 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 400 0 0 {name=l150 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 420 0 0 {name=l151 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2480 440 0 0 {name=l147 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 420 0 1 {name=l148 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 400 0 0 {name=l149 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 2440 420 0 0 {name=l150 sig_type=std_logic lab=VDDA}
 C {clkgen_drv.sym} 2860 420 0 0 {name=x35 wan=0.42 wap=1.68 wtn=0.42 wtp=1.26 wn=0.7 wp=2.45 wnb=0.7 wpb=2.45 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 420 0 0 {name=l152 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 440 0 1 {name=l153 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 400 0 0 {name=l154 sig_type=std_logic lab=ps_i}
+C {devices/lab_pin.sym} 2800 420 0 0 {name=l151 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 440 0 1 {name=l152 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 400 0 0 {name=l153 sig_type=std_logic lab=ps_i}
 C {devices/opin.sym} 3000 400 0 0 {name=p8 lab=ps}
 C {devices/opin.sym} 3000 420 0 0 {name=p9 lab=psb}
 C {clkgen_nand2.sym} 2540 630 0 0 {name=x28 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 650 0 0 {name=l155 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 630 0 1 {name=l156 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 610 0 0 {name=l157 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 630 0 0 {name=l158 sig_type=std_logic lab=pnh}
+C {devices/lab_pin.sym} 2480 650 0 0 {name=l154 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 630 0 1 {name=l155 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 610 0 0 {name=l156 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 2440 630 0 0 {name=l157 sig_type=std_logic lab=pnh}
 C {clkgen_drv.sym} 2860 630 0 0 {name=x36 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 630 0 0 {name=l159 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 650 0 1 {name=l160 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 610 0 0 {name=l161 sig_type=std_logic lab=p1_i}
+C {devices/lab_pin.sym} 2800 630 0 0 {name=l158 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 650 0 1 {name=l159 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 610 0 0 {name=l160 sig_type=std_logic lab=p1_i}
 C {devices/opin.sym} 3000 610 0 0 {name=p10 lab=p1}
 C {devices/opin.sym} 3000 630 0 0 {name=p11 lab=p1b}
 C {clkgen_nand2.sym} 2540 840 0 0 {name=x29 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 860 0 0 {name=l162 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 840 0 1 {name=l163 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 820 0 0 {name=l164 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 840 0 0 {name=l165 sig_type=std_logic lab=pnl}
+C {devices/lab_pin.sym} 2480 860 0 0 {name=l161 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 840 0 1 {name=l162 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 820 0 0 {name=l163 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 2440 840 0 0 {name=l164 sig_type=std_logic lab=pnl}
 C {clkgen_drv.sym} 2860 840 0 0 {name=x37 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 840 0 0 {name=l166 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 860 0 1 {name=l167 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 820 0 0 {name=l168 sig_type=std_logic lab=p2_i}
+C {devices/lab_pin.sym} 2800 840 0 0 {name=l165 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 860 0 1 {name=l166 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 820 0 0 {name=l167 sig_type=std_logic lab=p2_i}
 C {devices/opin.sym} 3000 820 0 0 {name=p12 lab=p2}
 C {devices/opin.sym} 3000 840 0 0 {name=p13 lab=p2b}
 C {clkgen_nand2.sym} 2540 1050 0 0 {name=x30 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 1070 0 0 {name=l169 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1050 0 1 {name=l170 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1030 0 0 {name=l171 sig_type=std_logic lab=t2p}
-C {devices/lab_pin.sym} 2440 1050 0 0 {name=l172 sig_type=std_logic lab=t3n}
+C {devices/lab_pin.sym} 2480 1070 0 0 {name=l168 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 1050 0 1 {name=l169 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 1030 0 0 {name=l170 sig_type=std_logic lab=t2p}
+C {devices/lab_pin.sym} 2440 1050 0 0 {name=l171 sig_type=std_logic lab=t3n}
 C {clkgen_drv.sym} 2860 1050 0 0 {name=x38 wan=0.42 wap=1.68 wtn=0.42 wtp=1.26 wn=0.6 wp=2.1 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1050 0 0 {name=l173 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1070 0 1 {name=l174 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1030 0 0 {name=l175 sig_type=std_logic lab=p3_i}
+C {devices/lab_pin.sym} 2800 1050 0 0 {name=l172 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 1070 0 1 {name=l173 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 1030 0 0 {name=l174 sig_type=std_logic lab=p3_i}
 C {devices/opin.sym} 3000 1030 0 0 {name=p14 lab=p3}
 C {devices/opin.sym} 3000 1050 0 0 {name=p15 lab=p3b}
 C {clkgen_nand3.sym} 2540 1260 0 0 {name=x32 wn=1.5 wp=2.0}
-C {devices/lab_pin.sym} 2480 1290 0 0 {name=l176 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1250 0 1 {name=l177 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1230 0 0 {name=l178 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 2440 1250 0 0 {name=l179 sig_type=std_logic lab=k2n}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l180 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 2480 1290 0 0 {name=l175 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 1250 0 1 {name=l176 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 1230 0 0 {name=l177 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 2440 1250 0 0 {name=l178 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} 2440 1270 0 0 {name=l179 sig_type=std_logic lab=ckn}
 C {clkgen_drv.sym} 2860 1250 0 0 {name=x39 wan=0.42 wap=1.68 wtn=1.8 wtp=5.4 wn=4.0 wp=14.0 wnb=1.3 wpb=4.55 wkn=0.65 wkp=1.3}
-C {devices/lab_pin.sym} 2800 1250 0 0 {name=l181 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1270 0 1 {name=l182 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1230 0 0 {name=l183 sig_type=std_logic lab=pr_i}
+C {devices/lab_pin.sym} 2800 1250 0 0 {name=l180 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 1270 0 1 {name=l181 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 1230 0 0 {name=l182 sig_type=std_logic lab=pr_i}
 C {devices/opin.sym} 3000 1230 0 0 {name=p16 lab=pr}
 C {devices/opin.sym} 3000 1250 0 0 {name=p17 lab=prb}
 C {clkgen_nand3.sym} 2540 1470 0 0 {name=x31 wn=1.0 wp=0.84}
-C {devices/lab_pin.sym} 2480 1500 0 0 {name=l184 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1460 0 1 {name=l185 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1440 0 0 {name=l186 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 2440 1460 0 0 {name=l187 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 1480 0 0 {name=l188 sig_type=std_logic lab=kp}
+C {devices/lab_pin.sym} 2480 1500 0 0 {name=l183 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 1460 0 1 {name=l184 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 1440 0 0 {name=l185 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 2440 1460 0 0 {name=l186 sig_type=std_logic lab=t1n}
+C {devices/lab_pin.sym} 2440 1480 0 0 {name=l187 sig_type=std_logic lab=kp}
 C {clkgen_inv.sym} 2860 1450 0 0 {name=x40 wn=0.42 wp=0.84 l=0.2}
-C {devices/lab_pin.sym} 2800 1460 0 0 {name=l189 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1460 0 1 {name=l190 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2800 1460 0 0 {name=l188 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 1460 0 1 {name=l189 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 3120 1450 0 0 {name=x41 wn=0.42 wp=0.84 l=0.2}
-C {devices/lab_pin.sym} 3060 1460 0 0 {name=l191 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3180 1460 0 1 {name=l192 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3060 1460 0 0 {name=l190 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3180 1460 0 1 {name=l191 sig_type=std_logic lab=VSSA}
 C {clkgen_inv.sym} 3380 1450 0 0 {name=x42 wn=1.0 wp=3.5 l=0.15}
-C {devices/lab_pin.sym} 3320 1460 0 0 {name=l193 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3440 1460 0 1 {name=l194 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1440 0 0 {name=l195 sig_type=std_logic lab=pk_i}
-C {devices/lab_wire.sym} 2960 1440 0 0 {name=l196 sig_type=std_logic lab=pk1}
-C {devices/lab_wire.sym} 3220 1440 0 0 {name=l197 sig_type=std_logic lab=pk2}
+C {devices/lab_pin.sym} 3320 1460 0 0 {name=l192 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3440 1460 0 1 {name=l193 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 1440 0 0 {name=l194 sig_type=std_logic lab=pk_i}
+C {devices/lab_wire.sym} 2960 1440 0 0 {name=l195 sig_type=std_logic lab=pk1}
+C {devices/lab_wire.sym} 3220 1440 0 0 {name=l196 sig_type=std_logic lab=pk2}
 C {devices/opin.sym} 3520 1440 0 0 {name=p18 lab=pk}
 C {clkgen_nand3.sym} 2540 1680 0 0 {name=x52 wn=1.0 wp=1.26}
-C {devices/lab_pin.sym} 2480 1710 0 0 {name=l198 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1670 0 1 {name=l199 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1650 0 0 {name=l200 sig_type=std_logic lab=DUMP}
-C {devices/lab_pin.sym} 2440 1670 0 0 {name=l201 sig_type=std_logic lab=dump_prevb}
-C {devices/lab_pin.sym} 2440 1690 0 0 {name=l202 sig_type=std_logic lab=hr_stop}
+C {devices/lab_pin.sym} 2480 1710 0 0 {name=l197 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 1670 0 1 {name=l198 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 1650 0 0 {name=l199 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 2440 1670 0 0 {name=l200 sig_type=std_logic lab=dump_prevb}
+C {devices/lab_pin.sym} 2440 1690 0 0 {name=l201 sig_type=std_logic lab=hr_stop}
 C {clkgen_drv.sym} 2860 1670 0 0 {name=x54 wan=0.42 wap=1.68 wtn=0.9 wtp=2.7 wn=2.0 wp=7.0 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1670 0 0 {name=l203 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1690 0 1 {name=l204 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1650 0 0 {name=l205 sig_type=std_logic lab=hr_i}
+C {devices/lab_pin.sym} 2800 1670 0 0 {name=l202 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 1690 0 1 {name=l203 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 1650 0 0 {name=l204 sig_type=std_logic lab=hr_i}
 C {devices/opin.sym} 3000 1650 0 0 {name=p19 lab=hr}
 C {devices/opin.sym} 3000 1670 0 0 {name=p20 lab=hrb}
 C {clkgen_nand3.sym} 2540 1890 0 0 {name=x53 wn=1.0 wp=1.26}
-C {devices/lab_pin.sym} 2480 1920 0 0 {name=l206 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1880 0 1 {name=l207 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1860 0 0 {name=l208 sig_type=std_logic lab=hs_start}
-C {devices/lab_pin.sym} 2440 1880 0 0 {name=l209 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} 2440 1900 0 0 {name=l210 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 2480 1920 0 0 {name=l205 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2600 1880 0 1 {name=l206 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2440 1860 0 0 {name=l207 sig_type=std_logic lab=hs_start}
+C {devices/lab_pin.sym} 2440 1880 0 0 {name=l208 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 2440 1900 0 0 {name=l209 sig_type=std_logic lab=CLK}
 C {clkgen_drv.sym} 2860 1880 0 0 {name=x55 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1880 0 0 {name=l211 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1900 0 1 {name=l212 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1860 0 0 {name=l213 sig_type=std_logic lab=hs_i}
+C {devices/lab_pin.sym} 2800 1880 0 0 {name=l210 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 1900 0 1 {name=l211 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2700 1860 0 0 {name=l212 sig_type=std_logic lab=hs_i}
 C {devices/opin.sym} 3000 1860 0 0 {name=p21 lab=hs}
 C {devices/opin.sym} 3000 1880 0 0 {name=p22 lab=hsb}
 C {devices/iopin.sym} -200 -200 0 1 {name=p23 lab=VDDA}
 C {devices/iopin.sym} -200 -170 0 1 {name=p24 lab=VSSA}
-T {clock input, fanout of three} -50 65 0 0 0.18 0.18 {}
-T {drives the p4 gate and the delay line} 210 65 0 0 0.18 0.18 {}
-T {transparent while p4 is high} -50 505 0 0 0.18 0.18 {}
-T {transparent while p4 is high} -50 925 0 0 0.18 0.18 {}
-T {long channel sets the gaps around sampling} 590 65 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 65 0 0 0.18 0.18 {}
-T {fanout of six} 1110 65 0 0 0.18 0.18 {}
-T {long channel sets the gap before p3} 590 275 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 275 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1110 275 0 0 0.18 0.18 {}
-T {long channel sets the p3 width} 590 485 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 485 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1110 485 0 0 0.18 0.18 {}
-T {long channel sets the gap before p4} 590 695 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 695 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1110 695 0 0 0.18 0.18 {}
-T {long channel sets the pk width} 590 905 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 905 0 0 0.18 0.18 {}
-T {long channel, same delay element} 1110 905 0 0 0.18 0.18 {}
-T {long channel, same delay element} 1370 905 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1630 905 0 0 0.18 0.18 {}
-T {long channel sets the gap from pk to pr} 590 1115 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 1115 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1110 1115 0 0 0.18 0.18 {}
-T {DUMP of the previous period, closed while p4 is high} 590 1345 0 0 0.18 0.18 {}
-T {low from DUMP to the end of the dump period} 950 1325 0 0 0.18 0.18 {}
-T {long channel sets the hr width} 1250 1305 0 0 0.18 0.18 {}
-T {long channel, same delay element} 1510 1305 0 0 0.18 0.18 {}
-T {long channel, same delay element} 1770 1305 0 0 0.18 0.18 {}
-T {min size, restores the edge} 2030 1305 0 0 0.18 0.18 {}
-T {long channel sets the gap from hr to hs} 590 1535 0 0 0.18 0.18 {}
-T {long channel, same delay element} 850 1535 0 0 0.18 0.18 {}
-T {min size, restores the edge} 1110 1535 0 0 0.18 0.18 {}
-T {series pull-up at four times min width} 2490 75 0 0 0.18 0.18 {}
-T {outputs sized for the y switch gates, 30 fF and 340 fF} 2810 75 0 0 0.18 0.18 {}
-T {series pair at twice min width} 2490 285 0 0 0.18 0.18 {}
-T {outputs sized for 28 fF and 15 fF} 2810 285 0 0 0.18 0.18 {}
-T {matches the p1 and p2 gates} 2490 495 0 0 0.18 0.18 {}
-T {outputs sized for 12 fF and 12 fF} 2810 495 0 0 0.18 0.18 {}
-T {series pair at twice min width} 2490 705 0 0 0.18 0.18 {}
-T {outputs sized for 25 fF and 10 fF} 2810 705 0 0 0.18 0.18 {}
-T {series pair at twice min width} 2490 915 0 0 0.18 0.18 {}
-T {outputs sized for 25 fF and 10 fF} 2810 915 0 0 0.18 0.18 {}
-T {series pair at twice min width} 2490 1125 0 0 0.18 0.18 {}
-T {outputs sized for 10 fF and 8 fF} 2810 1125 0 0 0.18 0.18 {}
-T {wide, pr must fall soon after the clock} 2490 1345 0 0 0.18 0.18 {}
-T {outputs sized for 80 fF and 25 fF} 2810 1325 0 0 0.18 0.18 {}
-T {min pull-up, pk edges are not critical} 2490 1555 0 0 0.18 0.18 {}
-T {matches the pk delay to the drivers} 2810 1515 0 0 0.18 0.18 {}
-T {long channel, same delay element} 3070 1515 0 0 0.18 0.18 {}
-T {sized for 20 fF} 3330 1515 0 0 0.18 0.18 {}
-T {hr from DUMP until hr_stop falls} 2490 1765 0 0 0.18 0.18 {}
-T {outputs sized for 45 fF and 17 fF} 2810 1745 0 0 0.18 0.18 {}
-T {raw CLK ends hs two stages ahead of p4} 2490 1975 0 0 0.18 0.18 {}
-T {outputs sized for 30 fF and 17 fF} 2810 1955 0 0 0.18 0.18 {}
+T {clock input, fanout of three} -50 65 0 0 0.2 0.2 {}
+T {drives the p4 gate and the delay line} 210 65 0 0 0.2 0.2 {}
+T {transparent while p4 is high} -50 505 0 0 0.2 0.2 {}
+T {transparent while p4 is high} -50 925 0 0 0.2 0.2 {}
+T {long channel sets the gaps around sampling} 590 65 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 65 0 0 0.2 0.2 {}
+T {fanout of six} 1110 65 0 0 0.2 0.2 {}
+T {long channel sets the gap before p3} 590 275 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 275 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1110 275 0 0 0.2 0.2 {}
+T {long channel sets the p3 width} 590 485 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 485 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1110 485 0 0 0.2 0.2 {}
+T {long channel sets the gap before p4} 590 695 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 695 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1110 695 0 0 0.2 0.2 {}
+T {long channel sets the pk width} 590 905 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 905 0 0 0.2 0.2 {}
+T {long channel, same delay element} 1110 905 0 0 0.2 0.2 {}
+T {long channel, same delay element} 1370 905 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1630 905 0 0 0.2 0.2 {}
+T {long channel sets the gap from pk to pr} 590 1115 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 1115 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1110 1115 0 0 0.2 0.2 {}
+T {DUMP of the previous period, closed while p4 is high} 590 1345 0 0 0.2 0.2 {}
+T {low from DUMP to the end of the dump period} 950 1325 0 0 0.2 0.2 {}
+T {long channel sets the hr width} 1250 1305 0 0 0.2 0.2 {}
+T {long channel, same delay element} 1510 1305 0 0 0.2 0.2 {}
+T {long channel, same delay element} 1770 1305 0 0 0.2 0.2 {}
+T {min size, restores the edge} 2030 1305 0 0 0.2 0.2 {}
+T {long channel sets the gap from hr to hs} 590 1535 0 0 0.2 0.2 {}
+T {long channel, same delay element} 850 1535 0 0 0.2 0.2 {}
+T {min size, restores the edge} 1110 1535 0 0 0.2 0.2 {}
+T {series pull-up at four times min width} 2490 75 0 0 0.2 0.2 {}
+T {outputs sized for the y switch gates, 30 fF and 340 fF} 2810 75 0 0 0.2 0.2 {}
+T {series pair at twice min width} 2490 285 0 0 0.2 0.2 {}
+T {outputs sized for 28 fF and 15 fF} 2810 285 0 0 0.2 0.2 {}
+T {matches the p1 and p2 gates} 2490 495 0 0 0.2 0.2 {}
+T {outputs sized for 12 fF and 12 fF} 2810 495 0 0 0.2 0.2 {}
+T {series pair at twice min width} 2490 705 0 0 0.2 0.2 {}
+T {outputs sized for 25 fF and 10 fF} 2810 705 0 0 0.2 0.2 {}
+T {series pair at twice min width} 2490 915 0 0 0.2 0.2 {}
+T {outputs sized for 25 fF and 10 fF} 2810 915 0 0 0.2 0.2 {}
+T {series pair at twice min width} 2490 1125 0 0 0.2 0.2 {}
+T {outputs sized for 10 fF and 8 fF} 2810 1125 0 0 0.2 0.2 {}
+T {wide, pr must fall soon after the clock} 2490 1345 0 0 0.2 0.2 {}
+T {outputs sized for 80 fF and 25 fF} 2810 1325 0 0 0.2 0.2 {}
+T {min pull-up, pk edges are not critical} 2490 1555 0 0 0.2 0.2 {}
+T {matches the pk delay to the drivers} 2810 1515 0 0 0.2 0.2 {}
+T {long channel, same delay element} 3070 1515 0 0 0.2 0.2 {}
+T {sized for 20 fF} 3330 1515 0 0 0.2 0.2 {}
+T {hr from DUMP until hr_stop falls} 2490 1765 0 0 0.2 0.2 {}
+T {outputs sized for 45 fF and 17 fF} 2810 1745 0 0 0.2 0.2 {}
+T {raw CLK ends hs two stages ahead of p4} 2490 1975 0 0 0.2 0.2 {}
+T {outputs sized for 30 fF and 17 fF} 2810 1955 0 0 0.2 0.2 {}
