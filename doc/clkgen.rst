@@ -67,6 +67,34 @@ the crossings together. The pass gate is sized to the OUT stage and the inverter
 with p to n ratios of 3 and 4, which equalises the rising and falling paths. pk has no complement and
 is driven by three inverters, so its delay matches that of the two-stage drivers.
 
+Schematic
+---------
+
+.. figure:: schematics/clkgen.png
+   :width: 100%
+
+   The clock generator as drawn in ``xschem/clkgen.sch``, rendered by ``make schematic-png``.
+
+The sheet reads from left to right. The clock buffers and the PN and DUMP latches are on the left,
+the delay line takes one row for each segment with the hold-pulse chain below it, and the phase
+gates stand on the right, each beside its driver. The delay taps, p4 and p4b and the held latch
+outputs reach the gates through net labels, and the supplies of the gate cells are labelled at
+their pins. The text under each instance gives the reason for its size.
+
+.. figure:: schematics/clkgen_drv.png
+   :width: 100%
+
+   The phase driver ``clkgen_drv``, rendered by ``make schematic-png``.
+
+.. figure:: schematics/clkgen_latch.png
+   :width: 100%
+
+   The latch ``clkgen_latch``, rendered by ``make schematic-png``.
+
+The inverter, NAND and NOR cells (``doc/schematics/clkgen_inv.png``, ``clkgen_nand2.png``,
+``clkgen_nand3.png`` and ``clkgen_nor2.png``) are drawn the same way, with the PMOS devices on
+top and the NMOS stack below.
+
 Ports
 -----
 

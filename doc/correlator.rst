@@ -69,6 +69,19 @@ lowest. The MIM bottom plate of every sampling capacitor is on Y. Each sampling 
 9.6 um square units, and each load capacitor eighteen 29.95 um square units with their bottom plates
 on VSSA, so that both sides share one centroid in the drawn 6 x 6 array.
 
+The transmission gates of the core are one cell (``tgate``), whose widths are set per instance by
+``wn`` and ``wp``, and the Y switches are the ``yswitch`` cell.
+
+.. figure:: schematics/tgate.png
+   :width: 45%
+
+   The transmission gate as drawn in ``xschem/tgate.sch``, rendered by ``make schematic-png``.
+
+.. figure:: schematics/yswitch.png
+   :width: 45%
+
+   The Y switch as drawn in ``xschem/yswitch.sch``, rendered by ``make schematic-png``.
+
 Chip transfer
 -------------
 

@@ -45,6 +45,11 @@ The bottom plate of CH is on VSSA, which is also the substrate tap of this desig
 plate's capacitance to substrate (about 10 fF at 12.37 aF/um^2 and 40.99 aF/um of edge) lies
 between two points of the same net and is not drawn. The top plate carries VH.
 
+.. figure:: schematics/hold.png
+   :width: 100%
+
+   The output hold as drawn in ``xschem/hold.sch``, rendered by ``make schematic-png``.
+
 Ports
 -----
 

@@ -26,6 +26,22 @@ joins the diode to VBP, so IBIAS and VBP stay separate pins. VBP is decoupled to
 VDDA by a 30 um x 30 um ``cap_mim_m3_1`` (about 1.9 pF), with the bottom plate on
 VDDA so that its substrate parasitic lands on the supply.
 
+Schematics
+----------
+
+.. figure:: schematics/lshift.png
+   :width: 100%
+
+   The level shifter as drawn in ``xschem/lshift.sch``, rendered by ``make schematic-png``.
+
+.. figure:: schematics/bias.png
+   :width: 70%
+
+   The bias mirror as drawn in ``xschem/bias.sch``, rendered by ``make schematic-png``.
+
+The nine current-source units of the shifter stand in a row under VDDA with their gates on VBP and
+their drains on OUT, and the follower hangs from OUT to VSSA.
+
 Ports
 -----
 

@@ -39,6 +39,20 @@ The inverters have a strong PMOS and a weak NMOS, so their threshold is above th
 that OP and ON reach together before the latch regenerates. They also keep the latch state away from
 OP and ON, so the load on the StrongARM outputs does not depend on the previous decision.
 
+Schematic
+---------
+
+.. figure:: schematics/slicer.png
+   :width: 100%
+
+   The slicer as drawn in ``xschem/slicer.sch``, rendered by ``make schematic-png``.
+
+The StrongARM stage is drawn symmetric about a vertical axis. The tail M3 is at the top, the input
+pair M1 and M2 below it, then the cross-coupled PMOS pair M4, M5 and NMOS pair M6, M7, with the
+reset switches M8 to M11 outside them. The CK inverter is on the left, and the buffers M14 to M17
+and the NAND latch follow on the right. CKB, OP, ON and the latch feedback reach their gates
+through net labels, and the wire-load estimates hang from the nodes they load.
+
 Sizing
 ------
 

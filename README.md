@@ -114,12 +114,16 @@ Other targets record runs outside CI, with the results in the block notes:
 | `make powerup` | four bits from discharged outputs and a discharged reference at ss_cold |
 | `make ripple-sweep` | the supply testbench with its ripple moved in eight steps across a chip, at ss_cold |
 | `make layout-png` | the layout figure doc/core_layout.png |
+| `make schematic-png` | the schematic figures doc/schematics/CELL.png of every leaf cell and sub-cell |
+| `make schematics-check` | netlists every leaf cell and sub-cell and compares it with its reference in tests/cases/netlists, by netgen and by the sorted device lines |
 
 ## Tools
 
 ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), xschem, Magic, Icarus Verilog,
 Tcl 8.6 with tcltest, GNU make, KLayout's Python module (for the layout figure) and the sky130A PDK
-under PDK_ROOT are used as installed on the machine.
+under PDK_ROOT are used as installed on the machine. The schematic figures also need rsvg-convert and pngquant (the
+Debian packages librsvg2-bin and pngquant), which `make schematic-png` installs when they are
+missing.
 No package had to be replaced by another.
 
 ## Repository
