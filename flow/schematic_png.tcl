@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh flow/schematic_png.tcl OUTDIR CELL ...
-# writes OUTDIR/CELL.png of each schematic in xschem/
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file normalize [lindex $argv 0]]

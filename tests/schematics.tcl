@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/schematics.tcl [CELL ...]
-# netlists the leaf cells and compares each with its reference in tests/cases/netlists,
-# by netgen and by the sorted device lines
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set reference_dir [file join $root tests cases netlists]
