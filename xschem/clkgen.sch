@@ -440,58 +440,5 @@ C {devices/opin.sym} 3000 1860 0 0 {name=p21 lab=hs}
 C {devices/opin.sym} 3000 1880 0 0 {name=p22 lab=hsb}
 C {devices/iopin.sym} -200 -200 0 1 {name=p23 lab=VDDA}
 C {devices/iopin.sym} -200 -170 0 1 {name=p24 lab=VSSA}
-T {clock input, fanout of three} -50 65 0 0 0.2 0.2 {}
-T {drives the p4 gate and the delay line} 210 65 0 0 0.2 0.2 {}
-T {transparent while p4 is high} -50 505 0 0 0.2 0.2 {}
-T {transparent while p4 is high} -50 925 0 0 0.2 0.2 {}
-T {long channel sets the gaps around sampling} 590 65 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 65 0 0 0.2 0.2 {}
-T {fanout of six} 1110 65 0 0 0.2 0.2 {}
-T {long channel sets the gap before p3} 590 275 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 275 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1110 275 0 0 0.2 0.2 {}
-T {long channel sets the p3 width} 590 485 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 485 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1110 485 0 0 0.2 0.2 {}
-T {long channel sets the gap before p4} 590 695 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 695 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1110 695 0 0 0.2 0.2 {}
-T {long channel sets the pk width} 590 905 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 905 0 0 0.2 0.2 {}
-T {long channel, same delay element} 1110 905 0 0 0.2 0.2 {}
-T {long channel, same delay element} 1370 905 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1630 905 0 0 0.2 0.2 {}
-T {long channel sets the gap from pk to pr} 590 1115 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 1115 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1110 1115 0 0 0.2 0.2 {}
-T {DUMP of the previous period, closed while p4 is high} 590 1345 0 0 0.2 0.2 {}
-T {low from DUMP to the end of the dump period} 950 1325 0 0 0.2 0.2 {}
-T {long channel sets the hr width} 1250 1305 0 0 0.2 0.2 {}
-T {long channel, same delay element} 1510 1305 0 0 0.2 0.2 {}
-T {long channel, same delay element} 1770 1305 0 0 0.2 0.2 {}
-T {min size, restores the edge} 2030 1305 0 0 0.2 0.2 {}
-T {long channel sets the gap from hr to hs} 590 1535 0 0 0.2 0.2 {}
-T {long channel, same delay element} 850 1535 0 0 0.2 0.2 {}
-T {min size, restores the edge} 1110 1535 0 0 0.2 0.2 {}
-T {series pull-up at four times min width} 2490 75 0 0 0.2 0.2 {}
-T {outputs sized for the y switch gates, 30 fF and 340 fF} 2810 75 0 0 0.2 0.2 {}
-T {series pair at twice min width} 2490 285 0 0 0.2 0.2 {}
-T {outputs sized for 28 fF and 15 fF} 2810 285 0 0 0.2 0.2 {}
-T {matches the p1 and p2 gates} 2490 495 0 0 0.2 0.2 {}
-T {outputs sized for 12 fF and 12 fF} 2810 495 0 0 0.2 0.2 {}
-T {series pair at twice min width} 2490 705 0 0 0.2 0.2 {}
-T {outputs sized for 25 fF and 10 fF} 2810 705 0 0 0.2 0.2 {}
-T {series pair at twice min width} 2490 915 0 0 0.2 0.2 {}
-T {outputs sized for 25 fF and 10 fF} 2810 915 0 0 0.2 0.2 {}
-T {series pair at twice min width} 2490 1125 0 0 0.2 0.2 {}
-T {outputs sized for 10 fF and 8 fF} 2810 1125 0 0 0.2 0.2 {}
-T {wide, pr must fall soon after the clock} 2490 1345 0 0 0.2 0.2 {}
-T {outputs sized for 80 fF and 25 fF} 2810 1325 0 0 0.2 0.2 {}
-T {min pull-up, pk edges are not critical} 2490 1555 0 0 0.2 0.2 {}
-T {matches the pk delay to the drivers} 2810 1515 0 0 0.2 0.2 {}
-T {long channel, same delay element} 3070 1515 0 0 0.2 0.2 {}
-T {sized for 20 fF} 3330 1515 0 0 0.2 0.2 {}
-T {hr from DUMP until hr_stop falls} 2490 1765 0 0 0.2 0.2 {}
-T {outputs sized for 45 fF and 17 fF} 2810 1745 0 0 0.2 0.2 {}
-T {raw CLK ends hs two stages ahead of p4} 2490 1975 0 0 0.2 0.2 {}
-T {outputs sized for 30 fF and 17 fF} 2810 1955 0 0 0.2 0.2 {}
+T {clock input, fanout of three} 2810 1955 0 0 0.2 0.2 {}
+T {C1 to C15: wire-load estimates} -200 -120 0 0 0.2 0.2 {}
