@@ -165,8 +165,10 @@ that covers it.
        be read.
      - Readability
      - Every leaf schematic drawn with wires, supplies at top and bottom, halves mirrored.
-     - hold and yswitch are drawn so. The older cells are not redrawn yet (signoff/pending,
-       schematics_drawn)
+     - every leaf schematic and clkgen sub-cell is drawn so (figures in doc/schematics).
+       ``make schematics-check`` compares each netlist with the one before the redraw by netgen
+       and by its sorted device lines, and all thirteen match. clkgen and slicer at tt gave the same
+       figures before and after the redraw
    * - C6
      - The whole-circuit decks set xtrtol 7, which reads the outputs about 0.6% low at tt, and
        its effect on the other figures was not recorded.
