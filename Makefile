@@ -11,7 +11,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all views netlists drivers layout layout-png schematic-png schematics-check whole test unit \
 	signoff technique-runs timing-margin crossings powerup ripple-sweep conditions noise link-model \
-	ber users offsets plots logic sequencer-flow clean
+	ber users offsets plots latch-case logic sequencer-flow clean
 
 all: views whole
 
@@ -139,6 +139,11 @@ plots:
 	command -v gnuplot >/dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive \
 	    apt-get install -y --no-install-recommends gnuplot-nox)
 	tclsh flow/plots.tcl $(PLOT_SPEC) build/link "$(PLOT_LABEL)"
+
+# the clock generator testbench with the sequencer's late changes moved into the low half
+latch-case: views
+	signoff sim flow/sweeps.toml clkgen --corner tt,ss_cold,ff_hot --at late=11n -j 3 --out build/latch \
+	    | tee build/latch.log
 
 # correlate at the ends of the input common mode, clock duty cycle and chip edge time, at the
 # slow and fast corners, three sweeps at once

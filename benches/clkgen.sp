@@ -7,12 +7,17 @@ vlogic vddd 0 {vddd}
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 7.7125n 15.625n)
 rclk clk_src clk 50
 
-* sequencer outputs, 0.3 ns after the clock in periods 1 to 5 and 3 ns after it in periods 6 to 10
+* sequencer outputs, 0.3 ns after the clock in periods 1 to 5 and late (3 ns) after it in periods
+* 6 to 10. make latch-case moves late into the low half
+.param late=3n
+.param late_edge={late}
+.param t6={95.75n + late_edge - 0.15n} t7={t6 + 15.625n} t8={t7 + 15.625n} t9={t8 + 15.625n}
+.param t10={t9 + 15.625n}
 vpn pn_in 0 pwl(0 0 17.775n 0 17.875n {vddd} 33.4n {vddd} 33.5n 0 49.025n 0 49.125n {vddd}
-+ 80.275n {vddd} 80.375n 0 98.6n 0 98.7n {vddd} 114.225n {vddd} 114.325n 0 129.85n 0 129.95n {vddd}
-+ 161.1n {vddd} 161.2n 0 176.725n 0 176.825n {vddd})
++ 80.275n {vddd} 80.375n 0 {t6} 0 {t6 + 0.1n} {vddd} {t7} {vddd} {t7 + 0.1n} 0 {t8} 0 {t8 + 0.1n} {vddd}
++ {t10} {vddd} {t10 + 0.1n} 0 {t10 + 15.625n} 0 {t10 + 15.725n} {vddd})
 vdump dump_in 0 pwl(0 0 33.4n 0 33.5n {vddd} 49.025n {vddd} 49.125n 0
-+ 129.85n 0 129.95n {vddd} 145.475n {vddd} 145.575n 0)
++ {t8} 0 {t8 + 0.1n} {vddd} {t9} {vddd} {t9 + 0.1n} 0)
 xbufpn pn_in 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbufdump dump_in 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 

@@ -211,6 +211,19 @@ generator 0.2 ns to 0.3 ns after the clock. The sequencer edge arrives at clkgen
 
 The cell holds 254 transistors and 18 wire-load capacitors of 1 fF to 2 fF.
 
+Changes in the low half
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make latch-case`` runs the same testbench with the late changes of periods 6 to 10 moved from
+3 ns to 11 ns after the clock rise, into the low half where the chip is sampled and the PN and DUMP
+latches are closed. The sampling width stays 7.80 ns, 7.77 ns and 7.80 ns (tt, ss_cold, ff_hot),
+as in the normal run, so neither p1 nor p2 moves during a sample. Each of the five PN changes is
+steered only from the next p4 on, which the testbench's steering check, written for changes in
+the high half, counts as five steering errors. The late DUMP moves hr and hs into the following
+period (two hold pulse errors). This is the latches' purpose: a late edge costs one chip of code
+phase and never a partial sample. The sequencer's outputs are constrained to arrive within 2.5 ns
+of the clock rise (see the sequencer notes), so this case does not occur in the product.
+
 Design failures
 ---------------
 
