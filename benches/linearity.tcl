@@ -115,7 +115,9 @@ proc run_points {} {
     main [list linearity [file join $folder points.log]]
 }
 
-if {[catch run_points message]} {
-    puts stderr "linearity.tcl: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch run_points message]} {
+        puts stderr "linearity.tcl: $message"
+        exit 1
+    }
 }

@@ -5,6 +5,7 @@ module despread_model #(
     parameter real A = 0.99806,
     parameter real G = 0.0204,
     parameter real RESIDUAL = 0.0,
+    parameter real SHARE = 1.0,
     parameter real HOLD = 0.909,
     parameter real OFFSET = 0.0,
     parameter real NOISE = 0.0,
@@ -20,6 +21,7 @@ module despread_model #(
 );
 
     // A chip retention a, G chip transfer g, RESIDUAL the offset each chip adds to v,
+    // SHARE what is left of v when the hold capacitors join in the dump chip,
     // HOLD the held sample over v at the dump, OFFSET the slicer's input offset,
     // NOISE the rms of the sampled input each chip (V, differential)
     real    v = 0.0;
@@ -38,6 +40,7 @@ module despread_model #(
         pn_held <= pn;
         dump_held <= dump;
         if (dump) begin
+            v = SHARE * v;
             dout <= (v + OFFSET > 0.0);
             vhold <= HOLD * v;
             v = 0.0;
