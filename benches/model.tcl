@@ -35,7 +35,7 @@ proc chip_deck {header netlist amplitude chips dump_edge} {
         set adc_edge [edge_time [expr {$dump_edge + 1}]]
         set stop [expr {$adc_edge + 40e-9}]
     } else {
-        set adc_edge [expr {[edge_time [expr {$chips + 4}]]}]
+        set adc_edge [edge_time [expr {$chips + 4}]]
         set stop [expr {[edge_time [expr {$chips + 2}]] + $period}]
     }
     set adc_reset "pulse(0 {vdd} [seconds $adc_edge] 1n 1n 10n 1u)"
