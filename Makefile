@@ -108,27 +108,32 @@ ripple-sweep: views
 
 # sampled noise from .noise with the phases held, referred to the output of one period with the
 # chip transfer of the charge testbench; an estimate, since ngspice has no periodic noise analysis
-noise: views
+noise: build/noise.log
+
+build/noise.log: benches/noise.sp benches/charge.sp flow/noise_estimate.tcl | views
 	signoff sim flow/sweeps.toml noise charge --corner tt,ss_cold,ff_hot -j 3 --out build/noise \
 	    > build/noise.sim.log 2>&1 || (tail -5 build/noise.sim.log; exit 1)
-	tclsh flow/noise_estimate.tcl build/noise | tee build/noise.log
+	tclsh flow/noise_estimate.tcl build/noise > $@.new && mv $@.new $@
+	cat $@
 
 # long records of the model with the parameters of the model testbench at tt and the noise
 # estimate: the bit error rate against the chip amplitude, 10^5 bits a point, and ten users at
 # equal power on other code phases with random data
 LINK_MODEL := build/link/model/spec/model/tt/run.log
-link-model: views
+link-model: $(LINK_MODEL)
+
+$(LINK_MODEL): benches/model.tcl model/despread_model.sv | views
 	signoff sim signoff/despread.toml model --corner tt --out build/link/model > build/link-model.log 2>&1 \
 	    || (tail -5 build/link-model.log; exit 1)
 
-ber: link-model noise
+ber: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl ber $(LINK_MODEL) build/noise.log build/link 4 | tee build/ber.log
 
-users: link-model noise
+users: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl users $(LINK_MODEL) build/noise.log build/link 4 | tee build/users.log
 
 # the model's output against the code offset at 50 mV
-offsets: link-model noise
+offsets: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl offsets $(LINK_MODEL) build/noise.log build/link 4 | tee build/offsets.log
 
 # the datasheet's curves, from the spec folder of a signoff run of signoff/despread.toml and the

@@ -28,11 +28,11 @@ proc bpsk_ber {amplitude sigma chips} {
     return [q_function [expr {sqrt($chips) * $amplitude / $sigma}]]
 }
 
-# a, g, the residual, the hold factor and the slicer offset of a model testbench run
+# a, g, the residual, the share, the hold factor and the slicer offset of a model testbench run
 proc model_parameters {path} {
     set values [read_values $path]
     set parameters [dict create]
-    foreach {key name scale} {a a 1 g g 1 residual residual_mv 1e-3 hold hold 1 offset offset_mv 1e-3} {
+    foreach {key name scale} {a a 1 g g 1 residual residual_mv 1e-3 share share 1 hold hold 1 offset offset_mv 1e-3} {
         set number [value $values $name]
         dict set parameters $key [expr {$number * $scale}]
     }
@@ -56,7 +56,7 @@ proc chip_noise {path} {
 
 proc compile {parameters noise out} {
     set overrides {}
-    foreach {key name} {a A g G residual RESIDUAL hold HOLD offset OFFSET} {
+    foreach {key name} {a A g G residual RESIDUAL share SHARE hold HOLD offset OFFSET} {
         lappend overrides -Plink_tb.$name=[dict get $parameters $key]
     }
     lappend overrides -Plink_tb.NOISE=$noise
@@ -112,8 +112,9 @@ proc main_link {arguments} {
     file mkdir $out
     set a [dict get $parameters a]
     set g [dict get $parameters g]
-    set gain [expr {$g * (1 - pow($a, 127)) / (1 - $a)}]
-    set output_noise [expr {$g * $noise * sqrt((1 - pow($a, 254)) / (1 - $a * $a))}]
+    set share [dict get $parameters share]
+    set gain [expr {$share * $g * (1 - pow($a, 127)) / (1 - $a)}]
+    set output_noise [expr {$share * $g * $noise * sqrt((1 - pow($a, 254)) / (1 - $a * $a))}]
     puts [format "a = %.6f, g = %.5f, gain = %.3f, chip noise = %.1f uV, output noise = %.1f uV" \
         $a $g $gain [expr {$noise * 1e6}] [expr {$output_noise * 1e6}]]
 

@@ -7,6 +7,7 @@ module link_tb #(
     parameter real A = 0.99806,
     parameter real G = 0.0204,
     parameter real RESIDUAL = 0.0,
+    parameter real SHARE = 1.0,
     parameter real HOLD = 0.909,
     parameter real OFFSET = 0.0,
     parameter real NOISE = 0.0,
@@ -50,7 +51,7 @@ module link_tb #(
     );
 
     despread_model #(
-        .A(A), .G(G), .RESIDUAL(RESIDUAL), .HOLD(HOLD), .OFFSET(OFFSET), .NOISE(NOISE), .SEED(SEED)
+        .A(A), .G(G), .RESIDUAL(RESIDUAL), .SHARE(SHARE), .HOLD(HOLD), .OFFSET(OFFSET), .NOISE(NOISE), .SEED(SEED)
     ) correlator (
         .clk  (clk),
         .pn   (pn),

@@ -23,18 +23,18 @@ test bpsk-no-noise {zero noise fails} {
 } 1
 
 test parameters-read {a model log gives its parameters in volts} {
-    set path [makeFile "a = 0.998\ng = 0.0204\nresidual_mv = 0.01\nhold = 0.909\noffset_mv = -0.5\nerr_pct = 1" model.log]
+    set path [makeFile "a = 0.998\ng = 0.0204\nresidual_mv = 0.01\nshare = 0.97\nhold = 0.909\noffset_mv = -0.5\nerr_pct = 1" model.log]
     set parameters [model_parameters $path]
     list [dict get $parameters a] [dict get $parameters offset] [format %.3g [dict get $parameters residual]]
 } {0.998 -0.0005 1e-05}
 
 test parameters-missing {a log without g fails} {
-    set path [makeFile "a = 0.998\nresidual_mv = 0.01\nhold = 0.909\noffset_mv = 0" model.log]
+    set path [makeFile "a = 0.998\nresidual_mv = 0.01\nshare = 0.97\nhold = 0.909\noffset_mv = 0" model.log]
     catch {model_parameters $path}
 } 1
 
 test parameters-no-decay {a of one fails} {
-    set path [makeFile "a = 1.0\ng = 0.02\nresidual_mv = 0\nhold = 0.9\noffset_mv = 0" model.log]
+    set path [makeFile "a = 1.0\ng = 0.02\nresidual_mv = 0\nshare = 0.97\nhold = 0.9\noffset_mv = 0" model.log]
     catch {model_parameters $path}
 } 1
 
