@@ -152,13 +152,13 @@ Operating conditions
      - -100 mV to +100 mV
      - linearity testbench
    * - input common mode
-     - @VINCM_RANGE@
+     - 0.35 V to 0.45 V
      - ``make conditions``
    * - CLK duty cycle
-     - @DUTY_RANGE@
+     - 45% to 55%
      - ``make conditions``
    * - chip edge time (0% to 100%)
-     - @EDGE_RANGE@
+     - 0.25 ns to 4 ns
      - ``make conditions``
    * - input source resistance
      - at most 500 ohm a side
@@ -176,7 +176,120 @@ others at their nominal values (0.4 V, 50% and 1 ns), at ss_cold and ff_hot by `
 one over which the sign was right for both bits. The matched output at its ends is in the table
 below. Outside these ranges nothing was run.
 
-@CONDITIONS_TABLE@
+.. list-table:: Sign and matched output at the ends of the checked ranges, testbench correlate, extracted core
+   :header-rows: 1
+
+   * - condition
+     - value
+     - corner
+     - errors
+     - bit 1 (mV)
+     - bit 2 (mV)
+     - gain (v1 - v2) / 50 mV
+   * - nominal
+     - 0.4 V, 50%, 1 ns
+     - ss_cold
+     - 0
+     - 56.0
+     - -58.3
+     - 2.286
+   * - nominal
+     - 0.4 V, 50%, 1 ns
+     - ff_hot
+     - 0
+     - 56.4
+     - -53.0
+     - 2.188
+   * - input common mode
+     - 0.35 V
+     - ss_cold
+     - 0
+     - 54.7
+     - -58.0
+     - 2.255
+   * - input common mode
+     - 0.35 V
+     - ff_hot
+     - 0
+     - 55.4
+     - -53.4
+     - 2.175
+   * - input common mode
+     - 0.45 V
+     - ss_cold
+     - 0
+     - 57.7
+     - -58.5
+     - 2.324
+   * - input common mode
+     - 0.45 V
+     - ff_hot
+     - 0
+     - 57.4
+     - -52.5
+     - 2.196
+   * - CLK duty cycle
+     - 45%
+     - ss_cold
+     - 0
+     - 55.2
+     - -57.6
+     - 2.255
+   * - CLK duty cycle
+     - 45%
+     - ff_hot
+     - 0
+     - 56.1
+     - -52.8
+     - 2.178
+   * - CLK duty cycle
+     - 55%
+     - ss_cold
+     - 0
+     - 55.8
+     - -57.9
+     - 2.273
+   * - CLK duty cycle
+     - 55%
+     - ff_hot
+     - 0
+     - 56.0
+     - -52.4
+     - 2.170
+   * - chip edge time
+     - 0.25 ns
+     - ss_cold
+     - 0
+     - 56.0
+     - -58.3
+     - 2.286
+   * - chip edge time
+     - 0.25 ns
+     - ff_hot
+     - 0
+     - 56.4
+     - -53.0
+     - 2.186
+   * - chip edge time
+     - 4 ns
+     - ss_cold
+     - 0
+     - 56.0
+     - -58.3
+     - 2.286
+   * - chip edge time
+     - 4 ns
+     - ff_hot
+     - 0
+     - 56.4
+     - -53.0
+     - 2.186
+
+The nominal rows are those of the clean-clone CI run. The chip edge time changes nothing, because
+every edge ends before the clock falls and sampling begins. The input common mode moves the gain by up to
+1.7% for 50 mV, through the level shifters' operating point, and a 45% duty cycle lowers it
+by 1.5% at ss_cold, where p4 is shortest.
+
 
 Timing
 ------
@@ -262,7 +375,183 @@ simulates the core extracted from its layout with every other block from its sch
 source column names the testbench of the clean-clone CI run of commit @COMMIT@ and says whether
 the figure comes from the model, the schematic or the extraction.
 
-@CHARACTERISTICS_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 10 24
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - limit
+     - unit
+     - source
+   * - sign of both bits at 25 mV (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - correlate, extracted
+   * - sign of both bits at 10 mV (errors)
+     - 0
+     - 0
+     - 0
+     - 0 (stretch)
+     -
+     - sign10, extracted
+   * - matched output at 25 mV, bit 1
+     - 56.0
+     - 56.2
+     - 56.4
+     -
+     - mV
+     - correlate, extracted
+   * - matched output at 25 mV, bit 2
+     - -58.3
+     - -55.2
+     - -53.0
+     -
+     - mV
+     - correlate, extracted
+   * - full scale (output at 100 mV)
+     - 220
+     - 222
+     - 226
+     -
+     - mV
+     - linearity, extracted
+   * - deviation from the best-fit line over +-100 mV
+     - 0.11
+     - 0.17
+     - 0.32
+     - at most 2
+     - % of full scale
+     - linearity, extracted
+   * - zero-input residual, magnitude
+     - 0.35
+     - 0.35
+     - 1.53
+     - at most 5
+     - mV
+     - residual, extracted
+   * - residual sigma, 30 seeded mismatch samples (tt)
+     -
+     - 1.17
+     -
+     - at most 4
+     - mV
+     - residual with mismatch, extracted core, other blocks schematic
+   * - shifted-code output, worst code phase (tt)
+     -
+     - 3.69
+     -
+     - at most 5
+     - % of matched
+     - shifted, extracted
+   * - output error with 50 mV p-p 16 MHz supply ripple
+     - 0.33
+     - 0.56
+     - 0.65
+     - at most 3
+     - mV
+     - supply, extracted
+   * - VDDA power with clock generator
+     - 287
+     - 353
+     - 441
+     - at most 800 (350 stretch)
+     - uW
+     - correlate, extracted
+   * - held sample over VOUT at the dump
+     - 0.899
+     - 0.909
+     - 0.918
+     -
+     -
+     - correlate, extracted
+   * - chip retention a
+     - 0.99782
+     - 0.99814
+     - 0.99819
+     -
+     -
+     - model, extracted
+   * - chip transfer g
+     - 0.02044
+     - 0.02048
+     - 0.02078
+     -
+     -
+     - model, extracted
+   * - chip weighting a^126
+     - 0.755
+     - 0.783
+     - 0.788
+     - at least 0.70 (0.75 at tt)
+     -
+     - charge, extracted
+   * - ceiling g / (1 - a)
+     - 9.16
+     - 10.5
+     - 10.9
+     - at least 8
+     -
+     - charge, extracted
+   * - level shifter gain G
+     - 0.955
+     - 0.958
+     - 0.961
+     - at least 0.95
+     -
+     - lshift, schematic
+   * - model against transistors, 50 mV
+     - 0.09
+     - 0.69
+     - 0.69
+     - at most 5
+     - %
+     - model, extracted
+   * - output noise of one period
+     - 30.8
+     - 33.7
+     - 37.9
+     -
+     - uV rms
+     - noise and charge, extracted, estimate
+   * - slicer decision, CK to DOUT at 5 mV
+     - 598
+     - 686
+     - 872
+     - 1000
+     - ps
+     - slicer, schematic
+   * - slicer offset sigma, 20 seeded samples
+     - 2.7
+     - 2.7
+     - 2.9
+     - 5
+     - mV
+     - slicer, schematic
+   * - p4 width
+     - 6.12
+     - 6.65
+     - 6.92
+     - at least 5.0
+     - ns
+     - clkgen, schematic with the extracted core as load
+   * - shifter settling margin in p4
+     - -4.63
+     - -3.52
+     - -3.76
+     - at least 0.5 (budget, missed)
+     - ns
+     - settling, extracted
+
+The minimum and maximum are the lowest and highest of the three corners, and the typical is tt. The limits
+are the specification's, and those of the plan's budgets are marked so. The shifter settling
+budget is missed at every corner (see the notes on the correlator core), while the linearity that
+it protects is met with margin.
 
 Model and long records
 ----------------------
@@ -273,7 +562,54 @@ holds a fixed factor of v and resets v. The model testbench takes a, g, r, the h
 slicer offset from short block simulations of the extracted core at each corner and compares the
 model's matched output at 50 mV with one code period on the transistors.
 
-@MODEL_TABLE@
+.. list-table:: Model parameters, testbench model on the extracted core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - a
+     - 0.998142
+     - 0.998190
+     - 0.997823
+   * - g
+     - 0.020483
+     - 0.020779
+     - 0.020437
+   * - residual r, per chip (mV)
+     - -0.0003
+     - -0.0135
+     - 0.0092
+   * - share of the output left when the hold joins
+     - 0.9719
+     - 0.9719
+     - 0.9721
+   * - hold factor
+     - 0.9086
+     - 0.9182
+     - 0.8954
+   * - slicer offset (mV)
+     - -0.66
+     - 0.01
+     - -0.29
+   * - matched output at 50 mV, transistors (mV)
+     - 111.89
+     - 113.03
+     - 111.22
+   * - matched output at 50 mV, model (mV)
+     - 112.66
+     - 113.17
+     - 111.32
+   * - model.err_pct (limit 5)
+     - 0.69
+     - 0.12
+     - 0.09
+
+The model's g and r are taken with PN high. A fault that makes chips with PN low transfer
+differently (``tests/faults/p1_gate_tied_high.patch``, the p1 gate's code input tied high) leaves
+them unchanged and moves the transistors' matched output to 56.7 mV at tt, so the figure reads
+about 99% and the row fails.
 
 Noise
 ~~~~~
@@ -284,7 +620,37 @@ differential noise across the two sampling capacitors, integrated from 10 kHz to
 referred to the input by the sampling gain (1.96) and carried to the output with the chip transfer
 g and the weighting of the 127 chips. The integration phase adds its own noise each chip.
 
-@NOISE_TABLE@
+.. list-table:: Noise estimate, testbenches noise and charge on the extracted core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sampled differential noise on the two Cs (uV rms)
+     - 204
+     - 185
+     - 230
+   * - sampling gain, differential sample over u
+     - 1.958
+     - 1.961
+     - 1.955
+   * - integration noise added to v each chip (uV rms)
+     - 2.61
+     - 2.37
+     - 3.00
+   * - input-referred noise of one chip (uV rms)
+     - 165
+     - 149
+     - 188
+   * - output noise of one period (uV rms)
+     - 33.7
+     - 30.8
+     - 37.9
+
+The plan's budget for the output noise is 0.2 mV rms. The sampled noise exceeds the kT/C of the
+two capacitors (147 uV at 27 C) by the level shifters' and the source resistors' noise. The
+estimate leaves out the hold share (0.97), which lowers it by 3%.
 
 Bit error rate
 ~~~~~~~~~~~~~~
@@ -308,7 +674,57 @@ random data, for 25,000 bits with each of four phase sets.
 Sequencer
 ---------
 
-@SEQUENCER@
+The sequencer (``rtl/sequencer.sv``) is a 7-bit LFSR for x^7 + x^6 + 1 whose bit 6 is PN. Every
+data bit starts at the start state (7'h7f), DUMP is high in the chip whose state equals it, and a
+code-phase load sets the state of the chip received next, so the dump stays on the bit boundary. A
+zero phase word and reset load the start state. There is no chip counter, so an upset state is a
+code-phase error that the next load corrects. DOUT is taken at the rising edge after each dump
+(rx_bit, bit_valid).
+
+.. list-table:: Sequencer figures
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - source
+   * - failures of the self-checking testbench
+     - 0
+     - 0
+     - logic (``tb/sequencer_tb.sv`` around the model)
+   * - outputs X or Z after reset
+     - 0
+     - 0
+     - logic (``tb/sequencer_reset_tb.sv``)
+   * - routing and antenna violations
+     - 0
+     - 0
+     - flow
+   * - setup slack, ss_100C_1v60, 5% derate
+     - 0.222 ns
+     - at least 0
+     - flow
+   * - hold slack, ss_100C_1v60, 5% derate
+     - 0.315 ns
+     - at least 0
+     - flow
+   * - setup slack, ff_n40C_1v95, 5% derate
+     - 1.748 ns
+     - at least 0
+     - flow
+   * - hold slack, ff_n40C_1v95, 5% derate
+     - 0.180 ns
+     - at least 0
+     - flow
+   * - cells, placed area
+     - 33 (10 flip-flops), 803 um^2
+     -
+     - flow
+
+The flow (``flow/sequencer_flow.tcl``) runs the stock OpenROAD flow on sky130_fd_sc_hd at 64 MHz in
+a 70 um x 70 um die and times the routed netlist with its parasitics in OpenSTA, one corner at a
+time. The constraints require PN and DUMP within 2.5 ns of the clock rise, which leaves the buffers
+to the clock generator the rest of the 3 ns that the whole circuit was run with.
 
 Design changes
 --------------
