@@ -119,7 +119,7 @@ build/noise.log: benches/noise.sp benches/charge.sp flow/noise_estimate.tcl | vi
 # long records of the model with the parameters of the model testbench at tt and the noise
 # estimate: the bit error rate against the chip amplitude, 10^5 bits a point, and ten users at
 # equal power on other code phases with random data
-LINK_MODEL := build/link/model/spec/model/tt/run.log
+LINK_MODEL := build/link/model/spec/model/tt/command.log
 link-model: $(LINK_MODEL)
 
 $(LINK_MODEL): benches/model.tcl model/despread_model.sv | views

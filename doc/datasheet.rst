@@ -770,9 +770,66 @@ routed area is given under Sequencer. No figure for the whole IP's area exists.
 Figures
 -------
 
-@FIGURES@
+Each figure is made by a committed script from the run named in its title and below. The curves
+are drawn by ``make plots`` (``flow/plots.tcl``, gnuplot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - script
+   * - ``doc/plots/transfer.png``, matched output against input with its best-fit line and the
+       deviation from it
+     - linearity testbench at tt, clean-clone CI run of commit @COMMIT@, extracted core
+     - ``make plots``
+   * - ``doc/plots/code_offset.png``, output against code offset at 50 mV
+     - model with the tt parameters of the model testbench (``make offsets``, commit @COMMIT@)
+     - ``make plots``
+   * - ``doc/plots/ber.png``, bit error rate against chip amplitude with the BPSK curve
+     - ``make ber``, commit @COMMIT@, model
+     - ``make plots``
+   * - ``doc/plots/residual_histogram.png``, zero-input residual of the 30 mismatch samples
+     - residual testbench with mismatch at tt, clean-clone CI run of commit @COMMIT@, extracted core
+     - ``make plots``
+   * - ``doc/core_layout.png``, the drawn core
+     - ``layout/core.tcl``
+     - ``make layout-png``
+   * - ``doc/schematics/*.png``, every leaf schematic and the clkgen sub-cells
+     - the xschem sources
+     - ``make schematic-png``
+
+.. image:: plots/transfer.png
+
+.. image:: plots/code_offset.png
+
+.. image:: plots/ber.png
+
+.. image:: plots/residual_histogram.png
 
 Not run
 -------
 
-@NOT_RUN@
+The following were not run, and nothing in this datasheet claims them.
+
+- A periodic noise analysis. ngspice has none, so the noise is an estimate from .noise with the
+  phases held, and the transient testbenches are noiseless.
+- A layout of anything but the core. The clock generator, slicer, bias, hold and the wiring between
+  them are schematics with wire-load estimates, and no figure comes from a whole-IP extraction.
+- Mismatch at ss_cold and ff_hot for the whole circuit. The 30 seeded samples of the residual run at
+  tt, and the slicer's 20-sample offset figure comes from the slicer alone.
+- Operating conditions beyond the ranges above: other chip rates, VCM other than 0.4 V, IBIAS
+  other than 5 uA, inputs beyond +-100 mV, and two conditions moved together.
+- The shifted-code testbench at ss_cold and ff_hot, which the specification names at tt only.
+- The sequencer's routed netlist with the analog blocks. The whole-circuit testbenches run its RTL
+  under Icarus, with each output through a transistor-level buf_2.
+- The model beyond 50 mV, and its chip transfer with PN low, which it takes equal to that with PN
+  high.
+- Ten users with chip timing offsets, carrier phase or multipath. The ten-user record is chip
+  synchronous and uses the model only.
+- ESD, pads, latch-up and antenna rules of the analog blocks.
+
+The plan's shifter settling margin in p4 is missed at every corner (-3.5 ns to -4.6 ns against at
+least 0.5 ns). The shifter output still settles to 0.1% in 10.2 ns to 10.7 ns, against a p4 of
+6.1 ns to 6.9 ns. The measured a and g include the part left unsettled, and the linearity and gain
+rows that this budget protects are met.

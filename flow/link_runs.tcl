@@ -60,6 +60,7 @@ proc compile {parameters noise out} {
         lappend overrides -Plink_tb.$name=[dict get $parameters $key]
     }
     lappend overrides -Plink_tb.NOISE=$noise
+    file mkdir $out
     set binary [file join $out link.vvp]
     exec iverilog -g2012 {*}$overrides -o $binary tb/link_tb.sv model/despread_model.sv rtl/sequencer.sv
     return $binary
@@ -119,25 +120,45 @@ proc main_link {arguments} {
         $a $g $gain [expr {$noise * 1e6}] [expr {$output_noise * 1e6}]]
 
     if {$mode eq "ber"} {
-        # amplitudes from half to four noise units of the despread bit, 10^5 bits each
-        set points {}
-        set amplitudes {}
+        # without the slicer offset, from half to four noise units of the despread bit, and with
+        # it, across the amplitudes where the bit's output passes the offset. 10^5 bits a point
+        set offset [dict get $parameters offset]
+        set curves {}
         foreach units {0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0} {
-            set amplitude [expr {$units * $noise / sqrt(127.0)}]
-            lappend amplitudes $amplitude
-            lappend points "+amplitude=$amplitude +bits=100000 +data_seed=[expr {101 + int($units * 10)}]"
+            lappend curves no_offset [expr {$units * $noise / sqrt(127.0)}]
         }
-        set binary [compile $parameters $noise $out]
-        set results [run_points $binary $points $jobs]
+        foreach factor {0.98 1.02 1.06 1.10 1.14 1.20} {
+            lappend curves offset [expr {$factor * abs($offset) / $gain}]
+        }
+        set points {}
+        set seed 100
+        foreach {curve amplitude} $curves {
+            lappend points "+amplitude=$amplitude +bits=100000 +data_seed=[incr seed]"
+        }
+        set without [dict replace $parameters offset 0.0]
+        set results [concat \
+            [run_points [compile $without $noise [file join $out no_offset]] \
+                [lrange $points 0 7] $jobs] \
+            [run_points [compile $parameters $noise [file join $out offset]] \
+                [lrange $points 8 end] $jobs]]
         set table [open [file join $out ber.csv] w]
-        puts $table "amplitude_uv,bits,errors,ber,bpsk_ber"
-        foreach amplitude $amplitudes result $results {
+        puts $table "curve,amplitude_uv,bits,errors,ber,bpsk_ber"
+        foreach {curve amplitude} $curves result $results {
             set ber [expr {double([dict get $result errors]) / [dict get $result bits]}]
             set theory [bpsk_ber $amplitude $noise 127]
-            set line [format "%.3f,%d,%d,%.4g,%.4g" [expr {$amplitude * 1e6}] [dict get $result bits] \
-                [dict get $result errors] $ber $theory]
+            set line [format "%s,%.3f,%d,%d,%.4g,%.4g" $curve [expr {$amplitude * 1e6}] \
+                [dict get $result bits] [dict get $result errors] $ber $theory]
             puts $table $line
             puts $line
+        }
+        close $table
+
+        # the textbook curve on a finer grid, for the plot
+        set table [open [file join $out bpsk.csv] w]
+        puts $table "amplitude_uv,bpsk_ber"
+        for {set step 0} {$step <= 200} {incr step} {
+            set amplitude [expr {1e-6 * pow(10, 0.5 + 2.5 * $step / 200.0)}]
+            puts $table [format "%.4f,%.6g" [expr {$amplitude * 1e6}] [bpsk_ber $amplitude $noise 127]]
         }
         close $table
     } elseif {$mode eq "offsets"} {

@@ -82,23 +82,41 @@ plot 'build/plots/offsets.dat' using 1:2 with impulses lw 1.5 notitle
 
 # bit error rate of the model against the bpsk curve
 proc ber {link label} {
-    set data {}
+    set data(no_offset) {}
+    set data(offset) {}
     foreach line [lrange [read_lines [file join $link ber.csv]] 1 end] {
-        lassign [split $line ,] amplitude bits errors rate theory
-        if {![string is double -strict $theory] || ![string is integer -strict $errors]} {
+        lassign [split $line ,] curve amplitude bits errors rate theory
+        if {$curve ni {no_offset offset} || ![string is double -strict $rate]
+                || ![string is integer -strict $errors]} {
             error "ber.csv: $line"
         }
-        append data "$amplitude $rate $theory $errors\n"
+        # a point with no error has no place on a log axis
+        if {$errors > 0} {
+            append data($curve) "$amplitude $rate\n"
+        }
     }
-    write_text build/plots/ber.dat $data
+    set theory {}
+    foreach line [lrange [read_lines [file join $link bpsk.csv]] 1 end] {
+        lassign [split $line ,] amplitude rate
+        if {![string is double -strict $rate]} {
+            error "bpsk.csv: $line"
+        }
+        append theory "$amplitude $rate\n"
+    }
+    write_text build/plots/ber_no_offset.dat $data(no_offset)
+    write_text build/plots/ber_offset.dat $data(offset)
+    write_text build/plots/bpsk.dat $theory
     gnuplot "[terminal ber]set title 'Bit error rate, model with tt parameters and the noise estimate ($label)'
 set xlabel 'chip amplitude (uV, differential)'
 set ylabel 'bit error rate'
-set logscale y
+set logscale xy
 set format y '10^{%L}'
 set yrange \[1e-6:1\]
-plot 'build/plots/ber.dat' using 1:(\$4 > 0 ? \$2 : 1/0) with points pt 7 ps 1.2 title 'model, 10^5 bits a point', \\
-    'build/plots/ber.dat' using 1:3 with lines lw 1.5 title 'BPSK, processing gain 127'
+set xrange \[3:1000\]
+set key bottom left
+plot 'build/plots/bpsk.dat' using 1:2 with lines lw 1.5 title 'BPSK, processing gain 127', \\
+    'build/plots/ber_no_offset.dat' using 1:2 with points pt 7 ps 1.2 title 'model, slicer offset left out', \\
+    'build/plots/ber_offset.dat' using 1:2 with points pt 5 ps 1.2 title 'model with the slicer offset'
 "
 }
 
