@@ -104,7 +104,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 signoff/pending, which names every limit not met yet and every part of the specification not built
 yet.
 
-Other targets record runs outside CI, with the results in the block notes:
+Other targets record runs outside CI, with the results in the block notes and the datasheet:
 
 | command | what it runs |
 |---|---|
@@ -116,14 +116,23 @@ Other targets record runs outside CI, with the results in the block notes:
 | `make layout-png` | the layout figure doc/core_layout.png |
 | `make schematic-png` | the schematic figures doc/schematics/CELL.png of every leaf cell and sub-cell |
 | `make schematics-check` | netlists every leaf cell and sub-cell and compares it with its reference in tests/cases/netlists, by netgen and by the sorted device lines |
+| `make conditions` | correlate at ss_cold and ff_hot at the ends of the input common mode (0.35 V, 0.45 V), the clock duty cycle (45%, 55%) and the chip edge time (0.25 ns, 4 ns) |
+| `make latch-case` | the clock generator testbench with the sequencer's late changes moved into the clock-low half |
+| `make noise` | the noise estimate: .noise of the core with its phases held, referred to the output of one period |
+| `make ber` | the model's bit error rate against chip amplitude, 10^5 bits a point, with the noise estimate, with and without the slicer offset, against BPSK with a processing gain of 127 |
+| `make users` | the model with ten users at equal power on other code phases with random data, four phase sets of 25,000 bits |
+| `make offsets` | the model's output at 50 mV against the code offset |
+| `make plots` | the datasheet's curves in doc/plots from a signoff run and the records above |
+| `make logic`, `make sequencer-flow` | the sequencer's testbenches and its OpenROAD flow, as CI runs them |
 
 ## Tools
 
-ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), xschem, Magic, Icarus Verilog,
-Tcl 8.6 with tcltest, GNU make, KLayout's Python module (for the layout figure) and the sky130A PDK
-under PDK_ROOT are used as installed on the machine. The schematic figures also need rsvg-convert and pngquant (the
-Debian packages librsvg2-bin and pngquant), which `make schematic-png` installs when they are
-missing.
+ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), xschem, Magic, netgen, Icarus
+Verilog, the OpenROAD flow under FLOW_HOME with Yosys and OpenSTA, Tcl 8.6 with tcltest, GNU make,
+KLayout's Python module (for the layout figure) and the sky130A PDK under PDK_ROOT are used as
+installed on the machine. The schematic figures also need rsvg-convert and pngquant (the Debian
+packages librsvg2-bin and pngquant), which `make schematic-png` installs when they are missing, and
+the curves need gnuplot (gnuplot-nox), which `make plots` installs.
 No package had to be replaced by another.
 
 ## Repository
@@ -133,10 +142,11 @@ No package had to be replaced by another.
 | xschem/ | leaf cells: tgate, yswitch, lshift, bias, clkgen (with its sub-cells), slicer, hold |
 | spice/ | core and despread, hand-written above the leaf cells |
 | rtl/ | the sequencer |
-| tb/ | the digital side of the whole-circuit testbenches (sequencer, reset, transmitter) |
+| model/ | the real-number model of the correlator |
+| tb/ | the digital side of the whole-circuit testbenches, the sequencer's testbench and reset test, the model's testbenches |
 | benches/ | ngspice testbenches and their measurement script |
 | layout/ | the drawn core, a Magic script |
 | flow/ | netlisting, run and figure scripts |
 | signoff/ | the signoff configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, block notes, datasheet material |
+| doc/ | the datasheet, design review, block notes, figures |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
