@@ -41,15 +41,15 @@ N -250 0 -250 260 {lab=VSSA}
 N -250 -120 -250 -260 {lab=VDDA}
 N -400 0 -400 70 {lab=VHP}
 N -400 130 -400 260 {lab=VSSA}
-N -335 0 -335 70 {lab=VHP}
-N -335 130 -335 260 {lab=VSSA}
+N -335 0 -335 160 {lab=VHP}
+N -335 220 -335 260 {lab=VSSA}
 N -335 0 -335 -60 {lab=VHP}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -20 1 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -100 3 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -20 1 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -100 3 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/capa.sym} -335 100 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -335 190 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -500 -40 0 1 {name=l1 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} -500 -80 0 1 {name=l2 sig_type=std_logic lab=hsb}
 C {devices/lab_pin.sym} -250 -40 0 1 {name=l3 sig_type=std_logic lab=hr}
@@ -79,15 +79,15 @@ N 250 0 250 260 {lab=VSSA}
 N 250 -120 250 -260 {lab=VDDA}
 N 400 0 400 70 {lab=VHN}
 N 400 130 400 260 {lab=VSSA}
-N 335 0 335 70 {lab=VHN}
-N 335 130 335 260 {lab=VSSA}
+N 335 0 335 160 {lab=VHN}
+N 335 220 335 260 {lab=VSSA}
 N 335 0 335 -60 {lab=VHN}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -20 3 1 {name=M5 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 1 1 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -20 3 1 {name=M7 L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -100 1 1 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 1 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/capa.sym} 335 100 0 1 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 335 190 0 1 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 500 -40 0 0 {name=l5 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} 500 -80 0 0 {name=l6 sig_type=std_logic lab=hsb}
 C {devices/lab_pin.sym} 250 -40 0 0 {name=l7 sig_type=std_logic lab=hr}
@@ -108,5 +108,5 @@ T {with tau 0.25 ns at ss} -360 -195 0 0 0.2 0.2 {}
 T {CH 22 um square, 1 pF} -560 140 0 0 0.2 0.2 {}
 T {kT/C 64 uV, 9% to the ADC} -560 165 0 0 0.2 0.2 {}
 T {bottom plate on VSSA} -560 190 0 0 0.2 0.2 {}
-T {wire load to the ADC} -320 140 0 0 0.2 0.2 {}
+T {wire load to the ADC} -320 232 0 0 0.2 0.2 {}
 T {n half mirrors the p half} 380 -220 0 0 0.2 0.2 {}
