@@ -55,16 +55,15 @@ that covers it.
      - Risk
      - Ripple edges 0 ns and 7.8 ns after a CLK rising edge.
      - supply testbench at both timings in CI; ``make ripple-sweep`` moves both timings over
-       eight offsets across a chip (results in the notes on the correlator core, or listed in
-       signoff/pending while not run)
+       four offsets across a chip at ss_cold (results in the notes on the correlator core)
    * - R6
      - The reference's source impedance shares charge with both load capacitors, so one reset
        leaves a large common-mode error and a cold start needs several bits to settle.
      - Risk
      - VCM from 0.4 V through 100 ohm with 100 pF, stated in the datasheet. Every testbench
        starts from a reset with the outputs at VCM.
-     - ``make powerup``, from discharged outputs at ss_cold, outside CI (results in the notes on
-       the correlator core, or listed in signoff/pending while not run)
+     - ``make powerup``, from discharged outputs at ss_cold, outside CI (every decision right from
+       the first bit, notes on the correlator core)
    * - R7
      - With a separate free-running chip counter, one upset moves the dump for good and every
        later bit becomes a shifted-code case.
@@ -98,8 +97,9 @@ that covers it.
        CPU-hours, and linearity alone can pass a 30 minute limit.
      - Risk
      - linearity gets 60 minutes; CPU per chip is measured at tt and ss_cold.
-     - CPU time per chip and the CI run time, recorded in the design notes. With the drawn core
-       the clean-clone CI run takes 56 minutes, over the 30 minute aim (signoff/pending, ci_time)
+     - CPU time per chip and the CI run time, recorded in the design notes. With the drawn core,
+       the model and the sequencer the clean-clone CI run takes over an hour, against the
+       30 minute aim (signoff/pending, ci_time)
    * - S1
      - The finished output exists for about 3 ns per bit, between the end of p4 and the reset,
        so a slow ADC cannot sample it.
@@ -113,7 +113,7 @@ that covers it.
        DUMP stays high on every chip.
      - Misses the function
      - A zero phase word loads the start state, and reset goes to the start state.
-     - rtl/sequencer.sv; the check in the logic testbench is listed in signoff/pending
+     - the zero phase word case of the logic testbench (``tb/sequencer_tb.sv``, in CI)
    * - S3
      - The shifted testbench sent the same bit before the measured period. With the opposite
        neighbouring bit the code term alone grows from 2.9% to 4.3%.
@@ -126,8 +126,8 @@ that covers it.
        made every later dump straddle two bits.
      - Misses the function
      - DUMP is tied to the fixed start state of a bit; the load only sets the code state.
-     - rtl/sequencer.sv; the mid-bit load case in the logic testbench is listed in
-       signoff/pending
+     - the mid-bit load case of the logic testbench, followed by bits of alternating sign
+       (``tb/sequencer_tb.sv``, in CI)
    * - C1
      - When pe opened at the end of sampling, Y was still about 10 mV from the shifter output at
        tt and ss_cold with 100 mV input, so the charge left on Cs depended on the previous p4 and
