@@ -55,7 +55,7 @@ that covers it.
      - Risk
      - Ripple edges 0 ns and 7.8 ns after a CLK rising edge.
      - supply testbench at both timings in CI; ``make ripple-sweep`` moves both timings over
-       four offsets across a chip at ss_cold (results in the notes on the correlator core)
+       eight offsets across a chip at ss_cold (results in the notes on the correlator core)
    * - R6
      - The reference's source impedance shares charge with both load capacitors, so one reset
        leaves a large common-mode error and a cold start needs several bits to settle.
