@@ -215,9 +215,6 @@ Comparison read as a file name
    file named after the right operand, and its check of the two ends failed. The deck
    now uses ``gt`` and ``lt``.
 
-Design failures
----------------
-
 Output without the hold
    The first model had no term for the hold capacitors, which join the outputs in the p4 of the
    bit's last chip. Its matched output at 50 mV read 115.92 mV against 111.89 mV on the
