@@ -214,9 +214,3 @@ Comparison read as a file name
    In an ngspice ``let``, ``>`` is taken as an output redirection. The slicer deck first wrote a
    file named after the right operand, and its check of the two ends failed. The deck
    now uses ``gt`` and ``lt``.
-
-Output without the hold
-   The first model had no term for the hold capacitors, which join the outputs in the p4 of the
-   bit's last chip. Its matched output at 50 mV read 115.92 mV against 111.89 mV on the
-   transistors at tt, 3.6% high. The share SHARE, measured on the dump chip of the chips run, now
-   scales v before the read.
