@@ -763,9 +763,9 @@ Area
 ----
 
 The drawn core (switches, capacitors and level shifters) is 277 um by 356 um (98,885 um^2), from
-``layout/core.tcl``, and passes DRC and LVS in ``signoff/core.toml``. The clock generator (379
-transistors with the rest of the IP), slicer, bias and hold are not drawn, and the sequencer's
-routed area is given under Sequencer. No figure for the whole IP's area exists.
+``layout/core.tcl``, and passes DRC and LVS in ``signoff/core.toml``. The clock generator (254
+transistors), slicer, bias and hold are not drawn, so no figure exists for the area of the whole
+IP. The sequencer's placed cells take 803 um^2 (see Sequencer).
 
 Figures
 -------
