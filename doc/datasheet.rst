@@ -372,8 +372,8 @@ Electrical characteristics
 Minimum and maximum are over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. Every whole-circuit figure
 simulates the core extracted from its layout with every other block from its schematic. The
-source column names the testbench of the clean-clone CI run of commit @COMMIT@ and says whether
-the figure comes from the model, the schematic or the extraction.
+source column names the testbench, of the clean-clone CI run of commit @COMMIT@ unless it says
+otherwise, and whether the figure comes from the model, the schematic or the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +518,7 @@ the figure comes from the model, the schematic or the extraction.
      - 37.9
      -
      - uV rms
-     - noise and charge, extracted, estimate
+     - ``make noise`` (noise and charge, outside CI), extracted, estimate
    * - slicer decision, CK to DOUT at 5 mV
      - 598
      - 686
@@ -532,7 +532,7 @@ the figure comes from the model, the schematic or the extraction.
      - 2.9
      - 5
      - mV
-     - slicer, schematic
+     - slicer alone, mismatch run outside CI (notes on the slicer), schematic
    * - p4 width
      - 6.12
      - 6.65
