@@ -120,12 +120,13 @@ proc main_link {arguments} {
         $a $g $gain [expr {$noise * 1e6}] [expr {$output_noise * 1e6}]]
 
     if {$mode eq "ber"} {
-        # without the slicer offset, from half to four noise units of the despread bit, and with
-        # it, across the amplitudes where the bit's output passes the offset. 10^5 bits a point
+        # noise alone, from half to four noise units of the despread bit, and with the residual
+        # and the slicer offset, across the amplitudes where the bit's output passes the slicer
+        # offset. 10^5 bits a point
         set offset [dict get $parameters offset]
         set curves {}
         foreach units {0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0} {
-            lappend curves no_offset [expr {$units * $noise / sqrt(127.0)}]
+            lappend curves noise [expr {$units * $noise / sqrt(127.0)}]
         }
         foreach factor {0.98 1.02 1.06 1.10 1.14 1.20} {
             lappend curves offset [expr {$factor * abs($offset) / $gain}]
@@ -135,9 +136,9 @@ proc main_link {arguments} {
         foreach {curve amplitude} $curves {
             lappend points "+amplitude=$amplitude +bits=100000 +data_seed=[incr seed]"
         }
-        set without [dict replace $parameters offset 0.0]
+        set without [dict replace $parameters offset 0.0 residual 0.0]
         set results [concat \
-            [run_points [compile $without $noise [file join $out no_offset]] \
+            [run_points [compile $without $noise [file join $out noise]] \
                 [lrange $points 0 7] $jobs] \
             [run_points [compile $parameters $noise [file join $out offset]] \
                 [lrange $points 8 end] $jobs]]

@@ -82,11 +82,11 @@ plot 'build/plots/offsets.dat' using 1:2 with impulses lw 1.5 notitle
 
 # bit error rate of the model against the bpsk curve
 proc ber {link label} {
-    set data(no_offset) {}
+    set data(noise) {}
     set data(offset) {}
     foreach line [lrange [read_lines [file join $link ber.csv]] 1 end] {
         lassign [split $line ,] curve amplitude bits errors rate theory
-        if {$curve ni {no_offset offset} || ![string is double -strict $rate]
+        if {$curve ni {noise offset} || ![string is double -strict $rate]
                 || ![string is integer -strict $errors]} {
             error "ber.csv: $line"
         }
@@ -103,7 +103,7 @@ proc ber {link label} {
         }
         append theory "$amplitude $rate\n"
     }
-    write_text build/plots/ber_no_offset.dat $data(no_offset)
+    write_text build/plots/ber_noise.dat $data(noise)
     write_text build/plots/ber_offset.dat $data(offset)
     write_text build/plots/bpsk.dat $theory
     gnuplot "[terminal ber]set title 'Bit error rate, model with tt parameters and the noise estimate ($label)'
@@ -115,8 +115,8 @@ set yrange \[1e-6:1\]
 set xrange \[3:1000\]
 set key bottom left
 plot 'build/plots/bpsk.dat' using 1:2 with lines lw 1.5 title 'BPSK, processing gain 127', \\
-    'build/plots/ber_no_offset.dat' using 1:2 with points pt 7 ps 1.2 title 'model, slicer offset left out', \\
-    'build/plots/ber_offset.dat' using 1:2 with points pt 5 ps 1.2 title 'model with the slicer offset'
+    'build/plots/ber_noise.dat' using 1:2 with points pt 7 ps 1.2 title 'model, noise alone', \\
+    'build/plots/ber_offset.dat' using 1:2 with points pt 5 ps 1.2 title 'model with the residual and the slicer offset'
 "
 }
 
