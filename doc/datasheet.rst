@@ -669,7 +669,42 @@ Ten users
 receiver's code phase and the other nine on distinct other phases of the same code, each with
 random data, for 25,000 bits with each of four phase sets.
 
-@USERS_TABLE@
+.. list-table:: Ten users, make users, model with the tt parameters and the noise estimate
+   :header-rows: 1
+
+   * - phase set (seed)
+     - bits
+     - errors
+     - output of user 0 (mV)
+     - sigma of the output (mV)
+   * - 31
+     - 25,000
+     - 0
+     - 22.55
+     - 2.44
+   * - 32
+     - 25,000
+     - 0
+     - 22.60
+     - 3.93
+   * - 33
+     - 25,000
+     - 0
+     - 22.56
+     - 3.68
+   * - 34
+     - 25,000
+     - 0
+     - 22.56
+     - 2.97
+
+The output is taken with the sign of user 0's bit. Its spread comes from the nine other users,
+whose bits change within user 0's period, so the partial correlations of the code add up. The
+sum of the ten users stays within +-100 mV, the range over which the linearity was run. No error
+was found in 100,000 bits. The output against the code offset of a single user at 50 mV
+(``make offsets``, the same parameters) is at most 2.6% of the matched output at any offset,
+below the 3.7% that the shifted testbench finds on the transistors at its worst code phase and
+with the opposite neighbouring bit.
 
 Sequencer
 ---------
