@@ -660,7 +660,95 @@ as a Gaussian input error on each chip and the slicer offset, for 10^5 bits at e
 theory is coherent BPSK after a processing gain of 127, BER = Q(sqrt(127) A / sigma), with A the
 chip amplitude and sigma the chip noise.
 
-@BER_TABLE@
+.. list-table:: Bit error rate, make ber, model with the tt parameters, chip noise 164.9 uV rms
+   :header-rows: 1
+
+   * - curve
+     - chip amplitude (uV)
+     - errors in 10^5 bits
+     - BER, model
+     - BER, BPSK theory
+   * - noise alone
+     - 7.3
+     - 30848
+     - 0.308
+     - 0.308
+   * - noise alone
+     - 14.6
+     - 16045
+     - 0.161
+     - 0.159
+   * - noise alone
+     - 21.9
+     - 6750
+     - 0.0675
+     - 0.0668
+   * - noise alone
+     - 29.3
+     - 2280
+     - 0.0228
+     - 0.0227
+   * - noise alone
+     - 36.6
+     - 653
+     - 0.00653
+     - 0.00621
+   * - noise alone
+     - 43.9
+     - 151
+     - 0.00151
+     - 0.00135
+   * - noise alone
+     - 51.2
+     - 25
+     - 0.00025
+     - 0.000233
+   * - noise alone
+     - 58.5
+     - 7
+     - 7e-05
+     - 3.17e-05
+   * - residual and slicer offset
+     - 288.7
+     - 46008
+     - 0.46
+     - below 1e-12
+   * - residual and slicer offset
+     - 300.5
+     - 36574
+     - 0.366
+     - below 1e-12
+   * - residual and slicer offset
+     - 312.3
+     - 21240
+     - 0.212
+     - below 1e-12
+   * - residual and slicer offset
+     - 324.1
+     - 8060
+     - 0.0806
+     - below 1e-12
+   * - residual and slicer offset
+     - 335.9
+     - 1822
+     - 0.0182
+     - below 1e-12
+   * - residual and slicer offset
+     - 353.6
+     - 68
+     - 0.00068
+     - below 1e-12
+
+With noise alone every count lies within two standard deviations of the theory (7 errors against
+3.2 expected at the highest amplitude). The chip weighting costs almost nothing, because the sum of
+a^k over the root of the sum of a^2k is 11.26 against the root of 127, 11.27. The chip noise of
+164.9 uV holds the sampled noise (104 uV referred to the input) and the integration noise referred
+to the input in the same way, both taken as white from chip to chip. With the residual and the
+slicer offset (-0.66 mV at the slicer at tt, no mismatch) the bits of one sign are lost until the
+output passes the offset, near 0.31 mV of chip amplitude, which is 10 times the noise. The
+receiver's sensitivity is set by the slicer offset and the residual, and not by the noise. With the
+slicer's mismatch (2.7 mV sigma at tt) the offset reaches several mV, equal to a chip amplitude of
+about 1 mV per 2.3 mV of offset.
 
 Ten users
 ~~~~~~~~~
