@@ -739,8 +739,8 @@ chip amplitude and sigma the chip noise.
      - 0.00068
      - below 1e-12
 
-With noise alone every count lies within two standard deviations of the theory (7 errors against
-3.2 expected at the highest amplitude). The chip weighting costs almost nothing, because the sum of
+With noise alone every count lies within 1.5 standard deviations of the theory, except at the
+highest amplitude (7 errors against 3.2 expected, 2.2 standard deviations). The chip weighting costs almost nothing, because the sum of
 a^k over the root of the sum of a^2k is 11.26 against the root of 127, 11.27. The chip noise of
 164.9 uV holds the sampled noise (104 uV referred to the input) and the integration noise referred
 to the input in the same way, both taken as white from chip to chip. With the residual and the
