@@ -51,12 +51,12 @@ in the middle of each bit.
 
 ## Results
 
-Every figure comes from the clean-clone CI run of `signoff run` on commit 139ef1a, whose circuits
-and testbenches this commit keeps, with the core extracted from its layout (layout/core.tcl) and
-every other block simulated from its schematic. signoff's own table
-(build/signoff/despread/spec/table.md) labels such rows "on the schematic", because the other
-blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
-and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the clean-clone CI run of `signoff run` on commit 481d69b, with the
+core extracted from its layout (layout/core.tcl) and every other block simulated from its
+schematic. signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the
+schematic", because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The datasheet
+(doc/datasheet.rst) carries the same figures with the records made outside CI.
 
 | row | limit | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|
@@ -69,22 +69,29 @@ and ff_hot (ff, 1.98 V, 85 C, low R and C).
 | full scale (output at 100 mV) | | 222 mV | 226 mV | 220 mV | linearity |
 | shifted-code output, % of matched | at most 5% | 3.69% | | | shifted |
 | output error with 50 mV supply ripple | at most 3 mV | 0.56 mV | 0.65 mV | 0.33 mV | supply |
-| residual sigma, 30 seeded samples | at most 4 mV | 1.17 mV | | | residual |
+| residual sigma, 30 seeded samples | at most 4 mV | 1.16 mV | | | residual |
 | VDDA power with clock generator | at most 800 uW | 353 uW | 287 uW | 441 uW | correlate |
+| model against transistors at 50 mV | at most 5% | 0.69% | 0.12% | 0.09% | model |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| routing and antenna violations of the sequencer | 0 | 0 | | | flow |
+| sequencer setup and hold slack, ss_100C_1v60, 5% derate | at least 0 | 0.222 ns, 0.315 ns | | | flow |
+| sequencer setup and hold slack, ff_n40C_1v95, 5% derate | at least 0 | 1.748 ns, 0.180 ns | | | flow |
 | stretch: sign at 10 mV (errors) | 0 | 0 | 0 | 0 | sign10 |
 | stretch: power | at most 350 uW | 353 uW (missed) | | | correlate |
 
 The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of 10.5, 10.9
 and 9.16, a weighting a^126 of 0.783, 0.788 and 0.755, and a matched gain of 2.30, 2.32 and 2.26 at
 tt, ss_cold and ff_hot. Y is within 0.33 mV, 0.45 mV and 0.16 mV of the shifter output when pe and
-p4 open (budget 0.5 mV). The core is 277 um by 356 um and passes DRC and LVS in signoff/core.toml.
+p4 open (budget 0.5 mV). The model's parameters at tt are a = 0.99814 and g = 0.02048. The core is
+277 um by 356 um and passes DRC and LVS in signoff/core.toml. All four planted faults are caught:
+the slicer's inputs swapped (sign at tt), a wrong LFSR tap (logic testbench), the p1 gate's code
+input tied high (model row) and a crossed load unit in the layout (core.toml).
+
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
 trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns against at least
-0.5 ns). The model, the sequencer's testbench and flow, and the datasheet are not built yet, so
-their rows are open there too. The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the
-whole circuit, with every failing item on the pending list. It took 57 min 52 s on 8 cores (369
-CPU-minutes), against the 30 minute aim. A second clean-clone run, of commit 608c9f2, gave the same
-figures in 60 min 39 s.
+0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit, with
+every failing item on the pending list. It took 43 min 41 s on 8 cores, against the 30 minute aim
+(signoff/pending, ci_time).
 
 ## Use
 
