@@ -437,7 +437,7 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      - residual, extracted
    * - residual sigma, 30 seeded mismatch samples (tt)
      -
-     - 1.17
+     - 1.16
      -
      - at most 4
      - mV
