@@ -64,15 +64,20 @@ echo "out = $&vout"
 }]
 }
 
-proc run_points {} {
+# the corner's header and netlist, the run folder and the sequencer driver
+proc signoff_inputs {} {
     global root
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set folder [environment SIGNOFF_DIR]
     set driver [file join $root build sim bench_driver.vvp]
     if {![file exists $driver]} {
         error "no sequencer driver at $driver"
     }
+    return [list [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] \
+        [environment SIGNOFF_DIR] $driver]
+}
+
+proc run_points {} {
+    global root
+    lassign [signoff_inputs] header netlist folder driver
 
     # start every point
     set jobs {}

@@ -309,13 +309,7 @@ proc run_model {folder parameters} {
 
 proc run_model_bench {} {
     global root amplitude chip_count residual_count read_edge
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set folder [environment SIGNOFF_DIR]
-    set driver [file join $root build sim bench_driver.vvp]
-    if {![file exists $driver]} {
-        error "no sequencer driver at $driver"
-    }
+    lassign [signoff_inputs] header netlist folder driver
 
     # four runs at once
     set period_folder [file join $folder period]

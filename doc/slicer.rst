@@ -162,3 +162,10 @@ Stalled transient in the testbench
 Strobe list read as arithmetic
    In ngspice, ``compose ... values 5 -5`` is read as the single value 0. Negative values in the
    strobe list are therefore written in parentheses.
+
+Planted fault lost in the redraw
+   The patch of the planted fault ``slicer_inputs_swapped`` named label lines of the schematic
+   before it was drawn with wires, so it no longer applied and the first CI run after the redraw
+   stopped in its faults check. The patch now exchanges the names of the two input pins of the
+   redrawn sheet, which swaps the gates of M1 and M2 in the netlist. The technique patch
+   ``late_bottom_plate`` of the clock generator was regenerated the same way.
