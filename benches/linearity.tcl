@@ -67,12 +67,13 @@ echo "out = $&vout"
 # the corner's header and netlist, the run folder and the sequencer driver
 proc signoff_inputs {} {
     global root
+    set inputs [list [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] \
+        [environment SIGNOFF_DIR]]
     set driver [file join $root build sim bench_driver.vvp]
     if {![file exists $driver]} {
         error "no sequencer driver at $driver"
     }
-    return [list [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] \
-        [environment SIGNOFF_DIR] $driver]
+    return [concat $inputs [list $driver]]
 }
 
 proc run_points {} {
