@@ -372,7 +372,7 @@ Electrical characteristics
 Minimum and maximum are over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. Every whole-circuit figure
 simulates the core extracted from its layout with every other block from its schematic. The
-source column names the testbench, of the clean-clone CI run of commit 481d69b unless it says
+source column names the testbench, of the clean-clone CI run of commit e6cf592 unless it says
 otherwise, and whether the figure comes from the model, the schematic or the extraction.
 
 .. list-table::
@@ -904,16 +904,16 @@ are drawn by ``make plots`` (``flow/plots.tcl``, gnuplot).
      - script
    * - ``doc/plots/transfer.png``, matched output against input with its best-fit line and the
        deviation from it
-     - linearity testbench at tt, clean-clone CI run of commit 481d69b, extracted core
+     - linearity testbench at tt, clean-clone CI run of commit e6cf592, extracted core
      - ``make plots``
    * - ``doc/plots/code_offset.png``, output against code offset at 50 mV
-     - model with the tt parameters of the model testbench (``make offsets``, commit 481d69b)
+     - model with the tt parameters of the model testbench (``make offsets``, commit e6cf592)
      - ``make plots``
    * - ``doc/plots/ber.png``, bit error rate against chip amplitude with the BPSK curve
-     - ``make ber``, commit 481d69b, model
+     - ``make ber``, commit e6cf592, model
      - ``make plots``
    * - ``doc/plots/residual_histogram.png``, zero-input residual of the 30 mismatch samples
-     - residual testbench with mismatch at tt, clean-clone CI run of commit 481d69b, extracted core
+     - residual testbench with mismatch at tt, clean-clone CI run of commit e6cf592, extracted core
      - ``make plots``
    * - ``doc/core_layout.png``, the drawn core
      - ``layout/core.tcl``

@@ -186,7 +186,7 @@ Decoded DUMP
    several state bits change at one edge, and the clock generator starts hr from the raw DUMP. DUMP
    is now a flip-flop loaded with (next state == START). A random simulation of both versions side
    by side over 200,000 periods, with resets, loads and zero words, gave the same outputs in every
-   period. The clean-clone CI run of commit 481d69b then ran every transistor-level testbench with
+   period. The clean-clone CI run of commit e6cf592 then ran every transistor-level testbench with
    the registered DUMP, and every row that they hold was met again.
 
 Transmitter one chip late in the testbench

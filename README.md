@@ -51,7 +51,7 @@ in the middle of each bit.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run` on commit 481d69b, with the
+Every figure below comes from the clean-clone CI run of `signoff run` on commit e6cf592, with the
 core extracted from its layout (layout/core.tcl) and every other block simulated from its
 schematic. signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the
 schematic", because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
@@ -90,7 +90,7 @@ input tied high (model row) and a crossed load unit in the layout (core.toml).
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
 trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns against at least
 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit, with
-every failing item on the pending list. It took 43 min 41 s on 8 cores, against the 30 minute aim
+every failing item on the pending list. It took 56 min 3 s on 8 cores, against the 30 minute aim
 (signoff/pending, ci_time).
 
 ## Use
