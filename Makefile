@@ -11,7 +11,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all views netlists drivers layout layout-png schematic-png schematics-check whole test unit \
 	signoff technique-runs timing-margin crossings powerup ripple-sweep conditions noise link-model \
-	ber users offsets plots latch-case logic sequencer-flow clean
+	ber users offsets plots latch-case power-split logic sequencer-flow clean
 
 all: views whole
 
@@ -149,6 +149,13 @@ plots:
 latch-case: views
 	signoff sim flow/sweeps.toml clkgen --corner tt,ss_cold,ff_hot --at late=11n -j 3 --out build/latch \
 	    | tee build/latch.log
+
+# VDDA power of each block and of each group of the clock generator at tt, in one whole-circuit
+# run with the extracted core
+POWER_OUT := build/power-split
+power-split: views
+	signoff sim flow/sweeps.toml power_split --corner tt --out $(POWER_OUT) | tee build/power-split.log
+	tee -a build/power-split.log < $(POWER_OUT)/spec/power_split/tt/command.log
 
 # correlate at the ends of the input common mode, clock duty cycle and chip edge time, at the
 # slow and fast corners, three sweeps at once
