@@ -224,6 +224,72 @@ period (two hold pulse errors). This is the latches' purpose: a late edge costs 
 phase and never a partial sample. The sequencer's outputs are constrained to arrive within 2.5 ns
 of the clock rise (see the sequencer notes), so this case does not occur in the product.
 
+Power
+-----
+
+``make power-split`` runs the whole circuit at tt with the clock generator's schematic, the
+extracted core and the other blocks as schematics, in one transient. Every block of despread and
+every element on the clock generator's top sheet draws VDDA through a 0 V source of its own, so the
+branch currents add up to the VDDA source's exactly. The driver loads the code phase at the third
+clock edge so that period 10 dumps as a bit does, and the run stops after period 13. Each source's
+power is integrated over whole chips from period 3 to period 13. A bit counts periods 10 and 11
+(the dump, and the end of pr with the held DUMP) once and the mean of the other nine chips 125
+times. The script fails unless p4 rises once in every chip and pk, pr, hr and hs rise in period 10
+alone, unless the blocks add up to the VDDA source and the groups to the clock generator within
+1%, and unless every element on VDDA is in exactly one group of ``flow/power_groups.tcl``.
+
+The table below is from run ``build/power-split`` on the design of commit d5b6607 (schematic
+clock generator, extracted core). The chip column is the mean of the chips without the dump, and
+the dump column is the extra energy of the two dump chips.
+
+================================  ========  ========  ========
+block                             chip uW   dump pJ   bit uW
+================================  ========  ========  ========
+core with its shifters            158.35    0.067     158.38
+bias                              8.99      0.000     8.99
+clock generator                   183.34    1.907     184.30
+slicer                            0.07      1.238     0.69
+hold                              0.00      0.000     0.00
+sum of the blocks                                     352.37
+VDDA source                       350.75    3.212     352.37
+================================  ========  ========  ========
+
+================================  ========  ========  ========
+clock generator group             chip uW   dump pJ   bit uW
+================================  ========  ========  ========
+input buffer                      5.31      0.002     5.31
+PN and DUMP latches               1.67      0.035     1.68
+delay line and phase gates        35.29     -0.002    35.29
+pk and pr delay chain             11.24     -0.002    11.24
+dump and hold pulse logic         0.28      0.591     0.58
+pe driver                         57.82     -0.027    57.80
+p4 driver                         25.30     -0.008    25.30
+ps driver                         15.27     -0.001    15.27
+p1 and p2 drivers                 16.93     0.009     16.94
+p3 driver                         14.23     -0.001    14.23
+pr driver                         0.00      0.798     0.40
+pk driver                         0.00      0.105     0.05
+hr driver                         0.00      0.232     0.12
+hs driver                         0.01      0.176     0.09
+================================  ========  ========  ========
+
+The clock generator takes 184.3 uW and the channel 352.4 uW. The plan budgets 140 uW for the
+generator and 310 uW in all at tt, under the 315 uW that meets the specification's stretch row of
+350 uW with 10% to spare, so both figures are over. The groups add up to the clock generator's source and the blocks to the
+VDDA source within 0.001%. Over the nine chips without the dump the VDDA power lies between
+349.1 uW and 352.9 uW, and the generator's between 181.1 uW and 184.6 uW. correlate, which
+averages over two whole code periods, reads 353 uW at tt.
+
+The p1 and p2 drivers share a line because the code decides which of them fires in each chip, and
+nine chips do not hold the two in the proportion of a whole code period. The hold draws nothing
+from VDDA, which reaches only the n-wells of its switches, and the charge of its switch gates is
+counted in the hr and hs drivers.
+
+The groups of the lean generator are in ``flow/power_groups_lean.tcl``, with lines that match the
+ones above where the circuits allow. Its table is made by naming that file in the power_split
+testbench of ``flow/sweeps.toml``. ``tclsh flow/power_split.tcl check GROUPS NETLIST`` holds a
+groups file against a clock generator netlist without a run.
+
 Design failures
 ---------------
 
