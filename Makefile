@@ -40,7 +40,7 @@ layout-png: build/layout/core.gds
 	$(PYTHON_EXE) flow/layout_png.py build/layout/core.gds doc/core_layout.png
 
 # every leaf cell and sub-cell against its netlist in tests/cases/netlists
-SUBCELLS := clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch clkgen_drv
+SUBCELLS := clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch
 schematics-check:
 	tclsh tests/schematics.tcl $(CELLS) $(SUBCELLS)
 

@@ -6,7 +6,7 @@ set reference_dir [file join $root tests cases netlists]
 set work [file join $root build schematics]
 
 set cells {tgate yswitch lshift bias slicer hold clkgen
-    clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch clkgen_drv}
+    clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch}
 
 # a sub-cell is netlisted inside the cell that places it
 proc netlist_file {dir cell} {

@@ -7,438 +7,416 @@ template="name=x1"
 V {}
 S {}
 E {}
-N 60 -10 200 -10 {}
-N -200 -10 -60 -10 {}
-N 100 -10 100 110 {}
-N 100 110 300 110 {}
-N 300 110 420 110 {}
-N -100 410 -60 410 {}
-N -100 430 -60 430 {}
-N -200 390 -60 390 {}
-N 60 390 160 390 {}
-N 160 390 200 390 {}
-N 60 410 180 410 {}
-N 180 410 200 410 {}
-N -100 830 -60 830 {}
-N -100 850 -60 850 {}
-N -200 810 -60 810 {}
-N 60 810 160 810 {}
-N 160 810 200 810 {}
-N 60 830 200 830 {}
-N 700 -10 840 -10 {}
-N 960 -10 1100 -10 {}
-N 320 -10 420 -10 {}
-N 420 -10 580 -10 {}
-N 1220 -10 1340 -10 {}
-N 1340 -10 1380 -10 {}
-N 540 200 580 200 {}
-N 700 200 840 200 {}
-N 960 200 1100 200 {}
-N 1220 200 1340 200 {}
-N 1340 200 1380 200 {}
-N 540 410 580 410 {}
-N 700 410 840 410 {}
-N 960 410 1100 410 {}
-N 1220 410 1340 410 {}
-N 1340 410 1380 410 {}
-N 540 620 580 620 {}
-N 700 620 840 620 {}
-N 960 620 1100 620 {}
-N 1220 620 1340 620 {}
-N 1340 620 1380 620 {}
-N 540 830 580 830 {}
-N 700 830 840 830 {}
-N 960 830 1100 830 {}
-N 1220 830 1360 830 {}
-N 1480 830 1620 830 {}
-N 1740 830 1860 830 {}
-N 1860 830 1900 830 {}
-N 540 1040 580 1040 {}
-N 700 1040 840 1040 {}
-N 960 1040 1100 1040 {}
-N 1220 1040 1340 1040 {}
-N 1340 1040 1380 1040 {}
-N 540 1230 580 1230 {}
-N 540 1250 580 1250 {}
-N 540 1270 580 1270 {}
-N 920 1230 940 1230 {}
-N 700 1250 940 1250 {}
-N 700 1230 740 1230 {}
-N 740 1230 740 1170 {}
-N 740 1170 820 1170 {}
-N 820 1170 880 1170 {}
-N 1360 1230 1500 1230 {}
-N 1620 1230 1760 1230 {}
-N 1880 1230 2020 1230 {}
-N 1060 1230 1160 1230 {}
-N 1160 1230 1240 1230 {}
-N 2140 1230 2260 1230 {}
-N 2260 1230 2300 1230 {}
-N 540 1460 580 1460 {}
-N 700 1460 840 1460 {}
-N 960 1460 1100 1460 {}
-N 1220 1460 1340 1460 {}
-N 1340 1460 1380 1460 {}
-N 2440 -20 2480 -20 {}
-N 2440 0 2480 0 {}
-N 2600 -20 2800 -20 {}
-N 2920 -20 3000 -20 {}
-N 2920 0 3000 0 {}
-N 2440 190 2480 190 {}
-N 2440 210 2480 210 {}
-N 2600 190 2800 190 {}
-N 2920 190 3000 190 {}
-N 2920 210 3000 210 {}
-N 2440 400 2480 400 {}
-N 2440 420 2480 420 {}
-N 2600 400 2800 400 {}
-N 2920 400 3000 400 {}
-N 2920 420 3000 420 {}
-N 2440 610 2480 610 {}
-N 2440 630 2480 630 {}
-N 2600 610 2800 610 {}
-N 2920 610 3000 610 {}
-N 2920 630 3000 630 {}
-N 2440 820 2480 820 {}
-N 2440 840 2480 840 {}
-N 2600 820 2800 820 {}
-N 2920 820 3000 820 {}
-N 2920 840 3000 840 {}
-N 2440 1030 2480 1030 {}
-N 2440 1050 2480 1050 {}
-N 2600 1030 2800 1030 {}
-N 2920 1030 3000 1030 {}
-N 2920 1050 3000 1050 {}
-N 2440 1230 2480 1230 {}
-N 2440 1250 2480 1250 {}
-N 2440 1270 2480 1270 {}
-N 2600 1230 2800 1230 {}
-N 2920 1230 3000 1230 {}
-N 2920 1250 3000 1250 {}
-N 2440 1440 2480 1440 {}
-N 2440 1460 2480 1460 {}
-N 2440 1480 2480 1480 {}
-N 2920 1440 3060 1440 {}
-N 3180 1440 3320 1440 {}
-N 2600 1440 2800 1440 {}
-N 3440 1440 3520 1440 {}
-N 2440 1650 2480 1650 {}
-N 2440 1670 2480 1670 {}
-N 2440 1690 2480 1690 {}
-N 2600 1650 2800 1650 {}
-N 2920 1650 3000 1650 {}
-N 2920 1670 3000 1670 {}
-N 2440 1860 2480 1860 {}
-N 2440 1880 2480 1880 {}
-N 2440 1900 2480 1900 {}
-N 2600 1860 2800 1860 {}
-N 2920 1860 3000 1860 {}
-N 2920 1880 3000 1880 {}
-C {clkgen_inv.sym} 0 0 0 0 {name=x1 wn=0.84 wp=1.68 l=0.15}
-C {devices/lab_pin.sym} -60 10 0 0 {name=l1 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 60 10 0 1 {name=l2 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 260 0 0 0 {name=x2 wn=0.84 wp=1.68 l=0.15}
-C {devices/lab_pin.sym} 200 10 0 0 {name=l3 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 320 10 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-C {devices/ipin.sym} -200 -10 0 0 {name=p1 lab=CLK}
-C {devices/lab_wire.sym} 100 -10 0 0 {name=l5 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l6 sig_type=std_logic lab=ckn}
-C {devices/capa.sym} 300 140 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 170 0 1 {name=l7 sig_type=std_logic lab=VSSA}
-C {clkgen_latch.sym} 0 420 0 0 {name=x23}
-C {devices/lab_pin.sym} -60 450 0 0 {name=l8 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 60 430 0 1 {name=l9 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -100 410 0 0 {name=l10 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} -100 430 0 0 {name=l11 sig_type=std_logic lab=p4b}
-C {devices/ipin.sym} -200 390 0 0 {name=p2 lab=PN}
-C {devices/lab_pin.sym} 200 390 0 1 {name=l12 sig_type=std_logic lab=pnh}
-C {devices/lab_pin.sym} 200 410 0 1 {name=l13 sig_type=std_logic lab=pnl}
-C {devices/capa.sym} 160 360 2 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 330 0 1 {name=l14 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 180 440 0 0 {name=C10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 470 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-C {clkgen_latch.sym} 0 840 0 0 {name=x24}
-C {devices/lab_pin.sym} -60 870 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 60 850 0 1 {name=l17 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -100 830 0 0 {name=l18 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} -100 850 0 0 {name=l19 sig_type=std_logic lab=p4b}
-C {devices/ipin.sym} -200 810 0 0 {name=p3 lab=DUMP}
-C {devices/lab_pin.sym} 200 810 0 1 {name=l20 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l21 sig_type=std_logic lab=dl}
-C {devices/capa.sym} 160 780 2 0 {name=C11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 750 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 0 0 0 {name=x3 wn=0.42 wp=0.84 l=0.3}
-C {devices/lab_pin.sym} 580 10 0 0 {name=l23 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 10 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 900 0 0 0 {name=x4 wn=0.42 wp=0.84 l=0.3}
-C {devices/lab_pin.sym} 840 10 0 0 {name=l25 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 10 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 -10 0 0 {name=l27 sig_type=std_logic lab=g1a}
-C {clkgen_inv.sym} 1160 0 0 0 {name=x5 wn=0.84 wp=1.68 l=0.15}
-C {devices/lab_pin.sym} 1100 10 0 0 {name=l28 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 10 0 1 {name=l29 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 -10 0 0 {name=l30 sig_type=std_logic lab=g1b}
-C {devices/lab_wire.sym} 370 -10 0 0 {name=l31 sig_type=std_logic lab=ck}
-C {devices/capa.sym} 420 -40 2 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1380 -10 0 1 {name=l33 sig_type=std_logic lab=t1n}
-C {devices/capa.sym} 1340 -40 2 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 -70 0 1 {name=l34 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 210 0 0 {name=x6 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l35 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 220 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l37 sig_type=std_logic lab=t1n}
-C {clkgen_inv.sym} 900 210 0 0 {name=x7 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 840 220 0 0 {name=l38 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 220 0 1 {name=l39 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 200 0 0 {name=l40 sig_type=std_logic lab=g2a}
-C {clkgen_inv.sym} 1160 210 0 0 {name=x8 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=l41 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 220 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 200 0 0 {name=l43 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 1380 200 0 1 {name=l44 sig_type=std_logic lab=t2p}
-C {devices/capa.sym} 1340 170 2 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 140 0 1 {name=l45 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 420 0 0 {name=x9 wn=0.42 wp=0.84 l=0.5}
-C {devices/lab_pin.sym} 580 430 0 0 {name=l46 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 430 0 1 {name=l47 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l48 sig_type=std_logic lab=t2p}
-C {clkgen_inv.sym} 900 420 0 0 {name=x10 wn=0.42 wp=0.84 l=0.5}
-C {devices/lab_pin.sym} 840 430 0 0 {name=l49 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 430 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 410 0 0 {name=l51 sig_type=std_logic lab=w3a}
-C {clkgen_inv.sym} 1160 420 0 0 {name=x11 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l52 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l53 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 410 0 0 {name=l54 sig_type=std_logic lab=w3b}
-C {devices/lab_pin.sym} 1380 410 0 1 {name=l55 sig_type=std_logic lab=t3n}
-C {devices/capa.sym} 1340 380 2 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 350 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 630 0 0 {name=x12 wn=0.42 wp=0.84 l=0.35}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l57 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 640 0 1 {name=l58 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 620 0 0 {name=l59 sig_type=std_logic lab=t3n}
-C {clkgen_inv.sym} 900 630 0 0 {name=x13 wn=0.42 wp=0.84 l=0.35}
-C {devices/lab_pin.sym} 840 640 0 0 {name=l60 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 640 0 1 {name=l61 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 620 0 0 {name=l62 sig_type=std_logic lab=g4a}
-C {clkgen_inv.sym} 1160 630 0 0 {name=x14 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 640 0 0 {name=l63 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 640 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 620 0 0 {name=l65 sig_type=std_logic lab=g4b}
-C {devices/lab_pin.sym} 1380 620 0 1 {name=l66 sig_type=std_logic lab=t4p}
-C {devices/capa.sym} 1340 590 2 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 560 0 1 {name=l67 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 840 0 0 {name=x15 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 580 850 0 0 {name=l68 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 850 0 1 {name=l69 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l70 sig_type=std_logic lab=t1n}
-C {clkgen_inv.sym} 900 840 0 0 {name=x16 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 840 850 0 0 {name=l71 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 850 0 1 {name=l72 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 830 0 0 {name=l73 sig_type=std_logic lab=k1}
-C {clkgen_inv.sym} 1160 840 0 0 {name=x17 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1100 850 0 0 {name=l74 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 850 0 1 {name=l75 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 830 0 0 {name=l76 sig_type=std_logic lab=k2}
-C {clkgen_inv.sym} 1420 840 0 0 {name=x18 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1360 850 0 0 {name=l77 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1480 850 0 1 {name=l78 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1270 830 0 0 {name=l79 sig_type=std_logic lab=k3}
-C {clkgen_inv.sym} 1680 840 0 0 {name=x19 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1620 850 0 0 {name=l80 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1740 850 0 1 {name=l81 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1530 830 0 0 {name=l82 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 1900 830 0 1 {name=l83 sig_type=std_logic lab=kp}
-C {devices/capa.sym} 1860 800 2 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1860 770 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 1050 0 0 {name=x20 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 580 1060 0 0 {name=l85 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1060 0 1 {name=l86 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1040 0 0 {name=l87 sig_type=std_logic lab=kp}
-C {clkgen_inv.sym} 900 1050 0 0 {name=x21 wn=0.42 wp=0.84 l=0.4}
-C {devices/lab_pin.sym} 840 1060 0 0 {name=l88 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 1060 0 1 {name=l89 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 1040 0 0 {name=l90 sig_type=std_logic lab=k5}
-C {clkgen_inv.sym} 1160 1050 0 0 {name=x22 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 1060 0 0 {name=l91 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 1060 0 1 {name=l92 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 1040 0 0 {name=l93 sig_type=std_logic lab=k6}
-C {devices/lab_pin.sym} 1380 1040 0 1 {name=l94 sig_type=std_logic lab=k2n}
-C {devices/capa.sym} 1340 1010 2 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 980 0 1 {name=l95 sig_type=std_logic lab=VSSA}
-C {clkgen_latch.sym} 640 1260 0 0 {name=x43}
-C {devices/lab_pin.sym} 580 1290 0 0 {name=l96 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l97 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1230 0 0 {name=l98 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 540 1250 0 0 {name=l99 sig_type=std_logic lab=p4b}
-C {devices/lab_pin.sym} 540 1270 0 0 {name=l100 sig_type=std_logic lab=p4}
-C {clkgen_nand2.sym} 1000 1250 0 0 {name=x44 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 940 1270 0 0 {name=l101 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1060 1250 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l103 sig_type=std_logic lab=DUMP}
-C {devices/lab_wire.sym} 850 1250 0 0 {name=l104 sig_type=std_logic lab=dump_prevb}
-C {devices/lab_pin.sym} 880 1170 0 1 {name=l105 sig_type=std_logic lab=dump_prev}
-C {devices/capa.sym} 820 1140 2 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 1110 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 1300 1240 0 0 {name=x45 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1240 1250 0 0 {name=l107 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1360 1250 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 1560 1240 0 0 {name=x46 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1500 1250 0 0 {name=l109 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1620 1250 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1410 1230 0 0 {name=l111 sig_type=std_logic lab=h1a}
-C {clkgen_inv.sym} 1820 1240 0 0 {name=x47 wn=0.42 wp=0.84 l=0.9}
-C {devices/lab_pin.sym} 1760 1250 0 0 {name=l112 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1880 1250 0 1 {name=l113 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1670 1230 0 0 {name=l114 sig_type=std_logic lab=h1b}
-C {clkgen_inv.sym} 2080 1240 0 0 {name=x48 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 2020 1250 0 0 {name=l115 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2140 1250 0 1 {name=l116 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1930 1230 0 0 {name=l117 sig_type=std_logic lab=h1c}
-C {devices/lab_wire.sym} 1110 1230 0 0 {name=l118 sig_type=std_logic lab=first_b}
-C {devices/capa.sym} 1160 1200 2 0 {name=C13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 1170 0 1 {name=l119 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2300 1230 0 1 {name=l120 sig_type=std_logic lab=hr_stop}
-C {devices/capa.sym} 2260 1200 2 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2260 1170 0 1 {name=l121 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 640 1470 0 0 {name=x49 wn=0.42 wp=0.84 l=0.45}
-C {devices/lab_pin.sym} 580 1480 0 0 {name=l122 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 1480 0 1 {name=l123 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 540 1460 0 0 {name=l124 sig_type=std_logic lab=hr_stop}
-C {clkgen_inv.sym} 900 1470 0 0 {name=x50 wn=0.42 wp=0.84 l=0.45}
-C {devices/lab_pin.sym} 840 1480 0 0 {name=l125 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 960 1480 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 750 1460 0 0 {name=l127 sig_type=std_logic lab=h2a}
-C {clkgen_inv.sym} 1160 1470 0 0 {name=x51 wn=0.42 wp=0.84 l=0.15}
-C {devices/lab_pin.sym} 1100 1480 0 0 {name=l128 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 1480 0 1 {name=l129 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 1010 1460 0 0 {name=l130 sig_type=std_logic lab=h2b}
-C {devices/lab_pin.sym} 1380 1460 0 1 {name=l131 sig_type=std_logic lab=hs_start}
-C {devices/capa.sym} 1340 1430 2 0 {name=C15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 1400 0 1 {name=l132 sig_type=std_logic lab=VSSA}
-C {clkgen_nor2.sym} 2540 0 0 0 {name=x25 wn=0.84 wp=3.36}
-C {devices/lab_pin.sym} 2480 20 0 0 {name=l133 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 0 0 1 {name=l134 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 -20 0 0 {name=l135 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 2440 0 0 0 {name=l136 sig_type=std_logic lab=t4p}
-C {clkgen_drv.sym} 2860 0 0 0 {name=x33 wan=1.0 wap=4.0 wtn=0.6 wtp=1.8 wn=1.4 wp=4.9 wnb=4.0 wpb=14.0 wkn=0.65 wkp=1.3}
-C {devices/lab_pin.sym} 2800 0 0 0 {name=l137 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 20 0 1 {name=l138 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 -20 0 0 {name=l139 sig_type=std_logic lab=pe_i}
-C {devices/opin.sym} 3000 -20 0 0 {name=p4 lab=pe}
-C {devices/opin.sym} 3000 0 0 0 {name=p5 lab=peb}
-C {clkgen_nand2.sym} 2540 210 0 0 {name=x26 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 230 0 0 {name=l140 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 210 0 1 {name=l141 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 190 0 0 {name=l142 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 2440 210 0 0 {name=l143 sig_type=std_logic lab=t4p}
-C {clkgen_drv.sym} 2860 210 0 0 {name=x34 wan=0.42 wap=1.68 wtn=0.63 wtp=1.89 wn=1.4 wp=4.9 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 210 0 0 {name=l144 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 230 0 1 {name=l145 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 190 0 0 {name=l146 sig_type=std_logic lab=p4_i}
-C {devices/opin.sym} 3000 190 0 0 {name=p6 lab=p4}
-C {devices/opin.sym} 3000 210 0 0 {name=p7 lab=p4b}
-C {clkgen_nand2.sym} 2540 420 0 0 {name=x27 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 440 0 0 {name=l147 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 420 0 1 {name=l148 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 400 0 0 {name=l149 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 420 0 0 {name=l150 sig_type=std_logic lab=VDDA}
-C {clkgen_drv.sym} 2860 420 0 0 {name=x35 wan=0.42 wap=1.68 wtn=0.42 wtp=1.26 wn=0.7 wp=2.45 wnb=0.7 wpb=2.45 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 420 0 0 {name=l151 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 440 0 1 {name=l152 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 400 0 0 {name=l153 sig_type=std_logic lab=ps_i}
-C {devices/opin.sym} 3000 400 0 0 {name=p8 lab=ps}
-C {devices/opin.sym} 3000 420 0 0 {name=p9 lab=psb}
-C {clkgen_nand2.sym} 2540 630 0 0 {name=x28 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 650 0 0 {name=l154 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 630 0 1 {name=l155 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 610 0 0 {name=l156 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 630 0 0 {name=l157 sig_type=std_logic lab=pnh}
-C {clkgen_drv.sym} 2860 630 0 0 {name=x36 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 630 0 0 {name=l158 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 650 0 1 {name=l159 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 610 0 0 {name=l160 sig_type=std_logic lab=p1_i}
-C {devices/opin.sym} 3000 610 0 0 {name=p10 lab=p1}
-C {devices/opin.sym} 3000 630 0 0 {name=p11 lab=p1b}
-C {clkgen_nand2.sym} 2540 840 0 0 {name=x29 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 860 0 0 {name=l161 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 840 0 1 {name=l162 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 820 0 0 {name=l163 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 840 0 0 {name=l164 sig_type=std_logic lab=pnl}
-C {clkgen_drv.sym} 2860 840 0 0 {name=x37 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 840 0 0 {name=l165 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 860 0 1 {name=l166 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 820 0 0 {name=l167 sig_type=std_logic lab=p2_i}
-C {devices/opin.sym} 3000 820 0 0 {name=p12 lab=p2}
-C {devices/opin.sym} 3000 840 0 0 {name=p13 lab=p2b}
-C {clkgen_nand2.sym} 2540 1050 0 0 {name=x30 wn=0.84 wp=1.26}
-C {devices/lab_pin.sym} 2480 1070 0 0 {name=l168 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1050 0 1 {name=l169 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1030 0 0 {name=l170 sig_type=std_logic lab=t2p}
-C {devices/lab_pin.sym} 2440 1050 0 0 {name=l171 sig_type=std_logic lab=t3n}
-C {clkgen_drv.sym} 2860 1050 0 0 {name=x38 wan=0.42 wap=1.68 wtn=0.42 wtp=1.26 wn=0.6 wp=2.1 wnb=0.6 wpb=2.1 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1050 0 0 {name=l172 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1070 0 1 {name=l173 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1030 0 0 {name=l174 sig_type=std_logic lab=p3_i}
-C {devices/opin.sym} 3000 1030 0 0 {name=p14 lab=p3}
-C {devices/opin.sym} 3000 1050 0 0 {name=p15 lab=p3b}
-C {clkgen_nand3.sym} 2540 1260 0 0 {name=x32 wn=1.5 wp=2.0}
-C {devices/lab_pin.sym} 2480 1290 0 0 {name=l175 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1250 0 1 {name=l176 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1230 0 0 {name=l177 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 2440 1250 0 0 {name=l178 sig_type=std_logic lab=k2n}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l179 sig_type=std_logic lab=ckn}
-C {clkgen_drv.sym} 2860 1250 0 0 {name=x39 wan=0.42 wap=1.68 wtn=1.8 wtp=5.4 wn=4.0 wp=14.0 wnb=1.3 wpb=4.55 wkn=0.65 wkp=1.3}
-C {devices/lab_pin.sym} 2800 1250 0 0 {name=l180 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1270 0 1 {name=l181 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1230 0 0 {name=l182 sig_type=std_logic lab=pr_i}
-C {devices/opin.sym} 3000 1230 0 0 {name=p16 lab=pr}
-C {devices/opin.sym} 3000 1250 0 0 {name=p17 lab=prb}
-C {clkgen_nand3.sym} 2540 1470 0 0 {name=x31 wn=1.0 wp=0.84}
-C {devices/lab_pin.sym} 2480 1500 0 0 {name=l183 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1460 0 1 {name=l184 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1440 0 0 {name=l185 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 2440 1460 0 0 {name=l186 sig_type=std_logic lab=t1n}
-C {devices/lab_pin.sym} 2440 1480 0 0 {name=l187 sig_type=std_logic lab=kp}
-C {clkgen_inv.sym} 2860 1450 0 0 {name=x40 wn=0.42 wp=0.84 l=0.2}
-C {devices/lab_pin.sym} 2800 1460 0 0 {name=l188 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1460 0 1 {name=l189 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 3120 1450 0 0 {name=x41 wn=0.42 wp=0.84 l=0.2}
-C {devices/lab_pin.sym} 3060 1460 0 0 {name=l190 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3180 1460 0 1 {name=l191 sig_type=std_logic lab=VSSA}
-C {clkgen_inv.sym} 3380 1450 0 0 {name=x42 wn=1.0 wp=3.5 l=0.15}
-C {devices/lab_pin.sym} 3320 1460 0 0 {name=l192 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3440 1460 0 1 {name=l193 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1440 0 0 {name=l194 sig_type=std_logic lab=pk_i}
-C {devices/lab_wire.sym} 2960 1440 0 0 {name=l195 sig_type=std_logic lab=pk1}
-C {devices/lab_wire.sym} 3220 1440 0 0 {name=l196 sig_type=std_logic lab=pk2}
-C {devices/opin.sym} 3520 1440 0 0 {name=p18 lab=pk}
-C {clkgen_nand3.sym} 2540 1680 0 0 {name=x52 wn=1.0 wp=1.26}
-C {devices/lab_pin.sym} 2480 1710 0 0 {name=l197 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1670 0 1 {name=l198 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1650 0 0 {name=l199 sig_type=std_logic lab=DUMP}
-C {devices/lab_pin.sym} 2440 1670 0 0 {name=l200 sig_type=std_logic lab=dump_prevb}
-C {devices/lab_pin.sym} 2440 1690 0 0 {name=l201 sig_type=std_logic lab=hr_stop}
-C {clkgen_drv.sym} 2860 1670 0 0 {name=x54 wan=0.42 wap=1.68 wtn=0.9 wtp=2.7 wn=2.0 wp=7.0 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1670 0 0 {name=l202 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1690 0 1 {name=l203 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1650 0 0 {name=l204 sig_type=std_logic lab=hr_i}
-C {devices/opin.sym} 3000 1650 0 0 {name=p19 lab=hr}
-C {devices/opin.sym} 3000 1670 0 0 {name=p20 lab=hrb}
-C {clkgen_nand3.sym} 2540 1890 0 0 {name=x53 wn=1.0 wp=1.26}
-C {devices/lab_pin.sym} 2480 1920 0 0 {name=l205 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2600 1880 0 1 {name=l206 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2440 1860 0 0 {name=l207 sig_type=std_logic lab=hs_start}
-C {devices/lab_pin.sym} 2440 1880 0 0 {name=l208 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} 2440 1900 0 0 {name=l209 sig_type=std_logic lab=CLK}
-C {clkgen_drv.sym} 2860 1880 0 0 {name=x55 wan=0.42 wap=1.68 wtn=0.59 wtp=1.77 wn=1.3 wp=4.55 wnb=0.75 wpb=2.62 wkn=0.42 wkp=0.84}
-C {devices/lab_pin.sym} 2800 1880 0 0 {name=l210 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2920 1900 0 1 {name=l211 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 2700 1860 0 0 {name=l212 sig_type=std_logic lab=hs_i}
-C {devices/opin.sym} 3000 1860 0 0 {name=p21 lab=hs}
-C {devices/opin.sym} 3000 1880 0 0 {name=p22 lab=hsb}
-C {devices/iopin.sym} -200 -200 0 1 {name=p23 lab=VDDA}
-C {devices/iopin.sym} -200 -170 0 1 {name=p24 lab=VSSA}
-T {clock input, fanout of three} 2810 1955 0 0 0.2 0.2 {}
-T {C1 to C15: wire-load estimates} -200 -120 0 0 0.2 0.2 {}
+N 0 100 440 100 {}
+N 560 100 740 100 {}
+N 560 120 590 120 {}
+N 860 120 890 120 {}
+N 0 260 1000 260 {}
+N 1000 260 1000 80 {}
+N 1000 80 1040 80 {}
+N 100 260 100 320 {}
+N 100 320 140 320 {}
+N 260 320 700 320 {}
+N 700 320 700 120 {}
+N 700 120 740 120 {}
+N 400 260 400 120 {}
+N 400 120 440 120 {}
+N 420 320 420 140 {}
+N 420 140 440 140 {}
+N 720 260 720 140 {}
+N 720 140 740 140 {}
+N 860 100 1040 100 {}
+N 1160 90 1240 90 {}
+N 80 600 140 600 {}
+N 260 600 340 600 {}
+N 460 600 540 600 {}
+N 660 600 740 600 {}
+N 480 780 540 780 {}
+N 660 780 700 780 {}
+N 700 780 700 620 {}
+N 700 620 740 620 {}
+N 860 610 940 610 {}
+N 1060 610 1140 610 {}
+N 1260 610 1340 610 {}
+N 1460 610 1540 610 {}
+N 1660 610 1740 610 {}
+N 1860 610 1940 610 {}
+N 2060 610 2140 610 {}
+N 2140 610 2140 640 {}
+N 2140 640 2240 640 {}
+N 2200 620 2240 620 {}
+N 2360 630 2400 630 {}
+N 2400 630 2400 800 {}
+N 2400 800 2440 800 {}
+N 2560 800 2640 800 {}
+N 2600 800 2600 880 {}
+N 2600 880 2900 880 {}
+N 2760 800 2900 800 {}
+N 1300 610 1300 1000 {}
+N 1300 1000 2440 1000 {}
+N 1900 610 1900 1020 {}
+N 1900 1020 2440 1020 {}
+N 2560 1010 2640 1010 {}
+N 2600 1010 2600 1090 {}
+N 2600 1090 2900 1090 {}
+N 2760 1010 2900 1010 {}
+N 2400 1200 2440 1200 {}
+N 2400 1220 2440 1220 {}
+N 2400 1240 2440 1240 {}
+N 2560 1220 2640 1220 {}
+N 2600 1220 2600 1300 {}
+N 2600 1300 2900 1300 {}
+N 2760 1220 2900 1220 {}
+N 2400 1400 2440 1400 {}
+N 2400 1420 2440 1420 {}
+N 2400 1440 2440 1440 {}
+N 2560 1420 2640 1420 {}
+N 2600 1420 2600 1500 {}
+N 2600 1500 2900 1500 {}
+N 2760 1420 2900 1420 {}
+N 2400 1610 2440 1610 {}
+N 2400 1630 2440 1630 {}
+N 2560 1620 2640 1620 {}
+N 2600 1620 2600 1700 {}
+N 2600 1700 2900 1700 {}
+N 2760 1620 2900 1620 {}
+N 2200 1800 2240 1800 {}
+N 2200 1820 2240 1820 {}
+N 2360 1810 2440 1810 {}
+N 2420 1830 2440 1830 {}
+N 2560 1820 2640 1820 {}
+N 2600 1820 2600 1900 {}
+N 2600 1900 2900 1900 {}
+N 2760 1820 2900 1820 {}
+N 0 2130 440 2130 {}
+N 400 2150 440 2150 {}
+N 400 2170 440 2170 {}
+N 560 2130 590 2130 {}
+N 560 2150 590 2150 {}
+N 0 2000 1600 2000 {}
+N 1600 2000 1600 2130 {}
+N 1600 2130 1640 2130 {}
+N 900 2000 900 2130 {}
+N 900 2130 940 2130 {}
+N 900 2150 940 2150 {}
+N 900 2170 940 2170 {}
+N 1060 2130 1240 2130 {}
+N 1060 2150 1090 2150 {}
+N 1200 2150 1240 2150 {}
+N 1200 2170 1240 2170 {}
+N 1360 2130 1390 2130 {}
+N 1360 2150 1640 2150 {}
+N 1600 2170 1640 2170 {}
+N 1760 2150 1840 2150 {}
+N 1960 2150 2000 2150 {}
+N 80 2460 140 2460 {}
+N 260 2460 340 2460 {}
+N 460 2460 540 2460 {}
+N 660 2460 740 2460 {}
+N 860 2460 940 2460 {}
+N 1060 2460 2040 2460 {}
+N 2000 2420 2040 2420 {}
+N 2000 2440 2040 2440 {}
+N 2160 2440 2200 2440 {}
+N 2200 2440 2240 2440 {}
+N 2220 2460 2240 2460 {}
+N 2360 2450 2440 2450 {}
+N 2560 2450 2640 2450 {}
+N 2600 2450 2600 2530 {}
+N 2600 2530 2900 2530 {}
+N 2760 2450 2900 2450 {}
+N 720 2460 720 2660 {}
+N 720 2660 840 2660 {}
+N 960 2660 2440 2660 {}
+N 2400 2680 2440 2680 {}
+N 2560 2670 2640 2670 {}
+N 2600 2670 2600 2750 {}
+N 2600 2750 2900 2750 {}
+N 2760 2670 2900 2670 {}
+N 2400 2870 2440 2870 {}
+N 2400 2890 2440 2890 {}
+N 2560 2880 2640 2880 {}
+N 2600 2880 2600 2960 {}
+N 2600 2960 2900 2960 {}
+N 2760 2880 2900 2880 {}
+N 2200 3070 2240 3070 {}
+N 2200 3090 2240 3090 {}
+N 2360 3080 2440 3080 {}
+N 2560 3080 2640 3080 {}
+N 2760 3080 2900 3080 {}
+C {devices/iopin.sym} 0 -60 0 1 {name=p1 lab=VDDA}
+C {devices/ipin.sym} 0 100 0 0 {name=p2 lab=EN}
+C {clkgen_latch.sym} 500 130 0 0 {name=xenm}
+C {devices/vdd.sym} 500 60 0 0 {name=l1 lab=VDDA global=false}
+C {devices/gnd.sym} 500 200 0 0 {name=l2 lab=VSSA global=false}
+C {clkgen_latch.sym} 800 130 0 0 {name=xens}
+C {devices/vdd.sym} 800 60 0 0 {name=l3 lab=VDDA global=false}
+C {devices/gnd.sym} 800 200 0 0 {name=l4 lab=VSSA global=false}
+C {clkgen_inv.sym} 200 320 0 0 {name=xckb wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 200 280 0 0 {name=l5 lab=VDDA global=false}
+C {devices/gnd.sym} 200 360 0 0 {name=l6 lab=VSSA global=false}
+C {clkgen_nand2.sym} 1100 90 0 0 {name=xgate wn=1 wp=1.4}
+C {devices/vdd.sym} 1100 50 0 0 {name=l7 lab=VDDA global=false}
+C {devices/gnd.sym} 1100 130 0 0 {name=l8 lab=VSSA global=false}
+C {devices/ipin.sym} 0 260 0 0 {name=p3 lab=CLK}
+C {devices/lab_wire.sym} 650 100 0 0 {name=l9 sig_type=std_logic lab=enm}
+C {devices/lab_pin.sym} 590 120 0 1 {name=l10 sig_type=std_logic lab=enmb}
+C {devices/lab_pin.sym} 890 120 0 1 {name=l11 sig_type=std_logic lab=enqb}
+C {devices/lab_wire.sym} 320 320 0 0 {name=l12 sig_type=std_logic lab=clkb}
+C {devices/lab_wire.sym} 920 100 0 0 {name=l13 sig_type=std_logic lab=enq}
+C {devices/lab_pin.sym} 1240 90 0 1 {name=l14 sig_type=std_logic lab=cn}
+C {clkgen_inv.sym} 200 600 0 0 {name=xc wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 200 560 0 0 {name=l15 lab=VDDA global=false}
+C {devices/gnd.sym} 200 640 0 0 {name=l16 lab=VSSA global=false}
+C {clkgen_inv.sym} 400 600 0 0 {name=xcd1 wn=0.42 wp=0.84 l=0.25}
+C {devices/vdd.sym} 400 560 0 0 {name=l17 lab=VDDA global=false}
+C {devices/gnd.sym} 400 640 0 0 {name=l18 lab=VSSA global=false}
+C {clkgen_inv.sym} 600 600 0 0 {name=xcd2 wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 600 560 0 0 {name=l19 lab=VDDA global=false}
+C {devices/gnd.sym} 600 640 0 0 {name=l20 lab=VSSA global=false}
+C {clkgen_nor2.sym} 800 610 0 0 {name=xs wn=1.2 wp=3.6}
+C {devices/vdd.sym} 800 570 0 0 {name=l21 lab=VDDA global=false}
+C {devices/gnd.sym} 800 650 0 0 {name=l22 lab=VSSA global=false}
+C {clkgen_inv.sym} 600 780 0 0 {name=xp4i wn=0.42 wp=0.84 l=0.15}
+C {devices/vdd.sym} 600 740 0 0 {name=l23 lab=VDDA global=false}
+C {devices/gnd.sym} 600 820 0 0 {name=l24 lab=VSSA global=false}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l25 sig_type=std_logic lab=cn}
+C {devices/lab_wire.sym} 300 600 0 0 {name=l26 sig_type=std_logic lab=c}
+C {devices/lab_wire.sym} 500 600 0 0 {name=l27 sig_type=std_logic lab=cd1}
+C {devices/lab_wire.sym} 700 600 0 0 {name=l28 sig_type=std_logic lab=cd}
+C {devices/lab_pin.sym} 480 780 0 0 {name=l29 sig_type=std_logic lab=p4b}
+C {devices/lab_wire.sym} 680 780 0 0 {name=l30 sig_type=std_logic lab=p4i}
+C {clkgen_inv.sym} 1000 610 0 0 {name=xd1 wn=0.42 wp=0.84 l=0.85}
+C {devices/vdd.sym} 1000 570 0 0 {name=l31 lab=VDDA global=false}
+C {devices/gnd.sym} 1000 650 0 0 {name=l32 lab=VSSA global=false}
+C {clkgen_inv.sym} 1200 610 0 0 {name=xd2 wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 1200 570 0 0 {name=l33 lab=VDDA global=false}
+C {devices/gnd.sym} 1200 650 0 0 {name=l34 lab=VSSA global=false}
+C {clkgen_inv.sym} 1400 610 0 0 {name=xd3 wn=0.42 wp=0.84 l=0.6}
+C {devices/vdd.sym} 1400 570 0 0 {name=l35 lab=VDDA global=false}
+C {devices/gnd.sym} 1400 650 0 0 {name=l36 lab=VSSA global=false}
+C {clkgen_inv.sym} 1600 610 0 0 {name=xd4 wn=0.42 wp=0.84 l=0.6}
+C {devices/vdd.sym} 1600 570 0 0 {name=l37 lab=VDDA global=false}
+C {devices/gnd.sym} 1600 650 0 0 {name=l38 lab=VSSA global=false}
+C {clkgen_inv.sym} 1800 610 0 0 {name=xd5 wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 1800 570 0 0 {name=l39 lab=VDDA global=false}
+C {devices/gnd.sym} 1800 650 0 0 {name=l40 lab=VSSA global=false}
+C {clkgen_inv.sym} 2000 610 0 0 {name=xd6 wn=0.42 wp=0.84 l=0.3}
+C {devices/vdd.sym} 2000 570 0 0 {name=l41 lab=VDDA global=false}
+C {devices/gnd.sym} 2000 650 0 0 {name=l42 lab=VSSA global=false}
+C {devices/lab_wire.sym} 900 610 0 0 {name=l43 sig_type=std_logic lab=s}
+C {devices/lab_wire.sym} 1100 610 0 0 {name=l44 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 1300 610 0 0 {name=l45 sig_type=std_logic lab=sa}
+C {devices/lab_wire.sym} 1500 610 0 0 {name=l46 sig_type=std_logic lab=d3}
+C {devices/lab_wire.sym} 1700 610 0 0 {name=l47 sig_type=std_logic lab=d4}
+C {devices/lab_wire.sym} 1900 610 0 0 {name=l48 sig_type=std_logic lab=sbn}
+C {clkgen_nor2.sym} 2300 630 0 0 {name=xi wn=0.8 wp=3.2}
+C {devices/vdd.sym} 2300 590 0 0 {name=l49 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 670 0 0 {name=l50 lab=VSSA global=false}
+C {devices/lab_wire.sym} 2100 610 0 0 {name=l51 sig_type=std_logic lab=fbs}
+C {devices/lab_pin.sym} 2200 620 0 0 {name=l52 sig_type=std_logic lab=cn}
+C {clkgen_inv.sym} 2500 800 0 0 {name=xp4b wn=1.1 wp=3 l=0.15}
+C {devices/vdd.sym} 2500 760 0 0 {name=l53 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 840 0 0 {name=l54 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 800 0 0 {name=xp4 wn=1.2 wp=3.6 l=0.15}
+C {devices/vdd.sym} 2700 760 0 0 {name=l55 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 840 0 0 {name=l56 lab=VSSA global=false}
+C {devices/lab_wire.sym} 2390 630 0 0 {name=l57 sig_type=std_logic lab=i}
+C {devices/opin.sym} 2900 800 0 0 {name=p4 lab=p4}
+C {devices/opin.sym} 2900 880 0 0 {name=p5 lab=p4b}
+C {clkgen_nor2.sym} 2500 1010 0 0 {name=xp3 wn=0.6 wp=3}
+C {devices/vdd.sym} 2500 970 0 0 {name=l58 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 1050 0 0 {name=l59 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 1010 0 0 {name=xp3b wn=0.6 wp=1.8 l=0.15}
+C {devices/vdd.sym} 2700 970 0 0 {name=l60 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 1050 0 0 {name=l61 lab=VSSA global=false}
+C {devices/opin.sym} 2900 1010 0 0 {name=p6 lab=p3b}
+C {devices/opin.sym} 2900 1090 0 0 {name=p7 lab=p3}
+C {clkgen_nand3.sym} 2500 1220 0 0 {name=xp1g wn=2 wp=2}
+C {devices/vdd.sym} 2500 1170 0 0 {name=l62 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 1270 0 0 {name=l63 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 1220 0 0 {name=xp1 wn=1.1 wp=3 l=0.15}
+C {devices/vdd.sym} 2700 1180 0 0 {name=l64 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 1260 0 0 {name=l65 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2400 1200 0 0 {name=l66 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 2400 1220 0 0 {name=l67 sig_type=std_logic lab=pnh}
+C {devices/lab_pin.sym} 2400 1240 0 0 {name=l68 sig_type=std_logic lab=enq}
+C {devices/opin.sym} 2900 1220 0 0 {name=p8 lab=p1}
+C {devices/opin.sym} 2900 1300 0 0 {name=p9 lab=p1b}
+C {clkgen_nand3.sym} 2500 1420 0 0 {name=xp2g wn=2 wp=2}
+C {devices/vdd.sym} 2500 1370 0 0 {name=l69 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 1470 0 0 {name=l70 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 1420 0 0 {name=xp2 wn=1.1 wp=3 l=0.15}
+C {devices/vdd.sym} 2700 1380 0 0 {name=l71 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 1460 0 0 {name=l72 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2400 1400 0 0 {name=l73 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 2400 1420 0 0 {name=l74 sig_type=std_logic lab=pnl}
+C {devices/lab_pin.sym} 2400 1440 0 0 {name=l75 sig_type=std_logic lab=enq}
+C {devices/opin.sym} 2900 1420 0 0 {name=p10 lab=p2}
+C {devices/opin.sym} 2900 1500 0 0 {name=p11 lab=p2b}
+C {clkgen_nand2.sym} 2500 1620 0 0 {name=xpsg wn=2 wp=2}
+C {devices/vdd.sym} 2500 1580 0 0 {name=l76 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 1660 0 0 {name=l77 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 1620 0 0 {name=xps wn=1 wp=2.5 l=0.15}
+C {devices/vdd.sym} 2700 1580 0 0 {name=l78 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 1660 0 0 {name=l79 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2400 1610 0 0 {name=l80 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 2400 1630 0 0 {name=l81 sig_type=std_logic lab=enq}
+C {devices/opin.sym} 2900 1620 0 0 {name=p12 lab=ps}
+C {devices/opin.sym} 2900 1700 0 0 {name=p13 lab=psb}
+C {clkgen_nand2.sym} 2300 1810 0 0 {name=xpeg1 wn=0.6 wp=0.84}
+C {devices/vdd.sym} 2300 1770 0 0 {name=l82 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 1850 0 0 {name=l83 lab=VSSA global=false}
+C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=2.5 wp=4}
+C {devices/vdd.sym} 2500 1780 0 0 {name=l84 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 1860 0 0 {name=l85 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=3 wp=10.5 l=0.15}
+C {devices/vdd.sym} 2700 1780 0 0 {name=l86 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 1860 0 0 {name=l87 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2200 1800 0 0 {name=l88 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 2200 1820 0 0 {name=l89 sig_type=std_logic lab=enq}
+C {devices/lab_wire.sym} 2400 1810 0 0 {name=l90 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 2420 1830 0 0 {name=l91 sig_type=std_logic lab=p4b}
+C {devices/opin.sym} 2900 1820 0 0 {name=p14 lab=peb}
+C {devices/opin.sym} 2900 1900 0 0 {name=p15 lab=pe}
+C {devices/ipin.sym} 0 2130 0 0 {name=p16 lab=PN}
+C {devices/ipin.sym} 0 2000 0 0 {name=p17 lab=DUMP}
+C {clkgen_latch.sym} 500 2160 0 0 {name=xlpn}
+C {devices/vdd.sym} 500 2090 0 0 {name=l92 lab=VDDA global=false}
+C {devices/gnd.sym} 500 2230 0 0 {name=l93 lab=VSSA global=false}
+C {clkgen_latch.sym} 1000 2160 0 0 {name=xldump}
+C {devices/vdd.sym} 1000 2090 0 0 {name=l94 lab=VDDA global=false}
+C {devices/gnd.sym} 1000 2230 0 0 {name=l95 lab=VSSA global=false}
+C {clkgen_latch.sym} 1300 2160 0 0 {name=xlprev}
+C {devices/vdd.sym} 1300 2090 0 0 {name=l96 lab=VDDA global=false}
+C {devices/gnd.sym} 1300 2230 0 0 {name=l97 lab=VSSA global=false}
+C {clkgen_nand3.sym} 1700 2150 0 0 {name=xfirst wn=1 wp=1.26}
+C {devices/vdd.sym} 1700 2100 0 0 {name=l98 lab=VDDA global=false}
+C {devices/gnd.sym} 1700 2200 0 0 {name=l99 lab=VSSA global=false}
+C {clkgen_inv.sym} 1900 2150 0 0 {name=xa0 wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 1900 2110 0 0 {name=l100 lab=VDDA global=false}
+C {devices/gnd.sym} 1900 2190 0 0 {name=l101 lab=VSSA global=false}
+C {devices/lab_pin.sym} 400 2150 0 0 {name=l102 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 400 2170 0 0 {name=l103 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} 590 2130 0 1 {name=l104 sig_type=std_logic lab=pnh}
+C {devices/lab_pin.sym} 590 2150 0 1 {name=l105 sig_type=std_logic lab=pnl}
+C {devices/lab_pin.sym} 900 2150 0 0 {name=l106 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 900 2170 0 0 {name=l107 sig_type=std_logic lab=p4b}
+C {devices/lab_wire.sym} 1150 2130 0 0 {name=l108 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 1090 2150 0 1 {name=l109 sig_type=std_logic lab=dhb}
+C {devices/lab_pin.sym} 1200 2150 0 0 {name=l110 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} 1200 2170 0 0 {name=l111 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 1390 2130 0 1 {name=l112 sig_type=std_logic lab=dprev}
+C {devices/lab_wire.sym} 1560 2150 0 0 {name=l113 sig_type=std_logic lab=dprevb}
+C {devices/lab_pin.sym} 1600 2170 0 0 {name=l114 sig_type=std_logic lab=enq}
+C {devices/lab_wire.sym} 1800 2150 0 0 {name=l115 sig_type=std_logic lab=firstb}
+C {devices/lab_pin.sym} 2000 2150 0 1 {name=l116 sig_type=std_logic lab=first}
+C {clkgen_inv.sym} 200 2460 0 0 {name=xa1 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 200 2420 0 0 {name=l117 lab=VDDA global=false}
+C {devices/gnd.sym} 200 2500 0 0 {name=l118 lab=VSSA global=false}
+C {clkgen_inv.sym} 400 2460 0 0 {name=xa2 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 400 2420 0 0 {name=l119 lab=VDDA global=false}
+C {devices/gnd.sym} 400 2500 0 0 {name=l120 lab=VSSA global=false}
+C {clkgen_inv.sym} 600 2460 0 0 {name=xa3 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 600 2420 0 0 {name=l121 lab=VDDA global=false}
+C {devices/gnd.sym} 600 2500 0 0 {name=l122 lab=VSSA global=false}
+C {clkgen_inv.sym} 800 2460 0 0 {name=xa5 wn=0.42 wp=0.84 l=0.3}
+C {devices/vdd.sym} 800 2420 0 0 {name=l123 lab=VDDA global=false}
+C {devices/gnd.sym} 800 2500 0 0 {name=l124 lab=VSSA global=false}
+C {clkgen_inv.sym} 1000 2460 0 0 {name=xa6 wn=0.42 wp=0.84 l=0.15}
+C {devices/vdd.sym} 1000 2420 0 0 {name=l125 lab=VDDA global=false}
+C {devices/gnd.sym} 1000 2500 0 0 {name=l126 lab=VSSA global=false}
+C {devices/lab_pin.sym} 80 2460 0 0 {name=l127 sig_type=std_logic lab=first}
+C {devices/lab_wire.sym} 300 2460 0 0 {name=l128 sig_type=std_logic lab=a1}
+C {devices/lab_wire.sym} 500 2460 0 0 {name=l129 sig_type=std_logic lab=a2}
+C {devices/lab_wire.sym} 700 2460 0 0 {name=l130 sig_type=std_logic lab=xb}
+C {devices/lab_wire.sym} 900 2460 0 0 {name=l131 sig_type=std_logic lab=wa}
+C {clkgen_nand3.sym} 2100 2440 0 0 {name=xprg wn=1 wp=1.26}
+C {devices/vdd.sym} 2100 2390 0 0 {name=l132 lab=VDDA global=false}
+C {devices/gnd.sym} 2100 2490 0 0 {name=l133 lab=VSSA global=false}
+C {clkgen_nand2.sym} 2300 2450 0 0 {name=xpri wn=0.84 wp=1.26}
+C {devices/vdd.sym} 2300 2410 0 0 {name=l134 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 2490 0 0 {name=l135 lab=VSSA global=false}
+C {clkgen_inv.sym} 2500 2450 0 0 {name=xprb wn=1.3 wp=4.55 l=0.15}
+C {devices/vdd.sym} 2500 2410 0 0 {name=l136 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2490 0 0 {name=l137 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2450 0 0 {name=xpr wn=4 wp=14 l=0.15}
+C {devices/vdd.sym} 2700 2410 0 0 {name=l138 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2490 0 0 {name=l139 lab=VSSA global=false}
+C {devices/lab_wire.sym} 1200 2460 0 0 {name=l140 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 2000 2420 0 0 {name=l141 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 2000 2440 0 0 {name=l142 sig_type=std_logic lab=cn}
+C {devices/lab_wire.sym} 2200 2440 0 0 {name=l143 sig_type=std_logic lab=prn}
+C {devices/lab_pin.sym} 2220 2460 0 0 {name=l144 sig_type=std_logic lab=enq}
+C {devices/lab_wire.sym} 2400 2450 0 0 {name=l145 sig_type=std_logic lab=prl}
+C {devices/opin.sym} 2900 2450 0 0 {name=p18 lab=pr}
+C {devices/opin.sym} 2900 2530 0 0 {name=p19 lab=prb}
+C {clkgen_inv.sym} 900 2660 0 0 {name=xa4 wn=0.42 wp=0.84 l=0.7}
+C {devices/vdd.sym} 900 2620 0 0 {name=l146 lab=VDDA global=false}
+C {devices/gnd.sym} 900 2700 0 0 {name=l147 lab=VSSA global=false}
+C {clkgen_nand2.sym} 2500 2670 0 0 {name=xhsg wn=1 wp=1.5}
+C {devices/vdd.sym} 2500 2630 0 0 {name=l148 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2710 0 0 {name=l149 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2670 0 0 {name=xhs wn=1.3 wp=4.55 l=0.15}
+C {devices/vdd.sym} 2700 2630 0 0 {name=l150 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2710 0 0 {name=l151 lab=VSSA global=false}
+C {devices/lab_wire.sym} 1100 2660 0 0 {name=l152 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2400 2680 0 0 {name=l153 sig_type=std_logic lab=CLK}
+C {devices/opin.sym} 2900 2670 0 0 {name=p20 lab=hs}
+C {devices/opin.sym} 2900 2750 0 0 {name=p21 lab=hsb}
+C {clkgen_nand2.sym} 2500 2880 0 0 {name=xhrg wn=1 wp=1.5}
+C {devices/vdd.sym} 2500 2840 0 0 {name=l154 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2920 0 0 {name=l155 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2880 0 0 {name=xhr wn=2 wp=7 l=0.15}
+C {devices/vdd.sym} 2700 2840 0 0 {name=l156 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2920 0 0 {name=l157 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2400 2870 0 0 {name=l158 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2400 2890 0 0 {name=l159 sig_type=std_logic lab=xb}
+C {devices/opin.sym} 2900 2880 0 0 {name=p22 lab=hr}
+C {devices/opin.sym} 2900 2960 0 0 {name=p23 lab=hrb}
+C {clkgen_nor2.sym} 2300 3080 0 0 {name=xpkg wn=0.42 wp=1.68}
+C {devices/vdd.sym} 2300 3040 0 0 {name=l160 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 3120 0 0 {name=l161 lab=VSSA global=false}
+C {clkgen_inv.sym} 2500 3080 0 0 {name=xpk1 wn=0.42 wp=0.84 l=0.15}
+C {devices/vdd.sym} 2500 3040 0 0 {name=l162 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 3120 0 0 {name=l163 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 3080 0 0 {name=xpk wn=1 wp=3.5 l=0.15}
+C {devices/vdd.sym} 2700 3040 0 0 {name=l164 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 3120 0 0 {name=l165 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2200 3070 0 0 {name=l166 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2200 3090 0 0 {name=l167 sig_type=std_logic lab=xb}
+C {devices/lab_wire.sym} 2400 3080 0 0 {name=l168 sig_type=std_logic lab=pkg}
+C {devices/lab_wire.sym} 2600 3080 0 0 {name=l169 sig_type=std_logic lab=pk1}
+C {devices/opin.sym} 2900 3080 0 0 {name=p24 lab=pk}
+C {devices/iopin.sym} 0 3180 0 1 {name=p25 lab=VSSA}
+T {clock and enable} 0 -120 0 0 0.4 0.4 {}
+T {EN is retimed on the falling CLK edge, so a mode change} 240 -40 0 0 0.2 0.2 {}
+T {begins as p4 opens and never cuts a phase short} 240 -31 0 0 0.2 0.2 {}
+T {the first gate: CLK gated by the retimed EN} 1060 170 0 0 0.2 0.2 {}
+T {non-overlap core} 0 430 0 0 0.4 0.4 {}
+T {xc to xcd2 delay the end of s behind the} 140 690 0 0 0.2 0.2 {}
+T {fall of pe, for the gap from pe to p1/p2} 140 699 0 0 0.2 0.2 {}
+T {s is low while p4 is high,} 760 690 0 0 0.2 0.2 {}
+T {so the phases never overlap} 760 699 0 0 0.2 0.2 {}
+T {a small tap of p4b, so the slow fall of the loaded} 160 840 0 0 0.2 0.2 {}
+T {p4 line does not add to the gap from p4 to p1/p2 at ss_cold} 160 849 0 0 0.2 0.2 {}
+T {delay line of s: sa sets the gap from p1/p2 closing to p3, sbn ends p3} 1000 690 0 0 0.2 0.2 {}
+T {and fbs starts p4. Long channels give the delay at low power.} 1000 699 0 0 0.2 0.2 {}
+T {i is high while CLK is high} 2180 510 0 0 0.2 0.2 {}
+T {and the delayed s (fbs) is low} 2180 519 0 0 0.2 0.2 {}
+T {phases} 2000 670 0 0 0.4 0.4 {}
+T {wp 3, so the short p3 pulse} 2020 1070 0 0 0.2 0.2 {}
+T {reaches the rail at ss_cold} 2020 1079 0 0 0.2 0.2 {}
+T {xpeg1 is small: it sets the fall of pe behind the} 2020 1880 0 0 0.2 0.2 {}
+T {CLK rise, and so the gap from pe to p1/p2 at ss_cold} 2020 1889 0 0 0.2 0.2 {}
+T {xpeb drives the two 48 um PMOS gates} 2620 1930 0 0 0.2 0.2 {}
+T {of the bottom-plate switches} 2620 1939 0 0 0.2 0.2 {}
+T {code and dump latches} 0 1950 0 0 0.4 0.4 {}
+T {xlpn holds PN through the sampling phase} 200 2270 0 0 0.2 0.2 {}
+T {DUMP and its previous value are held, so that} 900 2270 0 0 0.2 0.2 {}
+T {only the first chip of a dump starts the chain} 900 2279 0 0 0.2 0.2 {}
+T {dump pulses} 0 2350 0 0 0.4 0.4 {}
+T {xa1 to xa3 set the width of hr, xa4 starts hs} 200 2540 0 0 0.2 0.2 {}
+T {and xa5 and xa6 delay pr behind pk} 200 2549 0 0 0.2 0.2 {}
+T {pr is forced high in standby (EN low),} 2240 2550 0 0 0.2 0.2 {}
+T {so the outputs stay at VCM} 2240 2559 0 0 0.2 0.2 {}

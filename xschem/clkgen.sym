@@ -20,6 +20,9 @@ T {PN} -35 -125 0 0 0.15 0.15 {}
 B 5 -62.5 -102.5 -57.5 -97.5 {name=DUMP dir=in}
 L 4 -60 -100 -40 -100 {}
 T {DUMP} -35 -105 0 0 0.15 0.15 {}
+B 5 -62.5 -82.5 -57.5 -77.5 {name=EN dir=in}
+L 4 -60 -80 -40 -80 {}
+T {EN} -35 -85 0 0 0.15 0.15 {}
 B 5 57.5 -142.5 62.5 -137.5 {name=p1 dir=out}
 L 4 40 -140 60 -140 {}
 T {p1} 35 -145 0 1 0.15 0.15 {}
@@ -77,11 +80,11 @@ T {hs} 35 195 0 1 0.15 0.15 {}
 B 5 57.5 217.5 62.5 222.5 {name=hsb dir=out}
 L 4 40 220 60 220 {}
 T {hsb} 35 215 0 1 0.15 0.15 {}
-B 5 -62.5 -82.5 -57.5 -77.5 {name=VDDA dir=inout}
-L 4 -60 -80 -40 -80 {}
-T {VDDA} -35 -85 0 0 0.15 0.15 {}
-B 5 -62.5 -62.5 -57.5 -57.5 {name=VSSA dir=inout}
+B 5 -62.5 -62.5 -57.5 -57.5 {name=VDDA dir=inout}
 L 4 -60 -60 -40 -60 {}
-T {VSSA} -35 -65 0 0 0.15 0.15 {}
+T {VDDA} -35 -65 0 0 0.15 0.15 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=VSSA dir=inout}
+L 4 -60 -40 -40 -40 {}
+T {VSSA} -35 -45 0 0 0.15 0.15 {}
 T {@symname} -35 -180 0 0 0.2 0.2 {}
 T {@name} -35 245 0 0 0.2 0.2 {}

@@ -7,21 +7,15 @@ template="name=x1 wn=0.42 wp=0.84 l=0.15"
 V {}
 S {}
 E {}
-L 4 -40 -30 40 -30 {}
-L 4 40 -30 40 30 {}
-L 4 40 30 -40 30 {}
-L 4 -40 30 -40 -30 {}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=A dir=in}
-L 4 -60 -10 -40 -10 {}
-T {A} -35 -15 0 0 0.15 0.15 {}
-B 5 57.5 -12.5 62.5 -7.5 {name=Y dir=out}
-L 4 40 -10 60 -10 {}
-T {Y} 35 -15 0 1 0.15 0.15 {}
-B 5 -62.5 7.5 -57.5 12.5 {name=VDDA dir=inout}
-L 4 -60 10 -40 10 {}
-T {VDDA} -35 5 0 0 0.15 0.15 {}
-B 5 57.5 7.5 62.5 12.5 {name=VSSA dir=inout}
-L 4 40 10 60 10 {}
-T {VSSA} 35 5 0 1 0.15 0.15 {}
-T {@symname} -35 -50 0 0 0.2 0.2 {}
-T {@name} -35 35 0 0 0.2 0.2 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VDDA dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VSSA dir=inout}
+P 4 4 -30 -25 20 0 -30 25 -30 -25 {}
+A 4 25 0 5 0 360 {}
+L 4 -60 0 -30 0 {}
+L 4 30 0 60 0 {}
+L 4 0 -40 0 -10 {}
+L 4 0 10 0 40 {}
+T {@name} -60 -42 0 0 0.2 0.2 {}
+T {@wn / @wp  l=@l} 6 18 0 0 0.15 0.15 {}

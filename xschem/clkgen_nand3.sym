@@ -7,27 +7,19 @@ template="name=x1 wn=1 wp=0.84"
 V {}
 S {}
 E {}
-L 4 -40 -50 40 -50 {}
-L 4 40 -50 40 50 {}
-L 4 40 50 -40 50 {}
-L 4 -40 50 -40 -50 {}
-B 5 -62.5 -32.5 -57.5 -27.5 {name=A dir=in}
-L 4 -60 -30 -40 -30 {}
-T {A} -35 -35 0 0 0.15 0.15 {}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=B dir=in}
-L 4 -60 -10 -40 -10 {}
-T {B} -35 -15 0 0 0.15 0.15 {}
-B 5 -62.5 7.5 -57.5 12.5 {name=C dir=in}
-L 4 -60 10 -40 10 {}
-T {C} -35 5 0 0 0.15 0.15 {}
-B 5 57.5 -32.5 62.5 -27.5 {name=Y dir=out}
-L 4 40 -30 60 -30 {}
-T {Y} 35 -35 0 1 0.15 0.15 {}
-B 5 -62.5 27.5 -57.5 32.5 {name=VDDA dir=inout}
-L 4 -60 30 -40 30 {}
-T {VDDA} -35 25 0 0 0.15 0.15 {}
-B 5 57.5 -12.5 62.5 -7.5 {name=VSSA dir=inout}
-L 4 40 -10 60 -10 {}
-T {VSSA} 35 -15 0 1 0.15 0.15 {}
-T {@symname} -35 -70 0 0 0.2 0.2 {}
-T {@name} -35 55 0 0 0.2 0.2 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=B dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=C dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
+B 5 -2.5 -52.5 2.5 -47.5 {name=VDDA dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=VSSA dir=inout}
+P 4 20 0 35 -30 35 -30 -35 0 -35 6.83 -34.33 13.39 -32.34 19.44 -29.1 24.75 -24.75 29.1 -19.44 32.34 -13.39 34.33 -6.83 35 0 34.33 6.83 32.34 13.39 29.1 19.44 24.75 24.75 19.44 29.1 13.39 32.34 6.83 34.33 0 35 {}
+A 4 40 0 5 0 360 {}
+L 4 -60 -20 -30 -20 {}
+L 4 -60 0 -30 0 {}
+L 4 -60 20 -30 20 {}
+L 4 45 0 60 0 {}
+L 4 0 -50 0 -35 {}
+L 4 0 35 0 50 {}
+T {@name} -60 -52 0 0 0.2 0.2 {}
+T {@wn / @wp} 6 33 0 0 0.15 0.15 {}
