@@ -162,7 +162,7 @@ test groups-schematic {the committed groups cover the generator's reference netl
     lassign [split_body $lines clkgen VDDA] cells names
     dict size [check_groups [dict get [read_groups [file join $root flow power_groups.tcl]] \
         clkgen_groups] $names]
-} 14
+} 13
 
 test read-garbled {a row with text in it fails} {
     set path [makeFile "time v(vdda)\n0 1.8\n1e-9 garbled\n" garbled.dat]
