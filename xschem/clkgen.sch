@@ -400,8 +400,8 @@ T {s is low while p4 is high,} 760 690 0 0 0.2 0.2 {}
 T {so the phases never overlap} 760 699 0 0 0.2 0.2 {}
 T {a small tap of p4b, so the slow fall of the loaded} 160 840 0 0 0.2 0.2 {}
 T {p4 line does not add to the gap from p4 to p1/p2 at ss_cold} 160 849 0 0 0.2 0.2 {}
-T {delay line of s: sa sets the gap from p1/p2 closing to p3, sbn ends p3} 1000 690 0 0 0.2 0.2 {}
-T {and fbs starts p4. Long channels give the delay at low power.} 1000 699 0 0 0.2 0.2 {}
+T {delay line of s, long channels for delay at low power} 1340 690 0 0 0.2 0.2 {}
+T {sa sets the gap from p1/p2 closing to p3, sbn ends p3 and fbs starts p4} 1340 699 0 0 0.2 0.2 {}
 T {i is high while CLK is high} 2180 510 0 0 0.2 0.2 {}
 T {and the delayed s (fbs) is low} 2180 519 0 0 0.2 0.2 {}
 T {phases} 2000 670 0 0 0.4 0.4 {}
