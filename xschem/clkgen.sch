@@ -88,62 +88,62 @@ N 2560 1820 2640 1820 {}
 N 2600 1820 2600 1900 {}
 N 2600 1900 2900 1900 {}
 N 2760 1820 2900 1820 {}
-N 0 2130 440 2130 {}
-N 400 2150 440 2150 {}
-N 400 2170 440 2170 {}
-N 560 2130 590 2130 {}
-N 560 2150 590 2150 {}
-N 0 2000 1600 2000 {}
-N 1600 2000 1600 2130 {}
-N 1600 2130 1640 2130 {}
-N 900 2000 900 2130 {}
-N 900 2130 940 2130 {}
-N 900 2150 940 2150 {}
-N 900 2170 940 2170 {}
-N 1060 2130 1240 2130 {}
-N 1060 2150 1090 2150 {}
-N 1200 2150 1240 2150 {}
-N 1200 2170 1240 2170 {}
-N 1360 2130 1390 2130 {}
-N 1360 2150 1640 2150 {}
-N 1600 2170 1640 2170 {}
-N 1760 2150 1840 2150 {}
-N 1960 2150 2000 2150 {}
-N 80 2460 140 2460 {}
-N 260 2460 340 2460 {}
-N 460 2460 540 2460 {}
-N 660 2460 740 2460 {}
-N 860 2460 940 2460 {}
-N 1060 2460 2040 2460 {}
-N 2000 2420 2040 2420 {}
-N 2000 2440 2040 2440 {}
-N 2160 2440 2200 2440 {}
-N 2200 2440 2240 2440 {}
-N 2220 2460 2240 2460 {}
-N 2360 2450 2440 2450 {}
-N 2560 2450 2640 2450 {}
-N 2600 2450 2600 2530 {}
-N 2600 2530 2900 2530 {}
-N 2760 2450 2900 2450 {}
-N 720 2460 720 2660 {}
-N 720 2660 840 2660 {}
-N 960 2660 2440 2660 {}
-N 2400 2680 2440 2680 {}
-N 2560 2670 2640 2670 {}
-N 2600 2670 2600 2750 {}
-N 2600 2750 2900 2750 {}
-N 2760 2670 2900 2670 {}
-N 2400 2870 2440 2870 {}
-N 2400 2890 2440 2890 {}
-N 2560 2880 2640 2880 {}
-N 2600 2880 2600 2960 {}
-N 2600 2960 2900 2960 {}
-N 2760 2880 2900 2880 {}
-N 2200 3070 2240 3070 {}
-N 2200 3090 2240 3090 {}
-N 2360 3080 2440 3080 {}
-N 2560 3080 2640 3080 {}
-N 2760 3080 2900 3080 {}
+N 0 1490 440 1490 {}
+N 400 1510 440 1510 {}
+N 400 1530 440 1530 {}
+N 560 1490 590 1490 {}
+N 560 1510 590 1510 {}
+N 0 1360 1600 1360 {}
+N 1600 1360 1600 1490 {}
+N 1600 1490 1640 1490 {}
+N 900 1360 900 1490 {}
+N 900 1490 940 1490 {}
+N 900 1510 940 1510 {}
+N 900 1530 940 1530 {}
+N 1060 1490 1240 1490 {}
+N 1060 1510 1090 1510 {}
+N 1200 1510 1240 1510 {}
+N 1200 1530 1240 1530 {}
+N 1360 1490 1390 1490 {}
+N 1360 1510 1640 1510 {}
+N 1600 1530 1640 1530 {}
+N 1760 1510 1840 1510 {}
+N 1960 1510 2000 1510 {}
+N 80 2100 140 2100 {}
+N 260 2100 340 2100 {}
+N 460 2100 540 2100 {}
+N 660 2100 740 2100 {}
+N 860 2100 940 2100 {}
+N 1060 2100 2040 2100 {}
+N 2000 2060 2040 2060 {}
+N 2000 2080 2040 2080 {}
+N 2160 2080 2200 2080 {}
+N 2200 2080 2240 2080 {}
+N 2220 2100 2240 2100 {}
+N 2360 2090 2440 2090 {}
+N 2560 2090 2640 2090 {}
+N 2600 2090 2600 2170 {}
+N 2600 2170 2900 2170 {}
+N 2760 2090 2900 2090 {}
+N 720 2100 720 2300 {}
+N 720 2300 840 2300 {}
+N 960 2300 2440 2300 {}
+N 2400 2320 2440 2320 {}
+N 2560 2310 2640 2310 {}
+N 2600 2310 2600 2390 {}
+N 2600 2390 2900 2390 {}
+N 2760 2310 2900 2310 {}
+N 2400 2510 2440 2510 {}
+N 2400 2530 2440 2530 {}
+N 2560 2520 2640 2520 {}
+N 2600 2520 2600 2600 {}
+N 2600 2600 2900 2600 {}
+N 2760 2520 2900 2520 {}
+N 2200 2710 2240 2710 {}
+N 2200 2730 2240 2730 {}
+N 2360 2720 2440 2720 {}
+N 2560 2720 2640 2720 {}
+N 2760 2720 2900 2720 {}
 C {devices/iopin.sym} 0 -60 0 1 {name=p1 lab=VDDA}
 C {devices/ipin.sym} 0 100 0 0 {name=p2 lab=EN}
 C {clkgen_latch.sym} 500 130 0 0 {name=xenm}
@@ -279,116 +279,116 @@ C {devices/lab_wire.sym} 2400 1810 0 0 {name=l90 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2420 1830 0 0 {name=l91 sig_type=std_logic lab=p4b}
 C {devices/opin.sym} 2900 1820 0 0 {name=p14 lab=peb}
 C {devices/opin.sym} 2900 1900 0 0 {name=p15 lab=pe}
-C {devices/ipin.sym} 0 2130 0 0 {name=p16 lab=PN}
-C {devices/ipin.sym} 0 2000 0 0 {name=p17 lab=DUMP}
-C {clkgen_latch.sym} 500 2160 0 0 {name=xlpn}
-C {devices/vdd.sym} 500 2090 0 0 {name=l92 lab=VDDA global=false}
-C {devices/gnd.sym} 500 2230 0 0 {name=l93 lab=VSSA global=false}
-C {clkgen_latch.sym} 1000 2160 0 0 {name=xldump}
-C {devices/vdd.sym} 1000 2090 0 0 {name=l94 lab=VDDA global=false}
-C {devices/gnd.sym} 1000 2230 0 0 {name=l95 lab=VSSA global=false}
-C {clkgen_latch.sym} 1300 2160 0 0 {name=xlprev}
-C {devices/vdd.sym} 1300 2090 0 0 {name=l96 lab=VDDA global=false}
-C {devices/gnd.sym} 1300 2230 0 0 {name=l97 lab=VSSA global=false}
-C {clkgen_nand3.sym} 1700 2150 0 0 {name=xfirst wn=1 wp=1.26}
-C {devices/vdd.sym} 1700 2100 0 0 {name=l98 lab=VDDA global=false}
-C {devices/gnd.sym} 1700 2200 0 0 {name=l99 lab=VSSA global=false}
-C {clkgen_inv.sym} 1900 2150 0 0 {name=xa0 wn=0.6 wp=1.2 l=0.15}
-C {devices/vdd.sym} 1900 2110 0 0 {name=l100 lab=VDDA global=false}
-C {devices/gnd.sym} 1900 2190 0 0 {name=l101 lab=VSSA global=false}
-C {devices/lab_pin.sym} 400 2150 0 0 {name=l102 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} 400 2170 0 0 {name=l103 sig_type=std_logic lab=p4b}
-C {devices/lab_pin.sym} 590 2130 0 1 {name=l104 sig_type=std_logic lab=pnh}
-C {devices/lab_pin.sym} 590 2150 0 1 {name=l105 sig_type=std_logic lab=pnl}
-C {devices/lab_pin.sym} 900 2150 0 0 {name=l106 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} 900 2170 0 0 {name=l107 sig_type=std_logic lab=p4b}
-C {devices/lab_wire.sym} 1150 2130 0 0 {name=l108 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 1090 2150 0 1 {name=l109 sig_type=std_logic lab=dhb}
-C {devices/lab_pin.sym} 1200 2150 0 0 {name=l110 sig_type=std_logic lab=p4b}
-C {devices/lab_pin.sym} 1200 2170 0 0 {name=l111 sig_type=std_logic lab=p4}
-C {devices/lab_pin.sym} 1390 2130 0 1 {name=l112 sig_type=std_logic lab=dprev}
-C {devices/lab_wire.sym} 1560 2150 0 0 {name=l113 sig_type=std_logic lab=dprevb}
-C {devices/lab_pin.sym} 1600 2170 0 0 {name=l114 sig_type=std_logic lab=enq}
-C {devices/lab_wire.sym} 1800 2150 0 0 {name=l115 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 2000 2150 0 1 {name=l116 sig_type=std_logic lab=first}
-C {clkgen_inv.sym} 200 2460 0 0 {name=xa1 wn=0.42 wp=1.26 l=0.95}
-C {devices/vdd.sym} 200 2420 0 0 {name=l117 lab=VDDA global=false}
-C {devices/gnd.sym} 200 2500 0 0 {name=l118 lab=VSSA global=false}
-C {clkgen_inv.sym} 400 2460 0 0 {name=xa2 wn=0.42 wp=1.26 l=0.95}
-C {devices/vdd.sym} 400 2420 0 0 {name=l119 lab=VDDA global=false}
-C {devices/gnd.sym} 400 2500 0 0 {name=l120 lab=VSSA global=false}
-C {clkgen_inv.sym} 600 2460 0 0 {name=xa3 wn=0.42 wp=1.26 l=0.95}
-C {devices/vdd.sym} 600 2420 0 0 {name=l121 lab=VDDA global=false}
-C {devices/gnd.sym} 600 2500 0 0 {name=l122 lab=VSSA global=false}
-C {clkgen_inv.sym} 800 2460 0 0 {name=xa5 wn=0.42 wp=0.84 l=0.3}
-C {devices/vdd.sym} 800 2420 0 0 {name=l123 lab=VDDA global=false}
-C {devices/gnd.sym} 800 2500 0 0 {name=l124 lab=VSSA global=false}
-C {clkgen_inv.sym} 1000 2460 0 0 {name=xa6 wn=0.42 wp=0.84 l=0.15}
-C {devices/vdd.sym} 1000 2420 0 0 {name=l125 lab=VDDA global=false}
-C {devices/gnd.sym} 1000 2500 0 0 {name=l126 lab=VSSA global=false}
-C {devices/lab_pin.sym} 80 2460 0 0 {name=l127 sig_type=std_logic lab=first}
-C {devices/lab_wire.sym} 300 2460 0 0 {name=l128 sig_type=std_logic lab=a1}
-C {devices/lab_wire.sym} 500 2460 0 0 {name=l129 sig_type=std_logic lab=a2}
-C {devices/lab_wire.sym} 700 2460 0 0 {name=l130 sig_type=std_logic lab=xb}
-C {devices/lab_wire.sym} 900 2460 0 0 {name=l131 sig_type=std_logic lab=wa}
-C {clkgen_nand3.sym} 2100 2440 0 0 {name=xprg wn=1 wp=1.26}
-C {devices/vdd.sym} 2100 2390 0 0 {name=l132 lab=VDDA global=false}
-C {devices/gnd.sym} 2100 2490 0 0 {name=l133 lab=VSSA global=false}
-C {clkgen_nand2.sym} 2300 2450 0 0 {name=xpri wn=0.84 wp=1.26}
-C {devices/vdd.sym} 2300 2410 0 0 {name=l134 lab=VDDA global=false}
-C {devices/gnd.sym} 2300 2490 0 0 {name=l135 lab=VSSA global=false}
-C {clkgen_inv.sym} 2500 2450 0 0 {name=xprb wn=1.3 wp=4.55 l=0.15}
-C {devices/vdd.sym} 2500 2410 0 0 {name=l136 lab=VDDA global=false}
-C {devices/gnd.sym} 2500 2490 0 0 {name=l137 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 2450 0 0 {name=xpr wn=4 wp=14 l=0.15}
-C {devices/vdd.sym} 2700 2410 0 0 {name=l138 lab=VDDA global=false}
-C {devices/gnd.sym} 2700 2490 0 0 {name=l139 lab=VSSA global=false}
-C {devices/lab_wire.sym} 1200 2460 0 0 {name=l140 sig_type=std_logic lab=wb}
-C {devices/lab_pin.sym} 2000 2420 0 0 {name=l141 sig_type=std_logic lab=dh}
-C {devices/lab_pin.sym} 2000 2440 0 0 {name=l142 sig_type=std_logic lab=cn}
-C {devices/lab_wire.sym} 2200 2440 0 0 {name=l143 sig_type=std_logic lab=prn}
-C {devices/lab_pin.sym} 2220 2460 0 0 {name=l144 sig_type=std_logic lab=enq}
-C {devices/lab_wire.sym} 2400 2450 0 0 {name=l145 sig_type=std_logic lab=prl}
-C {devices/opin.sym} 2900 2450 0 0 {name=p18 lab=pr}
-C {devices/opin.sym} 2900 2530 0 0 {name=p19 lab=prb}
-C {clkgen_inv.sym} 900 2660 0 0 {name=xa4 wn=0.42 wp=0.84 l=0.7}
-C {devices/vdd.sym} 900 2620 0 0 {name=l146 lab=VDDA global=false}
-C {devices/gnd.sym} 900 2700 0 0 {name=l147 lab=VSSA global=false}
-C {clkgen_nand2.sym} 2500 2670 0 0 {name=xhsg wn=1 wp=1.5}
-C {devices/vdd.sym} 2500 2630 0 0 {name=l148 lab=VDDA global=false}
-C {devices/gnd.sym} 2500 2710 0 0 {name=l149 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 2670 0 0 {name=xhs wn=1.3 wp=4.55 l=0.15}
-C {devices/vdd.sym} 2700 2630 0 0 {name=l150 lab=VDDA global=false}
-C {devices/gnd.sym} 2700 2710 0 0 {name=l151 lab=VSSA global=false}
-C {devices/lab_wire.sym} 1100 2660 0 0 {name=l152 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 2400 2680 0 0 {name=l153 sig_type=std_logic lab=CLK}
-C {devices/opin.sym} 2900 2670 0 0 {name=p20 lab=hs}
-C {devices/opin.sym} 2900 2750 0 0 {name=p21 lab=hsb}
-C {clkgen_nand2.sym} 2500 2880 0 0 {name=xhrg wn=1 wp=1.5}
-C {devices/vdd.sym} 2500 2840 0 0 {name=l154 lab=VDDA global=false}
-C {devices/gnd.sym} 2500 2920 0 0 {name=l155 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 2880 0 0 {name=xhr wn=2 wp=7 l=0.15}
-C {devices/vdd.sym} 2700 2840 0 0 {name=l156 lab=VDDA global=false}
-C {devices/gnd.sym} 2700 2920 0 0 {name=l157 lab=VSSA global=false}
-C {devices/lab_pin.sym} 2400 2870 0 0 {name=l158 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 2400 2890 0 0 {name=l159 sig_type=std_logic lab=xb}
-C {devices/opin.sym} 2900 2880 0 0 {name=p22 lab=hr}
-C {devices/opin.sym} 2900 2960 0 0 {name=p23 lab=hrb}
-C {clkgen_nor2.sym} 2300 3080 0 0 {name=xpkg wn=0.42 wp=1.68}
-C {devices/vdd.sym} 2300 3040 0 0 {name=l160 lab=VDDA global=false}
-C {devices/gnd.sym} 2300 3120 0 0 {name=l161 lab=VSSA global=false}
-C {clkgen_inv.sym} 2500 3080 0 0 {name=xpk1 wn=0.42 wp=0.84 l=0.15}
-C {devices/vdd.sym} 2500 3040 0 0 {name=l162 lab=VDDA global=false}
-C {devices/gnd.sym} 2500 3120 0 0 {name=l163 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 3080 0 0 {name=xpk wn=1 wp=3.5 l=0.15}
-C {devices/vdd.sym} 2700 3040 0 0 {name=l164 lab=VDDA global=false}
-C {devices/gnd.sym} 2700 3120 0 0 {name=l165 lab=VSSA global=false}
-C {devices/lab_pin.sym} 2200 3070 0 0 {name=l166 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 2200 3090 0 0 {name=l167 sig_type=std_logic lab=xb}
-C {devices/lab_wire.sym} 2400 3080 0 0 {name=l168 sig_type=std_logic lab=pkg}
-C {devices/lab_wire.sym} 2600 3080 0 0 {name=l169 sig_type=std_logic lab=pk1}
-C {devices/opin.sym} 2900 3080 0 0 {name=p24 lab=pk}
-C {devices/iopin.sym} 0 3180 0 1 {name=p25 lab=VSSA}
+C {devices/ipin.sym} 0 1490 0 0 {name=p16 lab=PN}
+C {devices/ipin.sym} 0 1360 0 0 {name=p17 lab=DUMP}
+C {clkgen_latch.sym} 500 1520 0 0 {name=xlpn}
+C {devices/vdd.sym} 500 1450 0 0 {name=l92 lab=VDDA global=false}
+C {devices/gnd.sym} 500 1590 0 0 {name=l93 lab=VSSA global=false}
+C {clkgen_latch.sym} 1000 1520 0 0 {name=xldump}
+C {devices/vdd.sym} 1000 1450 0 0 {name=l94 lab=VDDA global=false}
+C {devices/gnd.sym} 1000 1590 0 0 {name=l95 lab=VSSA global=false}
+C {clkgen_latch.sym} 1300 1520 0 0 {name=xlprev}
+C {devices/vdd.sym} 1300 1450 0 0 {name=l96 lab=VDDA global=false}
+C {devices/gnd.sym} 1300 1590 0 0 {name=l97 lab=VSSA global=false}
+C {clkgen_nand3.sym} 1700 1510 0 0 {name=xfirst wn=1 wp=1.26}
+C {devices/vdd.sym} 1700 1460 0 0 {name=l98 lab=VDDA global=false}
+C {devices/gnd.sym} 1700 1560 0 0 {name=l99 lab=VSSA global=false}
+C {clkgen_inv.sym} 1900 1510 0 0 {name=xa0 wn=0.6 wp=1.2 l=0.15}
+C {devices/vdd.sym} 1900 1470 0 0 {name=l100 lab=VDDA global=false}
+C {devices/gnd.sym} 1900 1550 0 0 {name=l101 lab=VSSA global=false}
+C {devices/lab_pin.sym} 400 1510 0 0 {name=l102 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l103 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} 590 1490 0 1 {name=l104 sig_type=std_logic lab=pnh}
+C {devices/lab_pin.sym} 590 1510 0 1 {name=l105 sig_type=std_logic lab=pnl}
+C {devices/lab_pin.sym} 900 1510 0 0 {name=l106 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l107 sig_type=std_logic lab=p4b}
+C {devices/lab_wire.sym} 1150 1490 0 0 {name=l108 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 1090 1510 0 1 {name=l109 sig_type=std_logic lab=dhb}
+C {devices/lab_pin.sym} 1200 1510 0 0 {name=l110 sig_type=std_logic lab=p4b}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l111 sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 1390 1490 0 1 {name=l112 sig_type=std_logic lab=dprev}
+C {devices/lab_wire.sym} 1560 1510 0 0 {name=l113 sig_type=std_logic lab=dprevb}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l114 sig_type=std_logic lab=enq}
+C {devices/lab_wire.sym} 1800 1510 0 0 {name=l115 sig_type=std_logic lab=firstb}
+C {devices/lab_pin.sym} 2000 1510 0 1 {name=l116 sig_type=std_logic lab=first}
+C {clkgen_inv.sym} 200 2100 0 0 {name=xa1 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 200 2060 0 0 {name=l117 lab=VDDA global=false}
+C {devices/gnd.sym} 200 2140 0 0 {name=l118 lab=VSSA global=false}
+C {clkgen_inv.sym} 400 2100 0 0 {name=xa2 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 400 2060 0 0 {name=l119 lab=VDDA global=false}
+C {devices/gnd.sym} 400 2140 0 0 {name=l120 lab=VSSA global=false}
+C {clkgen_inv.sym} 600 2100 0 0 {name=xa3 wn=0.42 wp=1.26 l=0.95}
+C {devices/vdd.sym} 600 2060 0 0 {name=l121 lab=VDDA global=false}
+C {devices/gnd.sym} 600 2140 0 0 {name=l122 lab=VSSA global=false}
+C {clkgen_inv.sym} 800 2100 0 0 {name=xa5 wn=0.42 wp=0.84 l=0.3}
+C {devices/vdd.sym} 800 2060 0 0 {name=l123 lab=VDDA global=false}
+C {devices/gnd.sym} 800 2140 0 0 {name=l124 lab=VSSA global=false}
+C {clkgen_inv.sym} 1000 2100 0 0 {name=xa6 wn=0.42 wp=0.84 l=0.15}
+C {devices/vdd.sym} 1000 2060 0 0 {name=l125 lab=VDDA global=false}
+C {devices/gnd.sym} 1000 2140 0 0 {name=l126 lab=VSSA global=false}
+C {devices/lab_pin.sym} 80 2100 0 0 {name=l127 sig_type=std_logic lab=first}
+C {devices/lab_wire.sym} 300 2100 0 0 {name=l128 sig_type=std_logic lab=a1}
+C {devices/lab_wire.sym} 500 2100 0 0 {name=l129 sig_type=std_logic lab=a2}
+C {devices/lab_wire.sym} 700 2100 0 0 {name=l130 sig_type=std_logic lab=xb}
+C {devices/lab_wire.sym} 900 2100 0 0 {name=l131 sig_type=std_logic lab=wa}
+C {clkgen_nand3.sym} 2100 2080 0 0 {name=xprg wn=1 wp=1.26}
+C {devices/vdd.sym} 2100 2030 0 0 {name=l132 lab=VDDA global=false}
+C {devices/gnd.sym} 2100 2130 0 0 {name=l133 lab=VSSA global=false}
+C {clkgen_nand2.sym} 2300 2090 0 0 {name=xpri wn=0.84 wp=1.26}
+C {devices/vdd.sym} 2300 2050 0 0 {name=l134 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 2130 0 0 {name=l135 lab=VSSA global=false}
+C {clkgen_inv.sym} 2500 2090 0 0 {name=xprb wn=1.3 wp=4.55 l=0.15}
+C {devices/vdd.sym} 2500 2050 0 0 {name=l136 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2130 0 0 {name=l137 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2090 0 0 {name=xpr wn=4 wp=14 l=0.15}
+C {devices/vdd.sym} 2700 2050 0 0 {name=l138 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2130 0 0 {name=l139 lab=VSSA global=false}
+C {devices/lab_wire.sym} 1200 2100 0 0 {name=l140 sig_type=std_logic lab=wb}
+C {devices/lab_pin.sym} 2000 2060 0 0 {name=l141 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 2000 2080 0 0 {name=l142 sig_type=std_logic lab=cn}
+C {devices/lab_wire.sym} 2200 2080 0 0 {name=l143 sig_type=std_logic lab=prn}
+C {devices/lab_pin.sym} 2220 2100 0 0 {name=l144 sig_type=std_logic lab=enq}
+C {devices/lab_wire.sym} 2400 2090 0 0 {name=l145 sig_type=std_logic lab=prl}
+C {devices/opin.sym} 2900 2090 0 0 {name=p18 lab=pr}
+C {devices/opin.sym} 2900 2170 0 0 {name=p19 lab=prb}
+C {clkgen_inv.sym} 900 2300 0 0 {name=xa4 wn=0.42 wp=0.84 l=0.7}
+C {devices/vdd.sym} 900 2260 0 0 {name=l146 lab=VDDA global=false}
+C {devices/gnd.sym} 900 2340 0 0 {name=l147 lab=VSSA global=false}
+C {clkgen_nand2.sym} 2500 2310 0 0 {name=xhsg wn=1 wp=1.5}
+C {devices/vdd.sym} 2500 2270 0 0 {name=l148 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2350 0 0 {name=l149 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2310 0 0 {name=xhs wn=1.3 wp=4.55 l=0.15}
+C {devices/vdd.sym} 2700 2270 0 0 {name=l150 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2350 0 0 {name=l151 lab=VSSA global=false}
+C {devices/lab_wire.sym} 1100 2300 0 0 {name=l152 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2400 2320 0 0 {name=l153 sig_type=std_logic lab=CLK}
+C {devices/opin.sym} 2900 2310 0 0 {name=p20 lab=hs}
+C {devices/opin.sym} 2900 2390 0 0 {name=p21 lab=hsb}
+C {clkgen_nand2.sym} 2500 2520 0 0 {name=xhrg wn=1 wp=1.5}
+C {devices/vdd.sym} 2500 2480 0 0 {name=l154 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2560 0 0 {name=l155 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2520 0 0 {name=xhr wn=2 wp=7 l=0.15}
+C {devices/vdd.sym} 2700 2480 0 0 {name=l156 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2560 0 0 {name=l157 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2400 2510 0 0 {name=l158 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2400 2530 0 0 {name=l159 sig_type=std_logic lab=xb}
+C {devices/opin.sym} 2900 2520 0 0 {name=p22 lab=hr}
+C {devices/opin.sym} 2900 2600 0 0 {name=p23 lab=hrb}
+C {clkgen_nor2.sym} 2300 2720 0 0 {name=xpkg wn=0.42 wp=1.68}
+C {devices/vdd.sym} 2300 2680 0 0 {name=l160 lab=VDDA global=false}
+C {devices/gnd.sym} 2300 2760 0 0 {name=l161 lab=VSSA global=false}
+C {clkgen_inv.sym} 2500 2720 0 0 {name=xpk1 wn=0.42 wp=0.84 l=0.15}
+C {devices/vdd.sym} 2500 2680 0 0 {name=l162 lab=VDDA global=false}
+C {devices/gnd.sym} 2500 2760 0 0 {name=l163 lab=VSSA global=false}
+C {clkgen_inv.sym} 2700 2720 0 0 {name=xpk wn=1 wp=3.5 l=0.15}
+C {devices/vdd.sym} 2700 2680 0 0 {name=l164 lab=VDDA global=false}
+C {devices/gnd.sym} 2700 2760 0 0 {name=l165 lab=VSSA global=false}
+C {devices/lab_pin.sym} 2200 2710 0 0 {name=l166 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2200 2730 0 0 {name=l167 sig_type=std_logic lab=xb}
+C {devices/lab_wire.sym} 2400 2720 0 0 {name=l168 sig_type=std_logic lab=pkg}
+C {devices/lab_wire.sym} 2600 2720 0 0 {name=l169 sig_type=std_logic lab=pk1}
+C {devices/opin.sym} 2900 2720 0 0 {name=p24 lab=pk}
+C {devices/iopin.sym} 0 2820 0 1 {name=p25 lab=VSSA}
 T {clock and enable} 0 -120 0 0 0.4 0.4 {}
 T {EN is retimed on the falling CLK edge, so a mode change} 240 -40 0 0 0.2 0.2 {}
 T {begins as p4 opens and never cuts a phase short} 240 -31 0 0 0.2 0.2 {}
@@ -404,19 +404,19 @@ T {delay line of s, long channels for delay at low power} 1340 690 0 0 0.2 0.2 {
 T {sa sets the gap from p1/p2 closing to p3, sbn ends p3 and fbs starts p4} 1340 699 0 0 0.2 0.2 {}
 T {i is high while CLK is high} 2180 510 0 0 0.2 0.2 {}
 T {and the delayed s (fbs) is low} 2180 519 0 0 0.2 0.2 {}
-T {phases} 2000 670 0 0 0.4 0.4 {}
+T {phases} 2000 730 0 0 0.4 0.4 {}
 T {wp 3, so the short p3 pulse} 2020 1070 0 0 0.2 0.2 {}
 T {reaches the rail at ss_cold} 2020 1079 0 0 0.2 0.2 {}
 T {xpeg1 is small: it sets the fall of pe behind the} 2020 1880 0 0 0.2 0.2 {}
 T {CLK rise, and so the gap from pe to p1/p2 at ss_cold} 2020 1889 0 0 0.2 0.2 {}
 T {xpeb drives the two 48 um PMOS gates} 2620 1930 0 0 0.2 0.2 {}
 T {of the bottom-plate switches} 2620 1939 0 0 0.2 0.2 {}
-T {code and dump latches} 0 1950 0 0 0.4 0.4 {}
-T {xlpn holds PN through the sampling phase} 200 2270 0 0 0.2 0.2 {}
-T {DUMP and its previous value are held, so that} 900 2270 0 0 0.2 0.2 {}
-T {only the first chip of a dump starts the chain} 900 2279 0 0 0.2 0.2 {}
-T {dump pulses} 0 2350 0 0 0.4 0.4 {}
-T {xa1 to xa3 set the width of hr, xa4 starts hs} 200 2540 0 0 0.2 0.2 {}
-T {and xa5 and xa6 delay pr behind pk} 200 2549 0 0 0.2 0.2 {}
-T {pr is forced high in standby (EN low),} 2240 2550 0 0 0.2 0.2 {}
-T {so the outputs stay at VCM} 2240 2559 0 0 0.2 0.2 {}
+T {code and dump latches} 0 1310 0 0 0.4 0.4 {}
+T {xlpn holds PN through the sampling phase} 200 1630 0 0 0.2 0.2 {}
+T {DUMP and its previous value are held, so that} 900 1630 0 0 0.2 0.2 {}
+T {only the first chip of a dump starts the chain} 900 1639 0 0 0.2 0.2 {}
+T {dump pulses} 0 1990 0 0 0.4 0.4 {}
+T {xa1 to xa3 set the width of hr, xa4 starts hs} 200 2180 0 0 0.2 0.2 {}
+T {and xa5 and xa6 delay pr behind pk} 200 2189 0 0 0.2 0.2 {}
+T {pr is forced high in standby (EN low),} 2240 2190 0 0 0.2 0.2 {}
+T {so the outputs stay at VCM} 2240 2199 0 0 0.2 0.2 {}
