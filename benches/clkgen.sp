@@ -61,6 +61,7 @@ compose dumpset values 0 0 1 0 0 0 0 0 1 0 0 0
 let big = 1
 let pe_p12_min = big
 let pe_p12_max = 0
+let peb_p12_min = big
 let p12_p3_min = big
 let p12_p3_max = 0
 let p3_min = big
@@ -144,6 +145,7 @@ while k < 11
 
 * high half
   let pe_fall = -1
+  let peb_rise = -1
   let close = -1
   let closes = -1
   let p3_rise = -1
@@ -154,6 +156,7 @@ while k < 11
   let open = -1
   let opens = -1
   meas tran pe_fall when v(pe)=$&half fall=1 td=$&tk > /dev/null
+  meas tran peb_rise when v(peb)=$&half rise=1 td=$&tk > /dev/null
   meas tran close when v($closing)=$&half fall=1 td=$&tk > /dev/null
   meas tran closes when v(ps)=$&half fall=1 td=$&tk > /dev/null
   meas tran p3_rise when v(p3)=$&half rise=1 td=$&tk > /dev/null
@@ -163,13 +166,15 @@ while k < 11
   meas tran p4_fall when v(p4)=$&half fall=1 td=$&tk > /dev/null
   meas tran open when v($opening)=$&half rise=1 td=$&th > /dev/null
   meas tran opens when v(ps)=$&half rise=1 td=$&th > /dev/null
-  let failed = failed + (pe_fall lt 0) + (close lt 0) + (closes lt 0) + (p3_rise lt 0) + (p3_fall lt 0)
+  let failed = failed + (pe_fall lt 0) + (peb_rise lt 0) + (close lt 0) + (closes lt 0) + (p3_rise lt 0) + (p3_fall lt 0)
   let failed = failed + (p4_rise lt 0) + (pe_rise lt 0) + (p4_fall lt 0) + (open lt 0) + (opens lt 0)
 
   let first = min(close, closes)
   let last = max(close, closes)
   let pe_p12_min = min(pe_p12_min, first - pe_fall)
   let pe_p12_max = max(pe_p12_max, last - pe_fall)
+* the bottom-plate switch's pfet is its main device, so its gate's edge is held too
+  let peb_p12_min = min(peb_p12_min, first - peb_rise)
   let p12_p3_min = min(p12_p3_min, p3_rise - last)
   let p12_p3_max = max(p12_p3_max, p3_rise - first)
   let p3_min = min(p3_min, p3_fall - p3_rise)
@@ -329,6 +334,7 @@ let power = -supply * v(vdda)[0]
 if failed eq 0
   let gap_pe_p12_ps = pe_p12_min * 1e12
   let gap_pe_p12_max_ps = pe_p12_max * 1e12
+  let gap_peb_p12_ps = peb_p12_min * 1e12
   let gap_p12_p3_ps = p12_p3_min * 1e12
   let gap_p12_p3_max_ps = p12_p3_max * 1e12
   let p3_width_ps = p3_max * 1e12
@@ -346,6 +352,7 @@ if failed eq 0
   let power_uw = power * 1e6
   echo "gap_pe_p12_ps = $&gap_pe_p12_ps"
   echo "gap_pe_p12_max_ps = $&gap_pe_p12_max_ps"
+  echo "gap_peb_p12_ps = $&gap_peb_p12_ps"
   echo "gap_p12_p3_ps = $&gap_p12_p3_ps"
   echo "gap_p12_p3_max_ps = $&gap_p12_p3_max_ps"
   echo "p3_width_ps = $&p3_width_ps"

@@ -170,6 +170,18 @@ proc settling_margin {p4_width settles} {
     return [list [expr {$p4_width - $slowest}] $slowest]
 }
 
+# hs must end before p4 ends at the dump, so that the hold samples a settled output
+proc hs_p4_gap {values bits} {
+    set gaps {}
+    for {set index 1} {$index <= $bits} {incr index} {
+        if {[value $values bit${index}_hs] <= 0 || [value $values bit${index}_p4] <= 0} {
+            error "no hs or p4 edge at bit $index"
+        }
+        lappend gaps [value $values bit${index}_hs_p4]
+    }
+    return [tcl::mathfunc::min {*}$gaps]
+}
+
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -262,6 +274,7 @@ proc main {arguments} {
         correlate {
             measure_sign $values 10
             report power_uw [expr {1e6 * [value $values supply_w]}]
+            report gap_hs_p4_ps [expr {1e12 * [hs_p4_gap $values 2]}]
             measure_hold $values
         }
         sign10 {

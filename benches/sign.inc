@@ -19,12 +19,17 @@ let next_edge = last_edge + period
 let t_p4 = -1
 let t_pk = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_hs = -1
+meas tran t_hs when v(xdut.hs)=$&vhalf fall=1 from=$&last_edge
 meas tran t_pk when v(xdut.pk)=$&vhalf rise=1 from=$&last_edge
 let t_read = next_edge - 0.2n
 meas tran dout_v find v(dout) at=$&t_read
 let t_out = t_p4 + 0.2n
 meas tran vout find vd at=$&t_out
 echo "bit1_p4 = $&t_p4"
+let hs_p4 = t_p4 - t_hs
+echo "bit1_hs = $&t_hs"
+echo "bit1_hs_p4 = $&hs_p4"
 echo "bit1_pk = $&t_pk"
 echo "bit1_end = $&next_edge"
 echo "bit1_dout = $&dout_v"
@@ -35,12 +40,17 @@ let next_edge = last_edge + period
 let t_p4 = -1
 let t_pk = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_hs = -1
+meas tran t_hs when v(xdut.hs)=$&vhalf fall=1 from=$&last_edge
 meas tran t_pk when v(xdut.pk)=$&vhalf rise=1 from=$&last_edge
 let t_read = next_edge - 0.2n
 meas tran dout_v find v(dout) at=$&t_read
 let t_out = t_p4 + 0.2n
 meas tran vout find vd at=$&t_out
 echo "bit2_p4 = $&t_p4"
+let hs_p4 = t_p4 - t_hs
+echo "bit2_hs = $&t_hs"
+echo "bit2_hs_p4 = $&hs_p4"
 echo "bit2_pk = $&t_pk"
 echo "bit2_end = $&next_edge"
 echo "bit2_dout = $&dout_v"

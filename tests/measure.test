@@ -28,6 +28,26 @@ test bit-bad-expected {an expected bit other than 0 or 1 fails} {
     catch {bit_error 2 1.7 0.9 1 2 3}
 } 1
 
+test hs-p4-gap-shortest {the shorter of the two dumps' gaps, in either order} {
+    set first [dict create bit1_hs 2.0e-6 bit1_p4 2.0002e-6 bit1_hs_p4 200e-12 \
+        bit2_hs 4.0e-6 bit2_p4 4.00007e-6 bit2_hs_p4 70e-12]
+    set second [dict create bit1_hs 2.0e-6 bit1_p4 2.00007e-6 bit1_hs_p4 70e-12 \
+        bit2_hs 4.0e-6 bit2_p4 4.0002e-6 bit2_hs_p4 200e-12]
+    list [format %.0f [expr {1e12 * [hs_p4_gap $first 2]}]] \
+        [format %.0f [expr {1e12 * [hs_p4_gap $second 2]}]]
+} {70 70}
+
+test hs-p4-gap-late-hs {hs ending after p4 gives a negative gap} {
+    format %.0f [expr {1e12 * [hs_p4_gap [dict create bit1_hs 2.0e-6 bit1_p4 1.9999e-6 \
+        bit1_hs_p4 -100e-12] 1]}]
+} -100
+
+test hs-p4-gap-missing {a dump with no hs edge fails} {
+    list [catch {hs_p4_gap [dict create bit1_hs -1 bit1_p4 2e-6 bit1_hs_p4 2e-6] 1}] \
+        [catch {hs_p4_gap [dict create bit1_hs 2e-6 bit1_p4 2e-6] 1}] \
+        [catch {hs_p4_gap [dict create bit1_hs 2e-6 bit1_p4 2e-6 bit1_hs_p4 abc] 1}]
+} {1 1 1}
+
 test right-from-all {every decision right counts from the first bit} {
     right_from {0 0 0 0}
 } 1
