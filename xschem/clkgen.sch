@@ -56,7 +56,9 @@ N 1300 610 1300 1000 {}
 N 1300 1000 2440 1000 {}
 N 1900 610 1900 1020 {}
 N 1900 1020 2440 1020 {}
-N 2560 1010 2640 1010 {}
+N 2560 1010 2600 1010 {}
+N 2620 1000 2640 1000 {}
+N 2620 1020 2640 1020 {}
 N 2600 1010 2600 1090 {}
 N 2600 1090 2900 1090 {}
 N 2760 1010 2900 1010 {}
@@ -152,10 +154,10 @@ C {devices/gnd.sym} 500 200 0 0 {name=l2 lab=VSSA global=false}
 C {clkgen_latch.sym} 800 130 0 0 {name=xens}
 C {devices/vdd.sym} 800 60 0 0 {name=l3 lab=VDDA global=false}
 C {devices/gnd.sym} 800 200 0 0 {name=l4 lab=VSSA global=false}
-C {clkgen_inv.sym} 200 320 0 0 {name=xckb wn=0.6 wp=1.2 l=0.15}
+C {clkgen_inv.sym} 200 320 0 0 {name=xckb wn=0.42 wp=0.84 l=0.15}
 C {devices/vdd.sym} 200 280 0 0 {name=l5 lab=VDDA global=false}
 C {devices/gnd.sym} 200 360 0 0 {name=l6 lab=VSSA global=false}
-C {clkgen_nand2.sym} 1100 90 0 0 {name=xgate wn=1 wp=1.4}
+C {clkgen_nand2.sym} 1100 90 0 0 {name=xgate wn=0.84 wp=1.2}
 C {devices/vdd.sym} 1100 50 0 0 {name=l7 lab=VDDA global=false}
 C {devices/gnd.sym} 1100 130 0 0 {name=l8 lab=VSSA global=false}
 C {devices/ipin.sym} 0 260 0 0 {name=p3 lab=CLK}
@@ -165,13 +167,13 @@ C {devices/lab_pin.sym} 890 120 0 1 {name=l11 sig_type=std_logic lab=enqb}
 C {devices/lab_wire.sym} 320 320 0 0 {name=l12 sig_type=std_logic lab=clkb}
 C {devices/lab_wire.sym} 920 100 0 0 {name=l13 sig_type=std_logic lab=enq}
 C {devices/lab_pin.sym} 1240 90 0 1 {name=l14 sig_type=std_logic lab=cn}
-C {clkgen_inv.sym} 200 600 0 0 {name=xc wn=0.6 wp=1.2 l=0.15}
+C {clkgen_inv.sym} 200 600 0 0 {name=xc wn=0.5 wp=1.0 l=0.15}
 C {devices/vdd.sym} 200 560 0 0 {name=l15 lab=VDDA global=false}
 C {devices/gnd.sym} 200 640 0 0 {name=l16 lab=VSSA global=false}
 C {clkgen_inv.sym} 400 600 0 0 {name=xcd1 wn=0.42 wp=0.84 l=0.25}
 C {devices/vdd.sym} 400 560 0 0 {name=l17 lab=VDDA global=false}
 C {devices/gnd.sym} 400 640 0 0 {name=l18 lab=VSSA global=false}
-C {clkgen_inv.sym} 600 600 0 0 {name=xcd2 wn=0.6 wp=1.2 l=0.15}
+C {clkgen_inv.sym} 600 600 0 0 {name=xcd2 wn=0.5 wp=1.0 l=0.15}
 C {devices/vdd.sym} 600 560 0 0 {name=l19 lab=VDDA global=false}
 C {devices/gnd.sym} 600 640 0 0 {name=l20 lab=VSSA global=false}
 C {clkgen_nor2.sym} 800 610 0 0 {name=xs wn=1.2 wp=3.6}
@@ -186,10 +188,10 @@ C {devices/lab_wire.sym} 500 600 0 0 {name=l27 sig_type=std_logic lab=cd1}
 C {devices/lab_wire.sym} 700 600 0 0 {name=l28 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 480 780 0 0 {name=l29 sig_type=std_logic lab=p4b}
 C {devices/lab_wire.sym} 680 780 0 0 {name=l30 sig_type=std_logic lab=p4i}
-C {clkgen_inv.sym} 1000 610 0 0 {name=xd1 wn=0.42 wp=0.84 l=0.85}
+C {clkgen_inv.sym} 1000 610 0 0 {name=xd1 wn=0.42 wp=0.84 l=0.15}
 C {devices/vdd.sym} 1000 570 0 0 {name=l31 lab=VDDA global=false}
 C {devices/gnd.sym} 1000 650 0 0 {name=l32 lab=VSSA global=false}
-C {clkgen_inv.sym} 1200 610 0 0 {name=xd2 wn=0.6 wp=1.2 l=0.15}
+C {clkgen_inv.sym} 1200 610 0 0 {name=xd2 wn=0.42 wp=0.84 l=0.85}
 C {devices/vdd.sym} 1200 570 0 0 {name=l33 lab=VDDA global=false}
 C {devices/gnd.sym} 1200 650 0 0 {name=l34 lab=VSSA global=false}
 C {clkgen_inv.sym} 1400 610 0 0 {name=xd3 wn=0.42 wp=0.84 l=0.6}
@@ -198,10 +200,10 @@ C {devices/gnd.sym} 1400 650 0 0 {name=l36 lab=VSSA global=false}
 C {clkgen_inv.sym} 1600 610 0 0 {name=xd4 wn=0.42 wp=0.84 l=0.6}
 C {devices/vdd.sym} 1600 570 0 0 {name=l37 lab=VDDA global=false}
 C {devices/gnd.sym} 1600 650 0 0 {name=l38 lab=VSSA global=false}
-C {clkgen_inv.sym} 1800 610 0 0 {name=xd5 wn=0.6 wp=1.2 l=0.15}
+C {clkgen_inv.sym} 1800 610 0 0 {name=xd5 wn=0.5 wp=1.0 l=0.15}
 C {devices/vdd.sym} 1800 570 0 0 {name=l39 lab=VDDA global=false}
 C {devices/gnd.sym} 1800 650 0 0 {name=l40 lab=VSSA global=false}
-C {clkgen_inv.sym} 2000 610 0 0 {name=xd6 wn=0.42 wp=0.84 l=0.3}
+C {clkgen_inv.sym} 2000 610 0 0 {name=xd6 wn=0.42 wp=0.84 l=0.2}
 C {devices/vdd.sym} 2000 570 0 0 {name=l41 lab=VDDA global=false}
 C {devices/gnd.sym} 2000 650 0 0 {name=l42 lab=VSSA global=false}
 C {devices/lab_wire.sym} 900 610 0 0 {name=l43 sig_type=std_logic lab=s}
@@ -224,10 +226,12 @@ C {devices/gnd.sym} 2700 840 0 0 {name=l56 lab=VSSA global=false}
 C {devices/lab_wire.sym} 2390 630 0 0 {name=l57 sig_type=std_logic lab=i}
 C {devices/opin.sym} 2900 800 0 0 {name=p4 lab=p4}
 C {devices/opin.sym} 2900 880 0 0 {name=p5 lab=p4b}
-C {clkgen_nor2.sym} 2500 1010 0 0 {name=xp3 wn=0.6 wp=3}
+C {clkgen_nor2.sym} 2500 1010 0 0 {name=xp3 wn=0.6 wp=2.4}
 C {devices/vdd.sym} 2500 970 0 0 {name=l58 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1050 0 0 {name=l59 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 1010 0 0 {name=xp3b wn=0.6 wp=1.8 l=0.15}
+C {clkgen_nand2.sym} 2700 1010 0 0 {name=xp3b wn=0.84 wp=1.26}
+C {devices/lab_pin.sym} 2620 1000 0 0 {name=l170 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2620 1020 0 0 {name=l171 sig_type=std_logic lab=d4}
 C {devices/vdd.sym} 2700 970 0 0 {name=l60 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1050 0 0 {name=l61 lab=VSSA global=false}
 C {devices/opin.sym} 2900 1010 0 0 {name=p6 lab=p3b}
@@ -254,23 +258,23 @@ C {devices/lab_pin.sym} 2400 1420 0 0 {name=l74 sig_type=std_logic lab=pnl}
 C {devices/lab_pin.sym} 2400 1440 0 0 {name=l75 sig_type=std_logic lab=enq}
 C {devices/opin.sym} 2900 1420 0 0 {name=p10 lab=p2}
 C {devices/opin.sym} 2900 1500 0 0 {name=p11 lab=p2b}
-C {clkgen_nand2.sym} 2500 1620 0 0 {name=xpsg wn=2 wp=2}
+C {clkgen_nand2.sym} 2500 1620 0 0 {name=xpsg wn=1.7 wp=2}
 C {devices/vdd.sym} 2500 1580 0 0 {name=l76 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1660 0 0 {name=l77 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 1620 0 0 {name=xps wn=1 wp=2.5 l=0.15}
+C {clkgen_inv.sym} 2700 1620 0 0 {name=xps wn=0.8 wp=2.0 l=0.15}
 C {devices/vdd.sym} 2700 1580 0 0 {name=l78 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1660 0 0 {name=l79 lab=VSSA global=false}
 C {devices/lab_pin.sym} 2400 1610 0 0 {name=l80 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 2400 1630 0 0 {name=l81 sig_type=std_logic lab=enq}
 C {devices/opin.sym} 2900 1620 0 0 {name=p12 lab=ps}
 C {devices/opin.sym} 2900 1700 0 0 {name=p13 lab=psb}
-C {clkgen_nand2.sym} 2300 1810 0 0 {name=xpeg1 wn=0.6 wp=0.84}
+C {clkgen_nand2.sym} 2300 1810 0 0 {name=xpeg1 wn=0.5 wp=0.7}
 C {devices/vdd.sym} 2300 1770 0 0 {name=l82 lab=VDDA global=false}
 C {devices/gnd.sym} 2300 1850 0 0 {name=l83 lab=VSSA global=false}
-C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=2.5 wp=4}
+C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=4 wp=4}
 C {devices/vdd.sym} 2500 1780 0 0 {name=l84 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1860 0 0 {name=l85 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=3 wp=10.5 l=0.15}
+C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=1.6 wp=13 l=0.15}
 C {devices/vdd.sym} 2700 1780 0 0 {name=l86 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1860 0 0 {name=l87 lab=VSSA global=false}
 C {devices/lab_pin.sym} 2200 1800 0 0 {name=l88 sig_type=std_logic lab=clkb}
@@ -405,12 +409,12 @@ T {sa sets the gap from p1/p2 closing to p3, sbn ends p3 and fbs starts p4} 1340
 T {i is high while CLK is high} 2180 510 0 0 0.2 0.2 {}
 T {and the delayed s (fbs) is low} 2180 519 0 0 0.2 0.2 {}
 T {phases} 2000 730 0 0 0.4 0.4 {}
-T {wp 3, so the short p3 pulse} 2020 1070 0 0 0.2 0.2 {}
-T {reaches the rail at ss_cold} 2020 1079 0 0 0.2 0.2 {}
+T {p3b from the taps before sa and sbn, so its pmos} 2020 1070 0 0 0.2 0.2 {}
+T {turns off while p3's nmos still shorts X+ and X-} 2020 1079 0 0 0.2 0.2 {}
 T {xpeg1 is small: it sets the fall of pe behind the} 2020 1880 0 0 0.2 0.2 {}
-T {CLK rise, and so the gap from pe to p1/p2 at ss_cold} 2020 1889 0 0 0.2 0.2 {}
-T {xpeb drives the two 48 um PMOS gates} 2620 1930 0 0 0.2 0.2 {}
-T {of the bottom-plate switches} 2620 1939 0 0 0.2 0.2 {}
+T {CLK rise, and so the longest gap from pe to p1/p2} 2020 1889 0 0 0.2 0.2 {}
+T {xpeb drives the two 48 um PMOS gates of the bottom-plate} 2620 1930 0 0 0.2 0.2 {}
+T {switches, wide p so peb opens them well before p1/p2} 2620 1939 0 0 0.2 0.2 {}
 T {code and dump latches} 0 1310 0 0 0.4 0.4 {}
 T {xlpn holds PN through the sampling phase} 200 1630 0 0 0.2 0.2 {}
 T {DUMP and its previous value are held, so that} 900 1630 0 0 0.2 0.2 {}
