@@ -4,68 +4,96 @@ Clock generator (clkgen)
 Design
 ------
 
-clkgen turns the 64 MHz chip clock into the switch phases of the correlator core and the strobe of
-the slicer. Every phase is produced in static CMOS on ``sky130_fd_pr__nfet_01v8`` and
-``pfet_01v8`` from VDDA. Phases are active high, and each ``b`` output is the complement of its
-phase, crossing within 50 ps of it.
+clkgen turns the 64 MHz chip clock into the switch phases of the correlator core, the strobe of
+the slicer and the two phases of the output hold. Every phase is made in static CMOS on
+``sky130_fd_pr__nfet_01v8`` and ``pfet_01v8`` from VDDA, from five sub-cells: an inverter, NAND2,
+NAND3, NOR2 and a static latch. Phases are active high, and each ``b`` output is the complement of
+its phase.
 
-The clock is buffered by two inverters and drives a delay line of four segments. Each segment is
-two long-channel inverters followed by a short-channel inverter that restores the edge, so every tap
-switches on both clock edges. The taps are named after the events they start: ``t1n`` (sampling
-ends), ``t2p`` (p3 starts), ``t3n`` (p3 ends) and ``t4p`` (p4 and pe start). One gate per phase
-combines the buffered clock with the taps:
+The clock enters one inverter (``clkb``) and the gate ``xgate``, a NAND of CLK and the retimed
+enable ``enq``, whose output ``cn`` is low while CLK is high in running mode. Two cross-coupled
+feedback paths make the two main phases, so their non-overlap holds by construction:
 
-========  ==============================  ===================================================
-phase     gate                            result
-========  ==============================  ===================================================
-pe        NOR of ``ckn`` and ``t4p``      low from the clock rise until ``t4p`` rises
-ps        NAND of ``t1n`` and VDDA        sampling window, from a gap after p4 to ``t1n``
-p1, p2    NAND of ``t1n`` and held PN     ps steered by the held code bit
-p3        NAND of ``t2p`` and ``t3n``     pulse between the second and third taps
-p4        NAND of ``ck`` and ``t4p``      from ``t4p`` until the clock falls
-pk        NAND3 of held DUMP, ``t1n``,    from the start of the low half for the length
-          ``kp``                          of a separate long-channel chain
-pr        NAND3 of held DUMP, ``k2n``,    from a gap after pk until the next clock rise
-          ``ckn``
-hr        NAND3 of DUMP, ``dump_prevb``,  from the arrival of DUMP in a dump period for the
-          ``hr_stop``                     length of its own long-channel chain
-hs        NAND3 of ``hs_start``, p4,      from a gap after hr, or from the start of p4 if that
-          CLK                             is later, until the raw clock falls
-========  ==============================  ===================================================
+=======  ================================  ================================================
+node     gate                              high while
+=======  ================================  ================================================
+``s``    NOR of ``cd`` and ``p4i``         the clock is low (``cd`` is ``cn`` delayed by
+                                           three inverters) and p4 has ended
+``i``    NOR of ``cn`` and ``fbs``         the clock is high and ``fbs``, the end of the
+                                           delay line of ``s``, has fallen
+=======  ================================  ================================================
 
-The gate that makes ps has one input tied to VDDA, so ps passes through the same gate and driver
-depth as p1 and p2 and moves with them.
+``s`` is the sampling phase. Its delay line of six inverters (``xd1`` to ``xd6``, long channels
+where delay is wanted) has two taps: ``sa``, two stages in, and ``sbn``, five stages in and
+inverted. p3 is the NOR of ``sa`` and ``sbn``, a pulse that starts a gap after the sampling
+switches open and ends a gap before ``fbs`` starts p4. p4 is ``i`` through two inverters, and
+``p4i`` is a small tap of ``p4b`` that closes the loop into the ``s`` gate, so the slow fall of the
+loaded p4 line does not add to the gap from p4 to p1 and p2.
 
-PN and DUMP are held in two static latches (``clkgen_latch``) whose pass gates are driven by p4 and
-p4b, so they are transparent only while p4 is high. The steering of p1 and p2 and the dump pulses read
-only the held values, and every phase gate is also closed by the clock taps outside its own window.
-A change of PN or DUMP therefore cannot reach a switch between the start of sampling and the opening
-of p1 and p2.
+==========  ====================================  ============================================
+phase       gate                                  result
+==========  ====================================  ============================================
+p1, p2      NAND3 of ``s``, held PN (``pnh`` or    sampling phase steered by the code bit
+            ``pnl``) and ``enq``, then inverter
+ps          NAND2 of ``s`` and ``enq``, then       sampling phase of the shifter inputs
+            inverter
+pe          NAND2 of ``g`` and ``p4b``, where      high while the clock is low and in p4, so it
+            ``g`` is NAND2 of ``clkb`` and         opens at the clock rise ahead of the sampling
+            ``enq``; ``peb`` by one inverter       switches and closes with p4
+p3          NOR2 of ``sa`` and ``sbn``             pulse between the sampling phase and p4
+p4          ``i`` through two inverters            integration phase
+==========  ====================================  ============================================
 
-The hold phases hr and hs act once per bit, in the period whose held DUMP is high. A third latch
-(``dump_prev``) copies the held DUMP while p4 is low, so through every p4 it holds the DUMP of the
-previous period and never changes. ``first_b``, the NAND of DUMP and ``dump_prevb``, falls when DUMP
-arrives in a dump period and rises again once ``dump_prev`` has taken the new value after p4 opens.
-A chain of three long-channel inverters and one restoring inverter delays ``first_b`` into
-``hr_stop``, which ends hr, and a further segment of the usual form gives ``hs_start``, which starts
-hs. hs ends on the raw CLK input, two inverter delays ahead of the edge that opens p4. In the period
-after a dump, ``dump_prevb`` is low through the whole p4, so neither the late fall of the held DUMP
-nor that of DUMP itself can make a runt hr or hs there.
+Each output is one gate and at most two inverters, tapered towards the load. No output has a
+keeper or a depth-matching stage, so a phase and its complement are one inverter apart
+(``skew_ps`` below). For p1, p2, ps, p3 and p4 the nfet is the switch's main device and the
+gap rows are read on the phase. The bottom-plate switches conduct mainly through their 48 um
+low-threshold pfets, and ``peb`` lags ``pe`` by about 160 ps at tt, so the gap from ``peb`` to
+the sampling switches is read as well (``gap_peb_p12_ps``).
 
-The hr window starts from DUMP and not from the held DUMP, so hr begins as soon as DUMP arrives,
-0.75 ns to 1.5 ns before p4 in this testbench and between 0.7 ns before and 0.1 ns after the start
-of p4 in the whole circuit, where DUMP reaches the clock generator later. A window started after p4 and after the DUMP latch
-has settled cannot hold hr at 1.0 ns at ff_hot and hs at 3.5 ns at ss_cold together, because p4 is
-6.15 ns at ss_cold and the delay chains are about 1.85 times slower there than at ff_hot. hr touches
-only the hold capacitors, which hs keeps apart from the core until hr has ended, so its place
-before p4 changes nothing else.
+PN and DUMP are held in static latches (``clkgen_latch``) that are transparent only while p4 is
+high. The steering of p1 and p2 and the dump pulses read only the held values, so a change of PN or
+DUMP cannot reach a switch between the start of sampling and the opening of p1 and p2.
 
-Each complementary pair comes from one driver cell (``clkgen_drv``). The active-low gate output
-feeds an inverter on one side and an always-on pass gate on the other, so both final inverters see
-their input at nearly the same time. A small cross-coupled inverter pair across the two outputs pulls
-the crossings together. The pass gate is sized to the OUT stage and the inverter to the OUTB stage,
-with p to n ratios of 3 and 4, which equalises the rising and falling paths. pk has no complement and
-is driven by three inverters, so its delay matches that of the two-stage drivers.
+The dump pulses come from one delay chain that only a dump starts, so it is still between dumps. A
+third latch (``dprev``) copies the held DUMP while p4 is low and holds the previous period's DUMP
+through every p4. ``first``, the AND of DUMP, ``dprevb`` and ``enq``, rises when DUMP arrives in a
+dump period and falls once ``dprev`` has taken the new value. Three long-channel inverters (L 0.95
+um) delay it into ``xb``, and the gates read both ends:
+
+=====  ===================================  ==============================================
+phase  gate                                 result
+=====  ===================================  ==============================================
+hr     NAND2 of ``first`` and ``xb``,       from the arrival of DUMP for the delay of the
+       then inverter                        three long inverters
+hs     NAND2 of ``y`` (``xb`` through one   from a gap after hr until the raw clock falls,
+       more long inverter) and CLK, then    so hs opens before p4
+       inverter
+pk     NOR2 of ``first`` and ``xb``, then   from the fall of ``first`` after p4, for the
+       two inverters                        delay of the chain
+pr     NAND3 of held DUMP, ``cn`` and       from a gap after pk until the next clock rise,
+       ``wb`` (``xb`` delayed), NAND2       and high in standby
+       with ``enq``, then two inverters
+=====  ===================================  ==============================================
+
+hr starts from DUMP and not from the held DUMP, so it begins as soon as DUMP arrives, before p4 in
+this testbench. hr touches only the hold capacitors, which hs keeps apart from the core until hr
+has ended, so its place before p4 changes nothing else. In the period after a dump, ``dprevb`` is
+low through the whole p4, so neither the late fall of the held DUMP nor that of DUMP itself can make
+a runt hr or hs there.
+
+Standby
+~~~~~~~
+
+EN is retimed by a flip-flop of two latches (``xenm`` transparent while CLK is high, ``xens`` while
+it is low), so ``enq`` changes only at a falling edge of the raw CLK, where p4 opens. ``enq`` gates
+CLK at ``xgate``, the first gate, and every sampling, pe and dump gate. With EN low, ``cn`` stays
+high, ``s`` stays high but its gates are closed by ``enq``, ``i`` and p4 stay low, and nothing
+toggles but the clock inverter and the flip-flop. Every core switch is open except pr, which
+``xpri`` forces high so both outputs stay at VCM. hr and hs stay open, so the last held sample
+stays on the hold capacitors, and pk stays low. A fall of EN inside p4 takes effect only at the
+next falling edge, so p4 keeps its full width, and the first p4 after a rise of EN starts at the
+next clock rise.
 
 Schematic
 ---------
@@ -75,16 +103,12 @@ Schematic
 
    The clock generator as drawn in ``xschem/clkgen.sch``, rendered by ``make schematic-png``.
 
-The sheet reads from left to right. The clock buffers and the PN and DUMP latches are on the left,
-the delay line takes one row for each segment with the hold-pulse chain below it, and the phase
-gates stand on the right, each beside its driver. The delay taps, p4 and p4b and the held latch
-outputs reach the gates through net labels, and the supplies of the gate cells are labelled at
-their pins. The text under each instance gives the reason for its size.
-
-.. figure:: schematics/clkgen_drv.png
-   :width: 100%
-
-   The phase driver ``clkgen_drv``, rendered by ``make schematic-png``.
+The sheet has one row for each function, read left to right: the clock input and the EN
+flip-flop, the non-overlap core with the delay line of ``s``, the code and dump latches, and the
+dump chain. The phase gates and their inverters stand in a column at the right with the outputs at
+the sheet's edge. Nets that cross rows (``s``, ``p4``, ``p4b``, ``enq``, ``cn`` and the held
+latch outputs) reach their gates through labels, and a note beside each unusual size gives its
+reason.
 
 .. figure:: schematics/clkgen_latch.png
    :width: 100%
@@ -101,9 +125,10 @@ Ports
 =====  =========  ==========================================================
 port   direction  function
 =====  =========  ==========================================================
-CLK    in         chip clock, 64 MHz, 50% duty
+CLK    in         chip clock, 64 MHz, 45% to 55% duty
 PN     in         code bit from the sequencer, latched while p4 is high
 DUMP   in         dump strobe from the sequencer, latched while p4 is high
+EN     in         high: running; low: standby, retimed at the falling CLK edge
 p1     out        input switches, code bit 1
 p1b    out        complement of p1
 p2     out        input switches, code bit 0
@@ -116,7 +141,7 @@ p3     out        X+ to X- short
 p3b    out        complement of p3
 p4     out        integration switches
 p4b    out        complement of p4
-pr     out        output reset, after pk in a dump period
+pr     out        output reset, after pk in a dump period, and in standby
 prb    out        complement of pr
 pk     out        slicer strobe in a dump period
 hr     out        hold reset, once in a dump period
@@ -137,67 +162,76 @@ samples until the next rise. In a low half whose held DUMP is high, pk rises a g
 and a gap after pk falls, pr rises and stays high until the next clock rise.
 
 In a dump period hr rises soon after DUMP arrives and lasts at least 1.0 ns. A gap after hr falls,
-hs rises (not before p4) and stays high until the raw clock falls, so hs opens before p4. In every
-other period hr and hs stay low.
+hs rises and stays high until the raw clock falls, so hs opens before p4. In every other period hr
+and hs stay low.
 
-Gaps must lie between 150 ps at ff_hot and 500 ps at ss_cold. Across the three corners the delay of
-the long-channel inverters changes by a factor of about 1.85, so the segments were set for gaps near
-400 ps at ss_cold. Note that pr ends at the next clock rise plus the delay of its gate and driver,
-0.3 ns to 0.55 ns after the clock crosses mid-supply and more than 0.8 ns before p4 closes.
+Gaps must lie between 150 ps at ff_hot and 500 ps at ss_cold. The delays change by a factor of
+about 1.8 to 2.4 across the three corners, so the window is narrow for the gaps that pass through
+the loaded phase lines, and the longest gap from p4 to p1 and p2 at ss_cold sets the sizes of the
+sampling gates.
 
 Measured figures
 ----------------
 
 Every figure below comes from ``benches/clkgen.sp``, with the clock generator's schematic driving
 the blocks it drives in the product: the extracted core, the hold, the slicer and the bias, on a
-supply of their own, and the top level's phase wiring estimates. The
-testbench runs a warm-up period and ten measured clock periods. PN follows 1, 0, 1, 1, 0 twice and
-DUMP is high in two periods. The sequencer outputs change near 0.3 ns after the clock rise in the
-first five periods and near 3 ns after it in the last five. Each gap or width is the worst case over
-the run, measured at mid-supply crossings. A gap figure is the shortest gap and its ``_max`` partner
-the longest.
+supply of their own, and the top level's phase wiring estimates. The testbench runs a warm-up
+period and ten measured clock periods. PN follows 1, 0, 1, 1, 0 twice and DUMP is high in two
+periods. The sequencer outputs change near 0.3 ns after the clock rise in the first five periods and
+near 3 ns after it in the last five. Each gap or width is the worst case over the run, measured at
+mid-supply crossings. A gap figure is the shortest gap and its ``_max`` partner the longest. The
+figures are from ``signoff sim signoff/despread.toml clkgen`` at the three corners on the design of
+commit 02da26d.
 
-==========================  ========  ========  ========  =======================
-figure                      tt        ss_cold   ff_hot    load
-==========================  ========  ========  ========  =======================
-gap_pe_p12_ps               264       385       206       extracted core load
-gap_pe_p12_max_ps           271       394       212       extracted core load
-gap_p12_p3_ps               291       435       225       extracted core load
-gap_p12_p3_max_ps           297       445       230       extracted core load
-p3_width_ps                 378       540       294       extracted core load
-gap_p3_p4_ps                251       384       191       extracted core load
-gap_p3_p4_max_ps            272       413       204       extracted core load
-p4_width_ns                 6.65      6.12      6.92      extracted core load
-gap_p4_p12_ps               220       328       164       extracted core load
-gap_p4_p12_max_ps           226       338       174       extracted core load
-sample_width_ns             7.80      7.77      7.80      extracted core load
-gap_p4_pk_ps                221       341       163       extracted core load
-pk_width_ns                 1.63      2.26      1.33      extracted core load
-gap_pk_pr_ps                318       437       256       extracted core load
-pr_width_ns                 5.66      4.78      6.08      extracted core load
-gap_pr_p4_ps                1133      1670      867       extracted core load
-pr_fall_after_clk_ps        447       619       367       extracted core load
-hr_width_ns                 1.38      2.02      1.10      extracted core load
-hs_width_ns                 5.96      5.19      6.32      extracted core load
-gap_hr_hs_ps                245       349       181       extracted core load
-gap_hs_p4_ps                156       208       131       extracted core load
-hr_lead_ps                  1085      1647      812       extracted core load
-hr_width_late_ns            1.38      2.02      1.10      extracted core load
-hs_width_late_ns            3.26      2.49      3.62      extracted core load
-hold_pulse_errors           0         0         0         extracted core load
-skew_ps                     58.5      61.6      54.1      extracted core load
-edge_ps                     222       308       198       extracted core load
-steer_errors                0         0         0         extracted core load
-power_uw                    206       159       273       extracted core load
-==========================  ========  ========  ========  =======================
+==========================  ========  ========  ========
+figure                      tt        ss_cold   ff_hot
+==========================  ========  ========  ========
+gap_pe_p12_ps               294       398       245
+gap_pe_p12_max_ps           310       424       259
+gap_peb_p12_ps              164       193       148
+gap_p12_p3_ps               265       336       220
+gap_p12_p3_max_ps           281       361       234
+p3_width_ps                 537       674       458
+gap_p3_p4_ps                265       397       204
+gap_p3_p4_max_ps            304       451       235
+p4_width_ns                 6.65      6.27      6.85
+gap_p4_p12_ps               238       395       172
+gap_p4_p12_max_ps           262       428       189
+sample_width_ns             7.64      7.51      7.70
+gap_p4_pk_ps                324       526       228
+pk_width_ns                 1.77      2.54      1.43
+gap_pk_pr_ps                276       364       206
+pr_width_ns                 5.45      4.37      5.95
+gap_pr_p4_ps                1162      1557      960
+pr_fall_after_clk_ps        471       646       381
+hr_width_ns                 1.52      1.94      1.30
+hs_width_ns                 5.62      4.98      5.96
+gap_hr_hs_ps                296       426       226
+gap_hr_hs_max_ps            296       426       226
+gap_hs_p4_ps                259       362       212
+hr_lead_ps                  1051      1432      850
+hr_width_late_ns            1.52      1.94      1.30
+hs_width_late_ns            2.92      2.28      3.27
+skew_ps                     307       421       253
+edge_ps                     402       445       370
+power_uw                    159       125       206
+steer_errors                0         0         0
+hold_pulse_errors           0         0         0
+==========================  ========  ========  ========
 
-The figures are from the clean-clone CI run. ``skew_ps`` is the largest time between a phase and its
-complement crossing mid-supply, over every edge of the run. With the real loads it is 54 ps to 62 ps,
-against the 31 ps of the first fixed loads, and the slowest edge is 308 ps at ss_cold; no row holds
-either, and the gap rows above hold the order of the phases. ``edge_ps`` is the slowest 10% to 90% edge of any output. ``steer_errors`` counts
-periods in which the wrong one of p1 and p2 sampled, the idle one of them rose above mid-supply while
-the other was closing, or pk or pr fired (or stayed low) against the held DUMP. ``power_uw`` is the
-mean power of the clock generator's own supply over ten periods.
+``skew_ps`` is the largest time between a phase and its complement crossing mid-supply, over every
+edge of the run, and ``edge_ps`` the slowest 10% to 90% edge of any output. No row holds either.
+The complement leads its phase by one inverter for p1, p2, ps, p4, pr, hr and hs, so their pfets
+turn off before the nfets that the gap rows read. ``peb`` lags ``pe`` by 125 ps at tt when the
+bottom-plate switch opens and by 240 ps when it closes. ``p3b`` comes from the taps ahead of those
+that make p3, so it rises 57 ps before p3 falls and falls 308 ps before p3 rises, about 40 ps
+before the sampling switches have opened. The pfet of the p3 switch is 0.42 um and barely conducts
+near VCM, so that early start only matters for its charge, which the nfet's short absorbs.
+``gap_peb_p12_ps`` is the shortest time from ``peb`` crossing mid-supply to the first
+sampling switch opening, held at 50 ps or more. ``steer_errors`` counts periods in which the wrong
+one of p1 and p2 sampled, the idle one of them rose above mid-supply while the other was closing,
+or pk or pr fired (or stayed low) against the held DUMP. ``power_uw`` is the mean power of the
+clock generator's own supply over ten periods with two dumps, five times the dump rate of a bit.
 
 ``hold_pulse_errors`` counts, over all ten periods, every hr or hs pulse above a tenth of the supply
 beyond one of each in a dump period and none elsewhere, and every missing one. The widths and the
@@ -205,19 +239,20 @@ gaps from hr to hs and from hs to p4 (``gap_hs_p4_ps``, hs opening before p4) ar
 of period 2, whose DUMP edge comes 0.25 ns after the clock as it does in the whole circuit.
 ``hr_lead_ps`` is the time by which hr starts before p4. The dump of period 8, with the DUMP edge
 3 ns after the clock, starts hr only when DUMP arrives, so its hs is shorter (``hs_width_late_ns``).
-It is counted like the other but holds no width row, because the sequencer's edge reaches the clock
-generator 0.2 ns to 0.3 ns after the clock. The sequencer edge arrives at clkgen 0.21 ns to
-0.26 ns after the clock in the early half of the run and 2.93 ns to 3.03 ns after it in the late half.
+It is counted like the other but holds no width row. The whole circuit prints the gap from hs to p4
+at both dumps of correlate as well, where the phase lines carry the core as built: 250 ps at tt,
+340 ps at ss_cold and 203 ps at ff_hot on the same commit, held at 50 ps or more.
 
-The cell holds 254 transistors and 18 wire-load capacitors of 1 fF to 2 fF.
+The cell holds 180 transistors in 51 sub-cell instances, against 254 transistors in the first
+generator.
 
 Changes in the low half
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make latch-case`` runs the same testbench with the late changes of periods 6 to 10 moved from
 3 ns to 11 ns after the clock rise, into the low half where the chip is sampled and the PN and DUMP
-latches are closed. The sampling width stays 7.80 ns, 7.77 ns and 7.80 ns (tt, ss_cold, ff_hot),
-as in the normal run, so neither p1 nor p2 moves during a sample. Each of the five PN changes is
+latches are closed. The sampling width stays 7.64 ns, 7.51 ns and 7.70 ns (tt, ss_cold, ff_hot,
+``make latch-case`` on commit 02da26d), as in the normal run, so neither p1 nor p2 moves during a sample. Each of the five PN changes is
 steered only from the next p4 on, which the testbench's steering check, written for changes in
 the high half, counts as five steering errors. The late DUMP moves hr and hs into the following
 period (two hold pulse errors). This is the latches' purpose: a late edge costs one chip of code
@@ -285,13 +320,87 @@ nine chips do not hold the two in the proportion of a whole code period. The hol
 from VDDA, which reaches only the n-wells of its switches, and the charge of its switch gates is
 counted in the hr and hs drivers.
 
-The groups of the lean generator are in ``flow/power_groups_lean.tcl``, with lines that match the
-ones above where the circuits allow. Its table is made by naming that file in the power_split
-testbench of ``flow/sweeps.toml``. ``tclsh flow/power_split.tcl check GROUPS NETLIST`` holds a
-groups file against a clock generator netlist without a run.
+The groups are in ``flow/power_groups.tcl``. ``tclsh flow/power_split.tcl check GROUPS NETLIST``
+holds a groups file against a clock generator netlist without a run.
+
+After the rebuild
+~~~~~~~~~~~~~~~~~
+
+The table below is from the same command on commit 02da26d, the lean generator with EN held
+high. Its groups follow the lean sheet, so they differ from the first table's where the circuits
+differ: the delay line group holds the s and i gates, the delay line of s and every phase gate, and
+the p3 line holds the NAND that makes p3b.
+
+================================  ========  ========  ========
+block                             chip uW   dump pJ   bit uW
+================================  ========  ========  ========
+core with its shifters            158.98    0.046     159.00
+bias                              9.00      0.000     9.00
+clock generator                   138.86    1.581     139.65
+slicer                            0.06      1.306     0.72
+hold                              0.00      0.000     0.00
+sum of the blocks                                     308.37
+VDDA source                       306.89    2.933     308.37
+================================  ========  ========  ========
+
+================================  ========  ========  ========
+clock generator group             chip uW   dump pJ   bit uW
+================================  ========  ========  ========
+input buffer and enable gate      4.04      0.001     4.05
+PN and DUMP latches               1.72      0.071     1.76
+delay line and phase gates        57.50     0.002     57.50
+dump and hold pulse logic         0.01      0.487     0.25
+pe driver                         36.49     -0.016    36.48
+p4 driver                         22.58     -0.001    22.58
+ps driver                         5.28      -0.002    5.28
+p1 and p2 drivers                 6.42      -0.008    6.42
+p3 driver                         4.81      -0.000    4.81
+pr driver                         0.00      0.751     0.38
+pk driver                         0.00      0.094     0.05
+hr driver                         0.00      0.122     0.06
+hs driver                         0.00      0.081     0.04
+================================  ========  ========  ========
+
+The generator takes 139.7 uW against its budget of 140 uW and the channel 308.4 uW, under the
+315 uW that meets the stretch row with 10% to spare. Most of what is left charges the phase lines
+and the switch gates. The pe driver's share is the 48 um pfets of the bottom-plate switches, and
+the phase wiring estimates of 15 fF a line take about 40 uW across the fourteen core phases.
 
 Design failures
 ---------------
+
+The first lean sheet drove every complement through one inverter after its phase. Every gap row
+was met, and the generator took 138 uW, but the zero-input residual of the whole circuit rose from
+0.35 mV to 1.91 mV at tt (testbench residual, nominal run). ``peb`` lagged ``pe`` by 160 ps, so the
+bottom-plate switch, whose 48 um pfet carries it, opened only 99 ps before the sampling switches at
+ff_hot, and ``p3b`` lagged p3 by 135 ps, so the pfet of the p3 switch opened after its nfet, with
+the X nodes floating. A stronger ``peb`` driver alone gave 1.49 mV, and ``p3b`` from the earlier
+taps alone gave 1.45 mV. Both together, with the pe NAND widened so that ``peb`` rises early, gave
+0.37 mV, and the sizes were then trimmed back to the 140 uW budget, which leaves 1.12 mV at tt,
+0.02 mV at ss_cold and 1.89 mV at ff_hot. The row gap_peb_p12 now holds the bottom-plate pfet's
+edge. Narrowing the pe NAND instead, so that ``pe`` moved towards ``peb``, raised the residual to
+3.2 mV.
+
+Feeding ``p3b``'s NAND from ``d1`` while ``d1`` was the long-channel stage loaded that slow node,
+and the longest gap from the sampling switches to p3 grew to 678 ps at ss_cold. The long channel was
+moved to the second stage (``xd2``), so ``d1`` is a fast restoring node.
+
+With the narrower output stages of one trial, the p3 pulse no longer reached 90% of the supply at
+ss_cold and the edge measurements of p3b failed. The NOR that makes p3 kept a 2.4 um pfet once it
+no longer drives an inverter.
+
+Narrowing the three sampling gates to 1.6 um nfets took the longest gap from p4 to p1 and p2 to
+503 ps at ss_cold, because the ``s`` gate then took p4 from the loaded p4 line, whose fall is slow.
+A small inverter from ``p4b`` (``xp4i``) now feeds the ``s`` gate.
+
+With the pe NAND's pfet at 3 um, pe closed late at ss_cold and the longest gap from p3 to p4 (read
+on the later of p4 and pe) reached 512 ps. It is 4 um.
+
+First generator
+~~~~~~~~~~~~~~~
+
+The notes below are from the first generator, whose drivers (``clkgen_drv``) and delay-line
+taps the lean sheet replaced.
 
 The first driver placed its cross-coupled pair on the internal nodes behind the pass gate. The
 preceding gate then had to overpower the pair through the pass gate, and the NAND3 of pr stalled near

@@ -100,7 +100,7 @@ the bit's output scaled by a fixed factor, and nothing of the previous sample re
 capacitor that kept its previous sample would carry about 9% of it into the next reading.
 
 Relative to the output that the core would give without the hold, the factor is near
-D / (D + CH) times CH / (CH + Cadc), where D is the core's output capacitance of about 14.6 pF. The
+D / (D + CH) times CH / (CH + Cadc), where D is the core's output capacitance, the 32.8 pF load capacitors of the drawn core and their wiring. The
 first term is already in VOUT at the dump, since CH shares the last integration. The held sample
 over VOUT at the dump is the second term together with the charge that hs and the ADC's own switch
 inject when they open. The model and the datasheet carry the measured value.
@@ -118,35 +118,38 @@ figures come from ``benches/clkgen.sp``.
 ==============================  ==========  ==========  ==========  ===================
 figure                          tt          ss_cold     ff_hot      source
 ==============================  ==========  ==========  ==========  ===================
-v1_mv, VOUT at the dump, bit 1  53.41       58.94       63.88       correlate
-v2_mv, VOUT at the dump, bit 2  -53.24      -58.46      -63.86      correlate
-held1_mv                        48.55       54.08       57.38       correlate
-held2_mv                        -48.39      -53.64      -57.37      correlate
-hold_ratio1                     0.90899     0.91757     0.89825     correlate
-hold_ratio2                     0.90899     0.91757     0.89825     correlate
-hold_match_pct                  0.0004      0.0004      0.0003      correlate
-droop_uv                        0.7         0.5         1.1         correlate
-hr_width_ns                     1.38        2.01        1.10        clkgen
-hs_width_ns                     5.96        5.18        6.32        clkgen
-gap_hr_hs_ps                    247         354         184         clkgen
-gap_hs_p4_ps                    89          128         72          clkgen
+v1_mv, VOUT at the dump, bit 1  56.83       57.18       56.40       correlate
+v2_mv, VOUT at the dump, bit 2  -54.35      -57.01      -52.30      correlate
+held1_mv                        51.69       52.48       50.73       correlate
+held2_mv                        -49.43      -52.33      -47.03      correlate
+hold_ratio1                     0.90949     0.91782     0.89937     correlate
+hold_ratio2                     0.90942     0.91793     0.89940     correlate
+hold_match_pct                  0.0072      0.0128      0.0040      correlate
+droop_uv                        0.7         0.5         0.8         correlate
+gap_hs_p4_ps, whole circuit     263         362         218         correlate
+hr_width_ns                     1.52        1.94        1.30        clkgen
+hs_width_ns                     5.62        4.98        5.96        clkgen
+gap_hr_hs_ps                    296         426         226         clkgen
+gap_hs_p4_ps                    259         362         212         clkgen
 hold_pulse_errors               0           0           0           clkgen
 ==============================  ==========  ==========  ==========  ===================
 
+The figures are from ``signoff sim signoff/despread.toml correlate`` and ``clkgen`` at the three
+corners on commit 02da26d, with the extracted core and the lean clock generator. The earlier
+figures of this page were taken with 14.6 pF load capacitors, before the core was drawn.
+
 ``hold_ratio1`` and ``hold_ratio2`` are the held samples over VOUT at the dump, and their mean
-(``hold_factor``) is the value that the model and the datasheet carry: 0.9090 at tt, 0.9176 at
-ss_cold and 0.8983 at ff_hot. It follows CH, which moves with the capacitor corners.
+(``hold_factor``) is the value that the model and the datasheet carry: 0.9095 at tt, 0.9179 at
+ss_cold and 0.8994 at ff_hot. It follows CH, which moves with the capacitor corners.
 ``hold_match_pct`` is the difference of the two ratios in % of their mean. Bit 2 is of the opposite sign, so any memory of bit 1 would show in it.
 
-The waveforms of the same testbench show VOUT falling to about 0.94 of its value at every corner
-when hs joins CH at VCM, which is the D / (D + CH) term. Relative to the output without the hold,
-the held sample that the ADC takes is therefore about 0.85 of it. VH follows VOUT to within 20 uV
-before hs opens, and after the opening VH sits 0.01 mV (ss_cold) to 0.15 mV (ff_hot) above VOUT at
-the dump, the differential part of the charge that hs injects. The slicer's kick moves VOUT by up to
-17 mV of common mode after p4 opens and leaves VH unchanged. Outside the two dump periods hr and hs
-stay below 1 mV.
+With D near 33 pF and CH near 1.0 pF, the first term D / (D + CH) is about 0.97, so the held sample
+that the ADC takes is about 0.88 of the output without the hold. The gap from hs opening to p4
+opening is read in the whole circuit as well (``gap_hs_p4_ps``, whole circuit), where the phase
+lines carry the core as built, and a row holds it at 50 ps or more.
 
-With the sequencer's outputs delayed by a further 3 ns (the timing-margin case, run once outside CI
+With the first clock generator and the 14.6 pF loads, and the sequencer's outputs delayed by a
+further 3 ns (the timing-margin case, run once outside CI
 from the correlate deck at tt), hr starts 2.85 ns into p4 and hs lasts 1.96 ns. The held ratios are
 then 0.9079 and 0.9083, 0.037% apart, and hr and hs still fire once per dump.
 
