@@ -200,6 +200,96 @@ that covers it.
        switch.
      - rows shifter_margin and y_settling at every corner
 
+A review of the single channel as built, with its CI runs, netlists and a split of its power by
+supply, added D1 to D7. A reading of the plan for the lean clock generator, the standby mode, the
+shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pair and are taken up
+with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 24 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Power at tt was 353 uW against the 350 uW stretch row. The clock generator took 183 uW of
+       it and held 254 of the circuit's 379 transistors: nine drivers with cross-coupled keepers
+       that no row needed, and a pk and pr delay chain that toggled every chip for a pulse used
+       once per bit.
+     - Misses the stretch row
+     - The lean clock generator: one feedback non-overlap core, one gate and at most two inverters
+       an output, and one dump chain that only a dump starts. 180 transistors, 139.7 uW of a
+       308.4 uW channel at tt.
+     - correlate's power at tt (stretch row), the clkgen testbench's rows at every corner,
+       ``make power-split`` (tables before and after in the clock generator notes)
+   * - D2
+     - The shifter's settling budget (0.1% of the step with 0.5 ns to spare) is missed by 3.5 ns
+       to 4.6 ns at every corner. The error is one exponential from the follower's gm against
+       about 0.6 pF, and 0.1% needs about four times the current.
+     - Budget set on the wrong figure
+     - The budget is held on the matched gain against the clock duty (row duty_gain). The first
+       budget stays printed as unmet, with its three trials as its out-of-reach record.
+     - the charge testbench at 50% and 45% duty, the settling testbench's end-of-p4 error and tail
+       time constant, at every corner
+   * - D3
+     - A clean-clone CI run took 44 to 56 minutes and about 370 CPU-minutes against the 30-minute
+       aim.
+     - Blocks later work
+     - The lean clock generator, faults aimed at the shortest testbench that shows them, and
+       testbench tails no longer than their readings need. No limit, sample count or tolerance is
+       eased.
+     - the clean-clone CI time and CPU time and each testbench's CPU time in the README
+   * - D4
+     - prb and peb couple 6.4 fF and 1.3 fF onto VBP in the extracted core, a 5.9 mV
+       common-mode step on VBP at each dump. It cancels in one channel, but in the I/Q pair one
+       VBP line reaches both channels' shifters.
+     - Risk to the pair's crosstalk
+     - Not built yet: VBP is to be routed away from the phase lines with the pair. It stands in
+       the pending list.
+     - the pair's crosstalk row, when the pair is built
+   * - D5
+     - The gap from hs opening to p4 opening was 131 ps in the clkgen testbench but 72 ps in the
+       whole circuit at ff_hot, because the testbench did not load the phases as the core does.
+     - Thin margin, read on the wrong load
+     - correlate reads the gap at both dumps in the whole circuit. With the lean generator it is
+       263 ps, 362 ps and 218 ps at tt, ss_cold and ff_hot.
+     - rows hs_before_p4 (clkgen) and hs_before_p4_circuit (correlate) at every corner
+   * - D6
+     - The hold notes gave figures from before the drawn core (14.6 pF load capacitors).
+     - Stale document
+     - The hold notes carry the figures of the drawn core and the lean generator.
+     - reading of the hold notes
+   * - D7
+     - A clean-clone CI run on a busy machine, and one alone on its machine, failed on time-outs:
+       signoff starts about one run per core and the linearity command started its nine points at
+       once at each corner, so 24 ngspice runs shared 8 cores.
+     - Blocks landings on a slower machine
+     - Each testbench's time-out is at least four times its CPU time at its slowest corner, and
+       the linearity and model commands run at most the cores over the corners at once.
+     - each testbench's CPU time and time-out side by side in the README
+   * - E1
+     - With EN held in the p4-transparent latch, the clock buffer, the non-overlap core and the
+       latch enables would keep toggling in standby (about 4.8 uA at tt), an EN edge inside p4
+       would cut p4 short, and a first DUMP one chip after EN would judge a bit integrated with the
+       shifters off.
+     - Blocks the standby mode
+     - EN is retimed by a flip-flop on the falling CLK edge that gates CLK at the first gate. In
+       standby every core switch is open except pr, hr and hs are open, and the bias cuts IBIAS
+       and pulls VBP to VDDA. The datasheet states the wake time and that the first valid bit is
+       the first whose DUMP comes at least the wake time after EN rises.
+     - the standby testbench at every corner: current, wake time, both bits after wake-up, and the
+       width of the p4 that EN falls inside
+   * - E5
+     - An end-of-p4 error budget of 2% does not keep the duty effect on the matched gain under
+       1.5%, because the gain's slope against the p4 width grows with the error.
+     - Budget set on the wrong figure
+     - The budget is on the matched gain itself, at 45% duty within 2% of that at 50%, and the
+       IP is specified for a clock duty of 45% to 55%.
+     - row duty_gain at every corner, ``make conditions``
+
 The figures of the covering runs are kept in the block notes: the timing-margin runs (R1), the chip
 transfer (R3), the CPU time per chip (R11) and the technique runs in the notes on the correlator
 core, the follower VGS and current-source headroom at ss_cold (R4) in the level shifter notes, and
