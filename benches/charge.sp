@@ -15,13 +15,15 @@ vpn pn_logic 0 {vddd}
 vdump dump_logic 0 pwl(0 {vddd} 33n {vddd} 33.1n 0)
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
+ven en_logic 0 {vddd}
+xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 vip vinp_src 0 0.45
 vin vinn_src 0 0.35
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump en voutp voutn vhp vhn dout despread
 cadcp voutp 0 100f
 cadcn voutn 0 100f
 .ic v(voutp)=0.4 v(voutn)=0.4

@@ -28,6 +28,10 @@ adac [dpn ddump] [pn_logic dump_logic] dac_vddd
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 
+* running, standby is its own testbench
+ven en_logic 0 {vddd}
+xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
 * input chips, 1 ns edges through 500 ohm a side
 adacc [dchip] [chip] dac_chip
 .model dac_chip dac_bridge out_low=0 out_high=1 t_rise={chip_edge} t_fall={chip_edge}
@@ -36,7 +40,7 @@ bin vinn_src 0 v = {vin_cm} - 0.5 * v(amp) * (2 * v(chip) - 1)
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump en voutp voutn vhp vhn dout despread
 
 * slow adc, 100 fF a side, reset to vcm and then joined to the held output in the middle of each bit
 vadcr adc_reset 0 pulse(0 {vdd} 1000n 1n 1n 20n 1984.375n)

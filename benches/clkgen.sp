@@ -20,8 +20,10 @@ vdump dump_in 0 pwl(0 0 33.4n 0 33.5n {vddd} 49.025n {vddd} 49.125n 0
 + {t8} 0 {t8 + 0.1n} {vddd} {t9} {vddd} {t9 + 0.1n} 0)
 xbufpn pn_in 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbufdump dump_in 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
+ven en_logic 0 {vddd}
+xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
-xdut clk pn dump p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vdda 0 clkgen
+xdut clk pn dump en p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb vdda 0 clkgen
 
 * the blocks that the phases drive, on a supply of their own
 .include ../spice/despread.spice

@@ -61,6 +61,8 @@ vpn pn_logic 0 {vddd}
 vdump dump_logic 0 pwl(@DUMP@)
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
+ven en_logic 0 {vddd}
+xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbdout dout 0 0 vddd vddd dout_buf sky130_fd_sc_hd__buf_2
 
 vip vinp_src 0 {0.4 + @AMP@ / 2}
@@ -68,7 +70,7 @@ vin vinn_src 0 {0.4 - @AMP@ / 2}
 rip vinp_src vinp 500
 rin vinn_src vinn 500
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump en voutp voutn vhp vhn dout despread
 
 * slow adc, reset to vcm and then joined to the held output after the dump
 vadcr adc_reset 0 @ADC_RESET@

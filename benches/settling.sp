@@ -23,6 +23,8 @@ vpn pn_logic 0 {vddd}
 vdump dump_logic 0 0
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
+ven en_logic 0 {vddd}
+xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 * 100 mV input and outputs held at 0.55 V and 0.25 V, so the shifters step 0.35 V
 * to 0.55 V (up, the slow direction) and 0.45 V to 0.25 V from sampling to p4
@@ -35,7 +37,7 @@ von voutn_src 0 0.25
 rop voutp_src voutp 1
 ron voutn_src voutn 1
 
-xdut vdda 0 vinp vinn vcm ibias clk pn dump voutp voutn vhp vhn dout despread
+xdut vdda 0 vinp vinn vcm ibias clk pn dump en voutp voutn vhp vhn dout despread
 
 .control
 set num_threads=1

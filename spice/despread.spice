@@ -1,9 +1,9 @@
 * despread: correlator core, bias, clock generator, slicer and output hold
-.subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP VOUTP VOUTN VHP VHN DOUT
+.subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP EN VOUTP VOUTN VHP VHN DOUT
 
 xbias IBIAS VBP VDDA VSSA bias
 
-xclock CLK PN DUMP p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VDDA VSSA clkgen
+xclock CLK PN DUMP EN p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VDDA VSSA clkgen
 
 xcore VINP VINN VCM VOUTP VOUTN VBP
 + p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb VDDA VSSA core
