@@ -34,7 +34,7 @@ rcm vcm_src vcm 100
 ccm vcm 0 100p
 rip vcm vinp 500
 rin vcm vinn 500
-xbias ibias vbp vload 0 bias
+xbias ibias vbp en vload 0 bias
 xcore vinp vinn vcm voutp voutn vbp
 + p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb vload 0 core
 xslicer voutp voutn pk dout vload 0 slicer

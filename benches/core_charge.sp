@@ -9,7 +9,7 @@ vcms vcm_src 0 0.4
 rcm vcm_src vcm 100
 ccm vcm 0 100p
 iib ibias 0 5u
-xbias ibias vbp vdda 0 bias
+xbias ibias vbp vdda vdda 0 bias
 
 * phases of a chip with the code bit held at 1, 100 ps edges through 50 ohm
 * pe opens at the chip's start, then sampling ends, p3 shorts x, p4 integrates with pe closed

@@ -13,7 +13,7 @@ vin_b src_b 0 pwl(0 0.4 250n 0.4 260n 0.57 350n 0.57 360n 0.4 900n 0.4)
 rin_a src_a in_a 1k
 rin_b src_b in_b 1k
 
-xbias ibias vbp vdd_bias 0 bias
+xbias ibias vbp vdd_bias vdd_bias 0 bias
 xa in_a out_a vbp vdd_a 0 lshift
 xb in_b out_b vbp vdd_b 0 lshift
 cload_a out_a 0 200f

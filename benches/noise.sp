@@ -2,7 +2,7 @@ noise: sampled noise of the core with the phases held, in sampling (p1) and in i
 .include ../spice/core.spice
 vdda vdda 0 {vdd}
 iib ibias 0 5u
-xbias ibias vbp vdda 0 bias
+xbias ibias vbp vdda vdda 0 bias
 vcms vcm_src 0 0.4
 rcm vcm_src vcm 100
 ccm vcm 0 100p

@@ -1,7 +1,7 @@
 * despread: correlator core, bias, clock generator, slicer and output hold
 .subckt despread VDDA VSSA VINP VINN VCM IBIAS CLK PN DUMP EN VOUTP VOUTN VHP VHN DOUT
 
-xbias IBIAS VBP VDDA VSSA bias
+xbias IBIAS VBP EN VDDA VSSA bias
 
 xclock CLK PN DUMP EN p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb VDDA VSSA clkgen
 
