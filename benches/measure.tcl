@@ -170,6 +170,64 @@ proc settling_margin {p4_width settles} {
     return [list [expr {$p4_width - $slowest}] $slowest]
 }
 
+# time from t_start until the samples stay within band of final, interpolated between the last
+# sample outside the band and the one after it
+proc settle_time {t_start times samples band final} {
+    set total [llength $samples]
+    if {$total != [llength $times] || $total < 2} {
+        error "[llength $times] times for $total samples"
+    }
+    if {$band <= 0} {
+        error "band $band is not positive"
+    }
+    if {[lindex $times 0] < $t_start} {
+        error "a sample comes before the start"
+    }
+
+    set outside -1
+    for {set index 0} {$index < $total} {incr index} {
+        if {$index > 0 && [lindex $times $index] <= [lindex $times $index-1]} {
+            error "sample times do not rise"
+        }
+        if {abs([lindex $samples $index] - $final) > $band} {
+            set outside $index
+        }
+    }
+    if {$outside < 0} {
+        error "the first sample is already within the band, so the settling was not seen"
+    }
+    if {$outside == $total - 1} {
+        error "the last sample is still outside the band"
+    }
+
+    # the band edge that the samples cross, on the side of the last sample outside
+    set before [lindex $samples $outside]
+    set after [lindex $samples $outside+1]
+    set edge [expr {$before > $final ? $final + $band : $final - $band}]
+    set fraction [expr {($before - $edge) / ($before - $after)}]
+    set t_before [lindex $times $outside]
+    set t_after [lindex $times $outside+1]
+    return [expr {$t_before + $fraction * ($t_after - $t_before) - $t_start}]
+}
+
+proc mean {samples} {
+    if {[llength $samples] == 0} {
+        error "no samples to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
+}
+
+# width of the p4 that an edge falls inside
+proc cut_width {open close edge} {
+    if {$open <= 0 || $close <= $open} {
+        error "no p4 around the edge"
+    }
+    if {$edge < $open || $edge > $close} {
+        error "the edge at $edge is outside the p4 from $open to $close"
+    }
+    return [expr {$close - $open}]
+}
+
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -320,6 +378,43 @@ proc main {arguments} {
             report margin_ns $margin
             report y_settle_ns $y_slowest
             report y_margin_ns $y_margin
+        }
+        standby {
+            report standby_ua [expr {1e6 * [value $values standby_a]}]
+            report standby_edges [value $values standby_edges]
+            report vh_before_mv [expr {1000.0 * [value $values vh_before]}]
+            report vh_after_mv [expr {1000.0 * [value $values vh_after]}]
+
+            # samples up to the first dump give the wake time, and those from final_from on
+            # the final value, so the kick of each dump is in neither
+            set pairs {}
+            foreach name [names_with_prefix $values vbp_t] {
+                lappend pairs [list [value $values $name] [value $values vbp_v[string range $name 5 end]]]
+            }
+            set wake_end [value $values wake_end]
+            set final_from [value $values final_from]
+            set times {}
+            set samples {}
+            set tail {}
+            foreach pair [lsort -real -index 0 $pairs] {
+                lassign $pair time sample
+                if {$time <= $wake_end} {
+                    lappend times $time
+                    lappend samples $sample
+                } elseif {$time >= $final_from} {
+                    lappend tail $sample
+                }
+            }
+            set final [mean $tail]
+            set wake [settle_time [value $values en_rise] $times $samples 1e-3 $final]
+            report vbp_mv [expr {1000.0 * $final}]
+            report wake_ns [expr {1e9 * $wake}]
+            report first_dump_ns [expr {1e9 * ($wake_end - [value $values en_rise])}]
+
+            set width [cut_width [value $values p4_open] [value $values p4_close] \
+                [value $values en_fall]]
+            report p4_cut_ns [expr {1e9 * $width}]
+            measure_sign $values 10
         }
         default {
             error "no measurement for bench $bench"

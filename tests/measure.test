@@ -204,3 +204,99 @@ test hold-garbled {a held sample that is not a number fails} -body {
         "hold_open = 0.05" "hold_before = 0.05" "hold_after = 0.045" "hold_end = 0.045"}]]
     catch {measure_hold $values}
 } -result 1
+
+# standby and wake-up
+proc decay {start final step count amplitude tau} {
+    set times {}
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$start + $k * $step}]
+        lappend times $t
+        lappend samples [expr {$final + $amplitude * exp(-($t - $start) / $tau)}]
+    }
+    return [list $times $samples]
+}
+
+test settle-known {a 1 V step with a 50 ns time constant enters a 1 mV band after 345.6 ns} {
+    lassign [decay 100e-9 0.7 10e-9 100 1.0 50e-9] times samples
+    format %.1f [expr {1e9 * [settle_time 100e-9 $times $samples 1e-3 0.7]}]
+} 345.6
+
+test settle-start {the time is counted from the start given} {
+    lassign [decay 100e-9 0.7 10e-9 100 1.0 50e-9] times samples
+    format %.1f [expr {1e9 * [settle_time 0 $times $samples 1e-3 0.7]}]
+} 445.6
+
+test settle-rising {a rise into the band gives the same time as a fall} {
+    lassign [decay 100e-9 0.7 10e-9 100 -1.0 50e-9] times samples
+    format %.1f [expr {1e9 * [settle_time 100e-9 $times $samples 1e-3 0.7]}]
+} 345.6
+
+test settle-late-excursion {a later excursion out of the band counts, whichever side} {
+    lassign [decay 0 0.7 10e-9 100 1.0 50e-9] times samples
+    set high [lreplace $samples 60 60 0.7015]
+    set low [lreplace $samples 60 60 0.6985]
+    list [format %.1f [expr {1e9 * [settle_time 0 $times $high 1e-3 0.7]}]] \
+        [format %.1f [expr {1e9 * [settle_time 0 $times $low 1e-3 0.7]}]]
+} {603.3 603.3}
+
+test settle-never {a record that ends outside the band fails} {
+    lassign [decay 0 0.7 10e-9 30 1.0 50e-9] times samples
+    catch {settle_time 0 $times $samples 1e-3 0.7}
+} 1
+
+test settle-garbled {unequal lists, falling times, a flat record, an early sample and no band fail} {
+    lassign [decay 0 0.7 10e-9 100 1.0 50e-9] times samples
+    list [catch {settle_time 0 [lrange $times 1 end] $samples 1e-3 0.7}] \
+        [catch {settle_time 0 [lreverse $times] $samples 1e-3 0.7}] \
+        [catch {settle_time 0 $times [lrepeat 100 0.7] 1e-3 0.7}] \
+        [catch {settle_time 1e-9 $times $samples 1e-3 0.7}] \
+        [catch {settle_time 0 $times $samples 0 0.7}]
+} {1 1 1 1 1}
+
+test mean-known {the mean of three samples, and none fails} {
+    list [mean {0.675 0.676 0.677}] [catch {mean {}}]
+} {0.676 1}
+
+test cut-known {a p4 from 70 ns to 76.5 ns around the edge is 6.5 ns wide} {
+    format %.2f [expr {1e9 * [cut_width 70e-9 76.5e-9 74e-9]}]
+} 6.50
+
+test cut-outside {an edge outside the p4 or a p4 that never closes fails} {
+    list [catch {cut_width 70e-9 76.5e-9 77e-9}] [catch {cut_width 70e-9 76.5e-9 69e-9}] \
+        [catch {cut_width 70e-9 -1 74e-9}]
+} {1 1 1}
+
+proc standby_log {extra} {
+    set lines {"vhalf = 0.9" "en_fall = 74e-9" "en_rise = 383e-9" "p4_open = 71e-9" "p4_close = 77.5e-9"
+        "standby_edges = 0" "standby_a = 1.5e-6" "vh_before = 0.045" "vh_after = 0.0449"
+        "wake_end = 883e-9" "final_from = 3.133e-6"
+        "bit1_p4 = 2.0e-6" "bit1_pk = 2.0005e-6" "bit1_end = 2.0078e-6" "bit1_dout = 1.79"
+        "bit1_vout = 0.06" "bit2_p4 = 4.0e-6" "bit2_pk = 4.0005e-6" "bit2_end = 4.0078e-6"
+        "bit2_dout = 0.01" "bit2_vout = -0.06"}
+    lassign [decay 383e-9 0.68 15.625e-9 287 1.1 40e-9] times samples
+    # a 9 mV kick after each dump, which neither the wake time nor the final value may see
+    foreach kicked {33 160} {
+        set samples [lreplace $samples $kicked $kicked [expr {[lindex $samples $kicked] - 0.009}]]
+    }
+    foreach t $times v $samples {
+        set index [expr {round(($t - 383e-9) / 15.625e-9) + 24}]
+        lappend lines "vbp_t$index = $t" "vbp_v$index = $v"
+    }
+    return [write_log [concat $lines $extra]]
+}
+
+test main-standby {the standby figures from a log, the wake time from 1.1 V at a 40 ns time constant, 280.1 ns analytic} {
+    set channel [open |[list [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] standby [standby_log {}]]]
+    set output [read $channel]
+    catch {close $channel}
+    set output
+} "standby_ua = 1.5\nstandby_edges = 0\nvh_before_mv = 45\nvh_after_mv = 44.9\nvbp_mv = 680\nwake_ns = 280.315\nfirst_dump_ns = 500\np4_cut_ns = 6.5\nv1_mv = 60\nv2_mv = -60\nerrors = 0\n"
+
+test main-standby-late {a vbp that is still off at the first dump fails} {
+    catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] standby [standby_log {"vbp_v56 = 0.69"}]}
+} 1
+
+test main-standby-garbled {a vbp sample that is no number fails} {
+    catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] standby [standby_log {"vbp_v100 = nan"}]}
+} 1
