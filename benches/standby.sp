@@ -2,7 +2,8 @@ standby: EN low with CLK running, wake-up and two bits after it, EN falling insi
 .include ../spice/core.spice
 .include ../spice/despread.spice
 
-* chip k starts at first + k * period. EN falls inside the p4 of chip 4 and rises in chip 24,
+* chip k starts at first + k * period. Dumps in chips 1 and 3 reset the outputs and leave a held
+* sample. EN falls inside the p4 of chip 4 and rises in chip 24,
 * the first dump comes in chip 56, wake after EN, and the two bits end at the dumps of chips
 * 183 and 310
 .param period=15.625n first=7.8125n wake=500n
@@ -29,6 +30,8 @@ rclk clk_src clk 50
 ven en_logic 0 pwl(0 {vddd} {t_fall} {vddd} {t_fall + 50p} 0 {t_rise} 0 {t_rise + 50p} {vddd})
 vdump dump_logic 0 pwl(0 0 {first + period + 0.3n} 0 {first + period + 0.35n} {vddd}
 + {first + 2 * period + 0.3n} {vddd} {first + 2 * period + 0.35n} 0
++ {first + 3 * period + 0.3n} 0 {first + 3 * period + 0.35n} {vddd}
++ {first + 4 * period + 0.3n} {vddd} {first + 4 * period + 0.35n} 0
 + {t_dump1} 0 {t_dump1 + 50p} {vddd} {t_dump1 + period} {vddd} {t_dump1 + period + 50p} 0
 + {t_dump2} 0 {t_dump2 + 50p} {vddd} {t_dump2 + period} {vddd} {t_dump2 + period + 50p} 0
 + {t_dump3} 0 {t_dump3 + 50p} {vddd} {t_dump3 + period} {vddd} {t_dump3 + period + 50p} 0)
@@ -37,9 +40,12 @@ xben en_logic 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbdump dump_logic 0 0 vddd vddd dump sky130_fd_sc_hd__buf_2
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2
 
-* input chips follow pn, 3 ns after the clock with 1 ns edges, +25 mV for bit 1 and -25 mV for bit 2
+* input chips follow pn, 3 ns after the clock with 1 ns edges. 100 mV in the two chips between the
+* dumps of chips 1 and 3 leave a held sample of a few mV for standby, then +25 mV for bit 1 and
+* -25 mV for bit 2
 vchip chip 0 pulse(0 1 {first + 3n} 1n 1n {period - 1n} {2 * period})
-vamp amp 0 pwl(0 0.025 {t_sign} 0.025 {t_sign + 1n} -0.025)
+vamp amp 0 pwl(0 0.1 {first + 3 * period + 3n} 0.1 {first + 3 * period + 4n} 0.025
++ {t_sign} 0.025 {t_sign + 1n} -0.025)
 bip vinp_src 0 v = 0.4 + 0.5 * v(amp) * (2 * v(chip) - 1)
 bin vinn_src 0 v = 0.4 - 0.5 * v(amp) * (2 * v(chip) - 1)
 rip vinp_src vinp 500
@@ -51,8 +57,7 @@ xdut vdda 0 vinp vinn vcm ibias clk pn dump en voutp voutn vhp vhn dout despread
 cadcp vhp 0 100f
 cadcn vhn 0 100f
 
-* a held sample of about 45 mV from the dump in chip 1, to be kept through standby
-.ic v(voutp)=0.425 v(voutn)=0.375 v(vhp)=0.4 v(vhn)=0.4
+.ic v(voutp)=0.4 v(voutn)=0.4 v(vhp)=0.4 v(vhn)=0.4
 
 .control
 set num_threads=1
@@ -82,15 +87,18 @@ meas tran t_p4_close when v(xdut.p4)=$&vhalf fall=1 from=$&t_en_fall
 echo "p4_open = $&t_p4_open"
 echo "p4_close = $&t_p4_close"
 
-* from the close of that p4 to the rise of en no phase may open, and pr stays closed from
-* two chips after the fall
-let t_quiet = t_p4_close + 0.2n
+* from the close of that p4 to the rise of en no phase may open, and none may stay open in the
+* middle of standby. pr stays closed from two chips after the fall
+let t_quiet = t_p4_close
 let t_wake = t_en_rise
+let t_middle = (t_quiet + t_wake) / 2
 let edges = 0
 foreach phase p1 p2 ps pe p3 p4 pk hr hs
-  let top = 2 * vhalf
-  meas tran top max v(xdut.$phase) from=$&t_quiet to=$&t_wake
-  if top > vhalf
+  let t_edge = -1
+  meas tran t_edge when v(xdut.$phase)=$&vhalf rise=1 from=$&t_quiet to=$&t_wake
+  let level = 2 * vhalf
+  meas tran level find v(xdut.$phase) at=$&t_middle
+  if t_edge > 0 | level > vhalf
     let edges = edges + 1
     echo "standby: $phase opens"
   end

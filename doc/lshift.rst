@@ -23,8 +23,18 @@ The bias cell ``bias`` is a diode-connected ``pfet_01v8`` that takes the 5 uA
 drawn from IBIAS. Each shifter's current source is nine separate copies of the
 diode device, which gives a 1:9 mirror without shared mismatch. A metal-1 link
 joins the diode to VBP, so IBIAS and VBP stay separate pins. VBP is decoupled to
-VDDA by a 30 um x 30 um ``cap_mim_m3_1`` (about 1.9 pF), with the bottom plate on
+VDDA by a 20 um x 20 um ``cap_mim_m3_1`` (about 0.8 pF), with the bottom plate on
 VDDA so that its substrate parasitic lands on the supply.
+
+EN switches the bias off for standby. With EN low, an NMOS switch cuts IBIAS from
+the diode, a second NMOS driven by the inverted EN holds the IBIAS pin at VSSA, and a
+PMOS pulls the diode node, and with it VBP, to VDDA, so the shifters' current sources
+carry no current. The IBIAS pin is held because the outside sink would otherwise pull
+it below VSSA until a junction conducts. When EN rises, the 5 uA of IBIAS must pull
+VBP down by one diode VSG (1.01 V at ff_hot to 1.24 V at ss_cold) against the
+decoupling and the shifter gates, and the decoupling is the largest that keeps this
+wake-up within 0.5 us at ss_cold. The 30 um x 30 um capacitor of the first design
+took 0.69 us there.
 
 Schematics
 ----------
@@ -81,6 +91,10 @@ Ports
      - output
      - mirror gate line to both shifters
    * - bias
+     - EN
+     - input
+     - high: running; low: standby, IBIAS cut and VBP at VDDA
+   * - bias
      - VDDA
      - supply
      - 1.62 V to 1.98 V
@@ -111,10 +125,27 @@ Sizes
      - pfet_01v8
      - 2 / 0.5
      - mirror unit at 5 uA
+   * - bias M2
+     - nfet_01v8
+     - 2 / 0.15
+     - IBIAS switch, 3 mV to 7 mV across it at 5 uA
+   * - bias M3
+     - pfet_01v8
+     - 1 / 0.5
+     - standby pull-up, long to keep its leakage out of the mirror
+   * - bias M6
+     - nfet_01v8
+     - 1 / 0.15
+     - IBIAS clamp, holds the pin within 5 mV of VSSA against the 5 uA sink
+   * - bias M4, M5
+     - pfet_01v8, nfet_01v8
+     - 0.84 / 0.15, 0.42 / 0.15
+     - EN inverter for the clamp
    * - bias C1
      - cap_mim_m3_1
-     - 30 / 30
-     - holds VBP against kicks from the shifter outputs and the clock
+     - 20 / 20
+     - holds VBP against kicks from the shifter outputs and the clock; the largest that wakes
+       VBP within 0.5 us at ss_cold
    * - bias R1
      - res_generic_m1
      - 0.5 / 2
@@ -122,7 +153,7 @@ Sizes
 
 The shifters are drawn inside the core, so ``lshift`` carries no wire-load
 estimate on OUT. The bias cell keeps 5 fF on VBP for the route to both shifters,
-and 16 fF from VDDA to VSSA for the MIM bottom plate (12.37 aF/um^2 and
+and 8 fF from VDDA to VSSA for the MIM bottom plate (12.37 aF/um^2 and
 40.99 aF/um of edge for metal3).
 
 Measured figures
@@ -155,19 +186,19 @@ within 0.1% of its final step. All figures below are from the schematic.
      - 5.17
      - at most 6
    * - settle_ns
-     - 4.59
-     - 4.04
-     - 5.06
+     - 5.23
+     - 4.39
+     - 6.29
      -
    * - settle_up_ns
-     - 4.59
-     - 4.04
-     - 5.06
+     - 5.23
+     - 4.39
+     - 6.29
      -
    * - settle_down_ns
-     - 3.32
-     - 2.59
-     - 3.93
+     - 4.07
+     - 3.01
+     - 5.43
      -
    * - vgs_mv (IN at 0.4 V)
      - 532
@@ -198,7 +229,11 @@ within 0.1% of its final step. All figures below are from the schematic.
 The rising step is the slow one. The follower turns off and the current source
 slews OUT, then the follower settles with a time constant of about C/gm. In the
 correlator the shifter drives Cs through the Y switch, and its settling against
-p4 is held by the settling testbench of the core at every corner.
+p4 is held by the settling testbench of the core at every corner. The settling
+times are 0.4 ns to 1.3 ns longer than with the 1.9 pF decoupling of the first
+design, because the step kicks the smaller decoupling further. In the settling
+testbench of the whole circuit at tt the shifter settles 0.1 ns faster than before,
+since VBP also recovers faster there.
 
 The mirror gives 42.1 uA at ss_cold and 45.8 uA at ff_hot. The diode's
 source-drain voltage (its VSG, 1.3 V at ss_cold) differs from that of the
