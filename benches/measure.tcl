@@ -381,9 +381,10 @@ proc main {arguments} {
         }
         standby {
             report standby_ua [expr {1e6 * [value $values standby_a]}]
-            report standby_edges [value $values standby_edges]
-            report vh_before_mv [expr {1000.0 * [value $values vh_before]}]
-            report vh_after_mv [expr {1000.0 * [value $values vh_after]}]
+            report standby_edges [expr {round([value $values standby_edges])}]
+            set held [value $values vh_before]
+            report held_mv [expr {1000.0 * $held}]
+            report held_change_uv [expr {1e6 * ([value $values vh_after] - $held)}]
 
             # samples up to the first dump give the wake time, and those from final_from on
             # the final value, so the kick of each dump is in neither

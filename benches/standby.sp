@@ -88,21 +88,28 @@ echo "p4_open = $&t_p4_open"
 echo "p4_close = $&t_p4_close"
 
 * from the close of that p4 to the rise of en no phase may open, and none may stay open in the
-* middle of standby. pr stays closed from two chips after the fall
+* middle of standby. rising edges are counted on the vectors, because a meas that finds no edge
+* counts as a failed run
 let t_quiet = t_p4_close
 let t_wake = t_en_rise
 let t_middle = (t_quiet + t_wake) / 2
+let last = length(time) - 1
+let before_last = last - 1
+let inside = (time gt t_quiet) * (time lt t_wake)
 let edges = 0
 foreach phase p1 p2 ps pe p3 p4 pk hr hs
-  let t_edge = -1
-  meas tran t_edge when v(xdut.$phase)=$&vhalf rise=1 from=$&t_quiet to=$&t_wake
+  let high = v(xdut.$phase) gt vhalf
+  let rises = high[1,$&last] * (1 - high[0,$&before_last]) * inside[1,$&last]
+  let count = mean(rises) * last
   let level = 2 * vhalf
   meas tran level find v(xdut.$phase) at=$&t_middle
-  if t_edge > 0 | level > vhalf
+  if count > 0.5 | level > vhalf
     let edges = edges + 1
     echo "standby: $phase opens"
   end
 end
+
+* pr stays closed from two chips after the fall
 let t_quiet = first_edge + 6 * period
 let bottom = 0
 meas tran bottom min v(xdut.pr) from=$&t_quiet to=$&t_wake

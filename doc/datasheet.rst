@@ -64,7 +64,8 @@ Block diagram
      - 14 transmission gates, 2 Y switches, Cs (2 x 380 fF), CL (2 x 32.8 pF), 2 level shifters
    * - lshift, bias
      - xschem
-     - PMOS source follower over a mirrored PMOS current source (45 uA); diode mirror of IBIAS
+     - PMOS source follower over a mirrored PMOS current source (45 uA); diode mirror of IBIAS,
+       switched off by EN
    * - clkgen
      - xschem
      - input buffers, PN and DUMP latches, delay line, phase gates and drivers (p1, p2, ps, pe, p3,
@@ -111,6 +112,10 @@ Pins
      - in
      - code bit and dump strobe, from the sequencer through a buffer on VDDD. They must change
        after the rising edge of CLK and settle before its falling edge.
+   * - EN
+     - in
+     - high: running. Low: standby (see Standby). From a buffer on VDDD, taken at the falling
+       edge of CLK.
    * - DOUT
      - out
      - sign of the bit (1 for a positive correlation), valid from the strobe after the bit's last
@@ -365,6 +370,77 @@ half holds the next sample.
 DUMP is high for the first chip of each code period. That chip is sampled while the outputs are
 read and reset, and it is integrated after the reset. The slicer decides in 686 ps at tt and 872 ps
 at ss_cold from pk at 5 mV (slicer testbench, schematic).
+
+Standby
+-------
+
+With EN low the IP is in standby. EN is taken by a flip-flop on the falling edge of CLK, and that
+flip-flop stops the clock at the clock generator's input, so a change of EN takes effect as p4
+closes and never shortens a phase. In standby every switch of the core is open except the output
+reset, which keeps VOUTP and VOUTN at VCM. The slicer is not strobed and the hold switches stay
+open, so VHP and VHN keep the last bit's sample for the ADC. The bias cuts IBIAS from its diode,
+holds the IBIAS pin at VSSA and pulls VBP to VDDA, so the level shifters carry no current. CLK may
+keep running, and the sequencer may run on through standby or be loaded again.
+
+The integrated charge is lost in standby. After EN rises, VBP needs up to the wake time to come
+within 1 mV of its final value. The first valid bit is the first whose DUMP comes at least the wake
+time after EN rises, counted at the pins. The decision and the held sample at that DUMP belong to
+chips integrated while the bias was waking up, and must be discarded.
+
+.. list-table:: Standby, testbench standby, schematic
+   :header-rows: 1
+   :widths: 34 10 10 10 16 8
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - unit
+   * - VDDA current, EN low and CLK running
+     - TT_UA
+     - SS_UA
+     - FF_UA
+     - 3 at tt, 10
+     - uA
+   * - wake time, EN rising to VBP within 1 mV of its final value
+     - TT_WAKE
+     - SS_WAKE
+     - FF_WAKE
+     - 500
+     - ns
+   * - wake time stated
+     - 500
+     - 500
+     - 500
+     -
+     - ns
+   * - sign errors of two bits at 25 mV, first DUMP 500 ns after EN
+     - TT_ERR
+     - SS_ERR
+     - FF_ERR
+     - 0
+     -
+   * - width of the p4 that EN falls inside
+     - TT_P4
+     - SS_P4
+     - FF_P4
+     - at least 5
+     - ns
+   * - phases opening in standby
+     - TT_EDGES
+     - SS_EDGES
+     - FF_EDGES
+     - 0
+     -
+   * - change of a held sample of 4 mV over 300 ns of standby
+     - TT_VH
+     - SS_VH
+     - FF_VH
+     -
+     - uV
+
+RUNS_SENTENCE
 
 Electrical characteristics
 --------------------------

@@ -291,7 +291,7 @@ test main-standby {the standby figures from a log, the wake time from 1.1 V at a
     set output [read $channel]
     catch {close $channel}
     set output
-} "standby_ua = 1.5\nstandby_edges = 0\nvh_before_mv = 45\nvh_after_mv = 44.9\nvbp_mv = 680\nwake_ns = 280.315\nfirst_dump_ns = 500\np4_cut_ns = 6.5\nv1_mv = 60\nv2_mv = -60\nerrors = 0\n"
+} "standby_ua = 1.5\nstandby_edges = 0\nheld_mv = 45\nheld_change_uv = -100\nvbp_mv = 680\nwake_ns = 280.315\nfirst_dump_ns = 500\np4_cut_ns = 6.5\nv1_mv = 60\nv2_mv = -60\nerrors = 0\n"
 
 test main-standby-late {a vbp that is still off at the first dump fails} {
     catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] standby [standby_log {"vbp_v56 = 0.69"}]}

@@ -41,6 +41,7 @@ SystemVerilog sequencer supplies the code and the dump strobe.
 | IBIAS | in | 5 uA bias current, sunk from the IP |
 | CLK | in | chip clock, 64 MHz, 50% duty |
 | PN, DUMP | in | code bit and dump strobe from the sequencer, changed after the rising edge of CLK |
+| EN | in | high: running; low: standby, outputs at VCM, bias and shifters off, VHP and VHN holding the last bit |
 | DOUT | out | sign of the bit, valid from the strobe after the bit's last chip to the next strobe |
 | VHP, VHN | out | held differential sample of the bit, valid from the end of the bit's last chip for about 1.97 us |
 
