@@ -382,8 +382,10 @@ open, so VHP and VHN keep the last bit's sample for the ADC. The bias cuts IBIAS
 holds the IBIAS pin at VSSA and pulls VBP to VDDA, so the level shifters carry no current. CLK may
 keep running, and the sequencer may run on through standby or be loaded again.
 
-The integrated charge is lost in standby. After EN rises, VBP needs up to the wake time to come
-within 1 mV of its final value. The first valid bit is the first whose DUMP comes at least the wake
+The integrated charge is lost in standby. The bias follows EN at the pin rather than the retimed
+EN, so it starts to switch off inside the p4 that EN falls in, whose chip is lost with the rest, and
+starts to wake before the clock restarts. The wake time is 0.5 us: after EN rises, VBP needs at most
+that long to come within 1 mV of its final value. The first valid bit is the first whose DUMP comes at least the wake
 time after EN rises, counted at the pins. The decision and the held sample at that DUMP belong to
 chips integrated while the bias was waking up, and must be discarded.
 
@@ -398,15 +400,15 @@ chips integrated while the bias was waking up, and must be discarded.
      - limit
      - unit
    * - VDDA current, EN low and CLK running
-     - TT_UA
-     - SS_UA
-     - FF_UA
+     - 0.73
+     - 0.80
+     - 3.20
      - 3 at tt, 10
      - uA
    * - wake time, EN rising to VBP within 1 mV of its final value
-     - TT_WAKE
-     - SS_WAKE
-     - FF_WAKE
+     - 307
+     - 351
+     - 264
      - 500
      - ns
    * - wake time stated
@@ -416,31 +418,41 @@ chips integrated while the bias was waking up, and must be discarded.
      -
      - ns
    * - sign errors of two bits at 25 mV, first DUMP 500 ns after EN
-     - TT_ERR
-     - SS_ERR
-     - FF_ERR
+     - 0
+     - 0
+     - 0
      - 0
      -
    * - width of the p4 that EN falls inside
-     - TT_P4
-     - SS_P4
-     - FF_P4
+     - 6.73
+     - 6.21
+     - 6.97
      - at least 5
      - ns
    * - phases opening in standby
-     - TT_EDGES
-     - SS_EDGES
-     - FF_EDGES
+     - 0
+     - 0
+     - 0
      - 0
      -
    * - change of a held sample of 4 mV over 300 ns of standby
-     - TT_VH
-     - SS_VH
-     - FF_VH
+     - -0.01
+     - -0.01
+     - -0.01
      -
      - uV
 
-RUNS_SENTENCE
+Every figure in the table is from the schematic: the testbench simulates the core extracted from
+its layout and every other block from its schematic. They come from ``signoff sim
+signoff/despread.toml standby`` at tt, ss_cold and ff_hot on commit 32e7604, with the netlist of
+the lean clock generator before its schematic was drawn. The testbench holds EN low for 309 ns with
+CLK running and reads the VDDA current over twelve whole chips from 121 ns after EN falls, so the
+flip-flop's clock is included. The wake time is read from VBP once a chip, 0.5 ns before each rising
+edge of CLK, up to the first DUMP, and the final value is the mean from chip 200 on. Each dump
+kicks VBP by 8 mV (ss_cold) to 11 mV (ff_hot), and VBP is back within 1 mV three chips later, so
+neither reading includes a dump.
+At ss_cold about a quarter of the standby current is static, and the rest is drawn at the CLK edges
+by the retiming flip-flop and the CLK input buffer. The rise to 3.2 uA at ff_hot is leakage.
 
 Electrical characteristics
 --------------------------

@@ -33,8 +33,10 @@ carry no current. The IBIAS pin is held because the outside sink would otherwise
 it below VSSA until a junction conducts. When EN rises, the 5 uA of IBIAS must pull
 VBP down by one diode VSG (1.01 V at ff_hot to 1.24 V at ss_cold) against the
 decoupling and the shifter gates, and the decoupling is the largest that keeps this
-wake-up within 0.5 us at ss_cold. The 30 um x 30 um capacitor of the first design
-took 0.69 us there.
+wake-up within 0.5 us at ss_cold. A transient of the bias cell with two shifters at
+ss_cold, run outside the testbenches, brought VBP within 1 mV in 0.69 us with the
+30 um x 30 um capacitor of the first design and in 0.33 us with 20 um x 20 um. The
+standby testbench gives 0.35 us for the whole circuit there.
 
 Schematics
 ----------
@@ -236,7 +238,7 @@ testbench of the whole circuit at tt the shifter settles 0.1 ns faster than befo
 since VBP also recovers faster there.
 
 The mirror gives 42.1 uA at ss_cold and 45.8 uA at ff_hot. The diode's
-source-drain voltage (its VSG, 1.3 V at ss_cold) differs from that of the
+source-drain voltage (its VSG, 1.24 V at ss_cold) differs from that of the
 current source, and the 0.5 um units have finite output resistance.
 
 Design failures
