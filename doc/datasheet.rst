@@ -1039,6 +1039,8 @@ The following were not run, and nothing in this datasheet claims them.
 - Ten users with chip timing offsets, carrier phase or multipath. The ten-user record is chip
   synchronous and uses the model only.
 - ESD, pads, latch-up and antenna rules of the analog blocks.
+- Standby longer than 309 ns, EN falling anywhere but inside a p4, and EN rising anywhere but just
+  after a rising edge of CLK. Standby with CLK stopped.
 
 The plan's shifter settling margin in p4 is missed at every corner (-3.5 ns to -4.6 ns against at
 least 0.5 ns). The shifter output still settles to 0.1% in 10.2 ns to 10.7 ns, against a p4 of

@@ -38,6 +38,11 @@ ss_cold, run outside the testbenches, brought VBP within 1 mV in 0.69 us with th
 30 um x 30 um capacitor of the first design and in 0.33 us with 20 um x 20 um. The
 standby testbench gives 0.35 us for the whole circuit there.
 
+In the whole circuit VBP steps down by 8 mV (ss_cold) to 11 mV (ff_hot) while the output
+reset pr is closed in each dump period, and steps back when pr opens (standby testbench,
+schematic). The step follows pr's edges, which points to coupling from the pr lines of the
+extracted core. Both shifters see it alike, and VBP is back within 1 mV three chips later.
+
 Schematics
 ----------
 
