@@ -969,6 +969,10 @@ Design changes
        6.1 ns p4.
    * - Sampling-row dummies of the layout tied to VSSA
      - Floating dummies left singular nodes in the extracted netlist.
+   * - Standby: EN input, the bias switched off by it, and the VBP decoupling cut from 30 um x
+       30 um to 20 um x 20 um
+     - A duty-cycled receiver needs the IP off between bursts. With 1.9 pF on VBP the 5 uA of IBIAS
+       took 0.69 us at ss_cold to bring VBP back, against the 0.5 us wake time.
 
 Area
 ----
