@@ -435,7 +435,7 @@ chips integrated while the bias was waking up, and must be discarded.
      - 0
      - 0
      -
-   * - change of a held sample of 4 mV over 300 ns of standby
+   * - change of a held sample of 4 mV over standby
      - -0.01
      - -0.01
      - -0.01
@@ -450,8 +450,7 @@ CLK running and reads the VDDA current over twelve whole chips from 121 ns after
 flip-flop's clock is included. The wake time is read from VBP once a chip, 0.5 ns before each rising
 edge of CLK, up to the first DUMP, and the final value is the mean from chip 200 on. Each dump
 kicks VBP by 8 mV (ss_cold) to 11 mV (ff_hot), and VBP is back within 1 mV three chips later, so
-neither reading includes a dump.
-At ss_cold about a quarter of the standby current is static, and the rest is drawn at the CLK edges
+neither reading includes a dump. At ss_cold about a quarter of the standby current is static, and the rest is drawn at the CLK edges
 by the retiming flip-flop and the CLK input buffer. The rise to 3.2 uA at ff_hot is leakage.
 
 Electrical characteristics
