@@ -64,7 +64,8 @@ Block diagram
      - 14 transmission gates, 2 Y switches, Cs (2 x 380 fF), CL (2 x 32.8 pF), 2 level shifters
    * - lshift, bias
      - xschem
-     - PMOS source follower over a mirrored PMOS current source (45 uA); diode mirror of IBIAS
+     - PMOS source follower over a mirrored PMOS current source (45 uA); diode mirror of IBIAS,
+       switched off by EN
    * - clkgen
      - xschem
      - input buffers, PN and DUMP latches, delay line, phase gates and drivers (p1, p2, ps, pe, p3,
@@ -111,6 +112,10 @@ Pins
      - in
      - code bit and dump strobe, from the sequencer through a buffer on VDDD. They must change
        after the rising edge of CLK and settle before its falling edge.
+   * - EN
+     - in
+     - high: running. Low: standby (see Standby). From a buffer on VDDD, taken at the falling
+       edge of CLK.
    * - DOUT
      - out
      - sign of the bit (1 for a positive correlation), valid from the strobe after the bit's last
@@ -365,6 +370,88 @@ half holds the next sample.
 DUMP is high for the first chip of each code period. That chip is sampled while the outputs are
 read and reset, and it is integrated after the reset. The slicer decides in 686 ps at tt and 872 ps
 at ss_cold from pk at 5 mV (slicer testbench, schematic).
+
+Standby
+-------
+
+With EN low the IP is in standby. EN is taken by a flip-flop on the falling edge of CLK, and that
+flip-flop stops the clock at the clock generator's input, so a change of EN takes effect as p4
+closes and never shortens a phase. In standby every switch of the core is open except the output
+reset, which keeps VOUTP and VOUTN at VCM. The slicer is not strobed and the hold switches stay
+open, so VHP and VHN keep the last bit's sample for the ADC. The bias cuts IBIAS from its diode,
+holds the IBIAS pin at VSSA and pulls VBP to VDDA, so the level shifters carry no current. CLK may
+keep running, and the sequencer may run on through standby or be loaded again.
+
+The integrated charge is lost in standby. The bias follows EN at the pin rather than the retimed
+EN, so it starts to switch off inside the p4 that EN falls in, whose chip is lost with the rest, and
+starts to wake before the clock restarts. The wake time is 0.5 us: after EN rises, VBP needs at most
+that long to come within 1 mV of its final value. The first valid bit is the first whose DUMP comes at least the wake
+time after EN rises, counted at the pins. The decision and the held sample at that DUMP belong to
+chips integrated while the bias was waking up, and must be discarded.
+
+.. list-table:: Standby, testbench standby, schematic
+   :header-rows: 1
+   :widths: 34 10 10 10 16 8
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - unit
+   * - VDDA current, EN low and CLK running
+     - 0.73
+     - 0.80
+     - 3.20
+     - 3 at tt, 10
+     - uA
+   * - wake time, EN rising to VBP within 1 mV of its final value
+     - 307
+     - 351
+     - 264
+     - 500
+     - ns
+   * - wake time stated
+     - 500
+     - 500
+     - 500
+     -
+     - ns
+   * - sign errors of two bits at 25 mV, first DUMP 500 ns after EN
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - width of the p4 that EN falls inside
+     - 6.73
+     - 6.21
+     - 6.97
+     - at least 5
+     - ns
+   * - phases opening in standby
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - change of a held sample of 4 mV over standby
+     - -0.01
+     - -0.01
+     - -0.01
+     -
+     - uV
+
+Every figure in the table is from the schematic: the testbench simulates the core extracted from
+its layout and every other block from its schematic. They come from ``signoff sim
+signoff/despread.toml standby`` at tt, ss_cold and ff_hot on commit 32e7604, with the netlist of
+the lean clock generator before its schematic was drawn. The testbench holds EN low for 309 ns with
+CLK running and reads the VDDA current over twelve whole chips from 121 ns after EN falls, so the
+flip-flop's clock is included. The wake time is read from VBP once a chip, 0.5 ns before each rising
+edge of CLK, up to the first DUMP, and the final value is the mean from chip 200 on. Each dump
+kicks VBP by 8 mV (ss_cold) to 11 mV (ff_hot), and VBP is back within 1 mV three chips later, so
+neither reading includes a dump. At ss_cold about a quarter of the standby current is static, and the rest is drawn at the CLK edges
+by the retiming flip-flop and the CLK input buffer. The rise to 3.2 uA at ff_hot is leakage.
 
 Electrical characteristics
 --------------------------
@@ -881,6 +968,10 @@ Design changes
        6.1 ns p4.
    * - Sampling-row dummies of the layout tied to VSSA
      - Floating dummies left singular nodes in the extracted netlist.
+   * - Standby: EN input, the bias switched off by it, and the VBP decoupling cut from 30 um x
+       30 um to 20 um x 20 um
+     - A duty-cycled receiver needs the IP off between bursts. With 1.9 pF on VBP the 5 uA of IBIAS
+       took 0.69 us at ss_cold to bring VBP back, against the 0.5 us wake time.
 
 Area
 ----
@@ -951,6 +1042,8 @@ The following were not run, and nothing in this datasheet claims them.
 - Ten users with chip timing offsets, carrier phase or multipath. The ten-user record is chip
   synchronous and uses the model only.
 - ESD, pads, latch-up and antenna rules of the analog blocks.
+- Standby longer than 309 ns, EN falling anywhere but inside a p4, and EN rising anywhere but just
+  after a rising edge of CLK. Standby with CLK stopped.
 
 The plan's shifter settling margin in p4 is missed at every corner (-3.5 ns to -4.6 ns against at
 least 0.5 ns). The shifter output still settles to 0.1% in 10.2 ns to 10.7 ns, against a p4 of
