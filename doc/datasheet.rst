@@ -37,8 +37,9 @@ Block diagram
           VINP VINN  VCM                         IBIAS
             |   |     |                            |
           +-v---v-----v---------------+     +------v-----+
-          | core (drawn): 14 tgate,   |<----| bias       |  VBP
-          | 2 yswitch, Cs+ Cs-, CL+   |     +------------+
+          | core (drawn): 14 tgate,   |<----| bias       |<-- EN
+          |                           | VBP +------------+
+          | 2 yswitch, Cs+ Cs-, CL+   |
           | CL-, 2 lshift             |
           +---^-------------+---------+
    phases     |             | VOUTP VOUTN
@@ -47,8 +48,9 @@ Block diagram
    CLK -->| clkgen   |-->| slicer   |  | hold     |--> VHP VHN to the slow ADC
    PN  -->|          | pk| StrongARM|  | CH+ CH-  |
    DUMP ->|          |-->| SR latch |  +----------+
-          +----------+   +----+-----+     ^ hr hs
-            ^  ^              +--> DOUT   | (clkgen)
+   EN  -->|          |   +----+-----+     ^ hr hs
+          +----------+        |           | (clkgen)
+            ^  ^              +--> DOUT
             |  |                      sequencer (SystemVerilog, VDDD):
             |  +-- DUMP <------------ code register x^7 + x^6 + 1 with phase load,
             +----- PN   <------------ dump at the bit's start state, bit capture
@@ -68,8 +70,9 @@ Block diagram
        switched off by EN
    * - clkgen
      - xschem
-     - input buffers, PN and DUMP latches, delay line, phase gates and drivers (p1, p2, ps, pe, p3,
-       p4, pr, pk, hr, hs)
+     - EN flip-flop and clock gate, feedback non-overlap core with the delay line of the sampling
+       phase, PN and DUMP latches, phase gates and drivers (p1, p2, ps, pe, p3, p4), and one dump
+       chain for pr, pk, hr and hs; 180 transistors
    * - slicer
      - xschem
      - StrongARM with a PMOS input pair and an SR latch

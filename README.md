@@ -14,8 +14,9 @@ SystemVerilog sequencer supplies the code and the dump strobe.
           VINP VINN  VCM                         IBIAS
             |   |     |                            |
           +-v---v-----v---------------+     +------v-----+
-          | core (drawn): 14 tgate,   |<----| bias       |  VBP
-          | 2 yswitch, Cs+ Cs-, CL+   |     +------------+
+          | core (drawn): 14 tgate,   |<----| bias       |<-- EN
+          |                           | VBP +------------+
+          | 2 yswitch, Cs+ Cs-, CL+   |
           | CL-, 2 lshift             |
           +---^-------------+---------+
    phases     |             | VOUTP VOUTN
@@ -24,8 +25,9 @@ SystemVerilog sequencer supplies the code and the dump strobe.
    CLK -->| clkgen   |-->| slicer   |  | hold     |--> VHP VHN to the slow ADC
    PN  -->|          | pk| StrongARM|  | CH+ CH-  |
    DUMP ->|          |-->| SR latch |  +----------+
-          +----------+   +----+-----+     ^ hr hs
-            ^  ^              +--> DOUT   | (clkgen)
+   EN  -->|          |   +----+-----+     ^ hr hs
+          +----------+        |           | (clkgen)
+            ^  ^              +--> DOUT
             |  |                      sequencer (SystemVerilog, VDDD):
             |  +-- DUMP <------------ code register x^7 + x^6 + 1 with phase load,
             +----- PN   <------------ dump at the bit's start state, bit capture
