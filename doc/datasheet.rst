@@ -374,6 +374,34 @@ DUMP is high for the first chip of each code period. That chip is sampled while 
 read and reset, and it is integrated after the reset. The slicer decides in 686 ps at tt and 872 ps
 at ss_cold from pk at 5 mV (slicer testbench, schematic).
 
+Power by block
+--------------
+
+Each block of the channel was put on its own VDDA source in one whole-circuit run at tt
+(``make power-split`` on commit 02da26d, extracted core, the other blocks schematic), averaged over
+whole chips and weighted to one bit of 127 chips with its dump.
+
+.. list-table:: VDDA power at tt, power split, extracted core
+   :header-rows: 1
+
+   * - block
+     - uW
+   * - core with its two level shifters
+     - 159.0
+   * - bias
+     - 9.0
+   * - clock generator
+     - 139.7
+   * - slicer
+     - 0.7
+   * - hold
+     - 0.0
+   * - channel
+     - 308.4
+
+The clock generator's share by group, and the same split for the first generator (184.3 uW of a
+352.4 uW channel), are in the clock generator notes.
+
 Standby
 -------
 
@@ -975,12 +1003,21 @@ Design changes
        30 um to 20 um x 20 um
      - A duty-cycled receiver needs the IP off between bursts. With 1.9 pF on VBP the 5 uA of IBIAS
        took 0.69 us at ss_cold to bring VBP back, against the 0.5 us wake time.
+   * - Lean clock generator: one feedback non-overlap core, one gate and at most two inverters an
+       output, and one dump chain started only by a dump (254 transistors to 180)
+     - The first generator took 183 uW of a 353 uW channel at tt, over the 350 uW stretch row, and
+       most of the simulation time. The lean one takes 139.7 uW of 308.4 uW.
+   * - Shifter settling budgeted on the matched gain against the clock duty (45% against 50%),
+       with the clock duty specified as 45% to 55%
+     - The shifter's error at the end of p4 is linear and is part of the measured chip transfer, so
+       what it costs is a gain that follows the p4 width. Settling to 0.1% would need about four
+       times the shifter current.
 
 Area
 ----
 
 The drawn core (switches, capacitors and level shifters) is 277 um by 356 um (98,885 um^2), from
-``layout/core.tcl``, and passes DRC and LVS in ``signoff/core.toml``. The clock generator (254
+``layout/core.tcl``, and passes DRC and LVS in ``signoff/core.toml``. The clock generator (180
 transistors), slicer, bias and hold are not drawn, so no figure exists for the area of the whole
 IP. The sequencer's placed cells take 803 um^2 (see Sequencer).
 
