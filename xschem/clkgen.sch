@@ -176,7 +176,7 @@ C {devices/gnd.sym} 400 640 0 0 {name=l18 lab=VSSA global=false}
 C {clkgen_inv.sym} 600 600 0 0 {name=xcd2 wn=0.5 wp=1.0 l=0.15}
 C {devices/vdd.sym} 600 560 0 0 {name=l19 lab=VDDA global=false}
 C {devices/gnd.sym} 600 640 0 0 {name=l20 lab=VSSA global=false}
-C {clkgen_nor2.sym} 800 610 0 0 {name=xs wn=1.2 wp=3.6}
+C {clkgen_nor2.sym} 800 610 0 0 {name=xs wn=1.1 wp=3.3}
 C {devices/vdd.sym} 800 570 0 0 {name=l21 lab=VDDA global=false}
 C {devices/gnd.sym} 800 650 0 0 {name=l22 lab=VSSA global=false}
 C {clkgen_inv.sym} 600 780 0 0 {name=xp4i wn=0.42 wp=0.84 l=0.15}
@@ -236,7 +236,7 @@ C {devices/vdd.sym} 2700 970 0 0 {name=l60 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1050 0 0 {name=l61 lab=VSSA global=false}
 C {devices/opin.sym} 2900 1010 0 0 {name=p6 lab=p3b}
 C {devices/opin.sym} 2900 1090 0 0 {name=p7 lab=p3}
-C {clkgen_nand3.sym} 2500 1220 0 0 {name=xp1g wn=2 wp=2}
+C {clkgen_nand3.sym} 2500 1220 0 0 {name=xp1g wn=2 wp=1.8}
 C {devices/vdd.sym} 2500 1170 0 0 {name=l62 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1270 0 0 {name=l63 lab=VSSA global=false}
 C {clkgen_inv.sym} 2700 1220 0 0 {name=xp1 wn=1.1 wp=3 l=0.15}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 2400 1220 0 0 {name=l67 sig_type=std_logic lab=pnh}
 C {devices/lab_pin.sym} 2400 1240 0 0 {name=l68 sig_type=std_logic lab=enq}
 C {devices/opin.sym} 2900 1220 0 0 {name=p8 lab=p1}
 C {devices/opin.sym} 2900 1300 0 0 {name=p9 lab=p1b}
-C {clkgen_nand3.sym} 2500 1420 0 0 {name=xp2g wn=2 wp=2}
+C {clkgen_nand3.sym} 2500 1420 0 0 {name=xp2g wn=2 wp=1.8}
 C {devices/vdd.sym} 2500 1370 0 0 {name=l69 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1470 0 0 {name=l70 lab=VSSA global=false}
 C {clkgen_inv.sym} 2700 1420 0 0 {name=xp2 wn=1.1 wp=3 l=0.15}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 2400 1420 0 0 {name=l74 sig_type=std_logic lab=pnl}
 C {devices/lab_pin.sym} 2400 1440 0 0 {name=l75 sig_type=std_logic lab=enq}
 C {devices/opin.sym} 2900 1420 0 0 {name=p10 lab=p2}
 C {devices/opin.sym} 2900 1500 0 0 {name=p11 lab=p2b}
-C {clkgen_nand2.sym} 2500 1620 0 0 {name=xpsg wn=1.7 wp=2}
+C {clkgen_nand2.sym} 2500 1620 0 0 {name=xpsg wn=1.7 wp=1.8}
 C {devices/vdd.sym} 2500 1580 0 0 {name=l76 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1660 0 0 {name=l77 lab=VSSA global=false}
 C {clkgen_inv.sym} 2700 1620 0 0 {name=xps wn=0.8 wp=2.0 l=0.15}
@@ -271,10 +271,10 @@ C {devices/opin.sym} 2900 1700 0 0 {name=p13 lab=psb}
 C {clkgen_nand2.sym} 2300 1810 0 0 {name=xpeg1 wn=0.5 wp=0.7}
 C {devices/vdd.sym} 2300 1770 0 0 {name=l82 lab=VDDA global=false}
 C {devices/gnd.sym} 2300 1850 0 0 {name=l83 lab=VSSA global=false}
-C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=4 wp=4}
+C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=3.7 wp=4}
 C {devices/vdd.sym} 2500 1780 0 0 {name=l84 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1860 0 0 {name=l85 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=1.6 wp=13 l=0.15}
+C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=4 wp=13 l=0.15}
 C {devices/vdd.sym} 2700 1780 0 0 {name=l86 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1860 0 0 {name=l87 lab=VSSA global=false}
 C {devices/lab_pin.sym} 2200 1800 0 0 {name=l88 sig_type=std_logic lab=clkb}

@@ -34,7 +34,7 @@ xgate CLK enq cn VDDA VSSA clkgen_nand2 wn=0.84 wp=1.2
 xc cn c VDDA VSSA clkgen_inv wn=0.5 wp=1.0 l=0.15
 xcd1 c cd1 VDDA VSSA clkgen_inv wn=0.42 wp=0.84 l=0.25
 xcd2 cd1 cd VDDA VSSA clkgen_inv wn=0.5 wp=1.0 l=0.15
-xs cd p4i s VDDA VSSA clkgen_nor2 wn=1.2 wp=3.6
+xs cd p4i s VDDA VSSA clkgen_nor2 wn=1.1 wp=3.3
 xp4i p4b p4i VDDA VSSA clkgen_inv wn=0.42 wp=0.84 l=0.15
 xd1 s d1 VDDA VSSA clkgen_inv wn=0.42 wp=0.84 l=0.15
 xd2 d1 sa VDDA VSSA clkgen_inv wn=0.42 wp=0.84 l=0.85
@@ -47,15 +47,15 @@ xp4b i p4b VDDA VSSA clkgen_inv wn=1.1 wp=3 l=0.15
 xp4 p4b p4 VDDA VSSA clkgen_inv wn=1.2 wp=3.6 l=0.15
 xp3 sa sbn p3 VDDA VSSA clkgen_nor2 wn=0.6 wp=2.4
 xp3b d1 d4 p3b VDDA VSSA clkgen_nand2 wn=0.84 wp=1.26
-xp1g s pnh enq p1b VDDA VSSA clkgen_nand3 wn=2 wp=2
+xp1g s pnh enq p1b VDDA VSSA clkgen_nand3 wn=2 wp=1.8
 xp1 p1b p1 VDDA VSSA clkgen_inv wn=1.1 wp=3 l=0.15
-xp2g s pnl enq p2b VDDA VSSA clkgen_nand3 wn=2 wp=2
+xp2g s pnl enq p2b VDDA VSSA clkgen_nand3 wn=2 wp=1.8
 xp2 p2b p2 VDDA VSSA clkgen_inv wn=1.1 wp=3 l=0.15
-xpsg s enq psb VDDA VSSA clkgen_nand2 wn=1.7 wp=2
+xpsg s enq psb VDDA VSSA clkgen_nand2 wn=1.7 wp=1.8
 xps psb ps VDDA VSSA clkgen_inv wn=0.8 wp=2.0 l=0.15
 xpeg1 clkb enq g VDDA VSSA clkgen_nand2 wn=0.5 wp=0.7
-xpeg g p4b pe VDDA VSSA clkgen_nand2 wn=4 wp=4
-xpeb pe peb VDDA VSSA clkgen_inv wn=1.6 wp=13 l=0.15
+xpeg g p4b pe VDDA VSSA clkgen_nand2 wn=3.7 wp=4
+xpeb pe peb VDDA VSSA clkgen_inv wn=4 wp=13 l=0.15
 xlpn PN p4 p4b pnh pnl VDDA VSSA clkgen_latch
 xldump DUMP p4 p4b dh dhb VDDA VSSA clkgen_latch
 xlprev dh p4b p4 dprev dprevb VDDA VSSA clkgen_latch
