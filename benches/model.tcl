@@ -250,30 +250,16 @@ proc error_pct {model transistors} {
     return [expr {100.0 * abs($model - $transistors) / abs($transistors)}]
 }
 
-proc start_run {folder deck} {
+proc write_run {folder deck} {
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
     puts $handle $deck
     close $handle
-    set command "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; status=\$?; times > cpu.log; echo \$status"
-    return [open "|sh -c [list $command]"]
-}
-
-# user plus system seconds of the children, from the second line of the shell's times
-proc cpu_seconds {text} {
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] != 2
-            || ![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [string trim [lindex $lines 1]] \
-                -> user_minutes user_seconds system_minutes system_seconds]} {
-        error "no child times in: $text"
-    }
-    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
+    return [run_command $folder]
 }
 
 # a run's values once ngspice has ended, or an error naming the run
-proc finish_run {name folder job} {
-    set status [string trim [read $job]]
-    close $job
+proc finish_run {name folder status} {
     set text [read_file [file join $folder run.log]]
     if {$status ne "0" || [regexp -line {^\s*Error} $text]} {
         error "ngspice failed in the $name run, see $folder/run.log"
@@ -311,23 +297,23 @@ proc run_model_bench {} {
     global root amplitude chip_count residual_count read_edge
     lassign [signoff_inputs] header netlist folder driver
 
-    # four runs at once
+    # four runs, a share of the machine at a time
     set period_folder [file join $folder period]
     file mkdir $period_folder
     file copy -force $driver [file join $period_folder driver.vvp]
-    set runs [dict create]
-    dict set runs period [start_run $period_folder \
-        [point_deck $root $header $netlist ./driver.vvp $amplitude]]
-    dict set runs chips [start_run [file join $folder chips] \
-        [chip_deck $header $netlist $amplitude $chip_count [expr {$chip_count + 2}]]]
-    dict set runs residual [start_run [file join $folder residual] \
-        [chip_deck $header $netlist 0 $residual_count 0]]
-    dict set runs slicer [start_run [file join $folder slicer] [slicer_deck $header $netlist]]
+    set names {period chips residual slicer}
+    set commands [list \
+        [write_run $period_folder [point_deck $root $header $netlist ./driver.vvp $amplitude]] \
+        [write_run [file join $folder chips] \
+            [chip_deck $header $netlist $amplitude $chip_count [expr {$chip_count + 2}]]] \
+        [write_run [file join $folder residual] [chip_deck $header $netlist 0 $residual_count 0]] \
+        [write_run [file join $folder slicer] [slicer_deck $header $netlist]]]
+    set statuses [run_limited $commands [runs_at_once]]
 
     set failures {}
     set results [dict create]
-    dict for {name job} $runs {
-        if {[catch {finish_run $name [file join $folder $name] $job} values]} {
+    foreach name $names status $statuses {
+        if {[catch {finish_run $name [file join $folder $name] $status} values]} {
             lappend failures $values
         } else {
             dict set results $name $values
@@ -373,9 +359,12 @@ proc run_model_bench {} {
     report offset_mv [expr {1e3 * $offset}]
     report transistor_mv [expr {1e3 * $transistors}]
     report model_mv [expr {1e3 * $model}]
+    set cpu 0.0
     foreach name {chips residual slicer period} {
         report cpu_${name}_s [dict get $results $name cpu_s]
+        set cpu [expr {$cpu + [dict get $results $name cpu_s]}]
     }
+    report cpu_s $cpu
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -85,8 +85,8 @@ vhold  out        held sample HOLD v of the last bit (real, V)
 Parameter runs
 --------------
 
-The testbench ``model`` (``benches/model.tcl``) runs four ngspice decks at once at each corner,
-through the corner's header and netlist. The whole-circuit runs simulate the extracted core and the
+The testbench ``model`` (``benches/model.tcl``) runs four ngspice decks at each corner, through
+the corner's header and netlist. The whole-circuit runs simulate the extracted core and the
 other blocks from their schematics. Every deck uses the same transient step (0.5 ns), xtrtol 7 and
 the default tolerances.
 
@@ -178,8 +178,10 @@ uncertain by about 1 mV. It moves only DOUT, not the figure.
      - 205
      - 219
 
-The four runs go side by side, so the testbench takes about the wall time of the period run,
-4.5 minutes at tt on a shared machine.
+signoff runs the three corners together, so each corner runs as many decks at once as the cores
+divided by the corners (two on 8 cores), the same pool as the linearity testbench. The period run
+starts first and outlasts the other three, so the testbench still takes about the wall time of the
+period run, 4.5 minutes at tt on a shared machine.
 
 Limits of the model
 -------------------

@@ -103,4 +103,46 @@ test cpu-garbled {a times output without the children's line fails} {
         [catch {cpu_seconds ""}]
 } {1 1 1}
 
+test share-known {eight cores over three corners give two runs at once} {
+    list [share 8 3] [share 16 3] [share 3 3]
+} {2 5 1}
+
+test share-floor {never fewer than one run} {
+    list [share 2 3] [share 1 3]
+} {1 1}
+
+test share-garbled {no cores, no corners or words in their place fail} {
+    list [catch {share 8 0}] [catch {share "" 3}] [catch {share 0 3}] [catch {share eight 3}] \
+        [catch {share 8 "3 corners"}]
+} {1 1 1 1 1}
+
+test pool-statuses {each command's status comes back in the order given} {
+    run_limited {"sleep 0.3; echo 0" "echo 3" "echo 0" "echo 1"} 2
+} {0 3 0 1}
+
+test pool-bound {five commands at most two at once, and two do overlap} {
+    set log [makeFile "" pool.log]
+    set command "echo + >> [list $log]; sleep 0.3; echo - >> [list $log]; echo 0"
+    run_limited [lrepeat 5 $command] 2
+    set running 0
+    set most 0
+    foreach mark [split [string trim [viewFile pool.log]] \n] {
+        incr running [expr {$mark eq "+" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    list $most $running
+} {2 0}
+
+test pool-run {a run's exit status comes back and the shell's own times give its cpu} {
+    set bin [makeDirectory bin]
+    set fake [makeFile "#!/bin/sh\ni=0\nwhile \[ \$i -lt 300000 \]; do i=\$((i + 1)); done\nexit 3" ngspice $bin]
+    file attributes $fake -permissions 0755
+    set folder [makeDirectory run]
+    set saved $::env(PATH)
+    set ::env(PATH) "$bin:$saved"
+    set status [run_limited [list [run_command $folder]] 1]
+    set ::env(PATH) $saved
+    list $status [expr {[cpu_seconds [viewFile cpu.log $folder]] > 0.05}]
+} {3 1}
+
 cleanupTests
