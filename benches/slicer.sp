@@ -124,7 +124,8 @@ while k < strobes
       if level < 0
         let errors = errors + 1
       else
-        let errors = errors + (difference > 0) * (level < vh) + (difference < 0) * (level > vh)
+        * gt and lt, since a let line takes > and < as redirection
+        let errors = errors + (difference gt 0) * (level lt vh) + (difference lt 0) * (level gt vh)
       end
 
       * delay only where dout toggles, so a later edge is never taken
@@ -192,5 +193,7 @@ if first_high < 99
     echo "offset_mv = $&offset_mv"
   end
 end
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end
