@@ -227,10 +227,10 @@ proc measure_hold {values} {
 }
 
 # a, g and the figures that follow from them, over 40 chips
-proc measure_transfer {values} {
+proc chip_transfer {values prefix} {
     set outputs {}
     for {set k 0} {$k < 40} {incr k} {
-        lappend outputs [value $values chip$k]
+        lappend outputs [value $values $prefix$k]
     }
     lassign [chip_recursion $outputs] a b
     set g [expr {$b / [value $values input_v]}]
@@ -238,11 +238,46 @@ proc measure_transfer {values} {
         error "chip weight a = $a does not decay"
     }
     set ceiling [expr {$g / (1 - $a)}]
-    report a $a
-    report g $g
-    report ceiling_r $ceiling
-    report weight_126 [expr {pow($a, 126)}]
-    report gain [expr {$ceiling * (1 - pow($a, 127))}]
+    return [dict create a $a g $g ceiling_r $ceiling weight_126 [expr {pow($a, 126)}] \
+        gain [expr {$ceiling * (1 - pow($a, 127))}]]
+}
+
+proc measure_transfer {values} {
+    set transfer [chip_transfer $values chip]
+    foreach name {a g ceiling_r weight_126 gain} {
+        report $name [dict get $transfer $name]
+    }
+    return $transfer
+}
+
+# change of a figure in % of its reference
+proc change_pct {reference value} {
+    if {$reference == 0} {
+        error "the reference is zero"
+    }
+    return [expr {100.0 * ($value - $reference) / $reference}]
+}
+
+# error left at a reading, in % of the step from the sampling level to the settled level
+proc end_error_pct {begin final reading} {
+    set step [expr {$final - $begin}]
+    if {$step == 0} {
+        error "the step is zero"
+    }
+    return [expr {100.0 * ($final - $reading) / $step}]
+}
+
+# time constant of an exponential tail through two readings of its error
+proc tail_time_constant {final first_time first second_time second} {
+    if {$second_time <= $first_time} {
+        error "the second reading is not later than the first"
+    }
+    set first_error [expr {$final - $first}]
+    set second_error [expr {$final - $second}]
+    if {$first_error * $second_error <= 0 || abs($second_error) >= abs($first_error)} {
+        error "the error does not decay between the readings"
+    }
+    return [expr {($second_time - $first_time) / log($first_error / $second_error)}]
 }
 
 proc main {arguments} {
@@ -296,7 +331,10 @@ proc main {arguments} {
             measure_transfer $values
         }
         charge {
-            measure_transfer $values
+            set gain [dict get [measure_transfer $values] gain]
+            set gain_45 [dict get [chip_transfer $values duty45_chip] gain]
+            report gain_45 $gain_45
+            report duty_change_pct [change_pct $gain $gain_45]
 
             set sample_names [names_with_prefix $values y_sample_]
             set p4_names [names_with_prefix $values y_p4_]
@@ -320,6 +358,11 @@ proc main {arguments} {
             report margin_ns $margin
             report y_settle_ns $y_slowest
             report y_margin_ns $y_margin
+            report end_error_pct [end_error_pct [value $values begin_shifter] \
+                [value $values final_shifter] [value $values p4_end_shifter]]
+            report tail_tau_ns [expr {1e9 * [tail_time_constant [value $values final_shifter] \
+                [value $values tail_time_1] [value $values tail_shifter_1] \
+                [value $values tail_time_2] [value $values tail_shifter_2]]}]
         }
         default {
             error "no measurement for bench $bench"

@@ -104,5 +104,32 @@ foreach node shifter y
   echo "step_mv_$node = $&step"
   echo "settle_ns_$node = $&settle"
 end
+
+* the shifter's error where a normal p4 ends, and the time constant of its tail, from the first
+* crossings of 10% and 2% of the step left. two readings near the end of p4 will not do, because at
+* ss_cold the error changes sign about 1 ns before p4 ends
+let t_end = t_start + p4_min
+let begin_shifter = -10
+let final_shifter = -10
+let p4_end_shifter = -10
+meas tran begin_shifter find shifter at=$&t_begin
+meas tran final_shifter find shifter at=$&t_final
+meas tran p4_end_shifter find shifter at=$&t_end
+let tail_shifter_1 = final_shifter - 0.1 * (final_shifter - begin_shifter)
+let tail_shifter_2 = final_shifter - 0.02 * (final_shifter - begin_shifter)
+let tail_time_1 = -1
+let tail_time_2 = -1
+meas tran tail_time_1 when shifter=$&tail_shifter_1 cross=1 from=$&t_start to=$&t_final
+meas tran tail_time_2 when shifter=$&tail_shifter_2 cross=1 from=$&t_start to=$&t_final
+echo "begin_shifter = $&begin_shifter"
+echo "final_shifter = $&final_shifter"
+echo "p4_end_shifter = $&p4_end_shifter"
+echo "tail_time_1 = $&tail_time_1"
+echo "tail_shifter_1 = $&tail_shifter_1"
+echo "tail_time_2 = $&tail_time_2"
+echo "tail_shifter_2 = $&tail_shifter_2"
+
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

@@ -12,13 +12,19 @@ proc run_measure {bench lines} {
     return [exec [info nameofexecutable] $script $bench $log]
 }
 
-# a made-up chip run with a = 0.998 and g = 0.025 at 100 mV, and y errors of every chip
+# a made-up chip run with a = 0.998 and g = 0.025 at 100 mV, g 2% lower at 45% duty, and y errors
+# of every chip
 proc charge_lines {sample_worst p4_worst} {
     set lines {"input_v = 0.1"}
     set vout 0.0
     for {set k 0} {$k < 40} {incr k} {
         set vout [expr {0.998 * $vout + 0.0025}]
         lappend lines "chip$k = $vout"
+    }
+    set vout 0.0
+    for {set k 0} {$k < 40} {incr k} {
+        set vout [expr {0.998 * $vout + 0.00245}]
+        lappend lines "duty45_chip$k = $vout"
     }
     for {set e 4} {$e < 42} {incr e} {
         lappend lines "y_sample_p$e = 0.1" "y_sample_n$e = -0.1" "y_p4_p$e = 0.2" "y_p4_n$e = -0.2"
@@ -56,7 +62,12 @@ test margin-unread {a settling time the deck could not read fails} {
 
 test charge-y-error {the worst y error over every chip and side, at 100 mV} {
     run_measure charge [charge_lines -0.45 0.3]
-} "a = 0.998\ng = 0.025\nceiling_r = 12.5\nweight_126 = 0.777049\ngain = 2.80632\ny_sample_mv = 0.45\ny_p4_mv = 0.3\ny_error_mv = 0.45"
+} "a = 0.998\ng = 0.025\nceiling_r = 12.5\nweight_126 = 0.777049\ngain = 2.80632\ngain_45 = 2.75019\nduty_change_pct = -2\ny_sample_mv = 0.45\ny_p4_mv = 0.3\ny_error_mv = 0.45"
+
+test charge-duty-missing {a run that stops before the 40th chip at 45% duty fails} {
+    set lines [lsearch -all -inline -not [charge_lines -0.45 0.3] "duty45_chip39 = *"]
+    catch {run_measure charge $lines}
+} 1
 
 test charge-y-missing {a chip whose y error is missing fails} {
     set lines [lsearch -all -inline -not [charge_lines -0.45 0.3] "y_p4_n12 = *"]
@@ -65,12 +76,17 @@ test charge-y-missing {a chip whose y error is missing fails} {
 
 test settling-known {margin from the p4 width and the differential shifter and y settling} {
     run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5" "settle_ns_y = 5.8"
-        "step_mv_shifter = 377"}
-} "settle_ns = 5.5\nmargin_ns = 1.4\ny_settle_ns = 5.8\ny_margin_ns = 1.1"
+        "step_mv_shifter = 377" "begin_shifter = -0.1" "final_shifter = 0.1" "p4_end_shifter = 0.097"
+        "tail_time_1 = 1.0e-7" "tail_shifter_1 = 0.088" "tail_time_2 = 1.035e-7"
+        "tail_shifter_2 = 0.097"}
+} "settle_ns = 5.5\nmargin_ns = 1.4\ny_settle_ns = 5.8\ny_margin_ns = 1.1\nend_error_pct = 1.5\ntail_tau_ns = 2.52472"
 
 test settling-slow {a settling longer than p4 gives a negative margin} {
-    run_measure settling {"p4_width_ns = 6.1" "settle_ns_shifter = 10.7" "settle_ns_y = 10.8"}
-} "settle_ns = 10.7\nmargin_ns = -4.6\ny_settle_ns = 10.8\ny_margin_ns = -4.7"
+    run_measure settling {"p4_width_ns = 6.1" "settle_ns_shifter = 10.7" "settle_ns_y = 10.8"
+        "begin_shifter = -0.1" "final_shifter = 0.1" "p4_end_shifter = 0.097"
+        "tail_time_1 = 1.0e-7" "tail_shifter_1 = 0.088" "tail_time_2 = 1.035e-7"
+        "tail_shifter_2 = 0.097"}
+} "settle_ns = 10.7\nmargin_ns = -4.6\ny_settle_ns = 10.8\ny_margin_ns = -4.7\nend_error_pct = 1.5\ntail_tau_ns = 2.52472"
 
 test settling-garbled {a settling time that is no number fails} {
     catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = nan" "settle_ns_y = 5.8"}}
@@ -78,6 +94,19 @@ test settling-garbled {a settling time that is no number fails} {
 
 test settling-missing {a missing y settling time fails} {
     catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5"}}
+} 1
+
+test settling-end-missing {a run without the shifter's reading at the end of p4 fails} {
+    catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5" "settle_ns_y = 5.8"
+        "begin_shifter = -0.1" "final_shifter = 0.1" "tail_time_1 = 1.0e-7" "tail_shifter_1 = 0.088"
+        "tail_time_2 = 1.035e-7" "tail_shifter_2 = 0.097"}}
+} 1
+
+test settling-tail-garbled {a tail reading that is no number fails} {
+    catch {run_measure settling {"p4_width_ns = 6.9" "settle_ns_shifter = 5.5" "settle_ns_y = 5.8"
+        "begin_shifter = -0.1" "final_shifter = 0.1" "p4_end_shifter = 0.097"
+        "tail_time_1 = 1.0e-7" "tail_shifter_1 = -nan" "tail_time_2 = 1.035e-7"
+        "tail_shifter_2 = 0.097"}}
 } 1
 
 test linearity-unset {the linearity command fails outside signoff, with no netlist to run} {

@@ -147,6 +147,51 @@ test main-core-charge-short {a run that stops before the 40th chip fails} {
     catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] core_charge $log}
 } 1
 
+test change-known {a gain 2% lower at 45% duty, and 1.5% higher} {
+    list [format %.3f [change_pct 2.80 2.744]] [format %.3f [change_pct 2.80 2.842]]
+} {-2.000 1.500}
+
+test change-zero {a zero reference fails} {
+    catch {change_pct 0 2.8}
+} 1
+
+test end-error-known {1.5% of a 200 mV step left, rising and falling} {
+    list [format %.3f [end_error_pct -0.1 0.1 0.097]] [format %.3f [end_error_pct 0.1 -0.1 -0.097]]
+} {1.500 1.500}
+
+test end-error-overshoot {a reading past the settled level gives a negative error} {
+    format %.3f [end_error_pct -0.1 0.1 0.102]
+} -1.000
+
+test end-error-no-step {a zero step fails} {
+    catch {end_error_pct 0.1 0.1 0.1}
+} 1
+
+test tail-known {an error falling from 12 mV to 3 mV over 3.5 ns has tau 3.5 ns / ln 4} {
+    format %.4f [expr {1e9 * [tail_time_constant 0.1 1.0e-7 0.088 1.035e-7 0.097]}]
+} 2.5247
+
+test tail-falling-step {the same tail below its final level} {
+    format %.4f [expr {1e9 * [tail_time_constant -0.1 1.0e-7 -0.088 1.035e-7 -0.097]}]
+} 2.5247
+
+test tail-no-decay {readings that grow, cross or come in the wrong order fail} {
+    list [catch {tail_time_constant 0.1 1.0e-7 0.097 1.035e-7 0.088}] \
+        [catch {tail_time_constant 0.1 1.0e-7 0.088 1.035e-7 0.102}] \
+        [catch {tail_time_constant 0.1 1.035e-7 0.088 1.0e-7 0.097}]
+} {1 1 1}
+
+test transfer-prefix {the transfer of the chips under a prefix, the others left out} {
+    set lines {"input_v = 0.1"}
+    set v 0.0
+    for {set k 0} {$k < 40} {incr k} {
+        set v [expr {0.998 * $v + 0.00245}]
+        lappend lines "duty45_chip$k = $v" "chip$k = [expr {2 * $v}]"
+    }
+    set transfer [chip_transfer [read_values [write_log $lines]] duty45_chip]
+    list [format %.4f [dict get $transfer g]] [format %.4f [dict get $transfer gain]]
+} {0.0245 2.7502}
+
 test main-unknown {an unknown bench fails} {
     set log [write_log {"matched = 0.1"}]
     catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] nobench $log}
