@@ -7,7 +7,9 @@ vcms vcm_src 0 0.4
 rcm vcm_src vcm 100
 ccm vcm 0 100p
 iib ibias 0 5u
-vclk clk_src 0 pulse(0 {vdd} 7.8125n 100p 100p 7.7125n 15.625n)
+* clock duty, 50% first, then 45% for the gain against the p4 width
+.param clock_duty=0.5
+vclk clk_src 0 pulse(0 {vdd} 7.8125n 100p 100p {clock_duty * 15.625n - 100p} 15.625n)
 rclk clk_src clk 50
 
 * pn held at 1, dump for the first two chips only
@@ -30,14 +32,19 @@ cadcn voutn 0 100f
 set num_threads=1
 save voutp voutn xdut.xcore.lp xdut.xcore.sp xdut.xcore.ln xdut.xcore.yp xdut.xcore.yn
 + xdut.peb xdut.p4 vdda
-tran 0.5n 700n
+tran 0.5n 660n
 let vd = v(voutp) - v(voutn)
 
-* chip k is integrated in the high half after edge k + 1, read 0.3 ns after clk falls
+* chip k is integrated in the high half after edge k + 1, read 0.2 ns after p4 falls through half
+* supply. clk falling is too early, because p4 follows it by 0.4 ns at tt and 0.6 ns at ss_cold
 let period = 15.625n
+let vhalf = 0.5 * mean(v(vdda))
 let k = 0
 while k < 40
-  let t_read = 7.8125n + (k + 2) * period + period / 2 + 0.3n
+  let edge = 7.8125n + (k + 2) * period
+  let t_p4 = -1
+  meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 td=$&edge
+  let t_read = t_p4 + 0.2n
   meas tran vout find vd at=$&t_read
   echo "chip$&k = $&vout"
   let k = k + 1
@@ -92,5 +99,26 @@ while e < 42
   end
   let e = e + 1
 end
+
+* the same chips at 45% duty, read the same way
+alterparam clock_duty = 0.45
+reset
+tran 0.5n 660n
+let period = 15.625n
+let vhalf = 0.5 * mean(v(vdda))
+let vd = v(voutp) - v(voutn)
+let k = 0
+while k < 40
+  let edge = 7.8125n + (k + 2) * period
+  let t_p4 = -1
+  meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 td=$&edge
+  let t_read = t_p4 + 0.2n
+  meas tran vout find vd at=$&t_read
+  echo "duty45_chip$&k = $&vout"
+  let k = k + 1
+end
+
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end
