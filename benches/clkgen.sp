@@ -404,5 +404,7 @@ echo "hr_pulses = $&hr_pulses"
 echo "hs_pulses = $&hs_pulses"
 echo "hold_pulse_errors = $&hold_errors"
 echo "failed_measures = $&failed"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

@@ -68,5 +68,7 @@ while k < 40
   let k = k + 1
 end
 echo "input_v = 0.05"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

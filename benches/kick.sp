@@ -54,5 +54,7 @@ let kick_cm_mv = 1e3 * kick_cm
 echo "kick_mv = $&kick_mv"
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_errors = $&wrong"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

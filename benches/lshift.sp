@@ -122,5 +122,7 @@ if t_rise_low > 0
     echo "settle_ns = $&settle_ns"
   end
 end
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

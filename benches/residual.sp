@@ -24,5 +24,7 @@ let diff_mv = 1000 * vdiff
 let abs_mv = abs(diff_mv)
 echo "diff_mv = $&diff_mv"
 echo "abs_mv = $&abs_mv"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

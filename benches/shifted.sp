@@ -32,5 +32,7 @@ let t_read = t_p4 + 0.2n
 meas tran shifted find vd at=$&t_read
 echo "matched = $&matched"
 echo "shifted = $&shifted"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end

@@ -51,4 +51,6 @@ let t_stop = first_edge + 255 * period
 let vdda_watts = -v(vdda) * i(vdda)
 meas tran vdda_power avg vdda_watts from=$&t_start to=$&t_stop
 echo "supply_w = $&vdda_power"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc

@@ -40,5 +40,7 @@ meas tran ripple_late find vd at=$&t_read
 echo "clean = $&clean"
 echo "ripple_rise = $&ripple_rise"
 echo "ripple_late = $&ripple_late"
+* time of the whole run, for the ci budget
+rusage totalcputime
 .endc
 .end
