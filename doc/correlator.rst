@@ -722,6 +722,82 @@ scale by 0.08%, the deviation from 0.030% to 0.015% and the shifted-code ratio f
 first circuit does not recur. The default runs took 2.2 to 2.4 times as long (correlate 451 s
 against 189 s, linearity 1847 s against about 830 s).
 
+A larger maximum time step was tried on the three whole-circuit testbenches that take the most
+time at tt. Their tran lines (``tran 0.5n ...``, so a maximum step of 0.5 ns) were given a maximum
+step of 1 ns in a copy of the tree, and both were run with ``signoff sim signoff/despread.toml
+BENCH --corner tt --samples 0 -j 1`` on the extracted core. A change was to be adopted only if
+every figure of a testbench moved by less than a tenth of its margin to its limit.
+
+.. list-table:: Maximum time step, extracted core, tt
+   :header-rows: 1
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - limit
+     - testbench
+   * - sign errors at 25 mV
+     - 0
+     - 0
+     - 0
+     - correlate
+   * - matched output, bits 1 and 2 (mV)
+     - 56.165, -55.175
+     - 56.248, -55.305
+     -
+     - correlate
+   * - VDDA power (uW)
+     - 353.49
+     - 353.49
+     - 800 (stretch 350)
+     - correlate
+   * - held sample match (%)
+     - 0.016
+     - 0.009
+     - 0.5
+     - correlate
+   * - hold droop (uV)
+     - 0.6
+     - 0.5
+     - 500
+     - correlate
+   * - zero-input residual (mV)
+     - 0.349
+     - 0.322
+     - 5
+     - residual
+   * - deviation from best-fit line (%)
+     - 0.1657
+     - 0.1654
+     - 2
+     - linearity
+   * - full scale at 100 mV (mV)
+     - 222.48
+     - 222.85
+     -
+     - linearity
+   * - run time, correlate (s)
+     - 536
+     - 489
+     -
+     -
+   * - run time, residual (s)
+     - 232
+     - 230
+     -
+     -
+   * - run time, linearity, nine points (s)
+     - 1451
+     - 1883
+     -
+     -
+
+Run times are those that rusage prints at the end of each deck. The CPU time of the linearity
+points, which the testbench prints as cpu_s, rose from 1446 s to 1839 s. Every figure moved by
+less than a tenth of its margin, but the larger step saved 9% on correlate and 1% on residual and
+cost 30% on linearity, with other work running on the machine during both. The maximum step
+stays at 0.5 ns.
+
 Design failures
 ---------------
 
@@ -1037,6 +1113,44 @@ sets the settling, and the best trial there still misses by 0.7 ns. None of thes
 Linearity, the figure this budget protects, is 0.10% to 0.42% against the 1% budget, and the matched
 gain is within its budget at every corner. A design that meets the margin at ss_cold would keep the
 shifter input driven through the gap between sampling and p4, which changes the phase plan.
+
+The budget that stands in for the margin is the matched gain against the clock duty (row
+duty_gain). The charge testbench runs the 40 chips at 50% and again at 45% clock duty and reads
+each chip 0.2 ns after p4 falls through half supply. At 45% p4 ends 0.78 ns earlier at tt and at
+ss_cold. The settling testbench prints the shifter's error at the end of a normal p4 in % of its
+step, and the time constant of the tail from the first crossings of 10% and 2% of the step. Two
+readings near the end of p4 do not give a time constant at ss_cold, where the differential output
+passes its final level about 1 ns before p4 ends and stays up to 5.5 mV above it until about 11 ns
+after p4 rises.
+
+.. list-table:: Gain against clock duty and end-of-p4 error, extracted core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - matched gain at 50% duty
+     - 2.297
+     - 2.318
+     - 2.263
+   * - change of matched gain at 45% duty (%, at most 2)
+     - -1.35
+     - -2.23
+     - -0.74
+   * - shifter error at the end of a normal p4 (% of the step)
+     - 1.44
+     - -1.34
+     - 1.28
+   * - tail time constant, 10% to 2% of the step (ns)
+     - 1.45
+     - 0.76
+     - 1.52
+
+The gain row is missed at ss_cold and stands in signoff/pending. Reading the chips 0.3 ns after
+CLK falls, as the testbench first did, came before p4 had closed (p4 follows CLK by 0.43 ns at tt
+and 0.61 ns at ss_cold) and read each chip up to 0.04 mV low. The change at 45% moved by less than
+0.01% with the later reading.
 
 Whole-circuit rows
 ~~~~~~~~~~~~~~~~~~

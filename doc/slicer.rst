@@ -169,3 +169,11 @@ Planted fault lost in the redraw
    stopped in its faults check. The patch now exchanges the names of the two input pins of the
    redrawn sheet, which swaps the gates of M1 and M2 in the netlist. The technique patch
    ``late_bottom_plate`` of the clock generator was regenerated the same way.
+
+Wrong decisions never counted
+   The testbench counted a wrong decision with a product of comparisons written with ``>`` and
+   ``<``. An ngspice ``let`` line takes these as output and input redirection, so the line wrote an
+   empty file named ``0)`` and the count stayed at 0 whatever DOUT did. The comparisons are now
+   written ``gt`` and ``lt``. With the planted fault ``slicer_inputs_swapped``, now aimed at the
+   row slicer_sign, all 13 decisions at 5 mV are wrong at tt, ss_cold and ff_hot, and the slicer
+   as drawn makes none.
