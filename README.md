@@ -85,13 +85,16 @@ tt, ss_cold and ff_hot. Y is within 0.33 mV, 0.45 mV and 0.16 mV of the shifter 
 p4 open (budget 0.5 mV). The model's parameters at tt are a = 0.99814 and g = 0.02048. The core is
 277 um by 356 um and passes DRC and LVS in signoff/core.toml. All four planted faults are caught:
 the slicer's inputs swapped (sign at tt), a wrong LFSR tap (logic testbench), the p1 gate's code
-input tied high (model row) and a crossed load unit in the layout (core.toml).
+input tied high (model row) and a crossed load unit in the layout (core.toml). The slicer fault is
+now aimed at the slicer testbench's row slicer_sign, whose count of wrong decisions did not work
+until then (Slicer, Design failures), and it gives 13 wrong decisions of 13 at every corner.
 
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
 trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns against at least
 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit, with
 every failing item on the pending list. It took 56 min 3 s on 8 cores, against the 30 minute aim
-(signoff/pending, ci_time).
+(signoff/pending, ci_time). The row duty_gain, added since, is missed at ss_cold (-2.23% against
+at most 2%, testbench charge) and stands in signoff/pending too.
 
 ## Use
 
@@ -131,6 +134,51 @@ Other targets record runs outside CI, with the results in the block notes and th
 | `make offsets` | the model's output at 50 mV against the code offset |
 | `make plots` | the datasheet's curves in doc/plots from a signoff run and the records above |
 | `make logic`, `make sequencer-flow` | the sequencer's testbenches and its OpenROAD flow, as CI runs them |
+
+## Testbench time
+
+signoff starts about one testbench run a core and runs the three corners of a testbench together.
+The linearity testbench runs its nine points, and the model testbench its four decks, from a pool
+that holds as many ngspice runs at once as the cores divided by the corners (two on 8 cores), so
+the three corners of either stay within the machine. Every deck ends with `rusage totalcputime`,
+and the two command testbenches print cpu_s, the user and system time of their ngspice runs. The
+ngspice on this machine is built without getrusage, so rusage prints the elapsed time of the run.
+It came within 2% of the CPU time while the machine was not overloaded (the linearity points at
+ss_cold) and 1.6 times higher while it was (correlate at ss_cold).
+
+The time-out of each testbench (`minutes` in signoff/despread.toml) is at least four times the
+CPU time of one run at its slowest measured corner, rounded up to 5 minutes. A testbench without
+`minutes` has signoff's 30. A time-out guards against a hang, and the factor of four covers a
+machine that runs about three ngspice runs a core.
+
+| testbench | tt (s) | ss_cold (s) | ff_hot (s) | minutes |
+|---|---|---|---|---|
+| correlate | 519 | 593 | 498 | 40 |
+| sign10 | | 521 | 358 | 35 |
+| residual | 227 | 212 | 205 | 20 |
+| linearity | 1446 | 1260 | 1655 | 115 |
+| model | | 304 | | 25 |
+| shifted | | 651 | 442 | 45 |
+| supply | | 624 | 446 | 45 |
+| charge | 118 | 102 | 92 | 30 |
+| settling | 38 | 37 | 36 | 30 |
+| clkgen | | 58 | 70 | 30 |
+| slicer | 147 | 121 | 155 | 30 |
+| kick | 5 | 4 | 3 | 30 |
+| lshift | | 11 | 16 | 30 |
+| core_charge | | 5 | 5 | 30 |
+| logic | 2 | | | 30 |
+| flow | | | | 15 |
+
+The figures are the user and system time of each ngspice process, sampled from /proc every 2 s
+while it ran, for `signoff sim signoff/despread.toml BENCH --corner CORNER --samples 0 -j 1`
+(signoff/core.toml for core_charge) with the testbenches of commit 996a7c6, two runs at a time on
+the 8-core machine with other work beside them. For linearity and model they are the sums over
+their ngspice runs (cpu_s). kick is one mismatch sample, whose run is too short to sample, so its
+figure is what rusage printed. logic is the whole `signoff sim` run, since it has no ngspice run.
+An empty cell was not run, and flow was not measured. correlate at ss_cold ran while the machine
+was overloaded (about 16 runs on 8 cores). The runs used the first clock generator (254
+transistors), so the figures bound those of the lean generator from above.
 
 ## Tools
 
