@@ -158,8 +158,8 @@ machine that runs about three ngspice runs a core.
 | residual | 227 | 212 | 205 | 20 |
 | linearity | 1446 | 1260 | 1655 | 115 |
 | model | | 304 | | 25 |
-| shifted | | 651 | 442 | 45 |
-| supply | | 624 | 446 | 45 |
+| shifted | 534 | 651 | 442 | 45 |
+| supply | 542 | 624 | 446 | 45 |
 | charge | 118 | 102 | 92 | 30 |
 | settling | 38 | 37 | 36 | 30 |
 | clkgen | | 58 | 70 | 30 |
