@@ -274,7 +274,7 @@ C {devices/gnd.sym} 2300 1850 0 0 {name=l83 lab=VSSA global=false}
 C {clkgen_nand2.sym} 2500 1820 0 0 {name=xpeg wn=3.7 wp=4}
 C {devices/vdd.sym} 2500 1780 0 0 {name=l84 lab=VDDA global=false}
 C {devices/gnd.sym} 2500 1860 0 0 {name=l85 lab=VSSA global=false}
-C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=4 wp=13 l=0.15}
+C {clkgen_inv.sym} 2700 1820 0 0 {name=xpeb wn=2.5 wp=13 l=0.15}
 C {devices/vdd.sym} 2700 1780 0 0 {name=l86 lab=VDDA global=false}
 C {devices/gnd.sym} 2700 1860 0 0 {name=l87 lab=VSSA global=false}
 C {devices/lab_pin.sym} 2200 1800 0 0 {name=l88 sig_type=std_logic lab=clkb}

@@ -55,7 +55,7 @@ xpsg s enq psb VDDA VSSA clkgen_nand2 wn=1.7 wp=1.8
 xps psb ps VDDA VSSA clkgen_inv wn=0.8 wp=2.0 l=0.15
 xpeg1 clkb enq g VDDA VSSA clkgen_nand2 wn=0.5 wp=0.7
 xpeg g p4b pe VDDA VSSA clkgen_nand2 wn=3.7 wp=4
-xpeb pe peb VDDA VSSA clkgen_inv wn=4 wp=13 l=0.15
+xpeb pe peb VDDA VSSA clkgen_inv wn=2.5 wp=13 l=0.15
 xlpn PN p4 p4b pnh pnl VDDA VSSA clkgen_latch
 xldump DUMP p4 p4b dh dhb VDDA VSSA clkgen_latch
 xlprev dh p4b p4 dprev dprevb VDDA VSSA clkgen_latch
