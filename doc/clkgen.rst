@@ -48,7 +48,7 @@ Each output is one gate and at most two inverters, tapered towards the load. No 
 keeper or a depth-matching stage, so a phase and its complement are one inverter apart
 (``skew_ps`` below). For p1, p2, ps, p3 and p4 the nfet is the switch's main device and the
 gap rows are read on the phase. The bottom-plate switches conduct mainly through their 48 um
-low-threshold pfets, and ``peb`` lags ``pe`` by about 130 ps at tt, so the gap from ``peb`` to
+low-threshold pfets, and ``peb`` lags ``pe`` by 130 ps to 175 ps at tt, so the gap from ``peb`` to
 the sampling switches is read as well (``gap_peb_p12_ps``).
 
 PN and DUMP are held in static latches (``clkgen_latch``) that are transparent only while p4 is
@@ -181,29 +181,29 @@ periods. The sequencer outputs change near 0.3 ns after the clock rise in the fi
 near 3 ns after it in the last five. Each gap or width is the worst case over the run, measured at
 mid-supply crossings. A gap figure is the shortest gap and its ``_max`` partner the longest. The
 figures are from ``signoff sim signoff/despread.toml clkgen`` at the three corners on the design of
-commit 0ed3968.
+commit a83b440.
 
 ==========================  ========  ========  ========
 figure                      tt        ss_cold   ff_hot
 ==========================  ========  ========  ========
-gap_pe_p12_ps               301       416       248
-gap_pe_p12_max_ps           319       444       264
-gap_peb_p12_ps              167       203       148
+gap_pe_p12_ps               304       419       250
+gap_pe_p12_max_ps           321       447       266
+gap_peb_p12_ps              171       209       152
 gap_p12_p3_ps               249       309       208
 gap_p12_p3_max_ps           266       337       223
 p3_width_ps                 537       674       458
 gap_p3_p4_ps                264       395       203
-gap_p3_p4_max_ps            305       452       237
+gap_p3_p4_max_ps            302       449       234
 p4_width_ns                 6.65      6.27      6.85
 gap_p4_p12_ps               235       392       170
 gap_p4_p12_max_ps           258       424       187
 sample_width_ns             7.66      7.53      7.71
 gap_p4_pk_ps                324       526       229
 pk_width_ns                 1.77      2.54      1.43
-gap_pk_pr_ps                276       364       206
+gap_pk_pr_ps                276       364       205
 pr_width_ns                 5.45      4.37      5.95
-gap_pr_p4_ps                1158      1551      956
-pr_fall_after_clk_ps        472       648       382
+gap_pr_p4_ps                1158      1552      957
+pr_fall_after_clk_ps        471       647       382
 hr_width_ns                 1.52      1.94      1.30
 hs_width_ns                 5.62      4.98      5.96
 gap_hr_hs_ps                296       426       226
@@ -214,7 +214,7 @@ hr_width_late_ns            1.52      1.94      1.30
 hs_width_late_ns            2.92      2.28      3.27
 skew_ps                     308       421       253
 edge_ps                     307       435       261
-power_uw                    159       126       207
+power_uw                    158       125       206
 steer_errors                0         0         0
 hold_pulse_errors           0         0         0
 ==========================  ========  ========  ========
@@ -222,7 +222,7 @@ hold_pulse_errors           0         0         0
 ``skew_ps`` is the largest time between a phase and its complement crossing mid-supply, over every
 edge of the run, and ``edge_ps`` the slowest 10% to 90% edge of any output. No row holds either.
 The complement leads its phase by one inverter for p1, p2, ps, p4, pr, hr and hs, so their pfets
-turn off before the nfets that the gap rows read. ``peb`` lags ``pe`` by 130 ps at tt at both edges. ``p3b`` comes from the taps ahead of those
+turn off before the nfets that the gap rows read. ``peb`` lags ``pe`` by 130 ps at tt when the bottom-plate switch opens and by 175 ps when it closes. ``p3b`` comes from the taps ahead of those
 that make p3, so it rises 57 ps before p3 falls and falls 308 ps before p3 rises, about 40 ps
 before the sampling switches have opened. The pfet of the p3 switch is 0.42 um and barely conducts
 near VCM, so that early start only matters for its charge, which the nfet's short absorbs.
@@ -251,7 +251,7 @@ Changes in the low half
 ``make latch-case`` runs the same testbench with the late changes of periods 6 to 10 moved from
 3 ns to 11 ns after the clock rise, into the low half where the chip is sampled and the PN and DUMP
 latches are closed. The sampling width stays 7.66 ns, 7.54 ns and 7.71 ns (tt, ss_cold, ff_hot,
-``make latch-case`` on commit 0ed3968), as in the normal run, so neither p1 nor p2 moves during a sample. Each of the five PN changes is
+``make latch-case`` on commit a83b440), as in the normal run, so neither p1 nor p2 moves during a sample. Each of the five PN changes is
 steered only from the next p4 on, which the testbench's steering check, written for changes in
 the high half, counts as five steering errors. The late DUMP moves hr and hs into the following
 period (two hold pulse errors). This is the latches' purpose: a late edge costs one chip of code
@@ -325,7 +325,7 @@ holds a groups file against a clock generator netlist without a run.
 After the rebuild
 ~~~~~~~~~~~~~~~~~
 
-The table below is from the same command on commit 0ed3968, the lean generator with EN held
+The table below is from the same command on commit a83b440, the lean generator with EN held
 high. Its groups follow the lean sheet, so they differ from the first table's where the circuits
 differ: the delay line group holds the s and i gates, the delay line of s and every phase gate, and
 the p3 line holds the NAND that makes p3b.
@@ -333,34 +333,34 @@ the p3 line holds the NAND that makes p3b.
 ================================  ========  ========  ========
 block                             chip uW   dump pJ   bit uW
 ================================  ========  ========  ========
-core with its shifters            158.83    0.065     158.86
+core with its shifters            158.82    0.065     158.86
 bias                              8.99      0.001     8.99
-clock generator                   139.13    1.586     139.93
-slicer                            0.06      1.302     0.72
+clock generator                   138.32    1.583     139.12
+slicer                            0.06      1.303     0.72
 hold                              0.00      -0.000    0.00
-sum of the blocks                                     308.49
-VDDA source                       307.00    2.953     308.49
+sum of the blocks                                     307.68
+VDDA source                       306.19    2.952     307.68
 ================================  ========  ========  ========
 
 ================================  ========  ========  ========
 clock generator group             chip uW   dump pJ   bit uW
 ================================  ========  ========  ========
 input buffer and enable gate      4.05      0.001     4.05
-PN and DUMP latches               1.70      0.072     1.73
-delay line and phase gates        57.41     0.001     57.41
-dump and hold pulse logic         0.01      0.487     0.25
-pe driver                         37.03     -0.008    37.03
-p4 driver                         22.49     -0.002    22.49
-ps driver                         5.26      -0.001    5.26
-p1 and p2 drivers                 6.38      -0.007    6.38
-p3 driver                         4.80      -0.000    4.80
-pr driver                         -0.00     0.753     0.38
+PN and DUMP latches               1.70      0.074     1.74
+delay line and phase gates        56.93     0.000     56.93
+dump and hold pulse logic         0.01      0.485     0.25
+pe driver                         36.71     -0.010    36.71
+p4 driver                         22.46     0.001     22.46
+ps driver                         5.26      -0.002    5.26
+p1 and p2 drivers                 6.39      -0.007    6.38
+p3 driver                         4.80      0.000     4.80
+pr driver                         0.00      0.754     0.38
 pk driver                         0.00      0.094     0.05
-hr driver                         0.00      0.113     0.06
-hs driver                         0.00      0.083     0.04
+hr driver                         0.00      0.118     0.06
+hs driver                         0.00      0.075     0.04
 ================================  ========  ========  ========
 
-The generator takes 139.9 uW against its budget of 140 uW and the channel 308.5 uW, under the
+The generator takes 139.1 uW against its budget of 140 uW and the channel 307.7 uW, under the
 315 uW that meets the stretch row with 10% to spare. Most of what is left charges the phase lines
 and the switch gates. The pe driver's share is the 48 um pfets of the bottom-plate switches, and
 the phase wiring estimates of 15 fF a line take about 40 uW across the fourteen core phases.
@@ -375,9 +375,17 @@ bottom-plate switch, whose 48 um pfet carries it, opened only 99 ps before the s
 ff_hot, and ``p3b`` lagged p3 by 135 ps, so the pfet of the p3 switch opened after its nfet, with
 the X nodes floating. A stronger ``peb`` driver alone gave 1.49 mV, and ``p3b`` from the earlier
 taps alone gave 1.45 mV. Both together, with the pe NAND widened so that ``peb`` rises early, gave
-0.37 mV, and the sizes were then trimmed back to the 140 uW budget, which leaves 1.12 mV at tt,
-0.02 mV at ss_cold and 1.89 mV at ff_hot. The row gap_peb_p12 now holds the bottom-plate pfet's
-edge. Narrowing the pe NAND instead, so that ``pe`` moved towards ``peb``, raised the residual to
+0.37 mV, and the sizes were then trimmed back to the 140 uW budget, which leaves 1.04 mV at tt
+(residual testbench, nominal run, commit a83b440). The row gap_peb_p12 now holds the bottom-plate
+pfet's edge.
+
+That trimmed generator, with ``peb`` falling 240 ps after ``pe`` at the start of p4, moved the
+matched gain at 45% clock duty by -3.0% against 50% at ss_cold (testbench charge), over the 2% of
+row duty_gain, because the bottom-plate switch closed late in the shortened p4. A 4 um nfet in the
+``peb`` inverter gave -1.0%, but the Y error at the end of sampling then read 0.54 mV at tt against
+the 0.5 mV of row y_settling. With a 2.5 um nfet the change is -1.3%, -1.6% and -0.9% (tt,
+ss_cold, ff_hot) and the Y error 0.47 mV at tt. Both rows are within 0.1 mV or 0.5% of their
+limits in some of these runs, so they are the first to watch when a size changes. Narrowing the pe NAND instead, so that ``pe`` moved towards ``peb``, raised the residual to
 3.2 mV.
 
 Feeding ``p3b``'s NAND from ``d1`` while ``d1`` was the long-channel stage loaded that slow node,

@@ -378,7 +378,7 @@ Power by block
 --------------
 
 Each block of the channel was put on its own VDDA source in one whole-circuit run at tt
-(``make power-split`` on commit 0ed3968, extracted core, the other blocks schematic), averaged over
+(``make power-split`` on commit a83b440, extracted core, the other blocks schematic), averaged over
 whole chips and weighted to one bit of 127 chips with its dump.
 
 .. list-table:: VDDA power at tt, power split, extracted core
@@ -391,13 +391,13 @@ whole chips and weighted to one bit of 127 chips with its dump.
    * - bias
      - 9.0
    * - clock generator
-     - 139.9
+     - 139.1
    * - slicer
      - 0.7
    * - hold
      - 0.0
    * - channel
-     - 308.5
+     - 307.7
 
 The clock generator's share by group, and the same split for the first generator (184.3 uW of a
 352.4 uW channel), are in the clock generator notes.
@@ -1006,7 +1006,7 @@ Design changes
    * - Lean clock generator: one feedback non-overlap core, one gate and at most two inverters an
        output, and one dump chain started only by a dump (254 transistors to 180)
      - The first generator took 183 uW of a 353 uW channel at tt, over the 350 uW stretch row, and
-       most of the simulation time. The lean one takes 139.9 uW of 308.5 uW.
+       most of the simulation time. The lean one takes 139.1 uW of 307.7 uW.
    * - Shifter settling budgeted on the matched gain against the clock duty (45% against 50%),
        with the clock duty specified as 45% to 55%
      - The shifter's error at the end of p4 is linear and is part of the measured chip transfer, so

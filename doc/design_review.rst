@@ -221,8 +221,8 @@ with it.
        once per bit.
      - Misses the stretch row
      - The lean clock generator: one feedback non-overlap core, one gate and at most two inverters
-       an output, and one dump chain that only a dump starts. 180 transistors, 139.9 uW of a
-       308.5 uW channel at tt.
+       an output, and one dump chain that only a dump starts. 180 transistors, 139.1 uW of a
+       307.7 uW channel at tt.
      - correlate's power at tt (stretch row), the clkgen testbench's rows at every corner,
        ``make power-split`` (tables before and after in the clock generator notes)
    * - D2
