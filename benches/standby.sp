@@ -193,6 +193,6 @@ echo "bit2_pk = $&t_pk"
 echo "bit2_end = $&next_edge"
 echo "bit2_dout = $&dout_v"
 echo "bit2_vout = $&vout"
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -180,8 +180,7 @@ period and ten measured clock periods. PN follows 1, 0, 1, 1, 0 twice and DUMP i
 periods. The sequencer outputs change near 0.3 ns after the clock rise in the first five periods and
 near 3 ns after it in the last five. Each gap or width is the worst case over the run, measured at
 mid-supply crossings. A gap figure is the shortest gap and its ``_max`` partner the longest. The
-figures are from ``signoff sim signoff/despread.toml clkgen`` at the three corners on the design of
-commit a83b440.
+figures are from the clean-clone CI run of commit 9469aa5.
 
 ==========================  ========  ========  ========
 figure                      tt        ss_cold   ff_hot
@@ -239,8 +238,8 @@ of period 2, whose DUMP edge comes 0.25 ns after the clock as it does in the who
 ``hr_lead_ps`` is the time by which hr starts before p4. The dump of period 8, with the DUMP edge
 3 ns after the clock, starts hr only when DUMP arrives, so its hs is shorter (``hs_width_late_ns``).
 It is counted like the other but holds no width row. The whole circuit prints the gap from hs to p4
-at both dumps of correlate as well, where the phase lines carry the core as built: 250 ps at tt,
-340 ps at ss_cold and 203 ps at ff_hot on the same commit, held at 50 ps or more.
+at both dumps of correlate as well, where the phase lines carry the core as built: 262 ps at tt,
+360 ps at ss_cold and 217 ps at ff_hot in the same run, held at 50 ps or more.
 
 The cell holds 180 transistors in 51 sub-cell instances, against 254 transistors in the first
 generator.

@@ -490,7 +490,7 @@ Electrical characteristics
 Minimum and maximum are over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. Every whole-circuit figure
 simulates the core extracted from its layout with every other block from its schematic. The
-source column names the testbench, of the clean-clone CI run of commit e6cf592 unless it says
+source column names the testbench, of the clean-clone CI run of commit 9469aa5 unless it says
 otherwise, and whether the figure comes from the model, the schematic or the extraction.
 
 .. list-table::
@@ -519,65 +519,65 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      -
      - sign10, extracted
    * - matched output at 25 mV, bit 1
-     - 56.0
-     - 56.2
      - 56.4
+     - 56.8
+     - 57.0
      -
      - mV
      - correlate, extracted
    * - matched output at 25 mV, bit 2
-     - -58.3
-     - -55.2
-     - -53.0
+     - -57.2
+     - -54.5
+     - -52.4
      -
      - mV
      - correlate, extracted
    * - full scale (output at 100 mV)
      - 220
-     - 222
-     - 226
+     - 223
+     - 227
      -
      - mV
      - linearity, extracted
    * - deviation from the best-fit line over +-100 mV
      - 0.11
-     - 0.17
+     - 0.15
      - 0.32
      - at most 2
      - % of full scale
      - linearity, extracted
    * - zero-input residual, magnitude
-     - 0.35
-     - 0.35
-     - 1.53
+     - 0.21
+     - 1.04
+     - 1.84
      - at most 5
      - mV
      - residual, extracted
    * - residual sigma, 30 seeded mismatch samples (tt)
      -
-     - 1.16
+     - 1.08
      -
      - at most 4
      - mV
      - residual with mismatch, extracted core, other blocks schematic
    * - shifted-code output, worst code phase (tt)
      -
-     - 3.69
+     - 3.24
      -
      - at most 5
      - % of matched
      - shifted, extracted
    * - output error with 50 mV p-p 16 MHz supply ripple
-     - 0.33
-     - 0.56
-     - 0.65
+     - 0.29
+     - 0.32
+     - 0.36
      - at most 3
      - mV
      - supply, extracted
    * - VDDA power with clock generator
-     - 287
-     - 353
-     - 441
+     - 255
+     - 308
+     - 375
      - at most 800 (350 stretch)
      - uW
      - correlate, extracted
@@ -590,29 +590,29 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      - correlate, extracted
    * - chip retention a
      - 0.99782
-     - 0.99814
-     - 0.99819
+     - 0.99803
+     - 0.99812
      -
      -
      - model, extracted
    * - chip transfer g
-     - 0.02044
-     - 0.02048
+     - 0.02033
+     - 0.02047
      - 0.02078
      -
      -
      - model, extracted
    * - chip weighting a^126
      - 0.755
-     - 0.783
-     - 0.788
+     - 0.774
+     - 0.785
      - at least 0.70 (0.75 at tt)
      -
      - charge, extracted
    * - ceiling g / (1 - a)
-     - 9.16
-     - 10.5
-     - 10.9
+     - 9.15
+     - 10.1
+     - 10.7
      - at least 8
      -
      - charge, extracted
@@ -624,9 +624,9 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      -
      - lshift, schematic
    * - model against transistors, 50 mV
-     - 0.09
-     - 0.69
-     - 0.69
+     - 0.18
+     - 0.18
+     - 0.31
      - at most 5
      - %
      - model, extracted
@@ -640,7 +640,7 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
    * - slicer decision, CK to DOUT at 5 mV
      - 598
      - 686
-     - 872
+     - 871
      - 1000
      - ps
      - slicer, schematic
@@ -652,16 +652,16 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      - mV
      - slicer alone, mismatch run outside CI (notes on the slicer), schematic
    * - p4 width
-     - 6.12
+     - 6.27
      - 6.65
-     - 6.92
+     - 6.85
      - at least 5.0
      - ns
      - clkgen, schematic with the extracted core as load
    * - shifter settling margin in p4
-     - -4.63
-     - -3.52
-     - -3.76
+     - -4.47
+     - -3.45
+     - -3.84
      - at least 0.5 (budget, missed)
      - ns
      - settling, extracted

@@ -74,12 +74,14 @@ Timing
 
 hr and hs come from the clock generator, which describes how they are made. They fire only in the
 dump period, once each. hr starts when DUMP arrives and lasts at least 1.0 ns. A gap of at least
-150 ps later, hs closes (never before p4) and stays closed until the raw clock falls, which opens it
-ahead of p4. hs is at least 3.5 ns long. Because hs is open while hr resets CH, hr may come before
+150 ps later, hs closes, at the clock rise or later, and stays closed until the raw clock falls,
+which opens it ahead of p4. hs is at least 3.5 ns long. Because hs is open while hr resets CH, hr may come before
 p4, and CH still shares only the last integration.
 
-In the whole circuit (``benches/correlate.sp``, read from its waveforms at mid-supply) the phases
-around the two dumps are:
+With the first clock generator, in the whole circuit (``benches/correlate.sp``, read from its
+waveforms at mid-supply), the phases around the two dumps were as below. The lean generator's
+figures are in the clock generator notes (clkgen testbench), and correlate now prints the gap from
+hs opening to p4 opening itself (table below).
 
 =========================  ==========  ==========  ==========
 figure                     tt          ss_cold     ff_hot
@@ -118,29 +120,29 @@ figures come from ``benches/clkgen.sp``.
 ==============================  ==========  ==========  ==========  ===================
 figure                          tt          ss_cold     ff_hot      source
 ==============================  ==========  ==========  ==========  ===================
-v1_mv, VOUT at the dump, bit 1  56.83       57.18       56.40       correlate
-v2_mv, VOUT at the dump, bit 2  -54.35      -57.01      -52.30      correlate
-held1_mv                        51.69       52.48       50.73       correlate
-held2_mv                        -49.43      -52.33      -47.03      correlate
-hold_ratio1                     0.90949     0.91782     0.89937     correlate
-hold_ratio2                     0.90942     0.91793     0.89940     correlate
-hold_match_pct                  0.0072      0.0128      0.0040      correlate
-droop_uv                        0.7         0.5         0.8         correlate
-gap_hs_p4_ps, whole circuit     263         362         218         correlate
+v1_mv, VOUT at the dump, bit 1  56.79       57.00       56.44       correlate
+v2_mv, VOUT at the dump, bit 2  -54.49      -57.19      -52.41      correlate
+held1_mv                        51.65       52.32       50.72       correlate
+held2_mv                        -49.54      -52.50      -47.10      correlate
+hold_ratio1                     0.90935     0.91789     0.89862     correlate
+hold_ratio2                     0.90921     0.91799     0.89864     correlate
+hold_match_pct                  0.0152      0.0110      0.0023      correlate
+droop_uv                        0.6         0.7         0.9         correlate
+gap_hs_p4_ps, whole circuit     262         360         217         correlate
 hr_width_ns                     1.52        1.94        1.30        clkgen
 hs_width_ns                     5.62        4.98        5.96        clkgen
 gap_hr_hs_ps                    296         426         226         clkgen
-gap_hs_p4_ps                    259         362         212         clkgen
+gap_hs_p4_ps                    258         360         211         clkgen
 hold_pulse_errors               0           0           0           clkgen
 ==============================  ==========  ==========  ==========  ===================
 
-The figures are from ``signoff sim signoff/despread.toml correlate`` and ``clkgen`` at the three
-corners on commit 02da26d, with the extracted core and the lean clock generator. The earlier
-figures of this page were taken with 14.6 pF load capacitors, before the core was drawn.
+The figures are from the clean-clone CI run of commit 9469aa5, with the extracted core and the
+lean clock generator. The earlier figures of this page were taken with 14.6 pF load capacitors,
+before the core was drawn.
 
 ``hold_ratio1`` and ``hold_ratio2`` are the held samples over VOUT at the dump, and their mean
-(``hold_factor``) is the value that the model and the datasheet carry: 0.9095 at tt, 0.9179 at
-ss_cold and 0.8994 at ff_hot. It follows CH, which moves with the capacitor corners.
+(``hold_factor``) is the value that the model and the datasheet carry: 0.9093 at tt, 0.9179 at
+ss_cold and 0.8986 at ff_hot. It follows CH, which moves with the capacitor corners.
 ``hold_match_pct`` is the difference of the two ratios in % of their mean. Bit 2 is of the opposite sign, so any memory of bit 1 would show in it.
 
 With D near 33 pF and CH near 1.0 pF, the first term D / (D + CH) is about 0.97, so the held sample

@@ -54,7 +54,7 @@ in the middle of each bit.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run` on commit e6cf592, with the
+Every figure below comes from the clean-clone CI run of `signoff run` on commit 9469aa5, with the
 core extracted from its layout (layout/core.tcl) and every other block simulated from its
 schematic. signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the
 schematic", because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
@@ -64,40 +64,48 @@ schematic", because the other blocks are schematics. The corners are tt (1.8 V, 
 | row | limit | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|
 | sign at 25 mV (errors of 2 bits) | 0 | 0 | 0 | 0 | correlate |
-| matched output at 25 mV, bit 1 and bit 2 | | 56.2 mV, -55.2 mV | 56.0 mV, -58.3 mV | 56.4 mV, -53.0 mV | correlate |
-| held sample after the ADC's acquisition, bit 1 and bit 2 | | 51.1 mV, -50.2 mV | 51.4 mV, -53.5 mV | 50.7 mV, -47.6 mV | correlate |
+| matched output at 25 mV, bit 1 and bit 2 | | 56.8 mV, -54.5 mV | 57.0 mV, -57.2 mV | 56.4 mV, -52.4 mV | correlate |
+| held sample after the ADC's acquisition, bit 1 and bit 2 | | 51.6 mV, -49.5 mV | 52.3 mV, -52.5 mV | 50.7 mV, -47.1 mV | correlate |
 | held sample over VOUT at the dump | | 0.909 | 0.918 | 0.899 | correlate |
-| zero-input residual | at most 5 mV | 0.35 mV | 1.20 mV | 1.53 mV | residual |
-| deviation from best-fit line, % of full scale | at most 2% | 0.17% | 0.32% | 0.11% | linearity |
-| full scale (output at 100 mV) | | 222 mV | 226 mV | 220 mV | linearity |
-| shifted-code output, % of matched | at most 5% | 3.69% | | | shifted |
-| output error with 50 mV supply ripple | at most 3 mV | 0.56 mV | 0.65 mV | 0.33 mV | supply |
-| residual sigma, 30 seeded samples | at most 4 mV | 1.16 mV | | | residual |
-| VDDA power with clock generator | at most 800 uW | 353 uW | 287 uW | 441 uW | correlate |
-| model against transistors at 50 mV | at most 5% | 0.69% | 0.12% | 0.09% | model |
+| zero-input residual | at most 5 mV | 1.04 mV | 0.21 mV | 1.84 mV | residual |
+| deviation from best-fit line, % of full scale | at most 2% | 0.15% | 0.32% | 0.11% | linearity |
+| full scale (output at 100 mV) | | 223 mV | 227 mV | 220 mV | linearity |
+| shifted-code output, % of matched | at most 5% | 3.24% | | | shifted |
+| output error with 50 mV supply ripple | at most 3 mV | 0.32 mV | 0.29 mV | 0.36 mV | supply |
+| residual sigma, 30 seeded samples | at most 4 mV | 1.08 mV | | | residual |
+| VDDA power with clock generator | at most 800 uW | 308 uW | 255 uW | 375 uW | correlate |
+| model against transistors at 50 mV | at most 5% | 0.18% | 0.31% | 0.22% | model |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | routing and antenna violations of the sequencer | 0 | 0 | | | flow |
 | sequencer setup and hold slack, ss_100C_1v60, 5% derate | at least 0 | 0.222 ns, 0.315 ns | | | flow |
 | sequencer setup and hold slack, ff_n40C_1v95, 5% derate | at least 0 | 1.748 ns, 0.180 ns | | | flow |
 | stretch: sign at 10 mV (errors) | 0 | 0 | 0 | 0 | sign10 |
-| stretch: power | at most 350 uW | 353 uW (missed) | | | correlate |
+| stretch: power | at most 350 uW | 308 uW | | | correlate |
 
-The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of 10.5, 10.9
-and 9.16, a weighting a^126 of 0.783, 0.788 and 0.755, and a matched gain of 2.30, 2.32 and 2.26 at
-tt, ss_cold and ff_hot. Y is within 0.33 mV, 0.45 mV and 0.16 mV of the shifter output when pe and
-p4 open (budget 0.5 mV). The model's parameters at tt are a = 0.99814 and g = 0.02048. The core is
-277 um by 356 um and passes DRC and LVS in signoff/core.toml. All four planted faults are caught:
-the slicer's inputs swapped (sign at tt), a wrong LFSR tap (logic testbench), the p1 gate's code
-input tied high (model row) and a crossed load unit in the layout (core.toml). The slicer fault is
-now aimed at the slicer testbench's row slicer_sign, whose count of wrong decisions did not work
-until then (Slicer, Design failures), and it gives 13 wrong decisions of 13 at every corner.
+The project's own rows of the standby mode (testbench standby) read a VDDA current of 0.65 uA,
+0.73 uA and 3.08 uA with EN low and CLK running (at most 3 uA at tt and 10 uA at every corner), a
+wake time of 306 ns, 351 ns and 264 ns (at most 500 ns), no error in the two bits after wake-up,
+and a p4 of 6.62 ns, 6.24 ns and 6.82 ns when EN falls inside it (at least 5 ns), at tt, ss_cold
+and ff_hot. The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of
+10.1, 10.7 and 9.15, a weighting a^126 of 0.774, 0.785 and 0.755, and a matched gain of 2.29, 2.32
+and 2.26. At 45% clock duty the matched gain moves by -1.28%, -1.58% and -0.91% (at most 2%). Y is
+within 0.47 mV, 0.44 mV and 0.13 mV of the shifter output when pe and p4 open (at most 0.5 mV). The
+shifter leaves 1.41%, -1.50% and 1.42% of its step at the end of p4, with a tail time constant of
+1.45 ns, 0.75 ns and 1.52 ns (testbench settling). The gap from hs opening to p4 opening in the
+whole circuit is 262 ps, 360 ps and 217 ps (at least 50 ps). The model's parameters at tt are
+a = 0.99803 and g = 0.02047. The core is 277 um by 356 um and passes DRC and LVS in
+signoff/core.toml. All four planted faults are caught: the slicer's inputs swapped (slicer
+testbench, row slicer_sign), a wrong LFSR tap (logic testbench), the p1 gate's code input tied high
+(model row) and a crossed load unit in the layout (core.toml).
 
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
-trials: the shifter's settling margin in p4 (-3.52 ns, -4.63 ns and -3.76 ns against at least
-0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit, with
-every failing item on the pending list. It took 56 min 3 s on 8 cores, against the 30 minute aim
-(signoff/pending, ci_time). The row duty_gain, added since, is missed at ss_cold (-2.23% against
-at most 2%, testbench charge) and stands in signoff/pending too.
+its three trials: the shifter's settling margin in p4 (-3.45 ns, -4.47 ns and -3.84 ns against at
+least 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit,
+with every failing item on the pending list. With an empty HOME and nothing else running on the
+8-core machine, `.ci/run` took 33 min 46 s and 212.9 CPU-minutes (12,655 s user and 118 s system,
+from `/usr/bin/time` around it), against the aims of 30 minutes and 240 CPU-minutes: the CPU time
+is met and the wall time is not (signoff/pending, ci_time). The despread configuration's rows took
+28 min 6 s and its three faults 4 min 7 s.
 
 ## Use
 
@@ -182,6 +190,34 @@ figure is what rusage printed. logic is the whole `signoff sim` run, since it ha
 An empty cell was not run, and flow was not measured. correlate at ss_cold ran while the machine
 was overloaded (about 16 runs on 8 cores). The runs used the first clock generator (254
 transistors), so the figures bound those of the lean generator from above.
+
+The clean-clone CI run of commit 9469aa5, with the lean clock generator, ran about one ngspice run
+a core, so the elapsed time that each deck's rusage printed stands close to its CPU time. Its
+figures, in seconds of one run:
+
+| testbench | tt | ss_cold | ff_hot | minutes |
+|---|---|---|---|---|
+| correlate | 438 | 446 | 448 | 40 |
+| sign10 | 200 | 205 | 206 | 35 |
+| residual, nominal | 213 | 218 | 215 | 20 |
+| residual, each of 30 samples (tt) | 107 to 146, 3432 in all | | | 20 |
+| linearity (cpu_s, nine points) | 1061 | 1084 | 1027 | 115 |
+| model (cpu_s, four decks) | 139 | 146 | 146 | 25 |
+| shifted | 433 | | | 45 |
+| supply | 443 | 418 | 407 | 45 |
+| charge | 57 | 52 | 50 | 30 |
+| settling | 14 | 16 | 23 | 30 |
+| clkgen | 41 | 45 | 47 | 30 |
+| slicer | 116 | 123 | 120 | 30 |
+| lshift | 14 | 14 | 14 | 30 |
+| kick, each of 30 samples (tt) | 3 to 6 | | | 30 |
+
+The standby testbench printed rusage's summary in that run rather than its elapsed time. Its CPU
+time was 368 s, 443 s and 445 s at tt, ss_cold and ff_hot (sampled from /proc, with a netlist of
+the lean clock generator before its last sizes), and it has 40 minutes.
+
+The whole channel takes 1.36 s of CPU per chip at tt in that run (correlate, 438 s for the 322.6
+chips of its 5.04 us), against the budget of 1.0 s (signoff/pending, cpu_per_chip).
 
 ## Tools
 
