@@ -192,7 +192,9 @@ was overloaded (about 16 runs on 8 cores). The runs used the first clock generat
 transistors), so the figures bound those of the lean generator from above.
 
 The clean-clone CI run of commit 9469aa5, with the lean clock generator, ran about one ngspice run
-a core, so the elapsed time that each deck's rusage printed stands close to its CPU time. Its
+a core. The elapsed time that each deck's rusage printed there is an upper bound of its CPU time:
+correlate at tt printed 438 s in that run, and took 266 s of user and system time alone under
+`/usr/bin/time` (commit 37540e2, same design and decks, three other runs on the machine). Its
 figures, in seconds of one run:
 
 | testbench | tt | ss_cold | ff_hot | minutes |
@@ -216,8 +218,9 @@ The standby testbench printed rusage's summary in that run rather than its elaps
 time was 368 s, 443 s and 445 s at tt, ss_cold and ff_hot (sampled from /proc, with a netlist of
 the lean clock generator before its last sizes), and it has 40 minutes.
 
-The whole channel takes 1.36 s of CPU per chip at tt in that run (correlate, 438 s for the 322.6
-chips of its 5.04 us), against the budget of 1.0 s (signoff/pending, cpu_per_chip).
+The whole channel takes 0.83 s of CPU per chip at tt (correlate, 266 s of user and system time
+under `/usr/bin/time` for the 322.6 chips of its 5.04 us, with the cosimulated sequencer and the
+measurement included), within the budget of 1.0 s. The first clock generator took about 1.6 s.
 
 ## Tools
 
