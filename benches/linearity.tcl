@@ -5,21 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
-
-proc environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root benches files.tcl]
 
 # the shared fixture without its own copies of the cells, which the netlist carries
 proc fixture {root} {
