@@ -180,7 +180,8 @@ Operating conditions
 
 The input common mode, the clock duty cycle and the chip edge time were each swept alone, with the
 others at their nominal values (0.4 V, 50% and 1 ns), at ss_cold and ff_hot by ``make conditions``
-(testbench correlate, two bits of opposite sign at 25 mV, extracted core). The range given is the
+(testbench correlate, two bits of opposite sign at 25 mV, extracted core, commit 9469aa5's design;
+the nominal rows are from its clean-clone CI run). The range given is the
 one over which the sign was right for both bits. The matched output at its ends is in the table
 below. Outside these ranges nothing was run.
 
@@ -198,105 +199,105 @@ below. Outside these ranges nothing was run.
      - 0.4 V, 50%, 1 ns
      - ss_cold
      - 0
-     - 56.0
-     - -58.3
-     - 2.286
+     - 57.0
+     - -57.2
+     - 2.284
    * - nominal
      - 0.4 V, 50%, 1 ns
      - ff_hot
      - 0
      - 56.4
-     - -53.0
-     - 2.188
+     - -52.4
+     - 2.176
    * - input common mode
      - 0.35 V
      - ss_cold
      - 0
-     - 54.7
-     - -58.0
-     - 2.255
+     - 55.2
+     - -57.0
+     - 2.244
    * - input common mode
      - 0.35 V
      - ff_hot
      - 0
-     - 55.4
-     - -53.4
-     - 2.175
+     - 55.5
+     - -52.8
+     - 2.165
    * - input common mode
      - 0.45 V
      - ss_cold
      - 0
-     - 57.7
-     - -58.5
-     - 2.324
+     - 59.5
+     - -57.8
+     - 2.347
    * - input common mode
      - 0.45 V
      - ff_hot
      - 0
-     - 57.4
-     - -52.5
-     - 2.196
+     - 57.3
+     - -51.8
+     - 2.184
    * - CLK duty cycle
      - 45%
      - ss_cold
      - 0
-     - 55.2
-     - -57.6
-     - 2.255
+     - 56.3
+     - -56.6
+     - 2.258
    * - CLK duty cycle
      - 45%
      - ff_hot
      - 0
      - 56.1
-     - -52.8
-     - 2.178
+     - -52.1
+     - 2.164
    * - CLK duty cycle
      - 55%
      - ss_cold
      - 0
-     - 55.8
-     - -57.9
-     - 2.273
+     - 56.6
+     - -56.7
+     - 2.266
    * - CLK duty cycle
      - 55%
      - ff_hot
      - 0
-     - 56.0
+     - 56.1
+     - -52.0
+     - 2.161
+   * - chip edge time
+     - 0.25 ns
+     - ss_cold
+     - 0
+     - 57.0
+     - -57.2
+     - 2.284
+   * - chip edge time
+     - 0.25 ns
+     - ff_hot
+     - 0
+     - 56.4
      - -52.4
-     - 2.170
-   * - chip edge time
-     - 0.25 ns
-     - ss_cold
-     - 0
-     - 56.0
-     - -58.3
-     - 2.286
-   * - chip edge time
-     - 0.25 ns
-     - ff_hot
-     - 0
-     - 56.4
-     - -53.0
-     - 2.186
+     - 2.177
    * - chip edge time
      - 4 ns
      - ss_cold
      - 0
-     - 56.0
-     - -58.3
-     - 2.286
+     - 57.0
+     - -57.2
+     - 2.284
    * - chip edge time
      - 4 ns
      - ff_hot
      - 0
      - 56.4
-     - -53.0
-     - 2.186
+     - -52.4
+     - 2.177
 
-The nominal rows are those of the clean-clone CI run. The chip edge time changes nothing, because
-every edge ends before the clock falls and sampling begins. The input common mode moves the gain by up to
-1.7% for 50 mV, through the level shifters' operating point, and a 45% duty cycle lowers it
-by 1.5% at ss_cold, where p4 is shortest.
+The chip edge time changes nothing, because every edge ends before the clock falls and sampling
+begins. The input common mode moves the gain by up to 2.8% for 50 mV (0.45 V at ss_cold), through
+the level shifters' operating point, and a 45% duty cycle lowers it by 1.1% at ss_cold, where p4 is
+shortest.
 
 
 Timing
