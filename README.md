@@ -139,6 +139,7 @@ Other targets record runs outside CI, with the results in the block notes and th
 | `make schematics-check` | netlists every leaf cell and sub-cell and compares it with its reference in tests/cases/netlists, by netgen and by the sorted device lines |
 | `make conditions` | correlate at ss_cold and ff_hot at the ends of the input common mode (0.35 V, 0.45 V), the clock duty cycle (45%, 55%) and the chip edge time (0.25 ns, 4 ns) |
 | `make latch-case` | the clock generator testbench with the sequencer's late changes moved into the clock-low half |
+| `make power-split` | the whole circuit at tt with every block and every group of the clock generator on a VDDA source of its own (groups in flow/power_groups.tcl) |
 | `make noise` | the noise estimate: .noise of the core with its phases held, referred to the output of one period |
 | `make ber` | the model's bit error rate against chip amplitude, 10^5 bits a point, with the noise estimate, with and without the slicer offset, against BPSK with a processing gain of 127 |
 | `make users` | the model with ten users at equal power on other code phases with random data, four phase sets of 25,000 bits |
