@@ -105,7 +105,10 @@ with every failing item on the pending list. With an empty HOME and nothing else
 8-core machine, `.ci/run` took 33 min 46 s and 212.9 CPU-minutes (12,655 s user and 118 s system,
 from `/usr/bin/time` around it), against the aims of 30 minutes and 240 CPU-minutes: the CPU time
 is met and the wall time is not (signoff/pending, ci_time). The despread configuration's rows took
-28 min 6 s and its three faults 4 min 7 s.
+28 min 6 s and its three faults 4 min 7 s. A second clean-clone run, of commit f601bb2 (the same
+design and testbenches, with the out-of-reach records as files and the shared file helpers), ended
+the same way in 33 min 17 s and 214.1 CPU-minutes (12,721 s user and 125 s system), with the rows
+in 27 min 48 s and the faults in 4 min 20 s.
 
 ## Use
 
