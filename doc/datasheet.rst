@@ -644,7 +644,8 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      - 871
      - 1000
      - ps
-     - slicer, schematic
+     - slicer, schematic; the maximum (ss_cold) from this run, the minimum and typical from the
+       clean-clone CI run of e6cf592, with the same slicer
    * - slicer offset sigma, 20 seeded samples
      - 2.7
      - 2.7
