@@ -1147,7 +1147,11 @@ after p4 rises.
      - 0.76
      - 1.52
 
-The gain row is missed at ss_cold and stands in signoff/pending. Reading the chips 0.3 ns after
+The table above is from the first clock generator, with which the gain row was missed at
+ss_cold. With the lean generator the clean-clone CI run of 9469aa5 gives -1.28%, -1.58% and -0.91%
+(tt, ss_cold, ff_hot), met at every corner, and an end-of-p4 error of 1.41%, -1.50% and 1.42% with
+a tail time constant of 1.45 ns, 0.75 ns and 1.52 ns. The clock generator notes record how the
+bottom-plate driver was sized for it. Reading the chips 0.3 ns after
 CLK falls, as the testbench first did, came before p4 had closed (p4 follows CLK by 0.43 ns at tt
 and 0.61 ns at ss_cold) and read each chip up to 0.04 mV low. The change at 45% moved by less than
 0.01% with the later reading.
@@ -1234,3 +1238,13 @@ present core the clean-clone CI run of 139ef1a gives a zero-input residual of 0.
      - ``settling`` took the step from a level still moving at p4 rising and read each shifter
        against a level that the bias drift of a 95 ns p4 had moved
      - step from the sampling level, outputs read as differences
+   * - the settling measurement stopped at ss_cold, so shifter_margin read as not measured
+     - the tail time constant was taken from two readings near the end of p4, and at ss_cold the
+       output passes its final level about 1 ns before p4 ends, so the error did not decay
+       between them
+     - the time constant from the first crossings of 10% and 2% of the step
+   * - the matched gain at 45% duty moved by -2.23% at ss_cold (first clock generator) and -3.0%
+       with the first trimmed lean generator, against 2%
+     - p4 ends 0.78 ns earlier at 45% duty, and a ``peb`` falling 240 ps after ``pe`` closed the
+       bottom-plate switch late in it
+     - ``peb`` inverter's nfet at 2.5 um, which gives -1.58% at ss_cold

@@ -271,3 +271,12 @@ Design failures
        gate-drain capacitance, and VBP recovers only through the diode's 1/gm
      - units reduced to 2 um / 0.5 um (same W/L, half the gate-drain capacitance)
        and the decoupling raised to 1.9 pF
+   * - VBP took 0.69 us at ss_cold to come within 1 mV after standby, against the 0.5 us wake
+       time (bias with two shifters, run outside the testbenches)
+     - 5 uA of IBIAS must pull the 1.9 pF of decoupling down by about 0.85 V from VDDA
+     - decoupling cut to 20 um x 20 um (0.8 pF), 0.33 us; each dump now kicks VBP by 8 mV to
+       11 mV, back within 1 mV three chips later
+   * - with IBIAS cut from the diode in standby, the external 5 uA sink would pull the IBIAS pin
+       down until a junction conducts
+     - nothing held the pin once the diode was cut
+     - a clamp (1 / 0.15) driven by an inverter on EN holds the pin about 4 mV below VSSA
