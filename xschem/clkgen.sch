@@ -415,6 +415,10 @@ T {xpeg1 is small: it sets the fall of pe behind the} 2020 1880 0 0 0.2 0.2 {}
 T {CLK rise, and so the longest gap from pe to p1/p2} 2020 1889 0 0 0.2 0.2 {}
 T {xpeb drives the two 48 um PMOS gates of the bottom-plate} 2620 1930 0 0 0.2 0.2 {}
 T {switches, wide p so peb opens them well before p1/p2} 2620 1939 0 0 0.2 0.2 {}
+T {and its 2.5 um n closes them early in p4, for the gain at 45% duty} 2620 1948 0 0 0.2 0.2 {}
+T {xpeg's wide n brings pe, and peb behind it, ahead of p1/p2} 2020 1898 0 0 0.2 0.2 {}
+T {p1, p2 and ps gates at their least widths for the gaps: their} 2020 1160 0 0 0.2 0.2 {}
+T {pfet sets the close of the sampling switches} 2020 1169 0 0 0.2 0.2 {}
 T {code and dump latches} 0 1310 0 0 0.4 0.4 {}
 T {xlpn holds PN through the sampling phase} 200 1630 0 0 0.2 0.2 {}
 T {DUMP and its previous value are held, so that} 900 1630 0 0 0.2 0.2 {}
