@@ -108,7 +108,11 @@ is met and the wall time is not (signoff/pending, ci_time). The despread configu
 28 min 6 s and its three faults 4 min 7 s. A second clean-clone run, of commit f601bb2 (the same
 design and testbenches, with the out-of-reach records as files and the shared file helpers), ended
 the same way in 33 min 17 s and 214.1 CPU-minutes (12,721 s user and 125 s system), with the rows
-in 27 min 48 s and the faults in 4 min 20 s.
+in 27 min 48 s and the faults in 4 min 20 s. The last run, of commit 834f536 with ../shared beside
+the clone and an empty HOME, passed the lock check and ended the same way (core SIGNOFF PASS,
+despread SIGNOFF OPEN, only shifter_margin open, four faults caught) in 2033 s of wall time (33 min
+53 s) and 12,858 s of CPU time (12,739 s user and 119 s system, 214.3 CPU-minutes), against the
+budgets of 30 minutes on 8 cores and 240 CPU-minutes.
 
 ## Use
 
