@@ -54,7 +54,10 @@ cload dout 0 10f
 .control
 set num_threads=1
 save v(ck) v(dout) v(vdda) i(vdda) v(inp) v(inn)
-tran 0.1n 67.46u
+* the step may grow to 2 ns between strobes, where nothing moves: at tt the run took 10.6 s
+* against 160.7 s with the 0.1 ns limit, and the decision time moved 686.1 to 691.7 ps (row
+* 1000 ps), the energy 1294.9 to 1295.3 fJ, the trip point stayed at -0.5 mV
+tran 0.1n 67.46u 0 2n
 
 let period = 1.984e-6
 let vh = 0.5 * mean(v(vdda))

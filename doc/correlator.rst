@@ -798,6 +798,20 @@ less than a tenth of its margin, but the larger step saved 9% on correlate and 1
 cost 30% on linearity, with other work running on the machine during both. The maximum step
 stays at 0.5 ns.
 
+Two testbenches had a maximum step of 0.1 ns, and each was tried with a larger one at tt on the
+same terms (``signoff sim signoff/despread.toml BENCH --corner tt``, both versions at once with
+two other runs beside them):
+
+- slicer, whose 34 strobes lie 1.984 us apart with nothing moving between them, with a maximum
+  step of 2 ns: 10.6 s against 160.7 s; errors and hold errors 0 in both, decision time 691.7 ps
+  against 686.1 ps (row at most 1000 ps), energy 1295.3 fJ against 1294.9 fJ, kick 0.152 mV
+  against 0.155 mV, trip point -0.5 mV in both. Adopted, which also shortens the run of the
+  slicer's planted fault.
+- standby, with 0.5 ns: 230 s against 315 s; wake time 306.5 ns against 306.4 ns, p4 at the EN fall
+  6.612 ns against 6.616 ns, no errors, but the standby current 0.722 uA against 0.653 uA. That
+  is less than a tenth of its margin to 3 uA, yet a datasheet figure 10% off for a saving of about
+  85 s a corner; not adopted, the step stays at 0.1 ns.
+
 Design failures
 ---------------
 
