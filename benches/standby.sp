@@ -63,7 +63,9 @@ cadcn vhn 0 100f
 set num_threads=1
 save vdda i(vdda) en dump pn voutp voutn vhp vhn dout xdut.vbp xdut.xclock.enq
 + xdut.p1 xdut.p2 xdut.ps xdut.pe xdut.p3 xdut.p4 xdut.pk xdut.pr xdut.hr xdut.hs
-tran 0.1n $&stop_time
+* the supply current of standby is a train of short spikes on the clock edges, and a 0.5 ns step
+* reads it 10% high at tt, so standby is run first with a 0.1 ns step, up to the rise of en
+tran 0.1n 400n
 let vhalf = mean(v(vdda)) / 2
 echo "vhalf = $&vhalf"
 
@@ -136,6 +138,14 @@ meas tran vh_before find vh at=$&t_read
 meas tran vh_after find vh at=$&t_wake
 echo "vh_before = $&vh_before"
 echo "vh_after = $&vh_after"
+
+* wake-up and the two bits at the 0.5 ns step of the other whole-circuit testbenches
+tran 0.5n $&stop_time
+let vhalf = mean(v(vdda)) / 2
+let period = 15.625n
+let first_edge = 7.8125n
+let t_en_rise = -1
+meas tran t_en_rise when v(en)=$&vhalf rise=1
 
 * vbp once a chip, 0.5 ns before the rising edge, from the chip after the rise of en
 let k = 25

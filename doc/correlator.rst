@@ -809,8 +809,12 @@ two other runs beside them):
   slicer's planted fault.
 - standby, with 0.5 ns: 230 s against 315 s; wake time 306.5 ns against 306.4 ns, p4 at the EN fall
   6.612 ns against 6.616 ns, no errors, but the standby current 0.722 uA against 0.653 uA. That
-  is less than a tenth of its margin to 3 uA, yet a datasheet figure 10% off for a saving of about
-  85 s a corner; not adopted, the step stays at 0.1 ns.
+  is less than a tenth of its margin to 3 uA, yet a datasheet figure 10% off, because the current
+  in standby is a train of short spikes on the clock edges. The deck now runs twice instead: up to
+  400 ns (EN falling inside p4, standby and the rise of EN) with the 0.1 ns step, then the whole
+  run with the 0.5 ns step for the wake time and the two bits. At tt that read a standby current
+  of 0.653 uA, a wake time of 306.5 ns, a p4 of 6.616 ns at the EN fall and no error, in 260 s with
+  other runs beside it.
 
 Design failures
 ---------------
