@@ -1,4 +1,4 @@
-CELLS := tgate yswitch lshift bias clkgen slicer hold
+CELLS := tgate yswitch lshift bias clkgen slicer hold clkpair
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set reference_dir [file join $root tests cases netlists]
 set work [file join $root build schematics]
 
-set cells {tgate yswitch lshift bias slicer hold clkgen
+set cells {tgate yswitch lshift bias slicer hold clkgen clkpair
     clkgen_inv clkgen_nand2 clkgen_nand3 clkgen_nor2 clkgen_latch}
 
 # a sub-cell is netlisted inside the cell that places it
