@@ -47,12 +47,14 @@ xbranch_q p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb
 + 0 phase_branch length=160 hold_length=110
 
 xcore_i vinp_i vinn_i vcm voutp_i voutn_i vbp_i
-+ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i p4_i p4b_i pr_i prb_i vload 0 core
++ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i p4_i p4b_i pr_i prb_i vcore_i 0 core
+vicore_i vload vcore_i 0
 xslicer_i voutp_i voutn_i pk_i dout_i vload 0 slicer
 xhold_i voutp_i voutn_i vcm vhp_i vhn_i hs_i hsb_i hr_i hrb_i vload 0 hold
 
 xcore_q vinp_q vinn_q vcm voutp_q voutn_q vbp_q
-+ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q p4_q p4b_q pr_q prb_q vload 0 core
++ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q p4_q p4b_q pr_q prb_q vcore_q 0 core
+vicore_q vload vcore_q 0
 xslicer_q voutp_q voutn_q pk_q dout_q vload 0 slicer
 xhold_q voutp_q voutn_q vcm vhp_q vhn_q hs_q hsb_q hr_q hrb_q vload 0 hold
 
@@ -61,7 +63,7 @@ xhold_q voutp_q voutn_q vcm vhp_q vhn_q hs_q hsb_q hr_q hrb_q vload 0 hold
 
 .control
 set num_threads=1
-save clk vdda vsup#branch vload#branch vbp_i vbp_q
+save clk vdda vsup#branch vload#branch vicore_i#branch vicore_q#branch vbp_i vbp_q
 save pe_i pe_q p4_i p4_q peb_i peb_q p4b_i p4b_q
 save p1_q p2_q ps_q pe_q peb_q p3_q p4_q
 tran 5p 180n 0 20p
@@ -179,8 +181,13 @@ let from = start + period
 let to = start + 11 * period
 meas tran supply avg vsup#branch from=$&from to=$&to > /dev/null
 meas tran load avg vload#branch from=$&from to=$&to > /dev/null
-meas tran vbp_i_mean avg v(vbp_i) from=$&from to=$&to > /dev/null
-meas tran vbp_q_mean avg v(vbp_q) from=$&from to=$&to > /dev/null
+
+* each core's VDDA current, its two shifters, and VBP once the shared bias has settled, periods 8 to 10
+let settled = start + 8 * period
+meas tran core_i avg vicore_i#branch from=$&settled to=$&to > /dev/null
+meas tran core_q avg vicore_q#branch from=$&settled to=$&to > /dev/null
+meas tran vbp_i_mean avg v(vbp_i) from=$&settled to=$&to > /dev/null
+meas tran vbp_q_mean avg v(vbp_q) from=$&settled to=$&to > /dev/null
 let power = -supply * v(vdda)[0]
 let load_power = -load * v(vdda)[0]
 
@@ -199,6 +206,8 @@ if failed eq 0
   let gap_p4_p12_max_ps = p4_p12_max * 1e12
   let power_uw = power * 1e6
   let load_uw = load_power * 1e6
+  let core_i_ua = core_i * 1e6
+  let core_q_ua = core_q * 1e6
   let vbp_i_mv = vbp_i_mean * 1e3
   let vbp_q_mv = vbp_q_mean * 1e3
   echo "skew_pe_ps = $&skew_pe_ps"
@@ -215,6 +224,8 @@ if failed eq 0
   echo "gap_p4_p12_max_ps = $&gap_p4_p12_max_ps"
   echo "power_uw = $&power_uw"
   echo "load_uw = $&load_uw"
+  echo "core_i_ua = $&core_i_ua"
+  echo "core_q_ua = $&core_q_ua"
   echo "vbp_i_mv = $&vbp_i_mv"
   echo "vbp_q_mv = $&vbp_q_mv"
 end
