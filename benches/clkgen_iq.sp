@@ -40,10 +40,12 @@ xvbp_i vbp vbp_i 0 vbp_branch
 xvbp_q vbp vbp_q 0 vbp_branch
 
 xbranch_i p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb
-+ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i p4_i p4b_i pr_i prb_i pk_i hr_i hrb_i hs_i hsb_i
++ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i
++ p4_i p4b_i pr_i prb_i pk_i hr_i hrb_i hs_i hsb_i
 + 0 phase_branch length=140 hold_length=90
 xbranch_q p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb
-+ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q p4_q p4b_q pr_q prb_q pk_q hr_q hrb_q hs_q hsb_q
++ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q
++ p4_q p4b_q pr_q prb_q pk_q hr_q hrb_q hs_q hsb_q
 + 0 phase_branch length=160 hold_length=110
 
 xcore_i vinp_i vinn_i vcm voutp_i voutn_i vbp_i

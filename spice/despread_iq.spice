@@ -14,10 +14,12 @@ xclock CLK PN DUMP EN p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb
 * the generator stands between the cores and its output column is not yet placed, so it is
 * taken 10 um towards I, which makes every Q branch 20 um longer
 xbranch_i p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb
-+ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i p4_i p4b_i pr_i prb_i pk_i hr_i hrb_i hs_i hsb_i
++ p1_i p1b_i p2_i p2b_i ps_i psb_i pe_i peb_i p3_i p3b_i
++ p4_i p4b_i pr_i prb_i pk_i hr_i hrb_i hs_i hsb_i
 + VSSA phase_branch length=140 hold_length=90
 xbranch_q p1 p1b p2 p2b ps psb pe peb p3 p3b p4 p4b pr prb pk hr hrb hs hsb
-+ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q p4_q p4b_q pr_q prb_q pk_q hr_q hrb_q hs_q hsb_q
++ p1_q p1b_q p2_q p2b_q ps_q psb_q pe_q peb_q p3_q p3b_q
++ p4_q p4b_q pr_q prb_q pk_q hr_q hrb_q hs_q hsb_q
 + VSSA phase_branch length=160 hold_length=110
 
 * channel i
