@@ -118,7 +118,7 @@ configuration and which CI does not run. That configuration already sets the lib
 takes about 90 s a corner.
 
 The figures below are from ``signoff sim flow/pair.toml clkgen_iq`` at each corner (runs
-``build/skew_tt``, ``build/skew_ss_cold`` and ``build/skew_ff_hot``, commit ed339b0), with
+``build/skew_tt``, ``build/skew_ss_cold`` and ``build/skew_ff_hot``, commit 4307966), with
 ``clkpair``, the bias, the slicers and the holds as schematics and the core extracted.
 
 =========================  ========  ========  ========  =========

@@ -394,8 +394,8 @@ C {devices/lab_wire.sym} 2600 2720 0 0 {name=l169 sig_type=std_logic lab=pk1}
 C {devices/opin.sym} 2900 2720 0 0 {name=p24 lab=pk}
 C {devices/iopin.sym} 0 2820 0 1 {name=p25 lab=VSSA}
 T {clock and enable} 0 -120 0 0 0.4 0.4 {}
-T {the pair's clock generator: clkgen with every gate twice as wide, so each node keeps its ratio of drive to load} 0 -230 0 0 0.25 0.25 {}
-T {with both cores on the phase lines and both cores see the edges of the single channel. the latches drive only gates and keep their size} 0 -210 0 0 0.25 0.25 {}
+T {every gate at twice the width of clkgen, so each node keeps its ratio of drive to load} 1400 -40 0 0 0.2 0.2 {}
+T {with both cores of the pair on the phase lines. the latches drive only gates and keep their size} 1400 -31 0 0 0.2 0.2 {}
 T {EN is retimed on the falling CLK edge, so a mode change} 240 -40 0 0 0.2 0.2 {}
 T {begins as p4 opens and never cuts a phase short} 240 -31 0 0 0.2 0.2 {}
 T {the first gate: CLK gated by the retimed EN} 1060 170 0 0 0.2 0.2 {}
