@@ -62,11 +62,11 @@ Clock drive
 
 Each phase drives both cores from one driver. The generator ``clkpair`` (``xschem/clkpair.sch``) is
 the single channel's ``clkgen`` with every inverter, NAND and NOR at twice the width and the same
-channel lengths. The three latches keep their size, because they drive only gates and are not on a
-path that a gap row reads. Every node then has nearly the single channel's ratio of drive to load
-with two cores on the phase lines, so each core sees nearly the single channel's edges, and every
-gap at the Q core lies within 25 ps of the single channel's (below). Every switch of both cores
-stays a transmission gate with both gates driven.
+channel lengths. The five latches keep their size, because they drive only gates inside the
+generator. Every node then has nearly the single channel's ratio of drive to load with two cores on
+the phase lines, so each core sees nearly the single channel's edges, and every gap at the Q core
+lies within 25 ps of the single channel's (below). Every switch of both cores stays a transmission
+gate with both gates driven.
 
 One final stage per channel was not chosen. Its two stages would be separate devices with their own
 mismatch and their own wires from the shared gate, so the two cores' edges would differ by the
@@ -199,8 +199,17 @@ pair's budget of 1.6 s. At the two decisions the I and Q outputs differ by 0.03 
 Design failures
 ---------------
 
-The first drive was the unchanged ``clkgen`` instance with ``m=2`` on it, which would have doubled
-every device without a second cell. ngspice passes ``m`` on to each sub-cell instance as a
+The first top level drove both cores from the single channel's ``clkgen`` directly. Loaded with both
+channels in the clkgen_iq testbench (copies of the deck with ``clkgen`` in place of ``clkpair``,
+runs ``build/single_drive_tt``, ``build/single_drive_ss_cold`` and ``build/single_drive_ff_hot``),
+it missed four gap rows. At ss_cold the gap from pe to p1/p2 reached 705 ps, from p3 to p4 690 ps
+and from p4 to p1/p2 517 ps, against 500 ps, and at ff_hot the gap from p1/p2 to p3 fell to 149 ps
+against 150 ps. Every driver then charges twice its load, so each loaded line crosses mid-supply
+later by an amount of its own, and the gaps between lines move by up to 260 ps. ``clkpair`` restores
+the drive per core, and every gap is then within 25 ps of the single channel's.
+
+The first doubled drive was the unchanged ``clkgen`` instance with ``m=2`` on it, which would have
+doubled every device without a second cell. ngspice passes ``m`` on to each sub-cell instance as a
 parameter, and the latch sub-cell has none, so the netlist failed with "Mismatch: 0 formal but 1
 actual params" at every latch. The drive is therefore a pair-only cell, ``clkpair``, drawn like
 ``clkgen`` with its widths doubled.
