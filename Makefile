@@ -3,7 +3,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WORST_START := $(shell awk '/^start/ {print $$3}' tests/cases/worst_phase.txt)
-DRIVERS := build/sim/bench_driver.vvp build/sim/bench_driver_$(WORST_START).vvp
+DRIVERS := build/sim/bench_driver.vvp build/sim/bench_driver_$(WORST_START).vvp build/sim/bench_driver_iq.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,7 +11,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all views netlists drivers layout layout-png schematic-png schematics-check whole test unit \
 	signoff technique-runs timing-margin crossings powerup ripple-sweep conditions noise link-model \
-	ber users offsets plots latch-case power-split logic sequencer-flow clean
+	ber users offsets carrier channel-table plots latch-case power-split logic sequencer-flow clean
 
 all: views whole
 
@@ -50,6 +50,11 @@ schematic-png:
 	tclsh flow/schematic_png.tcl doc/schematics $(CELLS) $(SUBCELLS)
 
 build/sim/bench_driver.vvp: tb/bench_driver.sv rtl/sequencer.sv
+	mkdir -p build/sim
+	iverilog -g2012 -o $@ $^
+
+# the pair's driver, adrv [dclk ddout_i ddout_q] [dpn ddump dchip drx_i drx_q dvalid dtxbit]
+build/sim/bench_driver_iq.vvp: tb/bench_driver_iq.sv tb/bench_driver.sv rtl/sequencer.sv
 	mkdir -p build/sim
 	iverilog -g2012 -o $@ $^
 
@@ -126,8 +131,10 @@ $(LINK_MODEL): benches/model.tcl model/despread_model.sv | views
 	signoff sim signoff/despread.toml model --corner tt --out build/link/model > build/link-model.log 2>&1 \
 	    || (tail -5 build/link-model.log; exit 1)
 
+# the pair's record adds a uniformly random carrier phase, the held samples combined coherently
 ber: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl ber $(LINK_MODEL) build/noise.log build/link 4 | tee build/ber.log
+	tclsh flow/pair_model.tcl ber $(LINK_MODEL) build/noise.log build/link 4 | tee -a build/ber.log
 
 users: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl users $(LINK_MODEL) build/noise.log build/link 4 | tee build/users.log
@@ -135,6 +142,22 @@ users: $(LINK_MODEL) build/noise.log
 # the model's output against the code offset at 50 mV
 offsets: $(LINK_MODEL) build/noise.log
 	tclsh flow/link_runs.tcl offsets $(LINK_MODEL) build/noise.log build/link 4 | tee build/offsets.log
+
+# the pair model's held samples as the carrier phase turns through a full turn at 25 mV
+carrier: $(LINK_MODEL)
+	command -v gnuplot >/dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y --no-install-recommends gnuplot-nox)
+	tclsh flow/pair_model.tcl carrier $(LINK_MODEL) build/link | tee build/carrier.log
+
+# the pair model's channel parameters at every corner, for the comparison with the pair's
+# transistors; the model testbench runs one corner at a time
+CHANNEL_CORNERS := tt ss_cold ff_hot
+channel-table: views
+	for corner in $(CHANNEL_CORNERS); do \
+	    signoff sim signoff/despread.toml model --corner $$corner --out build/channel/$$corner \
+	        > build/channel-$$corner.log 2>&1 || (tail -5 build/channel-$$corner.log; exit 1) || exit 1; done
+	tclsh flow/channel_table.tcl model/channel_parameters.csv build/channel
+	cat model/channel_parameters.csv
 
 # the datasheet's curves, from the spec folder of a signoff run of signoff/despread.toml and the
 # records above; PLOT_LABEL names that run in the titles

@@ -20,14 +20,15 @@ proc read_count {text name} {
     return $count
 }
 
-proc simulate {root folder name sources figure} {
+# one testbench compiled with its overrides, as run name in the folder
+proc simulate {root folder name sources overrides figure} {
     set program [file join $folder $name.vvp]
     set log [file join $folder $name.log]
     set files {}
     foreach source $sources {
         lappend files [file join $root $source]
     }
-    if {[catch {exec iverilog -g2012 -o $program {*}$files 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 {*}$overrides -o $program {*}$files 2>@1} message]} {
         error "iverilog failed on $name: $message"
     }
 
@@ -49,10 +50,21 @@ proc main {} {
     set folder $env(SIGNOFF_DIR)
     file mkdir $folder
 
-    set failures [simulate $root $folder sequencer_tb \
-        {tb/sequencer_tb.sv rtl/sequencer.sv model/despread_model.sv} logic.failures]
-    set unknown [simulate $root $folder sequencer_reset_tb \
-        {tb/sequencer_reset_tb.sv rtl/sequencer.sv} logic.unknown_outputs]
+    # the single channel, then the pair's sequencer, in both testbenches
+    set failures 0
+    set unknown 0
+    foreach {variant channels} {single 1 pair 2} {
+        set run_failures [simulate $root $folder sequencer_tb_$variant \
+            {tb/sequencer_tb.sv rtl/sequencer.sv model/despread_model.sv} \
+            [list -Psequencer_tb.CHANNELS=$channels] logic.failures]
+        set run_unknown [simulate $root $folder sequencer_reset_tb_$variant \
+            {tb/sequencer_reset_tb.sv rtl/sequencer.sv} \
+            [list -Psequencer_reset_tb.CHANNELS=$channels] logic.unknown_outputs]
+        puts "failures_$variant = $run_failures"
+        puts "unknown_outputs_$variant = $run_unknown"
+        incr failures $run_failures
+        incr unknown $run_unknown
+    }
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
 }

@@ -63,23 +63,22 @@ proc environment {name} {
     return $env($name)
 }
 
-proc run_flow {root folder} {
+proc run_flow {root folder config design} {
     global env
     set env(TMPDIR) /tmp
     set env(NUM_CORES) 2
-    set config [file join $root flow sequencer config.mk]
-    set log [file join $folder flow.log]
-    if {[catch {exec make -f [file join [environment FLOW_HOME] Makefile] DESIGN_CONFIG=$config \
-            WORK_HOME=$folder > $log 2>@1}]} {
-        error "the flow failed, see $log"
+    set log [file join $folder flow_$design.log]
+    if {[catch {exec make -f [file join [environment FLOW_HOME] Makefile] \
+            DESIGN_CONFIG=[file join $root flow sequencer $config] WORK_HOME=$folder > $log 2>@1}]} {
+        error "the flow failed on $design, see $log"
     }
 }
 
 # one corner loaded at a time, on the routed netlist and its extracted parasitics
-proc time_corner {root folder results corner library} {
+proc time_corner {root folder results design corner library} {
     set lib [file join [environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd lib $library.lib]
-    set script [file join $folder sta_$corner.tcl]
-    set log [file join $folder sta_$corner.log]
+    set script [file join $folder sta_${design}_$corner.tcl]
+    set log [file join $folder sta_${design}_$corner.log]
     set handle [open $script w]
     puts $handle [join [list \
         "read_liberty $lib" \
@@ -97,37 +96,64 @@ proc time_corner {root folder results corner library} {
         "report_worst_slack -min -digits 3"] \n]
     close $handle
     if {[catch {exec sta -no_init -no_splash -exit $script > $log 2>@1}]} {
-        error "OpenSTA failed at the $corner corner, see $log"
+        error "OpenSTA failed on $design at the $corner corner, see $log"
     }
     set text [read_text $log]
     if {[regexp -line {^(Error|\[ERROR).*$} $text line]} {
-        error "OpenSTA at the $corner corner: $line"
+        error "OpenSTA on $design at the $corner corner: $line"
     }
     return [list [worst_slack $text max] [worst_slack $text min]]
+}
+
+# violations and the four slacks of one design through the flow
+proc design_figures {root folder config design} {
+    run_flow $root $folder $config $design
+
+    set results [file join $folder results sky130hd $design base]
+    set reports [file join $folder reports sky130hd $design base]
+    set route_log [read_text [file join $folder logs sky130hd $design base 5_2_route.log]]
+    set routing [route_violations [read_text [file join $reports 5_route_drc.rpt]] $route_log]
+    set antenna [antenna_violations $route_log]
+
+    lassign [time_corner $root $folder $results $design slow sky130_fd_sc_hd__ss_100C_1v60] \
+        setup_slow hold_slow
+    lassign [time_corner $root $folder $results $design fast sky130_fd_sc_hd__ff_n40C_1v95] \
+        setup_fast hold_fast
+    return [dict create routing_violations $routing antenna_violations $antenna \
+        violations [expr {$routing + $antenna}] \
+        setup_slack_slow_ns $setup_slow hold_slack_slow_ns $hold_slow \
+        setup_slack_fast_ns $setup_fast hold_slack_fast_ns $hold_fast]
+}
+
+# the rows hold both designs, so violations add up and each slack is the smaller
+proc combined {single pair} {
+    set both [dict create]
+    dict for {name number} $single {
+        if {[string match *violations $name]} {
+            dict set both $name [expr {$number + [dict get $pair $name]}]
+        } else {
+            dict set both $name [expr {min($number, [dict get $pair $name])}]
+        }
+    }
+    return $both
 }
 
 proc main {} {
     global root
     set folder [file normalize [environment SIGNOFF_DIR]]
     file mkdir $folder
-    run_flow $root $folder
 
-    set results [file join $folder results sky130hd sequencer base]
-    set reports [file join $folder reports sky130hd sequencer base]
-    set route_log [read_text [file join $folder logs sky130hd sequencer base 5_2_route.log]]
-    set routing [route_violations [read_text [file join $reports 5_route_drc.rpt]] $route_log]
-    set antenna [antenna_violations $route_log]
-
-    lassign [time_corner $root $folder $results slow sky130_fd_sc_hd__ss_100C_1v60] setup_slow hold_slow
-    lassign [time_corner $root $folder $results fast sky130_fd_sc_hd__ff_n40C_1v95] setup_fast hold_fast
-
-    puts "routing_violations = $routing"
-    puts "antenna_violations = $antenna"
-    puts "violations = [expr {$routing + $antenna}]"
-    puts "setup_slack_slow_ns = $setup_slow"
-    puts "hold_slack_slow_ns = $hold_slow"
-    puts "setup_slack_fast_ns = $setup_fast"
-    puts "hold_slack_fast_ns = $hold_fast"
+    # the single channel's sequencer, then the pair's
+    set single [design_figures $root $folder config.mk sequencer]
+    set pair [design_figures $root $folder iq.mk sequencer_iq]
+    foreach {variant figures} [list single $single pair $pair] {
+        dict for {name number} $figures {
+            puts "${name}_$variant = $number"
+        }
+    }
+    dict for {name number} [combined $single $pair] {
+        puts "$name = $number"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter logic [6:0] START = 7'h7f
+    parameter logic [6:0] START = 7'h7f,
+    // one correlator, or the I and Q channels of the pair on dout[0] and dout[1]
+    parameter integer CHANNELS = 1
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       load,
-    input  logic [6:0] phase,
-    input  logic       dout,
-    output logic       pn,
-    output logic       dump,
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                load,
+    input  logic [6:0]          phase,
+    input  logic [CHANNELS-1:0] dout,
+    output logic                pn,
+    output logic                dump,
     // named bit in the block table, renamed since bit is a keyword
-    output logic       rx_bit,
-    output logic       bit_valid
+    output logic [CHANNELS-1:0] rx_bit,
+    output logic                bit_valid
 );
 
     // every data bit starts at START. a load sets the state of the chip now
@@ -51,10 +53,11 @@ module sequencer #(
             dump <= (next_state == START);
     end
 
-    // dout settles in the low half after the dump and is taken at the next edge
+    // dout settles in the low half after the dump and is taken at the next edge,
+    // every channel at the same edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rx_bit <= 1'b0;
+            rx_bit <= '0;
             bit_valid <= 1'b0;
         end else begin
             bit_valid <= dump;

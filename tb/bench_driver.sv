@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 
 module bench_driver #(
-    parameter logic [6:0] START = 7'h7f
+    parameter logic [6:0] START = 7'h7f,
+    parameter integer CHANNELS = 1
 ) (
-    input  logic clk,
-    input  logic dout,
-    output logic pn,
-    output logic dump,
-    output logic chip,
-    output logic rx_bit,
-    output logic bit_valid,
-    output logic tx_bit
+    input  logic                clk,
+    input  logic [CHANNELS-1:0] dout,
+    output logic                pn,
+    output logic                dump,
+    output logic                chip,
+    output logic [CHANNELS-1:0] rx_bit,
+    output logic                bit_valid,
+    output logic                tx_bit
 );
 
     logic       rst_n = 1'b0;
@@ -28,7 +29,7 @@ module bench_driver #(
     integer     load_edge = 0;
     integer     edge_count = 0;
 
-    sequencer #(.START(START)) dut (
+    sequencer #(.START(START), .CHANNELS(CHANNELS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .load     (load),

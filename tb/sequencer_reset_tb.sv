@@ -1,20 +1,23 @@
 `timescale 1ns / 1ps
 
-module sequencer_reset_tb;
+module sequencer_reset_tb #(
+    parameter integer CHANNELS = 1
+);
 
     localparam real PERIOD = 15.625;
+    localparam integer OUTPUTS = CHANNELS + 3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       load = 1'bx;
     logic [6:0] phase = 7'bx;
-    logic       dout = 1'bx;
     logic       pn;
     logic       dump;
-    logic       rx_bit;
     logic       bit_valid;
+    logic [CHANNELS-1:0] dout = 'x;
+    logic [CHANNELS-1:0] rx_bit;
 
-    sequencer dut (
+    sequencer #(.CHANNELS(CHANNELS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .load     (load),
@@ -26,19 +29,29 @@ module sequencer_reset_tb;
         .bit_valid(bit_valid)
     );
 
-    // every output bit that is ever X or Z once reset has been applied
-    logic [3:0] unknown = 4'b0;
-    string      names [4] = '{"bit_valid", "rx_bit", "dump", "pn"};
+    // every output bit that is ever X or Z once reset has been applied,
+    // bit_valid first and rx_bit[0] next
+    logic [OUTPUTS-1:0] unknown = '0;
     integer     samples = 0;
 
+    function automatic string output_name(input integer index);
+        if (index == 0)
+            return "bit_valid";
+        if (index == OUTPUTS - 1)
+            return "pn";
+        if (index == OUTPUTS - 2)
+            return "dump";
+        return $sformatf("rx_bit[%0d]", index - 1);
+    endfunction
+
     task automatic sample();
-        logic [3:0] outputs;
+        logic [OUTPUTS-1:0] outputs;
         outputs = {pn, dump, rx_bit, bit_valid};
         samples++;
-        for (int i = 0; i < 4; i++)
+        for (int i = 0; i < OUTPUTS; i++)
             if ($isunknown(outputs[i]) && !unknown[i]) begin
                 unknown[i] = 1'b1;
-                $display("%s unknown at %0t ps", names[i], $time);
+                $display("%s unknown at %0t ps", output_name(i), $time);
             end
     endtask
 
@@ -62,7 +75,7 @@ module sequencer_reset_tb;
         // release with known inputs, then loads, words and decisions at random
         load = 1'b0;
         phase = 7'd0;
-        dout = 1'b0;
+        dout = '0;
         @(negedge clk);
         rst_n = 1'b1;
         repeat (600) begin
@@ -75,7 +88,7 @@ module sequencer_reset_tb;
         running = 1'b0;
         $display("samples %0d", samples);
         if (samples < 1000)
-            unknown = 4'b1111;
+            unknown = '1;
         $display("logic.unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    // 2 runs the pair, channel 0 (I) on cos(THETA) of each chip and channel 1 (Q) on sin(THETA)
+    parameter integer CHANNELS = 1
+);
 
     localparam logic [6:0] START = 7'h7f;
     localparam real PERIOD = 15.625;
@@ -10,20 +13,21 @@ module sequencer_tb;
     // a matched bit reaches about 57 mV with the model's defaults at 25 mV chips
     localparam real MATCHED = 0.040;
 
+    // 120 degrees turns I against the sent bit and leaves Q with it, so swapped channels fail
+    localparam real THETA = 2.0 * 3.14159265358979 / 3.0;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       load = 1'b0;
     logic [6:0] phase = 7'd0;
-    logic       dout;
     logic       pn;
     logic       dump;
-    logic       rx_bit;
     logic       bit_valid;
-    real        u = 0.0;
-    real        vout;
-    real        vhold;
+    logic [CHANNELS-1:0] dout;
+    logic [CHANNELS-1:0] rx_bit;
+    real        chip_level = 0.0;
 
-    sequencer #(.START(START)) dut (
+    sequencer #(.START(START), .CHANNELS(CHANNELS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .load     (load),
@@ -35,15 +39,40 @@ module sequencer_tb;
         .bit_valid(bit_valid)
     );
 
-    despread_model #(.OFFSET(2.0e-3), .NOISE(5.0e-3), .SEED(11)) model (
-        .clk  (clk),
-        .pn   (pn),
-        .dump (dump),
-        .u    (u),
-        .dout (dout),
-        .vout (vout),
-        .vhold(vhold)
-    );
+    function automatic real weight(input integer channel);
+        if (CHANNELS == 1)
+            return 1.0;
+        return (channel == 0) ? $cos(THETA) : $sin(THETA);
+    endfunction
+
+    function automatic logic inverted(input integer channel);
+        return weight(channel) < 0.0;
+    endfunction
+
+    // the model's output after the last chip of a period
+    real settled [CHANNELS];
+
+    for (genvar c = 0; c < CHANNELS; c++) begin : channel
+        real u = 0.0;
+        real vout;
+        real vhold;
+
+        despread_model #(.OFFSET(2.0e-3), .NOISE(5.0e-3), .SEED(11 + c)) model (
+            .clk  (clk),
+            .pn   (pn),
+            .dump (dump),
+            .u    (u),
+            .dout (dout[c]),
+            .vout (vout),
+            .vhold(vhold)
+        );
+
+        always @(chip_level) u = weight(c) * chip_level;
+
+        initial settled[c] = 0.0;
+        always @(posedge clk)
+            #1 settled[c] = vout;
+    end
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -130,19 +159,21 @@ module sequencer_tb;
                 sent_bit = bit_forced ? forced_bit : $random(bit_seed) & 1;
         end
 
-        // chips change 3 ns after the rise, as in the whole-circuit testbenches. u is
+        // chips change 3 ns after the rise, as in the whole-circuit testbenches. the chip is
         // set here, after the index, because a block of its own could read either index
-        u <= #3ns ((code[sent_index] ~^ sent_bit) ? CHIP : -CHIP);
+        chip_level <= #3ns ((code[sent_index] ~^ sent_bit) ? CHIP : -CHIP);
     end
 
-    // the model's output after the last chip of a period
-    real settled = 0.0;
+    // whole-bit outputs signed by the bit that each channel should read
     real matched;
-    real smallest = 1.0;
-    real largest = 0.0;
+    real smallest [CHANNELS];
+    real largest [CHANNELS];
 
-    always @(posedge clk)
-        #1 settled = vout;
+    initial
+        for (int c = 0; c < CHANNELS; c++) begin
+            smallest[c] = 1.0;
+            largest[c] = 0.0;
+        end
 
     // the model takes pn and dump at the falling edge, so they are checked there
     always @(negedge clk) begin
@@ -171,11 +202,14 @@ module sequencer_tb;
                 // the period now read held one whole bit only if it started on a bit boundary
                 if (aligned_clean && aligned_chips == CHIPS) begin
                     pending.push_back(aligned_bit);
-                    matched = aligned_bit ? settled : -settled;
-                    smallest = (matched < smallest) ? matched : smallest;
-                    largest = (matched > largest) ? matched : largest;
-                    if (matched < MATCHED)
-                        fail($sformatf("whole bit integrated to %.1f mV", 1000.0 * matched));
+                    for (int c = 0; c < CHANNELS; c++) begin
+                        matched = (aligned_bit ^ inverted(c)) ? settled[c] : -settled[c];
+                        smallest[c] = (matched < smallest[c]) ? matched : smallest[c];
+                        largest[c] = (matched > largest[c]) ? matched : largest[c];
+                        if (matched < MATCHED * $abs(weight(c)))
+                            fail($sformatf("whole bit integrated to %.1f mV on channel %0d",
+                                1000.0 * matched, c));
+                    end
                 end else
                     pending.push_back(1'bx);
                 aligned_chips = 0;
@@ -201,8 +235,9 @@ module sequencer_tb;
                 expected = pending.pop_front();
                 if (expected !== 1'bx) begin
                     checked_decisions++;
-                    if (rx_bit !== expected)
-                        fail($sformatf("rx_bit %b, sent %b", rx_bit, expected));
+                    for (int c = 0; c < CHANNELS; c++)
+                        if (rx_bit[c] !== (expected ^ inverted(c)))
+                            fail($sformatf("rx_bit[%0d] %b, sent %b", c, rx_bit[c], expected));
                 end else begin
                     $display("edge %0d: rx_bit %b of a period that held no whole bit, not judged",
                         edge_count, rx_bit);
@@ -252,7 +287,7 @@ module sequencer_tb;
     initial begin
         // reset, then the transmitter starts its first bit with the receiver
         edges(3);
-        if ({pn, dump, rx_bit, bit_valid} !== 4'b1100 || dut.state !== START)
+        if ({pn, dump, bit_valid} !== 3'b110 || rx_bit !== '0 || dut.state !== START)
             fail("outputs or state wrong in reset");
         rst_n <= 1'b1;
 
@@ -315,8 +350,9 @@ module sequencer_tb;
 
         $display("code checks %0d, dumps %0d, dump intervals %0d, decisions %0d, judged %0d, loads %0d, upsets %0d",
             code_checks, dumps, intervals, decisions, checked_decisions, loads, upsets);
-        $display("whole bits integrated to %.1f mV to %.1f mV, signed by the sent bit",
-            1000.0 * smallest, 1000.0 * largest);
+        for (int c = 0; c < CHANNELS; c++)
+            $display("channel %0d: whole bits integrated to %.1f mV to %.1f mV, signed by the bit it should read",
+                c, 1000.0 * smallest[c], 1000.0 * largest[c]);
         $display("logic.failures = %0d", failures);
         $finish;
     end

@@ -62,4 +62,24 @@ test slack-garbled {no path, or a slack that is no number, fails} {
         [catch {worst_slack "worst slack max 1.7\nworst slack max 0.2\n" max}]
 } {1 1 1}
 
+set single_figures [dict create violations 0 setup_slack_slow_ns 0.222 hold_slack_fast_ns 0.180]
+set pair_figures [dict create violations 2 setup_slack_slow_ns 0.301 hold_slack_fast_ns -0.050]
+
+test combined-known {violations add up and each slack is the smaller of the two} {
+    combined $single_figures $pair_figures
+} {violations 2 setup_slack_slow_ns 0.222 hold_slack_fast_ns -0.05}
+
+test combined-order {the pair's figures first give the same worst} {
+    set both [combined $pair_figures $single_figures]
+    list [dict get $both violations] [dict get $both setup_slack_slow_ns] [dict get $both hold_slack_fast_ns]
+} {2 0.222 -0.05}
+
+test combined-missing {a figure that one design lacks fails} {
+    catch {combined $single_figures [dict create violations 0 setup_slack_slow_ns 0.3]}
+} 1
+
+test combined-garbled {a slack that is no number fails} {
+    catch {combined $single_figures [dict replace $pair_figures setup_slack_slow_ns x]}
+} 1
+
 cleanupTests
