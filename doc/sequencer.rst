@@ -32,25 +32,38 @@ after it. The slicer decides in the low half of the dump period, so DOUT then ho
 the bit that has just ended. Reset (``rst_n`` low, asynchronous) sets the state to START, DUMP high,
 and rx_bit and bit_valid low.
 
+In the I/Q pair both channels share the code and the dump, so both slicers decide in the same low
+half. dout and rx_bit are then two bits wide, and one flip-flop per channel takes each decision at
+the same edge under the same bit_valid. The code register and DUMP do not depend on CHANNELS.
+
+At the default, the synthesized netlist has the same cells and connections as the sequencer
+before the parameter was added (Yosys on both versions, mapped to the typical Liberty). The one
+difference is that dout and rx_bit are declared as one-bit vectors, so the routed netlist names
+their pins dout[0] and rx_bit[0]. The transistor testbenches run the RTL under d_cosim, where such
+a port is one bit as before, and the single channel's driver gave the same trace of all its
+outputs before and after the change over 8.2 us of a digital deck.
+
 Ports
 -----
 
-=========  =========  =====  ==========================================================
-port       direction  width  function
-=========  =========  =====  ==========================================================
-clk        in         1      chip clock, 64 MHz
-rst_n      in         1      asynchronous reset, active low
-load       in         1      code-phase load, taken at the rising edge
-phase      in         7      state of the chip received after the load, 0 loads START
-dout       in         1      slicer decision
-pn         out        1      code bit
-dump       out        1      dump strobe, high in the first chip of every bit
-rx_bit     out        1      decision on the last bit (bit is a keyword)
-bit_valid  out        1      high for one period after rx_bit is taken
-=========  =========  =====  ==========================================================
+=========  =========  ========  ==========================================================
+port       direction  width     function
+=========  =========  ========  ==========================================================
+clk        in         1         chip clock, 64 MHz
+rst_n      in         1         asynchronous reset, active low
+load       in         1         code-phase load, taken at the rising edge
+phase      in         7         state of the chip received after the load, 0 loads START
+dout       in         CHANNELS  slicer decisions, I on bit 0 and Q on bit 1 in the pair
+pn         out        1         code bit
+dump       out        1         dump strobe, high in the first chip of every bit
+rx_bit     out        CHANNELS  decisions on the last bit (bit is a keyword)
+bit_valid  out        1         high for one period after rx_bit is taken
+=========  =========  ========  ==========================================================
 
 The parameter START (7 bits, default 7'h7f) sets the start state. The worst-phase testbenches build
-the sequencer with START = 7'h7e.
+the sequencer with START = 7'h7e. The parameter CHANNELS (default 1) sets the number of
+correlators whose decisions are taken. The single channel uses the default, and the I/Q pair
+(despread_iq) uses CHANNELS = 2, with DOUT_I on dout[0] and DOUT_Q on dout[1].
 
 Timing
 ------
@@ -109,21 +122,37 @@ upset, load in a bit    state moved 90 chips ahead, then the             dump on
                         bit, then six bits of alternating sign
 ======================  ===============================================  =============================
 
-The upsets are deposits on the state register in the high half of a period. The logic testbench at
-tt (``signoff sim signoff/despread.toml logic --corner tt``, on commit 6437bc2) gave these results.
+The upsets are deposits on the state register in the high half of a period.
 
-================================  ===================
-figure                            value
-================================  ===================
-code and dump checks              3175
-dumps                             27
-intervals of 127 chips checked    22
-decisions                         27
-decisions judged                  19
-loads, upsets                     3, 2
-model output on whole bits        55.5 mV to 58.5 mV
-logic.failures                    0
-================================  ===================
+With CHANNELS = 2 the same testbench builds the pair's sequencer and two channel models on its PN
+and DUMP (the second with noise seed 12). The carrier phase is 120 degrees, so I receives
+cos(120 degrees) = -0.5 of each chip and Q receives sin(120 degrees) = 0.87 of it. I's decision
+must then be the complement of the sent bit and Q's must equal it, so decisions taken from the wrong
+channel fail. Each whole bit must reach 40 mV times the channel's share of the chip, with the sign
+that the channel should read.
+
+``benches/logic.tcl`` runs the testbench for the single channel and for the pair. The logic testbench
+at tt (``signoff sim signoff/despread.toml logic --corner tt``, on commit 7048bf8) gave these
+results. ``logic.failures`` is the sum over both runs.
+
+================================  ===================  ===================
+figure                            single channel       pair
+================================  ===================  ===================
+code and dump checks              3175                 3175
+dumps                             27                   27
+intervals of 127 chips checked    22                   22
+decisions                         27                   27
+decisions judged                  19                   19 on each channel
+loads, upsets                     3, 2                 3, 2
+model output on whole bits        55.5 mV to 58.5 mV   I 27.7 mV to 30.7 mV,
+                                                       Q 47.2 mV to 52.1 mV
+failures                          0                    0
+================================  ===================  ===================
+
+Two altered copies of the sequencer were run in the pair's testbench. With the two decisions
+crossed it printed 38 failures, and with both taken from dout[0] it printed 19. The single
+channel's run prints exactly what it printed before the parameter was added, apart from the
+channel's label on the line of whole-bit outputs.
 
 Reset test
 ----------
@@ -132,12 +161,55 @@ Reset test
 runs four clock periods in reset with those inputs still unknown. It releases reset with known
 inputs and runs 600 periods of random loads, phase words and decisions (seed 3). Every output is
 sampled 1 ns after each clock edge, 1210 samples in all. ``logic.unknown_outputs`` is the number of
-output bits (of four) that were ever X or Z from the first sample on. A run with fewer than 1000
-samples counts all four. It was 0 in the same run.
+output bits (four for the single channel, five for the pair) that were ever X or Z from the first
+sample on, summed over both runs. A run with fewer than 1000 samples counts all of its outputs. It
+was 0 for both in the same run. A copy of the pair's sequencer whose reset clears only rx_bit[0]
+gave 1 (rx_bit[1] unknown from the first sample).
 
-Both testbenches run in ``benches/logic.tcl``, which compiles them with Icarus Verilog
-(``iverilog -g2012``), runs them with vvp in the run folder and fails when either step fails or a
-figure is missing.
+Both testbenches run in ``benches/logic.tcl``, which compiles each of them with Icarus Verilog
+(``iverilog -g2012``) once with CHANNELS = 1 and once with CHANNELS = 2, runs them with vvp in the
+run folder and fails when either step fails or a figure is missing. It prints each run's figures
+(``failures_single``, ``failures_pair`` and the same for ``unknown_outputs``) beside the sums.
+
+Testbench drivers
+-----------------
+
+The whole-circuit testbenches run the sequencer and a transmitter of the same code under d_cosim
+(Icarus). ``tb/bench_driver.sv`` holds both and is built into ``build/sim/bench_driver.vvp``, and
+``tb/bench_driver_iq.sv`` wraps it with CHANNELS = 2 for the pair (``build/sim/bench_driver_iq.vvp``,
+``make drivers``). d_cosim takes the inputs and then the outputs of the top module in the order of
+its port list, so a deck connects them as follows.
+
+.. code-block:: spice
+
+   adrv [dclk ddout] [dpn ddump dchip drxbit dvalid dtxbit] driver
+   adrv [dclk ddout_i ddout_q] [dpn ddump dchip drx_i drx_q dvalid dtxbit] driver
+
+================  ==========  ====================================================================
+pair driver port  deck node   function
+================  ==========  ====================================================================
+clk               dclk        chip clock from an adc_bridge
+dout_i            ddout_i     DOUT_I, to the sequencer's dout[0]
+dout_q            ddout_q     DOUT_Q, to the sequencer's dout[1]
+pn                dpn         code bit
+dump              ddump       dump strobe
+chip              dchip       transmitted chip, 3 ns after the rising edge
+rx_bit_i          drx_i       decision taken from DOUT_I (rx_bit[0])
+rx_bit_q          drx_q       decision taken from DOUT_Q (rx_bit[1])
+bit_valid         dvalid      high for one period after both decisions are taken
+tx_bit            dtxbit      data bit being sent
+================  ==========  ====================================================================
+
+Both drivers take the same plusargs: ``+bits`` (the data bits in order, up to 64), ``+shift`` and
+``+slip`` (the transmitter leads by that many chips from that bit on), ``+delay`` (ps added to PN and
+DUMP), and ``+load`` with ``+phase`` (a code-phase load at that edge). Reset is released after two
+edges, and the receiver returns to START at edge 1 + 127 k for bit k.
+
+The unit test ``tests/driver.test`` builds the pair driver and runs it in a digital deck
+(``tests/cases/driver_iq.sp``) with DOUT_I high and DOUT_Q low and the bits 0 and 1. It checks that
+drx_i reads 1 and drx_q reads 0 in both bits, that dtxbit follows the bits, that dvalid rises one
+period after ddump, and that dchip equals PN XNOR the data bit in 268 periods. The same driver with
+I and Q crossed in its wrapper fails the first four of those checks.
 
 Flow
 ----
@@ -152,21 +224,30 @@ derate of 0.95 early and 1.05 late. Routing violations come from the detailed ro
 must agree with the router's own last count, and antenna violations are the nets that the last
 antenna check after routing reports.
 
-The flow testbench (``signoff sim signoff/despread.toml flow --corner tt``, on commit 6437bc2) gave
+The script runs the flow twice in the same folder: the single channel's sequencer
+(``flow/sequencer/config.mk``), then the pair's (``flow/sequencer/iq.mk``, the same configuration
+with CHANNELS = 2 set through VERILOG_TOP_PARAMS and the design nickname sequencer_iq). Both use the
+same constraints, in which ``get_ports dout`` and ``get_ports rx_bit`` take every bit of the two
+vectors. The figures of the rows are the sums of the violations and the smaller slack of each kind,
+and each design's own figures are printed beside them with the suffix ``_single`` or ``_pair``.
+
+The flow testbench (``signoff sim signoff/despread.toml flow --corner tt``, on commit 7048bf8) gave
 these figures.
 
-========================  ========  ===========================================
-figure                    value     worst path
-========================  ========  ===========================================
-flow.violations           0         routing 0, antenna 0
-setup slack, slow         0.222 ns  state[6] to pn
-hold slack, slow          0.315 ns  rst_n to bit_valid (removal)
-setup slack, fast         1.748 ns  DUMP register to dump
-hold slack, fast          0.180 ns  rst_n to bit_valid (removal)
-========================  ========  ===========================================
+========================  ========  ===============================  ========  ===============================
+figure                    single    worst path                       pair      worst path
+========================  ========  ===============================  ========  ===============================
+violations                0         routing 0, antenna 0             0         routing 0, antenna 0
+setup slack, slow         0.222 ns  state[6] to pn                   0.228 ns  state[6] to pn
+hold slack, slow          0.315 ns  rst_n to bit_valid (removal)     0.339 ns  rst_n to rx_bit[0] (removal)
+setup slack, fast         1.748 ns  DUMP register to dump            1.752 ns  state[6] to pn
+hold slack, fast          0.180 ns  rst_n to bit_valid (removal)     0.192 ns  rst_n to rx_bit[0] (removal)
+========================  ========  ===============================  ========  ===============================
 
-Synthesis gives 33 cells (470 um^2), of which 10 are flip-flops. The placed design takes 803 um^2,
-24% of the core. A run takes about 2 minutes.
+The single channel's figures equal those of commit 6437bc2. Synthesis gives
+33 cells (470 um^2) for the single channel, of which 10 are flip-flops, and 35 cells (510 um^2)
+for the pair, with 11 flip-flops. The placed designs take 803 um^2 and 866 um^2, 24% and 25% of the
+core. Each flow takes about 2 minutes, so the testbench takes about 4.
 
 Planted fault
 -------------
@@ -174,7 +255,9 @@ Planted fault
 ``tests/faults/lfsr_wrong_tap.patch`` feeds back bit 4 of the code register in place of bit 5. With
 the patch applied to a copy of the project at commit 6437bc2 and ``make drivers`` run there, the
 logic testbench at tt printed failures = 1714 and
-missed the logic_bench row, while unknown_outputs stayed 0.
+missed the logic_bench row, while unknown_outputs stayed 0. The patch was moved to the lines of the
+parameterized sequencer. Applied to a copy of the file, it gave 1714 failures in the single
+channel's run and 1714 in the pair's, so the testbench now prints 3428.
 
 Design failures
 ---------------
