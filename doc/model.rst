@@ -130,26 +130,27 @@ Results
 -------
 
 Every figure comes from the testbench ``model`` at the named corner, with ``signoff sim`` on the
-extracted core and every other block from its schematic.
+extracted core and every other block from its schematic. The runs are those of ``make
+channel-table`` on commit 7048bf8, one corner at a time.
 
 =====================  ==========  ==========  ==========
 figure                 tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
-a                      0.998142    0.998190    0.997823
-g                      0.020483    0.020779    0.020437
-residual_mv per chip   -0.000305   -0.013513   0.009237
-share                  0.97187     0.97189     0.97209
-hold                   0.90860     0.91818     0.89540
+a                      0.998025    0.998117    0.997820
+g                      0.020469    0.020776    0.020331
+residual_mv per chip   0.007197    -0.003910   0.013392
+share                  0.97219     0.97185     0.97233
+hold                   0.90746     0.91812     0.89521
 offset_mv              -0.664      0.008       -0.289
-transistor_mv          111.89      113.03      111.22
-model_mv               112.66      113.17      111.32
-err_pct                0.69        0.12        0.09
+transistor_mv          112.45      114.05      110.96
+model_mv               112.65      113.70      111.20
+err_pct                0.18        0.31        0.22
 =====================  ==========  ==========  ==========
 
 The slicer's trip point comes from the default tolerances, which the slicer notes give as
 uncertain by about 1 mV. It moves only DOUT, not the figure.
 
-.. list-table:: CPU time of the runs (s)
+.. list-table:: CPU time of the same runs (s)
    :header-rows: 1
 
    * - run
@@ -159,24 +160,24 @@ uncertain by about 1 mV. It moves only DOUT, not the figure.
      - ff_hot
    * - chips
      - 720
-     - 78
-     - 81
-     - 73
+     - 34
+     - 39
+     - 41
    * - residual
      - 367
-     - 44
-     - 47
-     - 41
+     - 17
+     - 19
+     - 21
    * - slicer
      - 12 x 8
      - 2
      - 2
-     - 2
+     - 1
    * - period
      - 2025
-     - 195
-     - 205
-     - 219
+     - 98
+     - 110
+     - 114
 
 signoff runs the three corners together, so each corner runs as many decks at once as the cores
 divided by the corners (two on 8 cores), the same pool as the linearity testbench. The period run
@@ -191,6 +192,182 @@ circuit in which the two code bits transfer differently is therefore caught by t
 the period run, which the planted fault below shows. The residual is taken without a code running,
 and the comparison is made at one amplitude (50 mV) only. The output still settles at the end of
 p4, and the fit carries that loss in a and g at the amplitude where they were taken.
+
+I/Q pair
+--------
+
+Equations
+~~~~~~~~~
+
+The pair model (``model/despread_iq_model.sv``, module ``despread_iq_model``) holds two instances
+of the channel model, I and Q, on one clock, one PN and one DUMP. Its input u is the chip of the
+baseband, u[k] = A c[k] d, where A is the chip amplitude, c[k] the transmitted code chip and d the
+data bit (each +1 or -1). The carrier phase THETA splits it between the channels:
+
+    u_I[k] = cos(THETA) u[k]
+    u_Q[k] = sin(THETA) u[k]
+
+and each channel follows the recursion of the single channel with the same code bit s[k]:
+
+    v_I[k+1] = a v_I[k] + g s[k] u_I[k] + r
+    v_Q[k+1] = a v_Q[k] + g s[k] u_Q[k] + r
+
+Over a matched bit the chips add with the weights a^j, so with S = (1 - a^127) / (1 - a) the held
+samples are
+
+    VH_I = K A d cos(THETA) + R
+    VH_Q = K A d sin(THETA) + R
+
+with K = HOLD SHARE g S and R = HOLD SHARE r S. The difference of two bits of opposite sign,
+v(d = 1) - v(d = -1) = 2 SHARE g S A cos(THETA) on I and the same with sin(THETA) on Q, carries no
+residual.
+
+The parameters are those of the channel model (A, G, RESIDUAL, SHARE, HOLD, OFFSET, NOISE, SEED),
+the same for both channels, and THETA, the carrier phase in radians. Q's noise is drawn from the
+seed SEED + 1, so the two channels' noise is independent.
+
+=======  =========  ==========================================================
+port     direction  function
+=======  =========  ==========================================================
+clk      in         chip clock
+pn       in         code bit from the sequencer
+dump     in         dump strobe from the sequencer
+u        in         chip of the baseband A c[k] d (real, V, differential)
+dout_i   out        I's decision
+dout_q   out        Q's decision
+vout_i   out        I's differential output (real, V)
+vout_q   out        Q's differential output (real, V)
+vhold_i  out        I's held sample (real, V)
+vhold_q  out        Q's held sample (real, V)
+=======  =========  ==========================================================
+
+Comparison with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's section on the I/Q pair compares the pair model with the transistors of the pair
+testbench iq_sign (two bits of opposite sign, A = 25 mV, THETA = 60 degrees) within 5% on each
+channel. The comparison is made on each channel's difference of the two bits, where the residual
+cancels, because a comparison bit by bit would carry the residual into the figure (the design
+review, case E4). The testbench's post step calls
+
+    tclsh flow/pair_model.tcl compare model/channel_parameters.csv 25 60
+
+which reads the transistors' outputs at the two dumps from the run's log (``vout1_i``, ``vout2_i``,
+``vout1_q``, ``vout2_q``, differential, V, read as the model testbench reads its period run), runs
+the pair model with the corner's parameters under Icarus (``tb/pair_model_bench.sv``, driven by the
+pair's driver with ``+bits=10``) and prints
+
+    model_err_i_pct = 100 |(m1_I - m2_I) - (t1_I - t2_I)| / |t1_I - t2_I|
+
+and model_err_q_pct in the same way, with m the model's output (its held sample over HOLD) and t the
+transistors'. It also prints the model's two differences (model_diff_i_mv, model_diff_q_mv). Two equal
+transistor bits, a missing or garbled value, a model bit that did not integrate exactly 127 chips,
+or an Icarus failure end the script with an error.
+
+The parameters come from a committed table, ``model/channel_parameters.csv``, with one row per
+corner. ``make channel-table`` makes it: it runs the model testbench at tt, ss_cold and ff_hot one
+after another and writes their a, g, residual, share, hold and offset with ``flow/channel_table.tcl``.
+Each row also holds a SHA-256 fingerprint of the files the parameters follow from (the core's SPICE
+and layout script, the top level, every schematic and symbol, the model testbench's scripts and the
+corner definitions). The comparison fails when the fingerprint of the working tree differs, so a
+change to the channel requires a new table before the pair is compared again.
+
+A table was chosen over measuring the parameters in the pair testbench for these reasons. Each
+channel of the pair is the single channel's core, slicer and hold, which the model testbench
+measures at every corner in CI, so the table holds the same figures that CI makes. iq_sign is an
+ngspice deck whose post step has no corner header or netlist of its own to run the chip and residual
+decks with, and those decks would add about a minute of CPU time a corner to testbenches that are
+already kept outside CI for their cost. The fingerprint keeps the table from standing for a channel
+that has since changed. The script reads any table of the same columns, so a pair testbench that
+measures its own parameters can write one row and pass it instead.
+
+The comparison has not been run against transistors, because the pair testbench iq_sign does not
+exist yet. Its arithmetic, its reading of the table and the run log, and a run end to end against
+the model itself are tested in ``tests/pair_model.test``: a transistor difference 5% over the model
+on I and 3% under it on Q, each bit with 1.5 mV of residual, reads 4.76% and 3.09%.
+
+Carrier record
+~~~~~~~~~~~~~~
+
+``make carrier`` runs the pair model with the parameters of the model testbench at tt (as ``make
+ber`` does) for one matched bit at 25 mV chips, at carrier phases from 0 to 360 degrees in 10 degree
+steps, and plots the two held samples against K A cos(THETA) + R and K A sin(THETA) + R
+(``doc/plots/carrier.png``, drawn by ``flow/pair_model.tcl``). The values are in
+``build/link/carrier.csv``.
+
+.. image:: plots/carrier.png
+
+With a = 0.99803, g = 0.020469, r = 7.2 uV, SHARE = 0.97219 and HOLD = 0.90746 (the model
+testbench at tt, the same figures as the table's row), K is 2.0301 and R is 0.714 mV, so the held
+samples swing by 50.75 mV about R. Every held sample lay on its line to within 5 fV, the resolution
+at which the testbench prints them. The record shows that I and Q take the cos and sin parts of the
+same chips, and that the residual adds the same R to both channels at every phase, which a
+comparison bit by bit would read as a gain error that changes with the phase.
+
+Bit error rate with a random carrier phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ber`` adds a record of the pair (``tb/link_iq_tb.sv``): the pair's sequencer and the pair
+model with the parameters of the model testbench at tt, the residual and the slicer offset set to
+zero, the chip noise of ``make noise`` added independently to each channel, and random data. Each
+bit is decided on the held samples combined coherently,
+
+    y = VH_I cos(THETA) + VH_Q sin(THETA) = K A d + (noise of one channel)
+
+since cos^2 + sin^2 = 1 and the two channels' noise is independent. The combined bit therefore has
+the signal and the noise of one channel at the full amplitude, and its error rate follows coherent
+BPSK after a processing gain of 127, BER = Q(sqrt(127) A / sigma), at every carrier phase. Each
+point is 10^5 bits, made of 10^4 bits at each of ten carrier phases drawn uniformly from 0 to 360
+degrees (Tcl's rand() seeded with 17), with fixed noise and data seeds. The results are in
+``build/link/ber_iq.csv``, each phase's counts in ``build/link/ber_iq_phases.csv``.
+
+.. list-table:: Bit error rate of the pair, make ber, model with the tt parameters, chip noise 164.6 uV rms, ten random carrier phases
+   :header-rows: 1
+
+   * - chip amplitude (uV)
+     - errors in 10^5 bits
+     - BER, model
+     - BER, BPSK theory
+   * - 7.3
+     - 30868
+     - 0.309
+     - 0.309
+   * - 14.6
+     - 16021
+     - 0.160
+     - 0.159
+   * - 21.9
+     - 6628
+     - 0.0663
+     - 0.0668
+   * - 29.2
+     - 2294
+     - 0.0229
+     - 0.0228
+   * - 36.5
+     - 666
+     - 0.00666
+     - 0.00621
+   * - 43.8
+     - 144
+     - 0.00144
+     - 0.00135
+   * - 51.1
+     - 26
+     - 0.00026
+     - 0.000233
+   * - 58.4
+     - 1
+     - 1e-05
+     - 3.17e-05
+
+The phases drawn were 85.0, 304.3, 286.9, 20.5, 260.0, 287.9, 194.7, 197.3, 320.3 and 187.0 degrees.
+Every count lies within 1.8 binomial standard deviations of the theory, except at 58.4 uV, where
+one error came against 3.2 expected (a chance of 0.17 for so few). At 29.2 uV each phase gave 205
+to 263 errors in its 10^4 bits, against 227 expected, with no trend in the phase. The counts agree
+with those of the single channel with noise alone at the same amplitudes (datasheet, bit error
+rate). The record (commit 2c091e1) is 80 runs of Icarus of about 33 s of CPU each. Run two at a
+time, it took about 23 minutes, and ``make ber`` runs four at a time.
 
 Planted fault
 -------------
