@@ -255,9 +255,10 @@ Planted fault
 ``tests/faults/lfsr_wrong_tap.patch`` feeds back bit 4 of the code register in place of bit 5. With
 the patch applied to a copy of the project at commit 6437bc2 and ``make drivers`` run there, the
 logic testbench at tt printed failures = 1714 and
-missed the logic_bench row, while unknown_outputs stayed 0. The patch was moved to the lines of the
-parameterized sequencer. Applied to a copy of the file, it gave 1714 failures in the single
-channel's run and 1714 in the pair's, so the testbench now prints 3428.
+missed the logic_bench row, while unknown_outputs stayed 0. The patch now names the lines of the
+parameterized sequencer. With it applied to a copy of commit caa4e92 and ``make drivers`` run there, the
+logic testbench printed failures = 3428 (1714 in the single channel's run and 1714 in the pair's) and
+missed the logic_bench row, while unknown_outputs stayed 0.
 
 Design failures
 ---------------
