@@ -682,7 +682,7 @@ holds a fixed factor of v and resets v. The model testbench takes a, g, r, the h
 slicer offset from short block simulations of the extracted core at each corner and compares the
 model's matched output at 50 mV with one code period on the transistors.
 
-.. list-table:: Model parameters, testbench model on the extracted core
+.. list-table:: Model parameters, testbench model on the extracted core, clean-clone CI run of eec7cf0
    :header-rows: 1
 
    * - figure
@@ -690,41 +690,41 @@ model's matched output at 50 mV with one code period on the transistors.
      - ss_cold
      - ff_hot
    * - a
-     - 0.998142
-     - 0.998190
-     - 0.997823
+     - 0.998025
+     - 0.998117
+     - 0.997820
    * - g
-     - 0.020483
-     - 0.020779
-     - 0.020437
+     - 0.020469
+     - 0.020776
+     - 0.020331
    * - residual r, per chip (mV)
-     - -0.0003
-     - -0.0135
-     - 0.0092
+     - 0.0072
+     - -0.0039
+     - 0.0134
    * - share of the output left when the hold joins
-     - 0.9719
-     - 0.9719
-     - 0.9721
+     - 0.9722
+     - 0.9718
+     - 0.9723
    * - hold factor
-     - 0.9086
-     - 0.9182
-     - 0.8954
+     - 0.9075
+     - 0.9181
+     - 0.8952
    * - slicer offset (mV)
      - -0.66
      - 0.01
      - -0.29
    * - matched output at 50 mV, transistors (mV)
-     - 111.89
-     - 113.03
-     - 111.22
+     - 112.45
+     - 114.05
+     - 110.96
    * - matched output at 50 mV, model (mV)
-     - 112.66
-     - 113.17
-     - 111.32
+     - 112.65
+     - 113.70
+     - 111.20
    * - model.err_pct (limit 5)
-     - 0.69
-     - 0.12
-     - 0.09
+     - 0.18
+     - 0.31
+     - 0.22
 
 The model's g and r are taken with PN high. A fault that makes chips with PN low transfer
 differently (``tests/faults/p1_gate_tied_high.patch``, the p1 gate's code input tied high) leaves
