@@ -240,6 +240,80 @@ proc cut_width {open close edge} {
     return [expr {$close - $open}]
 }
 
+# gain of one channel from two bits of opposite sign, so that the residual cancels
+proc difference_gain {first second amplitude} {
+    if {$amplitude <= 0} {
+        error "amplitude $amplitude is not positive"
+    }
+    return [expr {($first - $second) / (2.0 * $amplitude)}]
+}
+
+proc gain_ratio {gain_i gain_q} {
+    if {$gain_i == 0} {
+        error "i's gain is zero"
+    }
+    return [expr {double($gain_q) / $gain_i}]
+}
+
+# change of the quiet channel's output over the change of the driven one's, in %
+proc crosstalk_pct {driven_first driven_second quiet_first quiet_second} {
+    set change [expr {$driven_first - $driven_second}]
+    if {$change == 0} {
+        error "the driven output does not change"
+    }
+    return [expr {100.0 * ($quiet_first - $quiet_second) / $change}]
+}
+
+# the carrier phase in degrees as the input of each channel
+proc channel_amplitudes {amplitude theta_deg} {
+    if {$amplitude <= 0} {
+        error "amplitude $amplitude is not positive"
+    }
+    set theta [expr {$theta_deg * acos(-1) / 180.0}]
+    return [list [expr {$amplitude * cos($theta)}] [expr {$amplitude * sin($theta)}]]
+}
+
+# sign errors of both channels, each against the bits sent
+proc measure_pair_sign {values bits} {
+    set threshold [value $values vhalf]
+    set total 0
+    foreach channel {i q} {
+        set errors 0
+        set index 0
+        foreach expected [split $bits ""] {
+            incr index
+            incr errors [bit_error $expected [value $values ${channel}_bit${index}_dout] \
+                $threshold [value $values bit${index}_p4] [value $values bit${index}_pk] \
+                [value $values bit${index}_end]]
+            report ${channel}_v${index}_mv [expr {1000.0 * [value $values ${channel}_bit${index}_vout]}]
+        }
+        report ${channel}_errors $errors
+        incr total $errors
+    }
+    report errors $total
+    return $total
+}
+
+# gain of each channel from its two bits, each over its own share of the amplitude
+proc pair_gains {values} {
+    lassign [channel_amplitudes [value $values amplitude] [value $values theta_deg]] \
+        amplitude_i amplitude_q
+    set gains {}
+    foreach channel {i q} amplitude [list $amplitude_i $amplitude_q] {
+        lappend gains [difference_gain [value $values ${channel}_bit1_vout] \
+            [value $values ${channel}_bit2_vout] $amplitude]
+    }
+    return $gains
+}
+
+# largest of the named figures of both channels
+proc worst_channel {figures} {
+    if {[llength $figures] != 2} {
+        error "expected one figure for each channel, got [llength $figures]"
+    }
+    return [tcl::mathfunc::max {*}$figures]
+}
+
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -472,6 +546,73 @@ proc main {arguments} {
                 [value $values en_fall]]
             report p4_cut_ns [expr {1e9 * $width}]
             measure_sign $values 10
+        }
+        iq_sign {
+            measure_pair_sign $values 10
+            lassign [pair_gains $values] gain_i gain_q
+            report gain_i $gain_i
+            report gain_q $gain_q
+            report gain_ratio [gain_ratio $gain_i $gain_q]
+            set power [expr {1e6 * [value $values supply_w]}]
+            report power_uw $power
+
+            # correlate's power at tt in the clean-clone ci run of 9469aa5, as the deck states
+            global env
+            if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "tt"} {
+                report power_ratio [expr {$power / 308.0}]
+            }
+        }
+        iq_crosstalk {
+            set driven_first [value $values i_bit1_vout]
+            set driven_second [value $values i_bit2_vout]
+            set quiet_first [value $values q_bit1_vout]
+            set quiet_second [value $values q_bit2_vout]
+            set crosstalk [crosstalk_pct $driven_first $driven_second $quiet_first $quiet_second]
+            report crosstalk_pct [expr {abs($crosstalk)}]
+            report crosstalk_signed_pct $crosstalk
+            set residual [expr {500.0 * ($quiet_first + $quiet_second)}]
+            report q_residual_mv [expr {abs($residual)}]
+            report q_mean_mv $residual
+            report i_change_mv [expr {1000.0 * ($driven_first - $driven_second)}]
+        }
+        iq_match {
+            set gain_i [difference_gain [value $values i_plus] [value $values i_minus] \
+                [value $values amplitude]]
+            set gain_q [difference_gain [value $values q_plus] [value $values q_minus] \
+                [value $values amplitude]]
+            report gain_i $gain_i
+            report gain_q $gain_q
+            report ratio_pct [expr {100.0 * [gain_ratio $gain_i $gain_q]}]
+        }
+        iq_supply {
+            set changes {}
+            foreach channel {i q} {
+                set clean [value $values ${channel}_clean]
+                set rise [value $values ${channel}_ripple_rise]
+                set late [value $values ${channel}_ripple_late]
+                set change [expr {1000.0 * [worst_change $clean [list $rise $late]]}]
+                lappend changes $change
+                report ${channel}_err_mv $change
+                report ${channel}_err_rise_mv [expr {1000.0 * ($rise - $clean)}]
+                report ${channel}_err_late_mv [expr {1000.0 * ($late - $clean)}]
+            }
+            report err_mv [worst_channel $changes]
+        }
+        iq_linearity {
+            set deviations {}
+            foreach channel {i q} {
+                set inputs {}
+                set outputs {}
+                foreach step {1 2 3 4 5 6 7 8 9} {
+                    lappend inputs [value $values ${channel}_in$step]
+                    lappend outputs [value $values ${channel}_out$step]
+                }
+                lassign [best_fit_deviation $inputs $outputs] deviation full_scale
+                lappend deviations $deviation
+                report ${channel}_dev_pct $deviation
+                report ${channel}_fs_mv [expr {1000.0 * $full_scale}]
+            }
+            report dev_pct [worst_channel $deviations]
         }
         default {
             error "no measurement for bench $bench"

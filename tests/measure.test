@@ -217,6 +217,185 @@ test main-unknown {an unknown bench fails} {
     catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. benches measure.tcl] nobench $log}
 } 1
 
+test difference-gain-known {bits of 37.8 mV and -34.8 mV at 12.5 mV give a gain of 2.904} {
+    format %.4f [difference_gain 0.0378 -0.0348 0.0125]
+} 2.9040
+
+test difference-gain-sign {bits read in the opposite order give the opposite gain} {
+    format %.4f [difference_gain -0.0348 0.0378 0.0125]
+} -2.9040
+
+test difference-gain-no-amplitude {a zero or negative amplitude fails} {
+    list [catch {difference_gain 0.03 -0.03 0}] [catch {difference_gain 0.03 -0.03 -0.0125}]
+} {1 1}
+
+test gain-ratio-known {q's gain over i's, and a flipped q reads near -1} {
+    list [format %.4f [gain_ratio 2.9 2.871]] [format %.4f [gain_ratio 2.9 -2.9]]
+} {0.9900 -1.0000}
+
+test gain-ratio-zero {a zero gain of i fails} {
+    catch {gain_ratio 0 2.9}
+} 1
+
+test crosstalk-known {0.9 mV of q's change over 580 mV of i's is 0.155%} {
+    format %.4f [crosstalk_pct 0.29 -0.29 0.0012 0.0003]
+} 0.1552
+
+test crosstalk-sign {q moving against i gives a negative figure} {
+    format %.4f [crosstalk_pct 0.29 -0.29 0.0003 0.0012]
+} -0.1552
+
+test crosstalk-flat {a driven output that does not change fails} {
+    catch {crosstalk_pct 0.1 0.1 0.001 0.0}
+} 1
+
+test amplitudes-known {25 mV at 60 degrees puts 12.5 mV on i and 21.65 mV on q} {
+    lmap amplitude [channel_amplitudes 0.025 60] {format %.5f $amplitude}
+} {0.01250 0.02165}
+
+test amplitudes-zero-phase {at 0 degrees q's input is zero} {
+    lmap amplitude [channel_amplitudes 0.1 0] {format %.5f $amplitude}
+} {0.10000 0.00000}
+
+test amplitudes-garbled {a zero amplitude or a phase that is no number fails} {
+    list [catch {channel_amplitudes 0 60}] [catch {channel_amplitudes 0.025 abc}]
+} {1 1}
+
+test worst-channel-orders {the larger figure wins whichever channel has it} {
+    list [worst_channel {0.32 0.11}] [worst_channel {0.11 0.32}]
+} {0.32 0.32}
+
+test worst-channel-count {one figure or three fail} {
+    list [catch {worst_channel {0.32}}] [catch {worst_channel {0.1 0.2 0.3}}]
+} {1 1}
+
+proc run_measure {bench log {corner {}}} {
+    set script [file join [file dirname [info script]] .. benches measure.tcl]
+    if {$corner eq {}} {
+        set command [list env -u SIGNOFF_CORNER [info nameofexecutable] $script $bench $log]
+    } else {
+        set command [list env SIGNOFF_CORNER=$corner [info nameofexecutable] $script $bench $log]
+    }
+    set channel [open |$command]
+    set output [read $channel]
+    if {[catch {close $channel}]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+proc pair_sign_log {extra} {
+    set lines {"vhalf = 0.9" "amplitude = 0.025" "theta_deg = 60"
+        "bit1_p4 = 2.0e-6" "bit1_pk = 2.0005e-6" "bit1_end = 2.0078e-6"
+        "bit2_p4 = 4.0e-6" "bit2_pk = 4.0005e-6" "bit2_end = 4.0078e-6"
+        "i_bit1_dout = 1.79" "i_bit2_dout = 0.01" "q_bit1_dout = 1.78" "q_bit2_dout = 0.02"
+        "i_bit1_vout = 0.0378" "i_bit2_vout = -0.0348" "supply_w = 5.9e-4"}
+    return [write_log [concat $lines $extra]]
+}
+
+test main-iq-sign {both channels right, the gains from the differences and the power} {
+    # q 62.8 mV and -56.8 mV at 21.65 mV: gain 2.7620, 0.9511 of i's 2.904
+    run_measure iq_sign [pair_sign_log {"q_bit1_vout = 0.0628" "q_bit2_vout = -0.0568"}]
+} "i_v1_mv = 37.8\ni_v2_mv = -34.8\ni_errors = 0\nq_v1_mv = 62.8\nq_v2_mv = -56.8\nq_errors = 0\nerrors = 0\ngain_i = 2.904\ngain_q = 2.76204\ngain_ratio = 0.951117\npower_uw = 590\n"
+
+test main-iq-sign-tt {at tt the power is also given over the single channel's 308 uW} {
+    lindex [split [string trim [run_measure iq_sign \
+        [pair_sign_log {"q_bit1_vout = 0.0628" "q_bit2_vout = -0.0568"}] tt]] \n] end
+} "power_ratio = 1.91558"
+
+test main-iq-sign-flipped {a q channel of the wrong sign gives two errors and a negative ratio} {
+    set output [run_measure iq_sign [pair_sign_log {"q_bit1_vout = -0.0628" "q_bit2_vout = 0.0568"
+        "q_bit1_dout = 0.01" "q_bit2_dout = 1.78"}]]
+    list [regexp -line {^q_errors = 2$} $output] [regexp -line {^i_errors = 0$} $output] \
+        [regexp -line {^errors = 2$} $output] [regexp -line {^gain_ratio = -0.951117$} $output]
+} {1 1 1 1}
+
+test main-iq-sign-garbled {a q output that is no number fails} {
+    string range [run_measure iq_sign [pair_sign_log {"q_bit1_vout = nan" "q_bit2_vout = -0.0568"}]] 0 6
+} failed:
+
+test main-iq-sign-missing {a log without q's second bit fails} {
+    string range [run_measure iq_sign [pair_sign_log {"q_bit1_vout = 0.0628"}]] 0 6
+} failed:
+
+test main-iq-crosstalk {q's change over i's and q's mean} {
+    run_measure iq_crosstalk [write_log {"i_bit1_vout = 0.29" "i_bit2_vout = -0.29"
+        "q_bit1_vout = 0.0021" "q_bit2_vout = 0.0012"}]
+} "crosstalk_pct = 0.155172\ncrosstalk_signed_pct = 0.155172\nq_residual_mv = 1.65\nq_mean_mv = 1.65\ni_change_mv = 580\n"
+
+test main-iq-crosstalk-negative {q moving against i and a negative mean keep their signs apart} {
+    run_measure iq_crosstalk [write_log {"i_bit1_vout = 0.29" "i_bit2_vout = -0.29"
+        "q_bit1_vout = -0.0012" "q_bit2_vout = -0.0021"}]
+} "crosstalk_pct = 0.155172\ncrosstalk_signed_pct = 0.155172\nq_residual_mv = 1.65\nq_mean_mv = -1.65\ni_change_mv = 580\n"
+
+test main-iq-crosstalk-reversed {q's change against i's reads negative, its magnitude the same} {
+    run_measure iq_crosstalk [write_log {"i_bit1_vout = 0.29" "i_bit2_vout = -0.29"
+        "q_bit1_vout = 0.0012" "q_bit2_vout = 0.0021"}]
+} "crosstalk_pct = 0.155172\ncrosstalk_signed_pct = -0.155172\nq_residual_mv = 1.65\nq_mean_mv = 1.65\ni_change_mv = 580\n"
+
+test main-iq-crosstalk-garbled {a q output that is no number fails} {
+    string range [run_measure iq_crosstalk [write_log {"i_bit1_vout = 0.29" "i_bit2_vout = -0.29"
+        "q_bit1_vout = 0.0012" "q_bit2_vout = x"}]] 0 6
+} failed:
+
+test main-iq-match {gains of 0.33 and 0.3333 give a ratio of 101%} {
+    run_measure iq_match [write_log {"amplitude = 0.1" "i_plus = 0.034" "i_minus = -0.032"
+        "q_plus = 0.03433" "q_minus = -0.03233"}]
+} "gain_i = 0.33\ngain_q = 0.3333\nratio_pct = 101\n"
+
+test main-iq-match-garbled {a missing reading or a reading that is no number fails} {
+    list [string range [run_measure iq_match [write_log {"amplitude = 0.1" "i_plus = 0.034"
+        "i_minus = -0.032" "q_plus = 0.03433"}]] 0 6] \
+        [string range [run_measure iq_match [write_log {"amplitude = 0.1" "i_plus = 0.034"
+        "i_minus = -0.032" "q_plus = 0.03433" "q_minus = inf(x)"}]] 0 6]
+} {failed: failed:}
+
+proc pair_supply_log {i_late q_late} {
+    return [write_log [list "i_clean = 0.100" "i_ripple_rise = 0.1003" "i_ripple_late = $i_late" \
+        "q_clean = 0.120" "q_ripple_rise = 0.1201" "q_ripple_late = $q_late"]]
+}
+
+test main-iq-supply-orders {the worse channel sets the figure whichever it is} {
+    set first [run_measure iq_supply [pair_supply_log 0.0994 0.1198]]
+    set second [run_measure iq_supply [pair_supply_log 0.0998 0.1194]]
+    list [lindex [split [string trim $first] \n] end] [lindex [split [string trim $second] \n] end] \
+        [regexp -line {^i_err_late_mv = -0.6$} $first]
+} {{err_mv = 0.6} {err_mv = 0.6} 1}
+
+test main-iq-supply-garbled {a ripple reading that is no number fails} {
+    string range [run_measure iq_supply [pair_supply_log 0.0994 nan]] 0 6
+} failed:
+
+proc pair_linearity_log {bow} {
+    set lines {}
+    foreach step {1 2 3 4 5 6 7 8 9} {
+        set input [expr {-0.100 + 0.025 * ($step - 1)}]
+        set output [expr {2.2 * $input}]
+        lappend lines "i_in$step = $input" "i_out$step = $output" "q_in$step = [expr {-$input}]"
+        if {$step == 5} {
+            set output [expr {-$output + $bow}]
+        } else {
+            set output [expr {-$output}]
+        }
+        lappend lines "q_out$step = $output"
+    }
+    return [write_log $lines]
+}
+
+test main-iq-linearity {a straight i and a q with 2.2 mV off its middle point} {
+    # least squares moves the line by a ninth of the step: 1.956 mV worst, 0.889% of 220 mV
+    set output [run_measure iq_linearity [pair_linearity_log 0.0022]]
+    regexp -line {^i_dev_pct = (\S+)$} $output -> straight
+    list [expr {$straight < 1e-9}] [lrange [split [string trim $output] \n] 1 end]
+} {1 {{i_fs_mv = 220} {q_dev_pct = 0.888889} {q_fs_mv = 220} {dev_pct = 0.888889}}}
+
+test main-iq-linearity-short {a sweep that lacks a point fails} {
+    set log [pair_linearity_log 0]
+    set text [string map {"q_out9 =" "q_outx ="} [read [set handle [open $log]]]]
+    close $handle
+    string range [run_measure iq_linearity [write_log [split $text \n]]] 0 6
+} failed:
+
 cleanupTests
 
 # output hold
