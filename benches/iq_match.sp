@@ -48,7 +48,7 @@ xbdoutq dout_q 0 0 vddd vddd dout_q_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vdda voutp_i voutn_i voutp_q voutn_q dout_i dout_q xdut.p4 xdut.pk
-tran 0.5n 532n
+tran 0.5n 532.5n
 let vd_i = v(voutp_i) - v(voutn_i)
 let vd_q = v(voutp_q) - v(voutn_q)
 echo "amplitude = $&amplitude"
