@@ -11,7 +11,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all views netlists drivers layout layout-png schematic-png schematics-check whole test unit \
 	signoff technique-runs timing-margin crossings powerup ripple-sweep conditions noise link-model \
-	ber users offsets plots latch-case power-split logic sequencer-flow clean
+	ber users offsets plots latch-case power-split logic sequencer-flow pair-checks clean
 
 all: views whole
 
@@ -167,6 +167,20 @@ conditions: views
 	        --out build/conditions/$$name > build/conditions/$$name.log 2>&1 & pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h '^correlate ' build/conditions/*.log | tee build/conditions.log; exit $$status
+
+# the supply and linearity testbenches on the i/q pair at ss_cold, outside ci; the nine linearity
+# points run three at a time and are fitted for each channel together
+PAIR_OUT := build/pair-checks
+LINEARITY_POINTS := 1,2,3,4,5,6,7,8,9
+pair-checks: views
+	@mkdir -p $(PAIR_OUT)
+	signoff sim flow/pair.toml iq_supply --corner ss_cold -j 1 --out $(PAIR_OUT)/supply \
+	    | tee $(PAIR_OUT)/supply.log
+	signoff sim flow/pair.toml iq_linearity --corner ss_cold --at point=$(LINEARITY_POINTS) -j 3 \
+	    --out $(PAIR_OUT)/linearity | tee $(PAIR_OUT)/linearity.log
+	find $(PAIR_OUT)/linearity/spec/iq_linearity -name run.log | sort | xargs grep -h '^[iq]_\(in\|out\)[1-9] = ' \
+	    > $(PAIR_OUT)/points.log
+	tclsh benches/measure.tcl iq_linearity $(PAIR_OUT)/points.log | tee -a $(PAIR_OUT)/linearity.log
 
 clean:
 	rm -rf build

@@ -24,16 +24,16 @@ let t_pk = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
 meas tran t_pk when v(xdut.pk)=$&vhalf rise=1 from=$&last_edge
 let t_read = next_edge - 0.2n
-meas tran dout_i find v(dout_i) at=$&t_read
-meas tran dout_q find v(dout_q) at=$&t_read
+meas tran level_i find v(dout_i) at=$&t_read
+meas tran level_q find v(dout_q) at=$&t_read
 let t_out = t_p4 + 0.2n
 meas tran vout_i find vd_i at=$&t_out
 meas tran vout_q find vd_q at=$&t_out
 echo "bit1_p4 = $&t_p4"
 echo "bit1_pk = $&t_pk"
 echo "bit1_end = $&next_edge"
-echo "i_bit1_dout = $&dout_i"
-echo "q_bit1_dout = $&dout_q"
+echo "i_bit1_dout = $&level_i"
+echo "q_bit1_dout = $&level_q"
 echo "i_bit1_vout = $&vout_i"
 echo "q_bit1_vout = $&vout_q"
 
@@ -44,16 +44,16 @@ let t_pk = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
 meas tran t_pk when v(xdut.pk)=$&vhalf rise=1 from=$&last_edge
 let t_read = next_edge - 0.2n
-meas tran dout_i find v(dout_i) at=$&t_read
-meas tran dout_q find v(dout_q) at=$&t_read
+meas tran level_i find v(dout_i) at=$&t_read
+meas tran level_q find v(dout_q) at=$&t_read
 let t_out = t_p4 + 0.2n
 meas tran vout_i find vd_i at=$&t_out
 meas tran vout_q find vd_q at=$&t_out
 echo "bit2_p4 = $&t_p4"
 echo "bit2_pk = $&t_pk"
 echo "bit2_end = $&next_edge"
-echo "i_bit2_dout = $&dout_i"
-echo "q_bit2_dout = $&dout_q"
+echo "i_bit2_dout = $&level_i"
+echo "q_bit2_dout = $&level_q"
 echo "i_bit2_vout = $&vout_i"
 echo "q_bit2_vout = $&vout_q"
 
