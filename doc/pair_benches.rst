@@ -53,6 +53,9 @@ Q's residual (iq_residual)               5 mV          1.90 mV         1.88 mV  
 gain ratio sigma, 30 samples (iq_match)  0.5%          1.72%
 =======================================  ============  ==============  ==============  ==============
 
+The channels' gains at tt are about 4% above the single channel's 2.226, which correlate gives on
+the same commit (56.8 mV and -54.5 mV at 25 mV, and 308 uW). These runs do not show the cause.
+
 Q's output moves against I's in iq_crosstalk. Q's residual is about twice the single channel's
 1.04 mV at tt (residual testbench). The two cores reset through one VCM pin, but these runs do not
 separate that from other causes.
