@@ -248,12 +248,12 @@ The plan's section on the I/Q pair compares the pair model with the transistors 
 testbench iq_sign (two bits of opposite sign, A = 25 mV, THETA = 60 degrees) within 5% on each
 channel. The comparison is made on each channel's difference of the two bits, where the residual
 cancels, because a comparison bit by bit would carry the residual into the figure (the design
-review, case E4). The testbench's post step calls
+review, case E4). The testbench's post step (``benches/measure.tcl iq_sign``) calls
 
     tclsh flow/pair_model.tcl compare model/channel_parameters.csv 25 60
 
-which reads the transistors' outputs at the two dumps from the run's log (``vout1_i``, ``vout2_i``,
-``vout1_q``, ``vout2_q``, differential, V, read as the model testbench reads its period run), runs
+which reads the transistors' outputs at the two dumps from the run's log (``i_bit1_vout``,
+``i_bit2_vout``, ``q_bit1_vout``, ``q_bit2_vout``, differential, V), runs
 the pair model with the corner's parameters under Icarus (``tb/pair_model_bench.sv``, driven by the
 pair's driver with ``+bits=10``) and prints
 

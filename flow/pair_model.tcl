@@ -154,7 +154,7 @@ proc compare {arguments} {
     }
     set values [read_values $log]
     set transistors {}
-    foreach name {vout1_i vout1_q vout2_i vout2_q} {
+    foreach name {i_bit1_vout q_bit1_vout i_bit2_vout q_bit2_vout} {
         lappend transistors [value $values $name]
     }
     lassign $transistors first_i first_q second_i second_q

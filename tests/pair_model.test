@@ -62,10 +62,10 @@ proc compare_case {name table scale_i scale_q residual} {
     set theta [expr {acos(-1.0) / 3.0}]
     lassign [pair_bits [file join $folder reference] $parameters 0.025 $theta 10] first_i first_q second_i second_q
     set log [makeFile [join [list \
-        "vout1_i = [expr {$scale_i * $first_i + $residual}]" \
-        "vout1_q = [expr {$scale_q * $first_q + $residual}]" \
-        "vout2_i = [expr {$scale_i * $second_i + $residual}]" \
-        "vout2_q = [expr {$scale_q * $second_q + $residual}]"] \n] $name.log]
+        "i_bit1_vout = [expr {$scale_i * $first_i + $residual}]" \
+        "q_bit1_vout = [expr {$scale_q * $first_q + $residual}]" \
+        "i_bit2_vout = [expr {$scale_i * $second_i + $residual}]" \
+        "q_bit2_vout = [expr {$scale_q * $second_q + $residual}]"] \n] $name.log]
     set env(SIGNOFF_CORNER) tt
     set env(SIGNOFF_DIR) $folder
     set output [exec tclsh [file join [file dirname [info script]] .. flow pair_model.tcl] \
@@ -100,7 +100,7 @@ test compare-garbled {a run log without Q's second bit fails} {
     global env
     set env(SIGNOFF_CORNER) tt
     set env(SIGNOFF_DIR) [makeDirectory garbled]
-    set log [makeFile "vout1_i = 0.03\nvout1_q = 0.05\nvout2_i = -0.03\n" garbled.log]
+    set log [makeFile "i_bit1_vout = 0.03\nq_bit1_vout = 0.05\ni_bit2_vout = -0.03\n" garbled.log]
     catch {exec tclsh [file join [file dirname [info script]] .. flow pair_model.tcl] \
         compare $current 25 60 $log}
 } 1
