@@ -202,8 +202,7 @@ that covers it.
 
 A review of the single channel as built, with its CI runs, netlists and a split of its power by
 supply, added D1 to D7. A reading of the plan for the lean clock generator, the standby mode, the
-shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pair and are taken up
-with it.
+shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pair.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +246,10 @@ with it.
        common-mode step on VBP at each dump. It cancels in one channel, but in the I/Q pair one
        VBP line reaches both channels' shifters.
      - Risk to the pair's crosstalk
-     - Not built yet: VBP is to be routed away from the phase lines with the pair. It stands in
-       the pending list.
-     - the pair's crosstalk row, when the pair is built
+     - In the pair, VBP runs from the bias to both cores on a line between VSSA tracks and away
+       from the phase lines, so it has no coupling to them outside the cores. The couplings inside
+       the drawn core remain until its layout moves VBP, which stands in the pending list.
+     - the pair's crosstalk row (iq_crosstalk, from flow/pair.toml outside CI)
    * - D5
      - The gap from hs opening to p4 opening was 131 ps in the clkgen testbench but 72 ps in the
        whole circuit at ff_hot, because the testbench did not load the phases as the core does.
@@ -282,6 +282,32 @@ with it.
        the first whose DUMP comes at least the wake time after EN rises.
      - the standby testbench at every corner: current, wake time, both bits after wake-up, and the
        width of the p4 that EN falls inside
+   * - E2
+     - Both drive choices for the pair charge twice the switch gate load, so the pair's power is
+       about twice the single channel's less the bias and the generator's load-independent logic
+       (near 590 uW at 310 uW a channel), and a bound of 1.7 times the single channel cannot be
+       met.
+     - Misses a limit of the plan
+     - The pair's power is held at 0.8 mW at tt, with its ratio to the single channel printed.
+       The pair's generator (clkpair) is clkgen at twice the width, which doubles the
+       load-independent logic too (about 20 uW).
+     - iq_sign's power at tt (row iq_power), from flow/pair.toml outside CI
+   * - E3
+     - The pair's testbenches at twice the single channel's cost a chip add more CPU time than the
+       CI budget holds, above all a mismatch run of one code period a sample.
+     - Misses the CI budget
+     - The pair's mismatch testbench runs 16 chips of each sign a sample, gains from the
+       difference. Every deck prints its CPU time. The pair's testbenches run from their own
+       configuration outside CI until the CI budget holds them (signoff/pending).
+     - each pair testbench's CPU time in the pair's notes; the clean-clone CI time in the README
+   * - E4
+     - With a gain near 2.9 and a residual of 1.5 mV, a gain ratio taken bit by bit reads 1.017 or
+       0.982 for two equal channels, and a model compared bit by bit carries the residual into
+       its 5% agreement.
+     - Misses a limit of the plan
+     - Each channel's gain is taken from the difference of its two bits, (v1 - v2) / (2 A cos
+       theta) and with sin theta for Q, and the pair model is compared on the same difference.
+     - rows iq_gain_ratio, iq_model_i and iq_model_q of iq_sign, from flow/pair.toml outside CI
    * - E5
      - An end-of-p4 error budget of 2% does not keep the duty effect on the matched gain under
        1.5%, because the gain's slope against the p4 width grows with the error.

@@ -22,8 +22,11 @@ proc channel_fingerprint {} {
     foreach path $channel_sources {
         lappend files [file join $root $path]
     }
+    # the single channel's sheets, so a sheet of the pair alone leaves the table valid
     foreach path [lsort [glob -directory [file join $root xschem] *.sch *.sym]] {
-        lappend files $path
+        if {![string match clkpair* [file tail $path]]} {
+            lappend files $path
+        }
     }
     set sums [exec sha256sum {*}$files]
     set lines {}
