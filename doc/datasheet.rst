@@ -969,6 +969,85 @@ a 70 um x 70 um die and times the routed netlist with its parasitics in OpenSTA,
 time. The constraints require PN and DUMP within 2.5 ns of the clock rise, which leaves the buffers
 to the clock generator the rest of the 3 ns that the whole circuit was run with.
 
+I/Q pair
+--------
+
+despread_iq holds an I and a Q channel, each the single channel's drawn core, slicer and hold, on
+one sequencer, one clock generator (clkpair, clkgen at twice the width), one bias and one VCM pin.
+The same PN and DUMP reach both cores through one driver a phase. Its pins are those of the single
+channel with VINP, VINN, VOUTP, VOUTN, VHP, VHN and DOUT once for each channel (suffixes _I and
+_Q); the pin table and the design notes are in doc/pair.rst. A carrier phase theta puts
+A cos(theta) on I and A sin(theta) on Q.
+
+The figures below are from ``signoff sim flow/pair.toml`` on commit 948274f (the skew on 4307966,
+same top level), with both cores extracted and the other blocks from their schematics. That
+configuration is not run by CI yet, because the pair's testbenches do not fit its time budget.
+
+.. list-table:: I/Q pair, extracted cores
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - testbench
+   * - sign errors of both channels, 25 mV at 60 degrees
+     - 0
+     - 0
+     - 0
+     - 0
+     - iq_sign
+   * - gain ratio, Q over I, from the difference of two bits
+     - 1.0027
+     - 1.0012
+     - 1.0035
+     - 0.99 to 1.01
+     - iq_sign
+   * - VDDA power (uW)
+     - 604
+     - 500
+     - 736
+     - 800 at tt
+     - iq_sign
+   * - crosstalk, Q's change over I's (%)
+     - 0.079
+     - 0.060
+     - 0.106
+     - at most 0.5
+     - iq_crosstalk
+   * - Q's zero-input residual (mV)
+     - 1.23
+     - 0.25
+     - 2.47
+     - at most 5
+     - iq_crosstalk
+   * - gain-ratio sigma, 30 samples (%)
+     - 0.373
+     -
+     -
+     - at most 0.5
+     - iq_match
+   * - phase skew between the cores, pe and p4 (ps)
+     - 0.4
+     - 0.4
+     - 0.4
+     - at most 20
+     - clkgen_iq (clkpair as a schematic)
+   * - pair model against transistors, I and Q (%)
+     - 0.73, 0.46
+     - 0.48, 0.59
+     - 1.17, 0.81
+     - at most 5
+     - iq_sign
+
+The pair takes 1.96 times the single channel's power at tt, because both cores' switch gates are
+charged and the generator's logic is doubled with its drivers. The model's carrier record
+(``make carrier``) shows the two held samples as the carrier phase turns through a full turn at
+25 mV, against A cos(theta) and A sin(theta) scaled by the held gain.
+
+.. image:: plots/carrier.png
+
 Design changes
 --------------
 

@@ -171,6 +171,119 @@ With the Q branch at 1500 um it read 58.7 ps on pe and 59.0 ps on p4, and with t
 same figures to 0.1 ps. With pe at the Q core tied to VDDA, no figure was printed and the run
 reported its failed crossings.
 
+Testbenches
+-----------
+
+The pair's testbenches simulate ``despread_iq`` on transistors, with the extracted core in both
+channels and the other blocks from their schematics. They run from ``flow/pair.toml``, which
+includes the single channel's configuration and adds the pair's testbenches and rows. CI does not
+run it yet, because the pair does not fit the CI time budget, and signoff/pending lists each of its
+rows. Every deck but iq_match drives the pair with the single channel's sequencer driver, whose
+DOUT input is DOUT_I, and reads both DOUT levels at the edge where the sequencer takes its decision.
+A carrier phase theta puts A cos(theta) on I and A sin(theta) on Q, both from the same chips.
+
+============  ==================================================================  ======
+testbench     stimulus and readings                                               chips
+============  ==================================================================  ======
+iq_sign       bits 1 and 0 at A = 25 mV, theta = 60 degrees; both signs, each      256
+              channel's gain from the difference of its two outputs at the
+              dumps, their ratio (Q over I), VDDA power
+iq_crosstalk  bits 1 and 0 with I at 100 mV and Q's input at the common mode;     256
+              Q's change over I's change, Q's residual as the mean of its two
+              outputs
+iq_match      a dump, 16 chips at +100 mV, a dump, 16 chips at -100 mV on both    34
+              channels, code and dumps from sources; each gain from the
+              difference, their ratio in %
+iq_supply     the supply testbench on the pair, 50 mV on both channels            384
+iq_linearity  one period from a reset, I at one of nine points from -100 mV to    129
+              +100 mV and Q at its negative
+============  ==================================================================  ======
+
+The power ratio at tt is taken against the single channel's correlate power at tt, 308 uW in the
+clean-clone CI run of 9469aa5.
+
+Results
+-------
+
+The figures are from ``signoff sim flow/pair.toml`` on commit 948274f (``clkpair`` driving both
+cores), one run at each corner and 30 seeded samples of iq_match at tt, with the core extracted and
+the other blocks from their schematics. The model's error compares the pair model, with the
+channel table of each corner (``model/channel_parameters.csv``), on each channel's difference of
+the two bits.
+
+=======================================  ============  ==============  ==============  ==============
+row                                      limit         tt              ss_cold         ff_hot
+=======================================  ============  ==============  ==============  ==============
+sign errors of both channels (iq_sign)   0             0               0               0
+I's outputs at the dumps                               28.9, -26.6 mV  28.9, -28.4 mV  29.6, -24.7 mV
+Q's outputs at the dumps                               49.4, -47.0 mV  50.0, -49.5 mV  49.6, -44.7 mV
+gain of I, gain of Q                                   2.221, 2.227    2.294, 2.296    2.170, 2.177
+gain ratio, Q over I (iq_gain_ratio)     0.99 to 1.01  1.0027          1.0012          1.0035
+VDDA power (iq_power)                    800 uW at tt  604 uW          500 uW          736 uW
+power over the single channel's                        1.96
+model error, I (iq_model_i)              5%            0.73%           0.48%           1.17%
+model error, Q (iq_model_q)              5%            0.46%           0.59%           0.81%
+crosstalk (iq_crosstalk)                 0.5%          0.079%          0.060%          0.106%
+Q's residual (iq_residual)               5 mV          1.23 mV         0.25 mV         2.47 mV
+gain ratio sigma, 30 samples (iq_match)  0.5%          0.373%
+=======================================  ============  ==============  ==============  ==============
+
+The channels' gains equal the single channel's 2.226 at tt (correlate, 56.8 mV and -54.5 mV at
+25 mV). The power ratio is taken against the single channel's correlate power at tt, 308 uW in the
+clean-clone CI run of 9469aa5. In iq_match the 30 ratios lie from 99.31% to 100.57%, with gain
+sigmas of 0.82% for I and 0.90% for Q.
+
+The pair's planted fault (``tests/faults/iq_q_phases_crossed.patch``) crosses the Q core's p1 and
+p2 phase pairs in the top level. Applied to a copy of commit 948274f and run at tt, it turned Q's
+outputs to -47.3 mV and +49.8 mV, with 2 sign errors and a gain ratio of -1.010, so the rows
+iq_sign and iq_gain_ratio fail, and iq_model_q reads 199.7%. signoff's fault check has not run
+it, because CI does not run the pair's configuration.
+
+CPU time
+--------
+
+Each figure is the elapsed time of one single-threaded ngspice run, from its rusage line, on the
+machine with other runs beside it.
+
+=================  ======  =======  ======  ============
+testbench          tt      ss_cold  ff_hot  per chip, tt
+=================  ======  =======  ======  ============
+iq_sign            338 s   366 s    351 s   1.32 s
+iq_crosstalk       311 s   455 s    458 s   1.21 s
+iq_match, sample   58 s                     1.7 s
+=================  ======  =======  ======  ============
+
+The 30 samples of iq_match took 1753 s together, three at a time. Added to CI, the pair's
+testbenches and its fault would take about 80 CPU-minutes, which the CI budget does not hold
+beside the single channel's.
+
+Supply and linearity at ss_cold
+-------------------------------
+
+`make pair-checks` runs the single channel's supply and linearity testbenches on the pair at
+ss_cold, where the single channel has its largest linearity deviation.
+
+The supply testbench puts 50 mV on both channels and reads three bits, one clean and one with each
+timing of the 50 mV square ripple on VDDA. The linearity testbench runs nine points of one period
+each, I at -100 mV to +100 mV in 25 mV steps and Q at the negative of I's input, so each channel
+gets the full sweep. The figures are from `make pair-checks` on commit 4caeac6.
+
+==========================================  ========  =========  =========
+figure at ss_cold                           limit     I          Q
+==========================================  ========  =========  =========
+output error with 50 mV supply ripple       3 mV      0.95 mV    0.95 mV
+error with ripple on the clock rise                   0.51 mV    0.51 mV
+error with ripple 7.8 ns later                        0.95 mV    0.95 mV
+best-fit deviation, % of full scale         2%        0.27%      0.27%
+full scale (output at +100 mV)                        254 mV     254 mV
+output at zero input                                  1.72 mV    1.72 mV
+==========================================  ========  =========  =========
+
+With no mismatch and equal inputs the two channels read the same to the last printed digit, and
+the mirrored linearity sweep gives each channel the other's points. The supply error is about
+three times the single channel's 0.29 mV at ss_cold and stays within its 3 mV limit. The supply
+run took 437 s and the nine linearity points 1375 s together, three at a time.
+
 Whole pair
 ----------
 
@@ -213,3 +326,10 @@ doubled every device without a second cell. ngspice passes ``m`` on to each sub-
 parameter, and the latch sub-cell has none, so the netlist failed with "Mismatch: 0 formal but 1
 actual params" at every latch. The drive is therefore a pair-only cell, ``clkpair``, drawn like
 ``clkgen`` with its widths doubled.
+
+The same first top level, in the pair's testbenches (commit 4caeac6), read both channels' gains
+about 4% above the single channel's (2.311 and 2.317 at tt) and a gain-ratio sigma of 1.72% over
+the 30 samples of iq_match, against 0.5%, with gain sigmas of 1.60% and 1.41%. With ``clkpair``
+the gains equal the single channel's and the sigma is 0.373%. The generator is the only
+difference between the two sets of runs, and they do not show by which path its overloaded edges
+raised the gain and its spread.

@@ -114,6 +114,43 @@ despread SIGNOFF OPEN, only shifter_margin open, four faults caught) in 2033 s o
 53 s) and 12,858 s of CPU time (12,739 s user and 119 s system, 214.3 CPU-minutes), against the
 budgets of 30 minutes on 8 cores and 240 CPU-minutes.
 
+## I/Q pair
+
+despread_iq (spice/despread_iq.spice) holds two channels, I and Q, each with the single channel's
+drawn core, slicer and hold, on one sequencer, one clock generator, one bias and one VCM pin. Its
+generator, clkpair, is clkgen at twice the width, so each phase drives both cores from one output
+node. The sequencer takes DOUT_I and DOUT_Q at the same edge (parameter CHANNELS = 2). The design
+notes are in doc/pair.rst.
+
+```
+   VINP_I VINN_I --> core I --+--> slicer I --> DOUT_I
+                              +--> hold I ----> VHP_I VHN_I
+   VINP_Q VINN_Q --> core Q --+--> slicer Q --> DOUT_Q
+                              +--> hold Q ----> VHP_Q VHN_Q
+   CLK PN DUMP EN --> clkpair (one driver for both cores, a branch of phase lines a core)
+   IBIAS ----------> bias (one VBP line to the four shifters)      VCM to both cores
+```
+
+The pair's testbenches and rows run from flow/pair.toml, which CI does not run yet because they do
+not fit its time budget, and each of its rows stands in signoff/pending. From `signoff sim
+flow/pair.toml` on commit 948274f (clkpair as a schematic, the core extracted), beside the single
+channel's CI figures:
+
+| row | limit | pair, tt | pair, ss_cold | pair, ff_hot | single channel, tt |
+|---|---|---|---|---|---|
+| sign at 25 mV, carrier phase 60 degrees (errors of both channels) | 0 | 0 | 0 | 0 | 0 (correlate) |
+| gain, I and Q, from the difference of two bits | | 2.221, 2.227 | 2.294, 2.296 | 2.170, 2.177 | 2.226 |
+| gain ratio, Q over I | 0.99 to 1.01 | 1.0027 | 1.0012 | 1.0035 | |
+| VDDA power | 800 uW at tt | 604 uW | 500 uW | 736 uW | 308 uW |
+| crosstalk, Q's change over I's | at most 0.5% | 0.079% | 0.060% | 0.106% | |
+| Q's zero-input residual | at most 5 mV | 1.23 mV | 0.25 mV | 2.47 mV | 1.04 mV (residual) |
+| gain-ratio sigma, 30 samples | at most 0.5% | 0.373% | | | |
+| phase skew between the cores, pe and p4 | at most 20 ps | 0.4 ps | 0.4 ps | 0.4 ps | |
+| pair model against transistors, I and Q | at most 5% | 0.73%, 0.46% | 0.48%, 0.59% | 1.17%, 0.81% | 0.18% (model) |
+
+The skew figures are from commit 4307966, with the same top level. The pair takes about 1.32 s of
+CPU per chip at tt (iq_sign, 338 s for 256 chips), within its budget of 1.6 s.
+
 ## Use
 
 Two commands set up and check a fresh machine:
