@@ -266,23 +266,25 @@ ss_cold, where the single channel has its largest linearity deviation.
 The supply testbench puts 50 mV on both channels and reads three bits, one clean and one with each
 timing of the 50 mV square ripple on VDDA. The linearity testbench runs nine points of one period
 each, I at -100 mV to +100 mV in 25 mV steps and Q at the negative of I's input, so each channel
-gets the full sweep. The figures are from `make pair-checks` on commit 4caeac6.
+gets the full sweep. The figures are from ``make pair-checks`` on commit 948274f, with both cores
+extracted.
 
 ==========================================  ========  =========  =========
 figure at ss_cold                           limit     I          Q
 ==========================================  ========  =========  =========
-output error with 50 mV supply ripple       3 mV      0.95 mV    0.95 mV
-error with ripple on the clock rise                   0.51 mV    0.51 mV
-error with ripple 7.8 ns later                        0.95 mV    0.95 mV
-best-fit deviation, % of full scale         2%        0.27%      0.27%
-full scale (output at +100 mV)                        254 mV     254 mV
-output at zero input                                  1.72 mV    1.72 mV
+output error with 50 mV supply ripple       3 mV      0.72 mV    0.73 mV
+error with ripple on the clock rise                   0.52 mV    0.53 mV
+error with ripple 7.8 ns later                        0.72 mV    0.73 mV
+best-fit deviation, % of full scale         2%        0.25%      0.22%
+full scale (output at +100 mV)                        228.6 mV   228.5 mV
+output at zero input                                  0.12 mV    0.12 mV
 ==========================================  ========  =========  =========
 
-With no mismatch and equal inputs the two channels read the same to the last printed digit, and
-the mirrored linearity sweep gives each channel the other's points. The supply error is about
-three times the single channel's 0.29 mV at ss_cold and stays within its 3 mV limit. The supply
-run took 437 s and the nine linearity points 1375 s together, three at a time.
+The supply error is about 2.5 times the single channel's 0.29 mV at ss_cold and stays within its
+3 mV limit. The full scale is the single channel's (227 mV at ss_cold). The supply run took 556 s
+and the nine linearity points 1684 s together, three at a time. On the first top level (commit
+4caeac6), the same checks read a supply error of 0.95 mV, a deviation of 0.27% and a full scale
+of 254 mV for both channels.
 
 Whole pair
 ----------

@@ -186,6 +186,7 @@ Other targets record runs outside CI, with the results in the block notes and th
 | `make power-split` | the whole circuit at tt with every block and every group of the clock generator on a VDDA source of its own (groups in flow/power_groups.tcl) |
 | `make noise` | the noise estimate: .noise of the core with its phases held, referred to the output of one period |
 | `make ber` | the model's bit error rate against chip amplitude, 10^5 bits a point, with the noise estimate, with and without the slicer offset, against BPSK with a processing gain of 127; and the I/Q pair's model at uniformly random carrier phases with the two held samples combined |
+| `make pair-checks` | the supply and linearity testbenches on the I/Q pair at ss_cold (flow/pair.toml), results in doc/pair.rst |
 | `make carrier` | the pair model's two held samples as the carrier phase turns through a full turn at 25 mV, against A cos(theta) and A sin(theta) (doc/plots/carrier.png) |
 | `make channel-table` | the channel parameters of each corner that the pair model's comparison reads (model/channel_parameters.csv) |
 | `make users` | the model with ten users at equal power on other code phases with random data, four phase sets of 25,000 bits |
