@@ -1165,6 +1165,10 @@ The following were not run, and nothing in this datasheet claims them.
 - ESD, pads, latch-up and antenna rules of the analog blocks.
 - Standby longer than 309 ns, EN falling anywhere but inside a p4, and EN rising anywhere but just
   after a rising edge of CLK. Standby with CLK stopped.
+- The I/Q pair's testbenches in CI. They run from flow/pair.toml by hand, and signoff's fault check
+  has not run the pair's planted fault.
+- The pair's standby and wake time, its hold pulse and strobe widths (pk, pr, hr, hs), its
+  supply and linearity testbenches at tt and ff_hot, and a layout of the pair or of clkpair.
 
 The plan's shifter settling margin in p4 is missed at every corner (-3.5 ns to -4.6 ns against at
 least 0.5 ns). The shifter output still settles to 0.1% in 10.2 ns to 10.7 ns, against a p4 of
