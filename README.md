@@ -54,7 +54,8 @@ in the middle of each bit.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run` on commit 9469aa5, with the
+Every figure below comes from the clean-clone CI run of `signoff run` on commit 9469aa5 (the runs of
+eec7cf0 and b4b6e0a printed the same figures to the digits shown), with the
 core extracted from its layout (layout/core.tcl) and every other block simulated from its
 schematic. signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the
 schematic", because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
@@ -101,18 +102,27 @@ testbench, row slicer_sign), a wrong LFSR tap (logic testbench), the p1 gate's c
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
 its three trials: the shifter's settling margin in p4 (-3.45 ns, -4.47 ns and -3.84 ns against at
 least 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit,
-with every failing item on the pending list. With an empty HOME and nothing else running on the
-8-core machine, `.ci/run` took 33 min 46 s and 212.9 CPU-minutes (12,655 s user and 118 s system,
-from `/usr/bin/time` around it), against the aims of 30 minutes and 240 CPU-minutes: the CPU time
-is met and the wall time is not (signoff/pending, ci_time). The despread configuration's rows took
-28 min 6 s and its three faults 4 min 7 s. A second clean-clone run, of commit f601bb2 (the same
-design and testbenches, with the out-of-reach records as files and the shared file helpers), ended
-the same way in 33 min 17 s and 214.1 CPU-minutes (12,721 s user and 125 s system), with the rows
-in 27 min 48 s and the faults in 4 min 20 s. The last run, of commit 834f536 with ../shared beside
-the clone and an empty HOME, passed the lock check and ended the same way (core SIGNOFF PASS,
-despread SIGNOFF OPEN, only shifter_margin open, four faults caught) in 2033 s of wall time (33 min
-53 s) and 12,858 s of CPU time (12,739 s user and 119 s system, 214.3 CPU-minutes), against the
-budgets of 30 minutes on 8 cores and 240 CPU-minutes.
+with every failing item on the pending list.
+
+The CPU budget of a clean-clone CI run (240 CPU-minutes) is met and its 30-minute aim is not
+(signoff/pending, ci_time). Each run below had an empty HOME, ../shared beside the clone and nothing
+else running on the 8-core machine, and was timed by `/usr/bin/time` around `.ci/run`. Every one
+exited 0 with core SIGNOFF PASS, despread SIGNOFF OPEN (shifter_margin the only open row) and all
+four planted faults caught.
+
+| commit | wall | CPU (user + system) | despread rows | despread faults |
+|---|---|---|---|---|
+| 834f536 | 33 min 53 s | 214.3 CPU-minutes | 28 min | 4 min 7 s |
+| eec7cf0 (slicer step, standby first) | 30 min 52 s | 198.0 CPU-minutes | 26 min 37 s | 3 min 10 s |
+| b4b6e0a (standby in two runs, pair work beside) | 32 min 12 s | 221.2 CPU-minutes | 27 min 52 s | 3 min 9 s |
+
+The last two runs differ by the standby testbench, which took 15% less in the second, and by the
+sequencer's flow, which runs the pair's sequencer as well. Yet every testbench that neither touches
+took 15% to 35% longer in the second (correlate 412 s against 341 s at ff_hot, the 30 residual
+samples 4311 s against 3200 s), so the machine ran slower, and the wall time of the same work
+moves by about two minutes from run to run. Since eec7cf0 signoff starts standby, the longest of
+the project's own testbenches, before the others, and no testbench runs alone at the end; the
+rows take about the CPU time over the 8 cores.
 
 ## I/Q pair
 
@@ -239,32 +249,31 @@ An empty cell was not run, and flow was not measured. correlate at ss_cold ran w
 was overloaded (about 16 runs on 8 cores). The runs used the first clock generator (254
 transistors), so the figures bound those of the lean generator from above.
 
-The clean-clone CI run of commit 9469aa5, with the lean clock generator, ran about one ngspice run
-a core. The elapsed time that each deck's rusage printed there is an upper bound of its CPU time:
-correlate at tt printed 438 s in that run, and took 266 s of user and system time alone under
-`/usr/bin/time` (commit 37540e2, same design and decks, three other runs on the machine). Its
-figures, in seconds of one run:
+In the clean-clone CI run of commit b4b6e0a each deck's rusage printed the following elapsed times,
+about one ngspice run a core. They bound the CPU time from above: correlate at tt printed 438 s in
+the CI run of 9469aa5 and took 266 s of user and system time alone under `/usr/bin/time` (commit
+37540e2, same design and decks, three other runs on the machine).
 
 | testbench | tt | ss_cold | ff_hot | minutes |
 |---|---|---|---|---|
-| correlate | 438 | 446 | 448 | 40 |
-| sign10 | 200 | 205 | 206 | 35 |
-| residual, nominal | 213 | 218 | 215 | 20 |
-| residual, each of 30 samples (tt) | 107 to 146, 3432 in all | | | 20 |
-| linearity (cpu_s, nine points) | 1061 | 1084 | 1027 | 115 |
-| model (cpu_s, four decks) | 139 | 146 | 146 | 25 |
-| shifted | 433 | | | 45 |
-| supply | 443 | 418 | 407 | 45 |
-| charge | 57 | 52 | 50 | 30 |
-| settling | 14 | 16 | 23 | 30 |
-| clkgen | 41 | 45 | 47 | 30 |
-| slicer | 116 | 123 | 120 | 30 |
-| lshift | 14 | 14 | 14 | 30 |
-| kick, each of 30 samples (tt) | 3 to 6 | | | 30 |
+| correlate | 398 | 425 | 412 | 40 |
+| sign10 | 258 | 260 | 254 | 35 |
+| residual, nominal | 159 | 151 | 171 | 20 |
+| residual, each of 30 samples (tt) | 118 to 184, 4311 in all | | | 20 |
+| linearity (cpu_s, nine points) | 1094 | 1133 | 1179 | 115 |
+| model (cpu_s, four decks) | 191 | 197 | 194 | 25 |
+| shifted | 493 | | | 45 |
+| supply | 494 | 510 | 496 | 45 |
+| standby (two runs) | 242 | 212 | 206 | 40 |
+| charge | 48 | 46 | 45 | 30 |
+| settling | 13 | 14 | 15 | 30 |
+| clkgen | 40 | 38 | 38 | 30 |
+| slicer | 6 | 7 | 7 | 30 |
+| lshift | 13 | 13 | 12 | 30 |
+| kick, each of 30 samples (tt) | 3 | | | 30 |
 
-The standby testbench printed rusage's summary in that run rather than its elapsed time. Its CPU
-time was 368 s, 443 s and 445 s at tt, ss_cold and ff_hot (sampled from /proc, with a netlist of
-the lean clock generator before its last sizes), and it has 40 minutes.
+The sequencer's flow testbench (both the single and the pair's sequencer through the stock flow)
+took 247 s of wall time in that run, and the logic testbench 1 s.
 
 The whole channel takes 0.83 s of CPU per chip at tt (correlate, 266 s of user and system time
 under `/usr/bin/time` for the 322.6 chips of its 5.04 us, with the cosimulated sequencer and the
