@@ -816,6 +816,14 @@ two other runs beside them):
   of 0.653 uA, a wake time of 306.5 ns, a p4 of 6.616 ns at the EN fall and no error, in 260 s with
   other runs beside it.
 
+Two solver settings were tried on the residual testbench at tt (``signoff sim signoff/despread.toml
+residual --corner tt --samples 0``), each beside the unchanged deck. With ``.options klu`` the run
+had covered 0.53 us of the 2.03 us after six minutes, against 95 s for the whole run with the
+default sparse solver, and was stopped. With ``option method=gear`` it took 164 s against 127 s,
+with 18,305 time points and 74,154 iterations against 13,232 and 57,279, and read 1.029 mV against
+1.039 mV. Neither is adopted. In the default run 70% of the time goes to loading the devices' models
+(63 s of 89 s), 4.3 iterations a time point.
+
 Design failures
 ---------------
 
