@@ -1,4 +1,4 @@
-pair driver: its ports as a testbench helper connects them, I decides 1 and Q 0
+pair driver: its ports as the pair testbenches connect them, I decides 1 and Q 0
 .model driver d_cosim simulation="ivlng" sim_args=["./driver.vvp" "+bits=01"]
 
 vclk clk 0 pulse(0 1.8 7.8125n 100p 100p 7.7125n 15.625n)
