@@ -177,8 +177,8 @@ Testbenches
 The pair's testbenches simulate ``despread_iq`` on transistors, with the extracted core in both
 channels and the other blocks from their schematics. They run from ``flow/pair.toml``, which
 includes the single channel's configuration and adds the pair's testbenches and rows. CI does not
-run it yet, because the pair does not fit the CI time budget, and signoff/pending lists each of its
-rows. Every deck but iq_match drives the pair with the single channel's sequencer driver, whose
+run it yet, because the pair does not fit the CI time budget, and the row pair_in_ci of
+signoff/pending says so with the figures of its rows. Every deck but iq_match drives the pair with the single channel's sequencer driver, whose
 DOUT input is DOUT_I, and reads both DOUT levels at the edge where the sequencer takes its decision.
 A carrier phase theta puts A cos(theta) on I and A sin(theta) on Q, both from the same chips.
 

@@ -142,7 +142,7 @@ notes are in doc/pair.rst.
 ```
 
 The pair's testbenches and rows run from flow/pair.toml, which CI does not run yet because they do
-not fit its time budget, and each of its rows stands in signoff/pending. From `signoff sim
+not fit its time budget, and signoff/pending says so (pair_in_ci). From `signoff sim
 flow/pair.toml` on commit 948274f (clkpair as a schematic, the core extracted), beside the single
 channel's CI figures:
 
