@@ -18,13 +18,12 @@ iib ibias 0 5u
 vclk clk_src 0 pulse(0 {vdd} 7.8125n 100p 100p {clock_duty * 15.625n - 100p} 15.625n)
 rclk clk_src clk 50
 
-* sequencer and transmitter under icarus, each logic output through a buf_2
-* the driver takes its dout from dout_i, and dout_q sees the same buffer as its load
+* the pair's sequencer and the transmitter under icarus, each logic output through a buf_2
 xbdouti dout_i 0 0 vddd vddd dout_i_buf sky130_fd_sc_hd__buf_2
 xbdoutq dout_q 0 0 vddd vddd dout_q_buf sky130_fd_sc_hd__buf_2
-aadc [clk dout_i_buf] [dclk ddout] adc_half
+aadc [clk dout_i_buf dout_q_buf] [dclk ddout_i ddout_q] adc_half
 .model adc_half adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-adrv [dclk ddout] [dpn ddump dchip drxbit dvalid dtxbit] driver
+adrv [dclk ddout_i ddout_q] [dpn ddump dchip drx_i drx_q dvalid dtxbit] driver
 adac [dpn ddump] [pn_logic dump_logic] dac_vddd
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 xbpn pn_logic 0 0 vddd vddd pn sky130_fd_sc_hd__buf_2

@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 .csparam theta_deg={theta_deg}
 vampi amp_i 0 {amplitude * cos(theta_deg * 3.14159265358979 / 180)}
 vampq amp_q 0 {amplitude * sin(theta_deg * 3.14159265358979 / 180)}
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=10"]
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver_iq.vvp" "+bits=10"]
 
 .include iq_sign.inc
 .end

@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 .csparam amplitude={amplitude}
 vampi amp_i 0 {amplitude}
 vampq amp_q 0 {-amplitude}
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=1"]
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver_iq.vvp" "+bits=1"]
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 vampi amp_i 0 {amplitude * cos(theta_deg * 3.14159265358979 / 180)}
 vampq amp_q 0 {amplitude * sin(theta_deg * 3.14159265358979 / 180)}
 
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=10"]
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver_iq.vvp" "+bits=10"]
 
 * the power ratio is taken against the single channel's correlate power at tt, 308 uW in the
 * clean-clone ci run of 9469aa5

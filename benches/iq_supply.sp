@@ -2,7 +2,7 @@ iq_supply: 50 mV on both channels, clean and with 16 MHz square ripple on VDDA a
 .include iq_circuit.inc
 vampi amp_i 0 0.050
 vampq amp_q 0 0.050
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver.vvp" "+bits=111"]
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/bench_driver_iq.vvp" "+bits=111"]
 
 * the single channel's supply testbench on the pair: period 0 clean, period 1 ripple edges on the
 * clk rise, period 2 edges 7.8 ns later, windows switched 12 ns after edges 127 and 254

@@ -335,3 +335,21 @@ the 30 samples of iq_match, against 0.5%, with gain sigmas of 1.60% and 1.41%. W
 the gains equal the single channel's and the sigma is 0.373%. The generator is the only
 difference between the two sets of runs, and they do not show by which path its overloaded edges
 raised the gain and its spread.
+
+The first pair readout measured each decision level under the name of the node it read (``meas
+tran dout_i find v(dout_i)``). A ngspice vector of that name then hides the node, so the reading
+of the second bit failed and the run gave no figure. The levels are now read as ``level_i`` and
+``level_q``.
+
+The pair's planted fault was first cut against the top level with the phase lines shared, and it
+no longer applied once each core had its own branch (``git apply --check`` failed at the Q core's
+instance). It is cut again against the branch nets ``p1_q`` to ``p2b_q``.
+
+The pair model's comparison first read ``vout1_i`` to ``vout2_q`` from the run's log, names that
+iq_sign does not print, and its first run stopped on the channel table's fingerprint, which took
+in every sheet under ``xschem`` and so changed when ``clkpair`` was added. The comparison now reads
+the names that iq_sign prints, and the fingerprint takes in the single channel's sheets only.
+
+The first pair testbenches drove the pair with the single channel's bench driver, whose sequencer
+takes DOUT_I alone. They now use the pair's driver (``build/sim/bench_driver_iq.vvp``), so the
+sequencer that captures both decisions runs in every pair testbench.
