@@ -62,7 +62,7 @@ proc compile {parameters noise out} {
     lappend overrides -Plink_tb.NOISE=$noise
     file mkdir $out
     set binary [file join $out link.vvp]
-    exec iverilog -g2012 {*}$overrides -o $binary tb/link_tb.sv model/despread_model.sv rtl/sequencer.sv
+    exec iverilog -g2012 {*}$overrides -o $binary tb/link_tb.sv tb/bit_record.sv model/despread_model.sv rtl/sequencer.sv
     return $binary
 }
 

@@ -273,7 +273,8 @@ proc pair_ber {arguments} {
         [join [lmap theta $phases {format %.1f [expr {$theta * 180.0 / acos(-1.0)}]}] " "]]
 
     set sources {}
-    foreach source {tb/link_iq_tb.sv rtl/sequencer.sv model/despread_iq_model.sv model/despread_model.sv} {
+    foreach source {tb/link_iq_tb.sv tb/bit_record.sv rtl/sequencer.sv model/despread_iq_model.sv
+            model/despread_model.sv} {
         lappend sources [file join $root $source]
     }
     set errors [lrepeat [llength $amplitudes] 0]

@@ -104,35 +104,19 @@ module link_iq_tb #(
 
     // decisions: the first dump reads the empty period from reset
     integer decisions = 0;
-    integer errors = 0;
-    real    sum_v = 0.0;
-    real    sum_v2 = 0.0;
+
+    bit_record record ();
 
     always @(posedge clk) begin
         if (bit_valid) begin
             if (decisions > 0) begin
-                logic expected;
-                real  combined;
-                real  signed_v;
-                expected = sent.pop_front();
+                real combined;
                 combined = (vhold_i * $cos(THETA) + vhold_q * $sin(THETA)) / HOLD;
-                if ((combined > 0.0) !== expected)
-                    errors = errors + 1;
-                signed_v = expected ? combined : -combined;
-                sum_v += signed_v;
-                sum_v2 += signed_v * signed_v;
+                record.add(sent.pop_front(), combined > 0.0, combined);
             end
             decisions = decisions + 1;
             if (decisions > bits) begin
-                real mean;
-                real variance;
-                mean = sum_v / bits;
-                variance = sum_v2 / bits - mean * mean;
-                $display("bits = %0d", bits);
-                $display("errors = %0d", errors);
-                $display("ber = %g", 1.0 * errors / bits);
-                $display("mean_mv = %.4f", 1e3 * mean);
-                $display("sigma_mv = %.4f", 1e3 * $sqrt((variance > 0.0) ? variance : 0.0));
+                record.report(bits);
                 $finish;
             end
         end
