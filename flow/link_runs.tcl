@@ -54,15 +54,21 @@ proc chip_noise {path} {
     return [expr {$chip * 1e-6}]
 }
 
-proc compile {parameters noise out} {
-    set overrides {}
+# model parameters as iverilog overrides
+proc overrides {module parameters} {
+    set options {}
     foreach {key name} {a A g G residual RESIDUAL share SHARE hold HOLD offset OFFSET} {
-        lappend overrides -Plink_tb.$name=[dict get $parameters $key]
+        lappend options -P$module.$name=[dict get $parameters $key]
     }
-    lappend overrides -Plink_tb.NOISE=$noise
+    return $options
+}
+
+proc compile {parameters noise out} {
+    set options [overrides link_tb $parameters]
+    lappend options -Plink_tb.NOISE=$noise
     file mkdir $out
     set binary [file join $out link.vvp]
-    exec iverilog -g2012 {*}$overrides -o $binary tb/link_tb.sv tb/bit_record.sv model/despread_model.sv rtl/sequencer.sv
+    exec iverilog -g2012 {*}$options -o $binary tb/link_tb.sv tb/bit_record.sv model/despread_model.sv rtl/sequencer.sv
     return $binary
 }
 

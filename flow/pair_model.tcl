@@ -80,14 +80,6 @@ proc table_parameters {table corner} {
     return $parameters
 }
 
-proc overrides {module parameters} {
-    set options {}
-    foreach {key name} {a A g G residual RESIDUAL share SHARE hold HOLD offset OFFSET} {
-        lappend options -P$module.$name=[dict get $parameters $key]
-    }
-    return $options
-}
-
 # the pair model under icarus: the held samples over HOLD of every bit sent
 proc pair_bits {folder parameters amplitude theta bits} {
     global root
