@@ -3,7 +3,8 @@
 # long records of the correlator model in tb/link_tb.sv, with the parameters of a model testbench
 # run (MODEL_LOG) and the chip noise of make noise (NOISE_LOG, typical corner)
 
-source [file join [file dirname [info script]] .. benches measure.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
 
 # complementary error function, fractional error below 1.2e-7 (Chebyshev fit of erfc)
 proc erfc {x} {
@@ -64,11 +65,15 @@ proc overrides {module parameters} {
 }
 
 proc compile {parameters noise out} {
+    global root
     set options [overrides link_tb $parameters]
     lappend options -Plink_tb.NOISE=$noise
+    foreach source {tb/link_tb.sv tb/bit_record.sv model/despread_model.sv rtl/sequencer.sv} {
+        lappend options [file join $root $source]
+    }
     file mkdir $out
     set binary [file join $out link.vvp]
-    exec iverilog -g2012 {*}$options -o $binary tb/link_tb.sv tb/bit_record.sv model/despread_model.sv rtl/sequencer.sv
+    exec iverilog -g2012 -o $binary {*}$options
     return $binary
 }
 
