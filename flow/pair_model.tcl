@@ -246,7 +246,7 @@ proc random_phases {count seed} {
 # bit error rate of the held samples combined coherently, noise alone, each point 10^5 bits made
 # of 10^4 bits at each of ten random carrier phases
 proc pair_ber {arguments} {
-    global root
+    global root pi
     if {[llength $arguments] < 3 || [llength $arguments] > 4} {
         error "usage: pair_model.tcl ber MODEL_LOG NOISE_LOG OUT \[JOBS\]"
     }
@@ -262,7 +262,7 @@ proc pair_ber {arguments} {
         lappend amplitudes [expr {$units * $noise / sqrt(127.0)}]
     }
     puts [format "chip noise = %.1f uV, phases = %s degrees" [expr {$noise * 1e6}] \
-        [join [lmap theta $phases {format %.1f [expr {$theta * 180.0 / acos(-1.0)}]}] " "]]
+        [join [lmap theta $phases {format %.1f [expr {$theta * 180.0 / $pi}]}] " "]]
 
     set sources {}
     foreach source {tb/link_iq_tb.sv tb/bit_record.sv rtl/sequencer.sv model/despread_iq_model.sv
@@ -290,7 +290,7 @@ proc pair_ber {arguments} {
         foreach amplitude $amplitudes result $results {
             lset errors $point [expr {[lindex $errors $point] + [dict get $result errors]}]
             lset bits $point [expr {[lindex $bits $point] + [dict get $result bits]}]
-            lappend phase_lines [format "%.2f,%.3f,%d,%d" [expr {$theta * 180.0 / acos(-1.0)}] \
+            lappend phase_lines [format "%.2f,%.3f,%d,%d" [expr {$theta * 180.0 / $pi}] \
                 [expr {$amplitude * 1e6}] [dict get $result bits] [dict get $result errors]]
             incr point
         }
