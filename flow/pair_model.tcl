@@ -80,14 +80,6 @@ proc table_parameters {table corner} {
     return $parameters
 }
 
-proc overrides {module parameters} {
-    set options {}
-    foreach {key name} {a A g G residual RESIDUAL share SHARE hold HOLD offset OFFSET} {
-        lappend options -P$module.$name=[dict get $parameters $key]
-    }
-    return $options
-}
-
 # the pair model under icarus: the held samples over HOLD of every bit sent
 proc pair_bits {folder parameters amplitude theta bits} {
     global root
@@ -254,7 +246,7 @@ proc random_phases {count seed} {
 # bit error rate of the held samples combined coherently, noise alone, each point 10^5 bits made
 # of 10^4 bits at each of ten random carrier phases
 proc pair_ber {arguments} {
-    global root
+    global root pi
     if {[llength $arguments] < 3 || [llength $arguments] > 4} {
         error "usage: pair_model.tcl ber MODEL_LOG NOISE_LOG OUT \[JOBS\]"
     }
@@ -270,10 +262,11 @@ proc pair_ber {arguments} {
         lappend amplitudes [expr {$units * $noise / sqrt(127.0)}]
     }
     puts [format "chip noise = %.1f uV, phases = %s degrees" [expr {$noise * 1e6}] \
-        [join [lmap theta $phases {format %.1f [expr {$theta * 180.0 / acos(-1.0)}]}] " "]]
+        [join [lmap theta $phases {format %.1f [expr {$theta * 180.0 / $pi}]}] " "]]
 
     set sources {}
-    foreach source {tb/link_iq_tb.sv rtl/sequencer.sv model/despread_iq_model.sv model/despread_model.sv} {
+    foreach source {tb/link_iq_tb.sv tb/bit_record.sv rtl/sequencer.sv model/despread_iq_model.sv
+            model/despread_model.sv} {
         lappend sources [file join $root $source]
     }
     set errors [lrepeat [llength $amplitudes] 0]
@@ -297,7 +290,7 @@ proc pair_ber {arguments} {
         foreach amplitude $amplitudes result $results {
             lset errors $point [expr {[lindex $errors $point] + [dict get $result errors]}]
             lset bits $point [expr {[lindex $bits $point] + [dict get $result bits]}]
-            lappend phase_lines [format "%.2f,%.3f,%d,%d" [expr {$theta * 180.0 / acos(-1.0)}] \
+            lappend phase_lines [format "%.2f,%.3f,%d,%d" [expr {$theta * 180.0 / $pi}] \
                 [expr {$amplitude * 1e6}] [dict get $result bits] [dict get $result errors]]
             incr point
         }
