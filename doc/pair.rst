@@ -352,4 +352,6 @@ the names that iq_sign prints, and the fingerprint takes in the single channel's
 
 The first pair testbenches drove the pair with the single channel's bench driver, whose sequencer
 takes DOUT_I alone. They now use the pair's driver (``build/sim/bench_driver_iq.vvp``), so the
-sequencer that captures both decisions runs in every pair testbench.
+sequencer that captures both decisions runs in every pair testbench. iq_sign was run again at tt
+with it and printed the same figures to the last digit (0 errors, gain ratio 1.00267, 603.979 uW);
+the other pair testbenches and corners were not run again after this change.
