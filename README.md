@@ -115,6 +115,7 @@ four planted faults caught.
 | 834f536 | 33 min 53 s | 214.3 CPU-minutes | 28 min | 4 min 7 s |
 | eec7cf0 (slicer step, standby first) | 30 min 52 s | 198.0 CPU-minutes | 26 min 37 s | 3 min 10 s |
 | b4b6e0a (standby in two runs, pair work beside) | 32 min 12 s | 221.2 CPU-minutes | 27 min 52 s | 3 min 9 s |
+| 1182e13 (the change's last commit but text) | 30 min 59 s | 207.0 CPU-minutes | 26 min 22 s | 2 min 52 s |
 
 The last two runs differ by the standby testbench, which took 15% less in the second, and by the
 sequencer's flow, which runs the pair's sequencer as well. Yet every testbench that neither touches
@@ -122,7 +123,8 @@ took 15% to 35% longer in the second (correlate 412 s against 341 s at ff_hot, t
 samples 4311 s against 3200 s), so the machine ran slower, and the wall time of the same work
 moves by about two minutes from run to run. Since eec7cf0 signoff starts standby, the longest of
 the project's own testbenches, before the others, and no testbench runs alone at the end; the
-rows take about the CPU time over the 8 cores.
+rows take about the CPU time over the 8 cores. The last run, of 1182e13 (12,289 s user and 131 s
+system), printed the same table of figures as that of b4b6e0a.
 
 ## I/Q pair
 
