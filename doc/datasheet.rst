@@ -114,7 +114,9 @@ Pins
    * - PN, DUMP
      - in
      - code bit and dump strobe, from the sequencer through a buffer on VDDD. They must change
-       after the rising edge of CLK and settle before its falling edge.
+       after the rising edge of CLK and arrive within 3 ns of it, the window that the whole
+       circuit was run with. A DUMP that arrives later in the high half fails: hs becomes too
+       short or never closes, and the held sample is lost.
    * - EN
      - in
      - high: running. Low: standby (see Standby). From a buffer on VDDD, taken at the falling

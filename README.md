@@ -42,7 +42,7 @@ SystemVerilog sequencer supplies the code and the dump strobe.
 | VCM | in | 0.4 V reference for the input common mode and the output reset, from a buffer with at least 100 pF of decoupling (100 ohm source) |
 | IBIAS | in | 5 uA bias current, sunk from the IP |
 | CLK | in | chip clock, 64 MHz, 50% duty |
-| PN, DUMP | in | code bit and dump strobe from the sequencer, changed after the rising edge of CLK |
+| PN, DUMP | in | code bit and dump strobe from the sequencer; they must change after the rising edge of CLK and arrive within 3 ns of it, the window that the whole circuit was run with. A DUMP that arrives later in the high half fails: hs becomes too short or never closes, and the held sample is lost |
 | EN | in | high: running; low: standby, outputs at VCM, bias and shifters off, VHP and VHN holding the last bit |
 | DOUT | out | sign of the bit, valid from the strobe after the bit's last chip to the next strobe |
 | VHP, VHN | out | held differential sample of the bit, valid from the end of the bit's last chip for about 1.97 us |
