@@ -459,7 +459,11 @@ proc main {arguments} {
             report fs_mv [expr {1000.0 * $full_scale}]
         }
         shifted {
-            report ratio_pct [ratio_pct [value $values matched] [value $values shifted]]
+            set positive [ratio_pct [value $values matched_pos] [value $values shifted_pos]]
+            set negative [ratio_pct [value $values matched_neg] [value $values shifted_neg]]
+            report ratio_pct [expr {max($positive, $negative)}]
+            report ratio_pos_pct $positive
+            report ratio_neg_pct $negative
         }
         supply {
             set clean [value $values clean]

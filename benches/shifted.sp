@@ -1,12 +1,13 @@
-shifted: matched bit, then the code one chip off at the worst phase, at 50 mV
+shifted: matched bits, then the code one chip off at the worst phase, at 50 mV
 .include circuit.inc
 vdda vdda 0 {vdd}
 vamp amp 0 0.050
 
-* phase 7e, transmitter one chip early from bit 2, the next bit opposite
-* (the worst case kept in tests/cases/worst_phase.txt)
+* phase 7e, bits 1 and 2 matched, then the transmitter one chip early from bit 3.
+* bits 3 and 4 take both data signs, each with the opposite bit after it (the
+* worst case kept in tests/cases/worst_phase.txt)
 .model driver d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/sim/bench_driver_7e.vvp" "+bits=0110" "+shift=1" "+slip=2"]
++ sim_args=["$ROOT/build/sim/bench_driver_7e.vvp" "+bits=010101" "+shift=1" "+slip=3"]
 
 .control
 set num_threads=1
@@ -14,24 +15,36 @@ set num_threads=1
 * reads the outputs about 0.6% low (correlate at tt), recorded in the notes
 set xtrtol=7
 save vdda voutp voutn xdut.p4 amp
-tran 0.5n 5995n
+tran 0.5n 9965n
 let vd = v(voutp) - v(voutn)
 
-* bit 1 is matched and ends at edge 255, bit 2 is shifted and ends at edge 382
+* bit k ends at edge 128 + 127 k, and is read just after that chip's p4
 let period = 15.625n
 let vhalf = mean(v(vdda)) / 2
 let last_edge = 7.8125n + 255 * period
 let t_p4 = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
 let t_read = t_p4 + 0.2n
-meas tran matched find vd at=$&t_read
+meas tran matched_pos find vd at=$&t_read
 let last_edge = 7.8125n + 382 * period
 let t_p4 = -1
 meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
 let t_read = t_p4 + 0.2n
-meas tran shifted find vd at=$&t_read
-echo "matched = $&matched"
-echo "shifted = $&shifted"
+meas tran matched_neg find vd at=$&t_read
+let last_edge = 7.8125n + 509 * period
+let t_p4 = -1
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran shifted_pos find vd at=$&t_read
+let last_edge = 7.8125n + 636 * period
+let t_p4 = -1
+meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+let t_read = t_p4 + 0.2n
+meas tran shifted_neg find vd at=$&t_read
+echo "matched_pos = $&matched_pos"
+echo "matched_neg = $&matched_neg"
+echo "shifted_pos = $&shifted_pos"
+echo "shifted_neg = $&shifted_neg"
 * time of the whole run, for the ci budget
 rusage totalcputime
 .endc

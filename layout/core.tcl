@@ -258,15 +258,24 @@ proc bias {side x direction} {
     }
 }
 
-proc mim {name s x y} {
+# units right of the axis are flipped, so that the row is mirrored about it; a flip turns the
+# unit about its own centre, which is x
+proc mim {name s x y {flip 0}} {
     box [um [expr {$x - $s / 2.0 - 0.93}]] [um [expr {$y - $s / 2.0 - 0.2}]] \
         [um [expr {$x - $s / 2.0 - 0.93}]] [um [expr {$y - $s / 2.0 - 0.2}]]
     gen sky130_fd_pr__cap_mim_m3_1 $name w $s l $s
+    if {$flip && $::pass ne "plan"} {
+        select cell $name
+        sideways
+        select clear
+    }
 }
-proc mim_top {s x} {return [expr {$x - 0.73}]}
-proc mim_strip {s x} {return [expr {$x + $s / 2.0 + 0.67}]}
-proc mim_short {s x y} {
-    rect metal4 [expr {$x + $s / 2.0 - 1.2}] [expr {$y - 1.0}] [expr {$x + $s / 2.0 + 0.91}] [expr {$y + 1.0}]
+proc side {flip} {return [expr {$flip ? -1 : 1}]}
+proc mim_top {s x {flip 0}} {return [expr {$x - [side $flip] * 0.73}]}
+proc mim_strip {s x {flip 0}} {return [expr {$x + [side $flip] * ($s / 2.0 + 0.67)}]}
+proc mim_short {s x y {flip 0}} {
+    set d [side $flip]
+    rect metal4 [expr {$x + $d * ($s / 2.0 - 1.2)}] [expr {$y - 1.0}] [expr {$x + $d * ($s / 2.0 + 0.91)}] [expr {$y + 1.0}]
 }
 
 # the first pass plans the channel from the nets' spans, the second draws
@@ -274,7 +283,7 @@ foreach pass {plan draw} {
     set track_y [dict create]
     dict for {net k} $slot {dict set track_y $net [expr {$n_top + 1.5 + $k * $track_pitch}]}
     set p_bottom [expr {$n_top + 3.0 + ($slots - 1) * $track_pitch}]
-    foreach name {reach n_gates p_gates extra cs_tops cs_tabs cl_a cl_b phase_x} {set $name [dict create]}
+    foreach name {reach n_gates p_gates extra cl_a cl_b phase_x} {set $name [dict create]}
     set n_deep $n_top
     set p_high $p_bottom
 
@@ -336,60 +345,37 @@ foreach pass {plan draw} {
         }
     }
 
-    # sampling capacitors: two units a side in a row A B B A, dummies at both ends.
-    # Below the row: y lines on metal2, then the x lines on metal5, so every riser is short.
+    # sampling capacitors: two units a side in a row A B B A, dummies at both ends, the units
+    # right of the axis flipped
     set s $cs_unit
     set cs_pitch [expr {$s + 3.5}]
     set cs_y [expr {$p_bottom + 11.0 + $s / 2.0}]
-    set yn_line [expr {$cs_y - $s / 2.0 - 2.0}]
-    set yp_line [expr {$yn_line - 1.5}]
-    set xn_y [expr {$yp_line - 2.5}]
-    set xp_y [expr {$xn_y - 3.2}]
     set cs_dummies {}
     foreach {k net} {-2.5 dummy -1.5 p -0.5 n 0.5 n 1.5 p 2.5 dummy} {
         set x [expr {$k * $cs_pitch}]
-        mim cs_$k $s $x $cs_y
-        set tab [mim_strip $s $x]
+        set flip [expr {$k > 0}]
+        mim cs_$k $s $x $cs_y $flip
+        set tab [mim_strip $s $x $flip]
         if {$net eq "dummy"} {
-            mim_short $s $x $cs_y
+            mim_short $s $x $cs_y $flip
             lappend cs_dummies $tab
             continue
         }
-        set line [expr {$net eq "p" ? $yp_line : $yn_line}]
-        vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $line 0.8
-        via2 $tab $line
-        dict lappend cs_tabs $net $tab
-        # top plate out of the capacitor on metal4, then to metal5
-        set top_y [expr {$net eq "p" ? $xp_y : $xn_y}]
-        vwire metal4 [mim_top $s $x] $cs_y $top_y 1.6
-        via4 [mim_top $s $x] $top_y
-        dict lappend cs_tops $net [mim_top $s $x]
-    }
-    foreach {net line} [list p $yp_line n $yn_line] {
-        hwire metal2 $line [expr {[lindex [dict get $cs_tabs $net] 0] - 0.3}] [expr {[lindex [dict get $cs_tabs $net] 1] + 0.3}] 0.4
+        # each unit reaches its channel tracks on risers of its own. A line under the row would
+        # run past the inner units for the outer ones only and load the two sides unequally.
+        set y_turn [expr {$cs_y - $s / 2.0 - 1.5}]
+        vwire metal3 $tab [expr {$cs_y - $s / 2.0}] $y_turn 0.8
+        via3 $tab $y_turn
+        vwire metal4 $tab $y_turn [dict get $track_y y$net] 0.4
+        via3 $tab [dict get $track_y y$net]
+        dict lappend extra y$net $tab
+        set top [mim_top $s $x $flip]
+        vwire metal4 $top $cs_y [expr {$cs_y - $s / 2.0}] 1.6
+        vwire metal4 $top [expr {$cs_y - $s / 2.0 + 0.5}] [dict get $track_y x$net] 0.4
+        via3 $top [dict get $track_y x$net]
+        dict lappend extra x$net $top
     }
     set p_high [expr {max($p_high, $cs_y + $s / 2.0 + 1.0)}]
-
-    set riser 1.5
-    hwire metal5 $xp_y [expr {[lindex [dict get $cs_tops p] 0] - 0.8}] [expr {[lindex [dict get $cs_tops p] 1] + 0.8}] 1.6
-    hwire metal5 $xn_y [expr {[lindex [dict get $cs_tops n] 0] - 0.8}] [expr {[lindex [dict get $cs_tops n] 1] + 0.8}] 1.6
-    foreach {net x y_line} [list xp [expr {-$riser}] $xp_y xn $riser $xn_y] {
-        via4 $x $y_line
-        vwire metal4 $x $y_line [dict get $track_y $net] 0.4
-        via3 $x [dict get $track_y $net]
-        dict set extra $net $x
-    }
-    # y risers end under their own lines, between the top-plate tabs of the inner and outer units
-    set y_riser [expr {$cs_pitch / 2.0 + 2.5}]
-    foreach {net x line} [list yp [expr {-$y_riser}] $yp_line yn $y_riser $yn_line] {
-        vwire metal4 $x [dict get $track_y $net] $line 0.4
-        via3 $x [dict get $track_y $net]
-        via3 $x $line
-        set inward [expr {$x < 0 ? $x + 0.8 : $x - 0.8}]
-        via2 $inward $line
-        hwire metal3 $line $x $inward 0.5
-        dict set extra $net $x
-    }
 
     # phase channels on metal2, gate stubs on metal1
     set phases_n {p1 p1b p2 p2b ps psb pe p3 p3b p4 p4b pr}

@@ -293,6 +293,21 @@ proc pair_sign_log {extra} {
     return [write_log [concat $lines $extra]]
 }
 
+test main-shifted {the worse of the two data signs, each against its own matched bit} {
+    # 6.02 mV after a -110.5 mV matched bit is 5.448%, -3.80 mV after 112.5 mV is 3.378%
+    run_measure shifted [write_log {"matched_pos = 0.1125" "matched_neg = -0.1105"
+        "shifted_pos = -0.0038" "shifted_neg = 0.00602"}]
+} "ratio_pct = 5.44796\nratio_pos_pct = 3.37778\nratio_neg_pct = 5.44796\n"
+
+test main-shifted-orders {the positive bit sets the figure when it is the worse} {
+    run_measure shifted [write_log {"matched_pos = 0.1105" "matched_neg = -0.1125"
+        "shifted_pos = 0.00602" "shifted_neg = -0.0038"}]
+} "ratio_pct = 5.44796\nratio_pos_pct = 5.44796\nratio_neg_pct = 3.37778\n"
+
+test main-shifted-one-sign {a log with only the positive bit fails} {
+    string range [run_measure shifted [write_log {"matched_pos = 0.1125" "shifted_pos = -0.0038"}]] 0 6
+} failed:
+
 test main-iq-sign {both channels right, the gains from the differences and the power} {
     # q 62.8 mV and -56.8 mV at 21.65 mV: gain 2.7620, 0.9511 of i's 2.904
     run_measure iq_sign [pair_sign_log {"q_bit1_vout = 0.0628" "q_bit2_vout = -0.0568"}]

@@ -42,7 +42,7 @@ test kept-result {the kept result equals a fresh search} {
     expr {[string match "*start = [format %02x $start]*shift = $shift*" $kept]}
 } 1
 
-test deck-follows-result {the shifted testbench runs the kept phase, direction and neighbouring bit} {
+test deck-follows-result {the shifted testbench runs the kept phase, direction and neighbouring bit for both data signs} {
     set handle [open [file join [file dirname [info script]] cases worst_phase.txt]]
     set kept [read $handle]
     close $handle
@@ -53,11 +53,18 @@ test deck-follows-result {the shifted testbench runs the kept phase, direction a
     set deck [read $handle]
     close $handle
     regexp {"\+bits=([01]+)"} $deck -> bits
-    # bit 2 is measured; an early transmitter reaches into bit 3, a late one into bit 1
-    set measured [string index $bits 2]
-    set other [string index $bits [expr {$shift > 0 ? 3 : 1}]]
+    # bits 1 and 2 are matched, bits 3 and 4 shifted; an early transmitter reaches
+    # into the bit after, a late one into the bit before
+    set step [expr {$shift > 0 ? 1 : -1}]
+    set follows {}
+    foreach measured {3 4} {
+        set other [string index $bits [expr {$measured + $step}]]
+        lappend follows [expr {([string index $bits $measured] eq $other) == ($neighbour eq "same")}]
+    }
     list [string match "*bench_driver_$start.vvp*" $deck] [string match "*\"+shift=$shift\"*" $deck] \
-        [string match "*\"+slip=2\"*" $deck] [expr {($measured eq $other) == ($neighbour eq "same")}]
-} {1 1 1 1}
+        [string match "*\"+slip=3\"*" $deck] $follows \
+        [expr {[string index $bits 1] ne [string index $bits 2]}] \
+        [expr {[string index $bits 3] ne [string index $bits 4]}]
+} {1 1 1 {1 1} 1 1}
 
 cleanupTests
