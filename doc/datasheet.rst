@@ -493,7 +493,7 @@ Electrical characteristics
 Minimum and maximum are over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. Every whole-circuit figure
 simulates the core extracted from its layout with every other block from its schematic. The
-source column names the testbench, of the clean-clone CI run of commit 9469aa5 unless it says
+source column names the testbench, of the clean-clone CI run of commit 43259fd unless it says
 otherwise, and whether the figure comes from the model, the schematic or the extraction.
 
 .. list-table::
@@ -522,58 +522,58 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      -
      - sign10, extracted
    * - matched output at 25 mV, bit 1
-     - 56.4
-     - 56.8
-     - 57.0
+     - 54.6
+     - 55.7
+     - 57.3
      -
      - mV
      - correlate, extracted
    * - matched output at 25 mV, bit 2
-     - -57.2
-     - -54.5
-     - -52.4
+     - -57.0
+     - -55.8
+     - -54.6
      -
      - mV
      - correlate, extracted
    * - full scale (output at 100 mV)
-     - 220
-     - 223
+     - 218
+     - 222
      - 227
      -
      - mV
      - linearity, extracted
    * - deviation from the best-fit line over +-100 mV
-     - 0.11
+     - 0.10
      - 0.15
-     - 0.32
+     - 0.31
      - at most 2
      - % of full scale
      - linearity, extracted
    * - zero-input residual, magnitude
-     - 0.21
-     - 1.04
-     - 1.84
+     - 0.05
+     - 0.05
+     - 0.08
      - at most 5
      - mV
      - residual, extracted
    * - residual sigma, 30 seeded mismatch samples (tt)
      -
-     - 1.08
+     - 0.79
      -
      - at most 4
      - mV
      - residual with mismatch, extracted core, other blocks schematic
    * - shifted-code output, worst code phase (tt)
      -
-     - 3.24
+     - 4.51
      -
      - at most 5
      - % of matched
      - shifted, extracted
    * - output error with 50 mV p-p 16 MHz supply ripple
-     - 0.29
-     - 0.32
-     - 0.36
+     - 0.16
+     - 0.21
+     - 0.21
      - at most 3
      - mV
      - supply, extracted
@@ -592,30 +592,30 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      -
      - correlate, extracted
    * - chip retention a
-     - 0.99782
-     - 0.99803
-     - 0.99812
+     - 0.99785
+     - 0.99806
+     - 0.99815
      -
      -
      - model, extracted
    * - chip transfer g
-     - 0.02033
-     - 0.02047
-     - 0.02078
+     - 0.02030
+     - 0.02042
+     - 0.02071
      -
      -
      - model, extracted
    * - chip weighting a^126
-     - 0.755
-     - 0.774
-     - 0.785
+     - 0.760
+     - 0.780
+     - 0.789
      - at least 0.70 (0.75 at tt)
      -
      - charge, extracted
    * - ceiling g / (1 - a)
-     - 9.15
-     - 10.1
-     - 10.7
+     - 9.29
+     - 10.3
+     - 10.9
      - at least 8
      -
      - charge, extracted
@@ -627,9 +627,9 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      -
      - lshift, schematic
    * - model against transistors, 50 mV
-     - 0.18
-     - 0.18
-     - 0.31
+     - 0.22
+     - 0.22
+     - 0.28
      - at most 5
      - %
      - model, extracted
@@ -643,7 +643,7 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
    * - slicer decision, CK to DOUT at 5 mV
      - 598
      - 686
-     - 871
+     - 891
      - 1000
      - ps
      - slicer, schematic; the maximum (ss_cold) from this run, the minimum and typical from the
@@ -663,8 +663,8 @@ otherwise, and whether the figure comes from the model, the schematic or the ext
      - ns
      - clkgen, schematic with the extracted core as load
    * - shifter settling margin in p4
-     - -4.47
-     - -3.45
+     - -4.48
+     - -3.44
      - -3.84
      - at least 0.5 (budget, missed)
      - ns
@@ -684,7 +684,7 @@ holds a fixed factor of v and resets v. The model testbench takes a, g, r, the h
 slicer offset from short block simulations of the extracted core at each corner and compares the
 model's matched output at 50 mV with one code period on the transistors.
 
-.. list-table:: Model parameters, testbench model on the extracted core, clean-clone CI run of eec7cf0
+.. list-table:: Model parameters, testbench model on the extracted core, clean-clone CI run of 43259fd
    :header-rows: 1
 
    * - figure
@@ -692,41 +692,41 @@ model's matched output at 50 mV with one code period on the transistors.
      - ss_cold
      - ff_hot
    * - a
-     - 0.998025
-     - 0.998117
-     - 0.997820
+     - 0.998063
+     - 0.998152
+     - 0.997851
    * - g
-     - 0.020469
-     - 0.020776
-     - 0.020331
+     - 0.020424
+     - 0.020711
+     - 0.020302
    * - residual r, per chip (mV)
-     - 0.0072
-     - -0.0039
-     - 0.0134
+     - -0.0019
+     - -0.0002
+     - -0.0030
    * - share of the output left when the hold joins
      - 0.9722
-     - 0.9718
+     - 0.9717
      - 0.9723
    * - hold factor
-     - 0.9075
-     - 0.9181
-     - 0.8952
+     - 0.9057
+     - 0.9180
+     - 0.8950
    * - slicer offset (mV)
      - -0.66
      - 0.01
      - -0.29
    * - matched output at 50 mV, transistors (mV)
-     - 112.45
-     - 114.05
-     - 110.96
+     - 111.42
+     - 114.29
+     - 109.17
    * - matched output at 50 mV, model (mV)
-     - 112.65
-     - 113.70
-     - 111.20
+     - 111.66
+     - 113.98
+     - 109.47
    * - model.err_pct (limit 5)
-     - 0.18
-     - 0.31
      - 0.22
+     - 0.27
+     - 0.28
 
 The model's g and r are taken with PN high. A fault that makes chips with PN low transfer
 differently (``tests/faults/p1_gate_tied_high.patch``, the p1 gate's code input tied high) leaves
@@ -913,8 +913,8 @@ whose bits change within user 0's period, so the partial correlations of the cod
 sum of the ten users stays within +-100 mV, the range over which the linearity was run. No error
 was found in 100,000 bits. The output against the code offset of a single user at 50 mV
 (``make offsets``, the same parameters) is at most 2.6% of the matched output at any offset,
-below the 3.7% that the shifted testbench finds on the transistors at its worst code phase and
-with the opposite neighbouring bit.
+below the 4.51% that the shifted testbench finds on the transistors at its worst code phase with
+the opposite neighbouring bit and either data sign.
 
 Sequencer
 ---------
@@ -984,6 +984,8 @@ A cos(theta) on I and A sin(theta) on Q.
 The figures below are from ``signoff sim flow/pair.toml`` on commit 948274f (the skew on 4307966,
 same top level), with both cores extracted and the other blocks from their schematics. That
 configuration is not run by CI yet, because the pair's testbenches do not fit its time budget.
+The cores were drawn as before their sampling row was wired anew (commit 43259fd), and the pair
+has not been run again since.
 
 .. list-table:: I/Q pair, extracted cores
    :header-rows: 1
@@ -1082,6 +1084,11 @@ Design changes
        6.1 ns p4.
    * - Sampling-row dummies of the layout tied to VSSA
      - Floating dummies left singular nodes in the extracted netlist.
+   * - Each sampling-capacitor unit of the layout wired to the channel on its own risers, the
+       units right of the axis flipped
+     - Lines joining the outer units ran past the inner ones and left a residual of 1.04 mV at
+       tt, which added to the shifted-code output for one data sign (5.84% at the worst code
+       phase).
    * - Standby: EN input, the bias switched off by it, and the VBP decoupling cut from 30 um x
        30 um to 20 um x 20 um
      - A duty-cycled receiver needs the IP off between bursts. With 1.9 pF on VBP the 5 uA of IBIAS
@@ -1099,7 +1106,7 @@ Design changes
 Area
 ----
 
-The drawn core (switches, capacitors and level shifters) is 277 um by 356 um (98,885 um^2), from
+The drawn core (switches, capacitors and level shifters) is 277 um by 357 um (99,121 um^2), from
 ``layout/core.tcl``, and passes DRC and LVS in ``signoff/core.toml``. The clock generator (180
 transistors), slicer, bias and hold are not drawn, so no figure exists for the area of the whole
 IP. The sequencer's placed cells take 803 um^2 (see Sequencer).

@@ -31,7 +31,7 @@ that covers it.
        reads 5.4%.
      - Misses a limit
      - Weighting of at least 0.75 at tt, residual budget 1.5 mV at tt, shifted-code budget 4.5%.
-       The shifted testbench runs the worst code phase and direction.
+       The shifted testbench runs the worst code phase and direction with both data signs.
      - tests/cases/worst_phase.tcl and its test (flat weights give 1/127, both directions are
        searched), the shifted testbench at that phase
    * - R3
@@ -202,7 +202,8 @@ that covers it.
 
 A review of the single channel as built, with its CI runs, netlists and a split of its power by
 supply, added D1 to D7. A reading of the plan for the lean clock generator, the standby mode, the
-shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pair.
+shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pair, and a run
+of the shifted code at both data signs added E6.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +316,12 @@ shifter budget and the I/Q pair added E1 to E5, of which E2 to E4 concern the pa
      - The budget is on the matched gain itself, at 45% duty within 2% of that at 50%, and the
        IP is specified for a clock duty of 45% to 55%.
      - row duty_gain at every corner, ``make conditions``
+   * - E6
+     - A +1.04 mV residual adds to the off-peak term for one data sign (5.84% with a negative
+       bit at the worst code phase).
+     - Misses a limit
+     - Own risers for each sampling unit, right-hand units flipped.
+     - row shifted, both data signs
 
 The figures of the covering runs are kept in the block notes: the timing-margin runs (R1), the chip
 transfer (R3), the CPU time per chip (R11) and the technique runs in the notes on the correlator

@@ -18,7 +18,7 @@ in floating point, because Tcl divides two integers to an integer.
    The core as drawn by ``layout/core.tcl``, rendered by ``flow/layout_png.py``
    (``make layout-png``).
 
-The block is 277 um wide and 356 um tall (98,885 um^2). From the bottom up it holds:
+The block is 277 um wide and 357 um tall (99,121 um^2). From the bottom up it holds:
 
 * the lower phase channel (p1, p1b, p2, p2b, ps, psb, pe, p3, p3b, p4, p4b, pr) on metal2, with
   gate stubs on metal1;
@@ -51,23 +51,24 @@ switch xs13 stands on the axis, its pfet at the centre and its nfet split into t
 either side. The output cross switch xs16 is split into two mirrored halves as well. A net and its
 partner take the same channel slot wherever their spans do not overlap.
 
-The mirror is broken in three places. The MIM units are all drawn the same way round, with the
-bottom-plate contact on their right. The two X nets cross at the shifter input switches (xs7 takes
-xn to the left half, xs8 takes xp to the right) and at xs13, so they take two different slots. In
-the sampling row the line that joins the outer units (xp) is longer than the one that joins the
-inner units (xn). The extraction shows the result (see below): X differs by 1.9 fF between the
-halves, Y by 3.6 fF and the shifter inputs by less than 0.1 fF.
+The mirror is broken in two places. The two X nets cross at the shifter input switches (xs7
+takes xn to the left half, xs8 takes xp to the right) and at xs13, so they take two different
+slots. In the sampling row the outer units belong to xp and the inner ones to xn, so the row maps
+onto itself with each net kept rather than exchanged. Each unit therefore has risers of its own to
+the channel, and no row line runs past the other side's units. The extraction shows the result
+(see below): X differs by 1.1 fF between the halves, Y by 1.5 fF and the shifter inputs by 0.5 fF,
+and the zero-input residual of the whole circuit is 0.05 mV to 0.08 mV at the three corners.
 
 Capacitor arrays
 ----------------
 
 Each sampling capacitor is two 9.6 um square units (190 fF each, 380 fF a side), drawn in one row
-as D A B B A D (A on xp, B on xn, D a dummy). Both sides have their centroid on the axis. The
-bottom plates (Y) leave the units on metal3 tabs to two metal2 lines below the row. The top plates
-(X) leave on metal4 tabs to two metal5 lines further down. X and Y reach these lines on metal4
-risers from the channel, X at 1.5 um from the axis and Y halfway between the top-plate tabs of the
-inner and outer units (9.05 um), where neither riser meets a tab. The row is 79 um wide, and the
-followers stand just outside it.
+as D A B B A D (A on xp, B on xn, D a dummy). Both sides have their centroid on the axis. The units
+right of the axis are flipped, so that every bottom-plate contact faces the axis and the row is a
+mirror image about it. Each unit's bottom plate (Y)
+leaves on a metal3 tab to a via3 just below the row, and its top plate (X) on a metal4 tab, and from
+there each takes a metal4 riser of its own straight down to its track in the channel. The row is
+79 um wide, and the followers stand just outside it.
 
 Each load capacitor is eighteen 29.95 um square units (1.82 pF, 32.8 pF a side). The 36 units
 form a 6 x 6 array in the pattern below, inside a ring of 28 dummy units of the same size:
@@ -104,8 +105,8 @@ because those pfets stand in the lower row. No shield was needed.
 Verification
 ------------
 
-``signoff run signoff/core.toml`` checks the core alone. The results of the last run, which ended
-in SIGNOFF PASS:
+``signoff run signoff/core.toml`` checks the core alone. The results of the clean-clone CI run of
+43259fd, which ended in SIGNOFF PASS:
 
 =============================  ==========================================================
 check                          result
@@ -115,7 +116,7 @@ DRC, Magic full rules          0 errors
 LVS (Magic and netgen)         match, 69 transistors (wide devices as fingers) and 70 MIM
                                units in the extraction
 planted fault                  caught by LVS (``load_unit_crossed``, one A unit taken to VOUTN)
-chip-transfer ceiling          9.24 to 11.45 against at least 8 (testbench core_charge)
+chip-transfer ceiling          9.26 to 11.83 against at least 8 (testbench core_charge)
 =============================  ==========================================================
 
 The extraction is capacitance only (``parasitics = "c"``). It gives the wiring capacitance below,
@@ -126,15 +127,15 @@ coupling from X to the Y plate of its own sampling capacitor, which adds to Cs.
 net      former      to VSSA   own plate  to other  largest couplings to other nets
          estimate
 =======  ==========  ========  =========  ========  =========================================
-xp       3 fF        12.5 fF   18.4 fF    9.1 fF    xn 3.0 fF, VDDA 2.0 fF
-xn       3 fF        10.6 fF   18.6 fF    8.9 fF    xp 3.0 fF, VDDA 1.9 fF
-yp       2.7 fF      14.5 fF   18.4 fF    30.4 fF   lp 13.6 fF, VDDA 8.3 fF
-yn       2.7 fF      11.9 fF   18.6 fF    29.2 fF   ln 13.6 fF, VDDA 8.3 fF
-sp       1.5 fF      6.4 fF               11.2 fF   lp 3.2 fF, VOUTN 2.2 fF, yp 2.0 fF
-sn       1.5 fF      6.4 fF               11.2 fF   ln 3.2 fF, VOUTN 2.4 fF, yn 2.0 fF
-lp       3 + 5 fF    69.8 fF              31.4 fF   yp 13.6 fF, VDDA 8.3 fF
-ln       3 + 5 fF    69.8 fF              31.5 fF   yn 13.6 fF, VDDA 8.3 fF
-VOUTP    10 fF       1716 fF              156 fF    VOUTN 127 fF, VCM 17.9 fF
+xp       3 fF        11.7 fF   18.2 fF    7.7 fF    VDDA 1.9 fF, xn 1.8 fF
+xn       3 fF        10.5 fF   18.2 fF    8.8 fF    VDDA 1.9 fF, xp 1.8 fF, yp 1.2 fF
+yp       2.7 fF      13.4 fF   18.2 fF    28.4 fF   lp 13.8 fF, VDDA 4.9 fF
+yn       2.7 fF      11.5 fF   18.2 fF    30.0 fF   ln 13.6 fF, VDDA 9.4 fF
+sp       1.5 fF      6.6 fF               11.4 fF   lp 3.3 fF, yp 2.2 fF, VOUTN 2.2 fF
+sn       1.5 fF      6.8 fF               10.9 fF   ln 3.3 fF, VOUTN 2.4 fF, VDDA 1.8 fF
+lp       3 + 5 fF    70.8 fF              31.4 fF   yp 13.8 fF, VDDA 8.4 fF
+ln       3 + 5 fF    70.8 fF              31.2 fF   yn 13.6 fF, VDDA 8.3 fF
+VOUTP    10 fF       1717 fF              156 fF    VOUTN 127 fF, VCM 17.9 fF
 VOUTN    10 fF       1720 fF              149 fF    VOUTP 127 fF, VCM 5.9 fF
 =======  ==========  ========  =========  ========  =========================================
 
@@ -157,7 +158,7 @@ The testbench ``core_charge`` drives the core alone, with every phase from a pul
 measurement (``measure.tcl core_charge``) leaves out the Y readings of ``charge``, which this
 testbench does not print.
 
-.. list-table:: Chip transfer of the core alone, testbench core_charge
+.. list-table:: Chip transfer of the core alone, testbench core_charge, present core from the CI run of 43259fd
    :header-rows: 1
 
    * - figure
@@ -171,19 +172,19 @@ testbench does not print.
      - 5.14
      - extracted
    * - ceiling R = g / (1 - a), present core
-     - 9.86
-     - 11.45
-     - 9.24
+     - 10.13
+     - 11.83
+     - 9.26
      - extracted
    * - weighting a^126, present core
-     - 0.784
-     - 0.799
-     - 0.782
+     - 0.785
+     - 0.803
+     - 0.775
      - extracted
    * - gain R (1 - a^127), present core
-     - 2.14
-     - 2.31
-     - 2.03
+     - 2.19
+     - 2.35
+     - 2.10
      - extracted
 
 The first drawn core had 190 fF sampling and 14.5 pF load capacitors and a 96 um ``pfet_01v8``
@@ -217,9 +218,25 @@ Design failures met
   went from 9.68 to 9.65. The strips were left out.
 * A via4 placed on a MIM top plate fails Magic's rules, because the plate is covered by the cap
   contact. Each top plate now leaves the capacitor on a metal4 tab, with the via4 outside the capm.
-* A Y riser ran through a sampling unit's metal4 tab and shorted xn to yp (LVS). The Y risers now
-  stand halfway between the tabs of the inner and outer units, which keeps them clear for any unit
-  size.
+* A Y riser ran through a sampling unit's metal4 tab and shorted xn to yp (LVS). Each unit's
+  risers now stand on its own tabs.
+* The zero-input residual of the first drawn rows (1.04 mV at tt) kept its sign whatever the data,
+  so the shifted code at the worst code phase read 5.84% of matched with a negative bit and 3.22%
+  with a positive one (limit 5%). The metal5 and metal2 lines that joined the outer units (xp, yp)
+  ran past the inner units, and every unit had its bottom-plate contact on its right. Setting
+  every coupling of the extraction to the mean of it and its mirror image took the residual at tt
+  to 0.0008 mV, and those of X and Y alone to 0.04 mV. The lines were replaced by a riser from each
+  unit to the channel and the right-hand units flipped: residual 0.05 mV, 0.08 mV and 0.08 mV (tt,
+  ss_cold, ff_hot), shifted code 4.51% and 4.37% (signoff sim at tt on the extraction).
+* Two repairs of that residual were left out because their wiring raised the chip leak. Inner
+  lines and tabs drawn as long as the outer ones gave a residual of 0.41 mV at tt, but a ceiling
+  of 8.88, a weighting of 0.750 and shifted code of 5.21%. A row A B B A B A A B of four 6.73 um
+  units a side, which maps onto itself with xp and xn exchanged, gave 0.08 mV to 0.13 mV
+  but a ceiling of 7.45 and a weighting of 0.713 at tt (shifted code 5.28%). With each x line
+  above its own y line and narrow y lines it gave 8.15, 0.734 and 5.49% (residual 0.32 mV). The
+  first A B B A B A A B row ran in signoff sim (residual at the three corners, the rest at tt);
+  the other figures come from signoff's decks at tt run again with only the extracted core
+  replaced.
 * With VDDA placed below VSSA in the channel, the body risers of a split switch's nfet and pfet met
   in one column and shorted the supplies (LVS). VSSA is kept below VDDA.
 * Two via pads of one net 0.275 um apart on a 0.3 um track left a metal3 notch. Close pads on a

@@ -131,20 +131,20 @@ Results
 
 Every figure comes from the testbench ``model`` at the named corner, with ``signoff sim`` on the
 extracted core and every other block from its schematic. The runs are those of ``make
-channel-table`` on commit 7048bf8, one corner at a time.
+channel-table`` on the design of commit 43259fd, one corner at a time.
 
 =====================  ==========  ==========  ==========
 figure                 tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
-a                      0.998025    0.998117    0.997820
-g                      0.020469    0.020776    0.020331
-residual_mv per chip   0.007197    -0.003910   0.013392
-share                  0.97219     0.97185     0.97233
-hold                   0.90746     0.91812     0.89521
+a                      0.998063    0.998152    0.997851
+g                      0.020424    0.020711    0.020302
+residual_mv per chip   -0.001930   -0.000179   -0.002998
+share                  0.97218     0.97171     0.97230
+hold                   0.90571     0.91804     0.89496
 offset_mv              -0.664      0.008       -0.289
-transistor_mv          112.45      114.05      110.96
-model_mv               112.65      113.70      111.20
-err_pct                0.18        0.31        0.22
+transistor_mv          111.42      114.29      109.17
+model_mv               111.66      113.98      109.47
+err_pct                0.22        0.27        0.28
 =====================  ==========  ==========  ==========
 
 The slicer's trip point comes from the default tolerances, which the slicer notes give as
@@ -298,7 +298,7 @@ steps, and plots the two held samples against K A cos(THETA) + R and K A sin(THE
 .. image:: plots/carrier.png
 
 With a = 0.99803, g = 0.020469, r = 7.2 uV, SHARE = 0.97219 and HOLD = 0.90746 (the model
-testbench at tt, the same figures as the table's row), K is 2.0301 and R is 0.714 mV, so the held
+testbench at tt on the core as drawn before commit 43259fd), K is 2.0301 and R is 0.714 mV, so the held
 samples swing by 50.75 mV about R. Every held sample lay on its line to within 5 fV, the resolution
 at which the testbench prints them. The record shows that I and Q take the cos and sin parts of the
 same chips, and that the residual adds the same R to both channels at every phase, which a

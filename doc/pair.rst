@@ -209,7 +209,8 @@ The figures are from ``signoff sim flow/pair.toml`` on commit 948274f (``clkpair
 cores), one run at each corner and 30 seeded samples of iq_match at tt, with the core extracted and
 the other blocks from their schematics. The model's error compares the pair model, with the
 channel table of each corner (``model/channel_parameters.csv``), on each channel's difference of
-the two bits.
+the two bits. The core and the channel table were those before the sampling row of the core was
+wired anew (commit 43259fd), and the pair has not been run again since.
 
 =======================================  ============  ==============  ==============  ==============
 row                                      limit         tt              ss_cold         ff_hot

@@ -54,8 +54,7 @@ in the middle of each bit.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run` on commit 9469aa5 (the runs of
-eec7cf0 and b4b6e0a printed the same figures to the digits shown), with the
+Every figure below comes from the clean-clone CI run of `signoff run` on commit 43259fd, with the
 core extracted from its layout (layout/core.tcl) and every other block simulated from its
 schematic. signoff's own table (build/signoff/despread/spec/table.md) labels such rows "on the
 schematic", because the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
@@ -65,17 +64,17 @@ schematic", because the other blocks are schematics. The corners are tt (1.8 V, 
 | row | limit | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|
 | sign at 25 mV (errors of 2 bits) | 0 | 0 | 0 | 0 | correlate |
-| matched output at 25 mV, bit 1 and bit 2 | | 56.8 mV, -54.5 mV | 57.0 mV, -57.2 mV | 56.4 mV, -52.4 mV | correlate |
-| held sample after the ADC's acquisition, bit 1 and bit 2 | | 51.6 mV, -49.5 mV | 52.3 mV, -52.5 mV | 50.7 mV, -47.1 mV | correlate |
+| matched output at 25 mV, bit 1 and bit 2 | | 55.7 mV, -55.8 mV | 57.3 mV, -57.0 mV | 54.6 mV, -54.6 mV | correlate |
+| held sample after the ADC's acquisition, bit 1 and bit 2 | | 50.7 mV, -50.7 mV | 52.6 mV, -52.3 mV | 49.0 mV, -49.1 mV | correlate |
 | held sample over VOUT at the dump | | 0.909 | 0.918 | 0.899 | correlate |
-| zero-input residual | at most 5 mV | 1.04 mV | 0.21 mV | 1.84 mV | residual |
-| deviation from best-fit line, % of full scale | at most 2% | 0.15% | 0.32% | 0.11% | linearity |
-| full scale (output at 100 mV) | | 223 mV | 227 mV | 220 mV | linearity |
-| shifted-code output, % of matched | at most 5% | 3.24% | | | shifted |
-| output error with 50 mV supply ripple | at most 3 mV | 0.32 mV | 0.29 mV | 0.36 mV | supply |
-| residual sigma, 30 seeded samples | at most 4 mV | 1.08 mV | | | residual |
+| zero-input residual | at most 5 mV | 0.05 mV | 0.08 mV | 0.08 mV | residual |
+| deviation from best-fit line, % of full scale | at most 2% | 0.15% | 0.31% | 0.10% | linearity |
+| full scale (output at 100 mV) | | 222 mV | 227 mV | 218 mV | linearity |
+| shifted-code output, % of matched, worse data sign | at most 5% | 4.51% | | | shifted |
+| output error with 50 mV supply ripple | at most 3 mV | 0.21 mV | 0.18 mV | 0.16 mV | supply |
+| residual sigma, 30 seeded samples | at most 4 mV | 0.79 mV | | | residual |
 | VDDA power with clock generator | at most 800 uW | 308 uW | 255 uW | 375 uW | correlate |
-| model against transistors at 50 mV | at most 5% | 0.18% | 0.31% | 0.22% | model |
+| model against transistors at 50 mV | at most 5% | 0.22% | 0.27% | 0.28% | model |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | routing and antenna violations of the sequencer | 0 | 0 | | | flow |
 | sequencer setup and hold slack, ss_100C_1v60, 5% derate | at least 0 | 0.222 ns, 0.315 ns | | | flow |
@@ -88,24 +87,25 @@ The project's own rows of the standby mode (testbench standby) read a VDDA curre
 wake time of 306 ns, 351 ns and 264 ns (at most 500 ns), no error in the two bits after wake-up,
 and a p4 of 6.62 ns, 6.24 ns and 6.82 ns when EN falls inside it (at least 5 ns), at tt, ss_cold
 and ff_hot. The chip transfer of the extracted core (testbench charge) has a ceiling g / (1 - a) of
-10.1, 10.7 and 9.15, a weighting a^126 of 0.774, 0.785 and 0.755, and a matched gain of 2.29, 2.32
-and 2.26. At 45% clock duty the matched gain moves by -1.28%, -1.58% and -0.91% (at most 2%). Y is
-within 0.47 mV, 0.44 mV and 0.13 mV of the shifter output when pe and p4 open (at most 0.5 mV). The
-shifter leaves 1.41%, -1.50% and 1.42% of its step at the end of p4, with a tail time constant of
-1.45 ns, 0.75 ns and 1.52 ns (testbench settling). The gap from hs opening to p4 opening in the
+10.3, 10.9 and 9.29, a weighting a^126 of 0.780, 0.789 and 0.760, and a matched gain of 2.28, 2.33
+and 2.24. At 45% clock duty the matched gain moves by -1.30%, -1.64% and -0.96% (at most 2%). Y is
+within 0.47 mV, 0.44 mV and 0.14 mV of the shifter output when pe and p4 open (at most 0.5 mV). The
+shifter leaves 1.41%, -1.53% and 1.43% of its step at the end of p4, with a tail time constant of
+1.44 ns, 0.74 ns and 1.51 ns (testbench settling). The gap from hs opening to p4 opening in the
 whole circuit is 262 ps, 360 ps and 217 ps (at least 50 ps). The model's parameters at tt are
-a = 0.99803 and g = 0.02047. The core is 277 um by 356 um and passes DRC and LVS in
+a = 0.99806 and g = 0.02042. The core is 277 um by 357 um and passes DRC and LVS in
 signoff/core.toml. All four planted faults are caught: the slicer's inputs swapped (slicer
 testbench, row slicer_sign), a wrong LFSR tap (logic testbench), the p1 gate's code input tied high
 (model row) and a crossed load unit in the layout (core.toml).
 
 One of the project's own budget rows is missed and stands in signoff/pending with its figures and
-its three trials: the shifter's settling margin in p4 (-3.45 ns, -4.47 ns and -3.84 ns against at
+its three trials: the shifter's settling margin in p4 (-3.44 ns, -4.48 ns and -3.84 ns against at
 least 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit,
 with every failing item on the pending list.
 
-The CPU budget of a clean-clone CI run (240 CPU-minutes) is met and its 30-minute aim is not
-(signoff/pending, ci_time). Each run below had an empty HOME, ../shared beside the clone and nothing
+The CPU budget of a clean-clone CI run (240 CPU-minutes) is met in every run below, and its
+30-minute aim only in the last, on a machine that ran the same testbenches two to three times
+faster (signoff/pending, ci_time). Each run had an empty HOME, ../shared beside the clone and nothing
 else running on the 8-core machine, and was timed by `/usr/bin/time` around `.ci/run`. Every one
 exited 0 with core SIGNOFF PASS, despread SIGNOFF OPEN (shifter_margin the only open row) and all
 four planted faults caught.
@@ -116,6 +116,7 @@ four planted faults caught.
 | eec7cf0 (slicer step, standby first) | 30 min 52 s | 198.0 CPU-minutes | 26 min 37 s | 3 min 10 s |
 | b4b6e0a (standby in two runs, pair work beside) | 32 min 12 s | 221.2 CPU-minutes | 27 min 52 s | 3 min 9 s |
 | 1182e13 (the change's last commit but text) | 30 min 59 s | 207.0 CPU-minutes | 26 min 22 s | 2 min 52 s |
+| 43259fd (shifted code at both signs, 1.66 times as long) | 14 min 49 s | 101.1 CPU-minutes | 12 min 27 s | 1 min 40 s |
 
 The last two runs differ by the standby testbench, which took 15% less in the second, and by the
 sequencer's flow, which runs the pair's sequencer as well. Yet every testbench that neither touches
@@ -123,8 +124,12 @@ took 15% to 35% longer in the second (correlate 412 s against 341 s at ff_hot, t
 samples 4311 s against 3200 s), so the machine ran slower, and the wall time of the same work
 moves by about two minutes from run to run. Since eec7cf0 signoff starts standby, the longest of
 the project's own testbenches, before the others, and no testbench runs alone at the end; the
-rows take about the CPU time over the 8 cores. The last run, of 1182e13 (12,289 s user and 131 s
-system), printed the same table of figures as that of b4b6e0a.
+rows take about the CPU time over the 8 cores. The run of 1182e13 (12,289 s user and 131 s
+system) printed the same table of figures as that of b4b6e0a. The run of 43259fd (5,970 s user and
+97 s system) did more work, since its shifted testbench runs six bits instead of four, yet each
+deck's rusage printed a half to a third of the elapsed time of the earlier runs (residual 60 s
+against 159 s to 227 s, correlate 164 s to 179 s against 398 s to 425 s, shifted 325 s), so the
+machine, not the work, made the difference.
 
 ## I/Q pair
 
@@ -146,19 +151,21 @@ notes are in doc/pair.rst.
 The pair's testbenches and rows run from flow/pair.toml, which CI does not run yet because they do
 not fit its time budget, and signoff/pending says so (pair_in_ci). From `signoff sim
 flow/pair.toml` on commit 948274f (clkpair as a schematic, the core extracted), beside the single
-channel's CI figures:
+channel's figures from the CI run of 43259fd. The pair's figures were made with the core as drawn
+before 43259fd, whose sampling row was then wired anew, and with the channel table of that core,
+and have not been run again since:
 
 | row | limit | pair, tt | pair, ss_cold | pair, ff_hot | single channel, tt |
 |---|---|---|---|---|---|
 | sign at 25 mV, carrier phase 60 degrees (errors of both channels) | 0 | 0 | 0 | 0 | 0 (correlate) |
-| gain, I and Q, from the difference of two bits | | 2.221, 2.227 | 2.294, 2.296 | 2.170, 2.177 | 2.226 |
+| gain, I and Q, from the difference of two bits | | 2.221, 2.227 | 2.294, 2.296 | 2.170, 2.177 | 2.230 |
 | gain ratio, Q over I | 0.99 to 1.01 | 1.0027 | 1.0012 | 1.0035 | |
 | VDDA power | 800 uW at tt | 604 uW | 500 uW | 736 uW | 308 uW |
 | crosstalk, Q's change over I's | at most 0.5% | 0.079% | 0.060% | 0.106% | |
-| Q's zero-input residual | at most 5 mV | 1.23 mV | 0.25 mV | 2.47 mV | 1.04 mV (residual) |
+| Q's zero-input residual | at most 5 mV | 1.23 mV | 0.25 mV | 2.47 mV | 0.05 mV (residual) |
 | gain-ratio sigma, 30 samples | at most 0.5% | 0.373% | | | |
 | phase skew between the cores, pe and p4 | at most 20 ps | 0.4 ps | 0.4 ps | 0.4 ps | |
-| pair model against transistors, I and Q | at most 5% | 0.73%, 0.46% | 0.48%, 0.59% | 1.17%, 0.81% | 0.18% (model) |
+| pair model against transistors, I and Q | at most 5% | 0.73%, 0.46% | 0.48%, 0.59% | 1.17%, 0.81% | 0.22% (model) |
 
 The skew figures are from commit 4307966, with the same top level. The pair takes about 1.32 s of
 CPU per chip at tt (iq_sign, 338 s for 256 chips), within its budget of 1.6 s.
@@ -218,7 +225,8 @@ It came within 2% of the CPU time while the machine was not overloaded (the line
 ss_cold) and 1.6 times higher while it was (correlate at ss_cold).
 
 The time-out of each testbench (`minutes` in signoff/despread.toml) is at least four times the
-CPU time of one run at its slowest measured corner, rounded up to 5 minutes. A testbench without
+CPU time of one run at its slowest measured corner, rounded up to 5 minutes (shifted: four bits'
+651 s at ss_cold times 1.66 for its six bits). A testbench without
 `minutes` has signoff's 30. A time-out guards against a hang, and the factor of four covers a
 machine that runs about three ngspice runs a core.
 
@@ -229,7 +237,7 @@ machine that runs about three ngspice runs a core.
 | residual | 227 | 212 | 205 | 20 |
 | linearity | 1446 | 1260 | 1655 | 115 |
 | model | | 304 | | 25 |
-| shifted | 534 | 651 | 442 | 45 |
+| shifted (four bits) | 534 | 651 | 442 | 75 |
 | supply | 542 | 624 | 446 | 45 |
 | charge | 118 | 102 | 92 | 30 |
 | settling | 38 | 37 | 36 | 30 |
@@ -264,7 +272,7 @@ the CI run of 9469aa5 and took 266 s of user and system time alone under `/usr/b
 | residual, each of 30 samples (tt) | 118 to 184, 4311 in all | | | 20 |
 | linearity (cpu_s, nine points) | 1094 | 1133 | 1179 | 115 |
 | model (cpu_s, four decks) | 191 | 197 | 194 | 25 |
-| shifted | 493 | | | 45 |
+| shifted (four bits) | 493 | | | 75 |
 | supply | 494 | 510 | 496 | 45 |
 | standby (two runs) | 242 | 212 | 206 | 40 |
 | charge | 48 | 46 | 45 | 30 |
