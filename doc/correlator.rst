@@ -1020,16 +1020,16 @@ at tt is 1.16 mV. The shifted-code output rose from 2.09% to 3.93% at tt and the
 1.1 mV to 1.7 mV. Neither change was traced further.
 
 The last row has each sampling unit wired to the channel on risers of its own, with the units
-right of the axis flipped (layout notes, section Capacitor arrays). The lines that had joined the
-outer units under the row loaded xp and yp more than xn and yn, and the output common mode, which
-falls from 0.40 V to about 0.30 V over a period (residual testbench at tt), turned that difference into a differential
-residual of 1.04 mV at tt. Rewired, the residual is 0.05 mV, 0.08 mV and 0.08 mV and its sigma
-over 30 samples 0.79 mV. The shifted code at the worst code phase (start 7e, transmitter one chip
-early, the opposite bit after it) reads 4.51% with a negative bit and 4.37% with a positive one,
-where it read 5.84% and 3.22% before. The search for that phase (tests/cases/worst_phase.tcl)
-ranks every start state, direction and neighbouring bit by the weighted one-chip-off sum at a
-weighting of 0.75, which is the same for both data signs. Only the worst case runs on the
-transistors, and with the residual near zero both signs read within 0.15% of each other.
+right of the axis flipped (layout notes, section Capacitor arrays), so that no wiring loads one
+side's X or Y more than the other's. The output common mode falls from 0.40 V to about 0.30 V
+over a period (residual testbench at tt), and any such difference turns that fall into a
+differential residual, which keeps its sign whatever the data and adds to the off-peak term for
+one data sign. The residual is 0.05 mV, 0.08 mV and 0.08 mV and its sigma over 30 samples
+0.79 mV. The shifted code at the worst code phase (start 7e, transmitter one chip early, the
+opposite bit after it) reads 4.51% with a negative bit and 4.37% with a positive one. The search
+for that phase (tests/cases/worst_phase.tcl) ranks every start state, direction and neighbouring
+bit by the weighted one-chip-off sum at a weighting of 0.75, which is the same for both data
+signs. Only the worst case runs on the transistors.
 
 The 70 uA shifters (fourteen bias units) were tried to hold the shifter's settling with the doubled
 Cs. With the ``yswitch`` cell the ceiling no longer needs them, and they shortened only the
