@@ -1029,7 +1029,10 @@ one data sign. The residual is 0.05 mV, 0.08 mV and 0.08 mV and its sigma over 3
 opposite bit after it) reads 4.51% with a negative bit and 4.37% with a positive one. The search
 for that phase (tests/cases/worst_phase.tcl) ranks every start state, direction and neighbouring
 bit by the weighted one-chip-off sum at a weighting of 0.75, which is the same for both data
-signs. Only the worst case runs on the transistors.
+signs. Only the worst case runs on the transistors. The testbench reads VOUT 0.2 ns after p4 falls
+in the dump chip, before pk rises. In the negative bit at tt VOUT moved by 4 uV from 0.2 ns before
+p4 fell to that reading, and by 35 uV more in the next 0.8 ns as the strobe began (the same deck
+run again with three extra readings).
 
 The 70 uA shifters (fourteen bias units) were tried to hold the shifter's settling with the doubled
 Cs. With the ``yswitch`` cell the ceiling no longer needs them, and they shortened only the
