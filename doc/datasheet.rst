@@ -981,11 +981,9 @@ channel with VINP, VINN, VOUTP, VOUTN, VHP, VHN and DOUT once for each channel (
 _Q); the pin table and the design notes are in doc/pair.rst. A carrier phase theta puts
 A cos(theta) on I and A sin(theta) on Q.
 
-The figures below are from ``signoff sim flow/pair.toml`` on commit 948274f (the skew on 4307966,
-same top level), with both cores extracted and the other blocks from their schematics. That
-configuration is not run by CI yet, because the pair's testbenches do not fit its time budget.
-The cores were drawn as before their sampling row was wired anew (commit 43259fd), and the pair
-has not been run again since.
+The figures below are from ``signoff sim flow/pair.toml`` on commit f7115d1, with both cores
+extracted and the other blocks from their schematics. That configuration is not run by CI yet,
+because the pair's testbenches do not fit its time budget.
 
 .. list-table:: I/Q pair, extracted cores
    :header-rows: 1
@@ -1003,9 +1001,9 @@ has not been run again since.
      - 0
      - iq_sign
    * - gain ratio, Q over I, from the difference of two bits
-     - 1.0027
-     - 1.0012
-     - 1.0035
+     - 1.0011
+     - 0.9991
+     - 1.0014
      - 0.99 to 1.01
      - iq_sign
    * - VDDA power (uW)
@@ -1015,19 +1013,19 @@ has not been run again since.
      - 800 at tt
      - iq_sign
    * - crosstalk, Q's change over I's (%)
-     - 0.079
-     - 0.060
-     - 0.106
+     - 0.034
+     - 0.033
+     - 0.044
      - at most 0.5
      - iq_crosstalk
    * - Q's zero-input residual (mV)
-     - 1.23
-     - 0.25
-     - 2.47
+     - 0.04
+     - 0.18
+     - 0.02
      - at most 5
      - iq_crosstalk
    * - gain-ratio sigma, 30 samples (%)
-     - 0.373
+     - 0.361
      -
      -
      - at most 0.5
@@ -1039,9 +1037,9 @@ has not been run again since.
      - at most 20
      - clkgen_iq (clkpair as a schematic)
    * - pair model against transistors, I and Q (%)
-     - 0.73, 0.46
-     - 0.48, 0.59
-     - 1.17, 0.81
+     - 0.31, 0.20
+     - 0.85, 0.76
+     - 0.60, 0.45
      - at most 5
      - iq_sign
 

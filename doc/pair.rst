@@ -205,39 +205,39 @@ clean-clone CI run of 9469aa5.
 Results
 -------
 
-The figures are from ``signoff sim flow/pair.toml`` on commit 948274f (``clkpair`` driving both
+The figures are from ``signoff sim flow/pair.toml`` on commit f7115d1 (``clkpair`` driving both
 cores), one run at each corner and 30 seeded samples of iq_match at tt, with the core extracted and
 the other blocks from their schematics. The model's error compares the pair model, with the
 channel table of each corner (``model/channel_parameters.csv``), on each channel's difference of
-the two bits. The core and the channel table were those before the sampling row of the core was
-wired anew (commit 43259fd), and the pair has not been run again since.
+the two bits.
 
 =======================================  ============  ==============  ==============  ==============
 row                                      limit         tt              ss_cold         ff_hot
 =======================================  ============  ==============  ==============  ==============
 sign errors of both channels (iq_sign)   0             0               0               0
-I's outputs at the dumps                               28.9, -26.6 mV  28.9, -28.4 mV  29.6, -24.7 mV
-Q's outputs at the dumps                               49.4, -47.0 mV  50.0, -49.5 mV  49.6, -44.7 mV
-gain of I, gain of Q                                   2.221, 2.227    2.294, 2.296    2.170, 2.177
-gain ratio, Q over I (iq_gain_ratio)     0.99 to 1.01  1.0027          1.0012          1.0035
+I's outputs at the dumps                               27.9, -27.9 mV  28.9, -28.6 mV  27.3, -27.3 mV
+Q's outputs at the dumps                               48.3, -48.3 mV  49.9, -49.6 mV  47.3, -47.4 mV
+gain of I, gain of Q                                   2.231, 2.233    2.300, 2.297    2.183, 2.186
+gain ratio, Q over I (iq_gain_ratio)     0.99 to 1.01  1.0011          0.9991          1.0014
 VDDA power (iq_power)                    800 uW at tt  604 uW          500 uW          736 uW
 power over the single channel's                        1.96
-model error, I (iq_model_i)              5%            0.73%           0.48%           1.17%
-model error, Q (iq_model_q)              5%            0.46%           0.59%           0.81%
-crosstalk (iq_crosstalk)                 0.5%          0.079%          0.060%          0.106%
-Q's residual (iq_residual)               5 mV          1.23 mV         0.25 mV         2.47 mV
-gain ratio sigma, 30 samples (iq_match)  0.5%          0.373%
+model error, I (iq_model_i)              5%            0.31%           0.85%           0.60%
+model error, Q (iq_model_q)              5%            0.20%           0.76%           0.45%
+crosstalk (iq_crosstalk)                 0.5%          0.034%          0.033%          0.044%
+Q's residual (iq_residual)               5 mV          0.04 mV         0.18 mV         0.02 mV
+gain ratio sigma, 30 samples (iq_match)  0.5%          0.361%
 =======================================  ============  ==============  ==============  ==============
 
-The channels' gains equal the single channel's 2.226 at tt (correlate, 56.8 mV and -54.5 mV at
-25 mV). The power ratio is taken against the single channel's correlate power at tt, 308 uW in the
-clean-clone CI run of 9469aa5. In iq_match the 30 ratios lie from 99.31% to 100.57%, with gain
-sigmas of 0.82% for I and 0.90% for Q.
+The channels' gains equal the single channel's 2.230 at tt (correlate, 55.7 mV and -55.8 mV at
+25 mV, clean-clone CI run of 43259fd). The power ratio is taken against the single channel's
+correlate power at tt, 308 uW in the clean-clone CI run of 9469aa5 (308.1 uW in that of 43259fd).
+In iq_match the 30 ratios lie from 99.46% to 100.81%, with gain sigmas of 0.89% for I and 0.89%
+for Q.
 
 The pair's planted fault (``tests/faults/iq_q_phases_crossed.patch``) crosses the Q core's p1 and
-p2 phase pairs in the top level. Applied to a copy of commit 948274f and run at tt, it turned Q's
-outputs to -47.3 mV and +49.8 mV, with 2 sign errors and a gain ratio of -1.010, so the rows
-iq_sign and iq_gain_ratio fail, and iq_model_q reads 199.7%. signoff's fault check has not run
+p2 phase pairs in the top level. Applied to a copy of commit f7115d1 and run at tt, it turned Q's
+outputs to -48.4 mV and +48.6 mV, with 2 sign errors and a gain ratio of -1.004, so the rows
+iq_sign and iq_gain_ratio fail, and iq_model_q reads 199.9%. signoff's fault check has not run
 it, because CI does not run the pair's configuration.
 
 CPU time
@@ -267,23 +267,24 @@ ss_cold, where the single channel has its largest linearity deviation.
 The supply testbench puts 50 mV on both channels and reads three bits, one clean and one with each
 timing of the 50 mV square ripple on VDDA. The linearity testbench runs nine points of one period
 each, I at -100 mV to +100 mV in 25 mV steps and Q at the negative of I's input, so each channel
-gets the full sweep. The figures are from ``make pair-checks`` on commit 948274f, with both cores
+gets the full sweep. The figures are from ``make pair-checks`` on commit f7115d1, with both cores
 extracted.
 
 ==========================================  ========  =========  =========
 figure at ss_cold                           limit     I          Q
 ==========================================  ========  =========  =========
-output error with 50 mV supply ripple       3 mV      0.72 mV    0.73 mV
-error with ripple on the clock rise                   0.52 mV    0.53 mV
-error with ripple 7.8 ns later                        0.72 mV    0.73 mV
-best-fit deviation, % of full scale         2%        0.25%      0.22%
-full scale (output at +100 mV)                        228.6 mV   228.5 mV
-output at zero input                                  0.12 mV    0.12 mV
+output error with 50 mV supply ripple       3 mV      0.51 mV    0.43 mV
+error with ripple on the clock rise                   0.33 mV    0.27 mV
+error with ripple 7.8 ns later                        0.51 mV    0.43 mV
+best-fit deviation, % of full scale         2%        0.23%      0.21%
+full scale (output at +100 mV)                        228.4 mV   228.4 mV
+output at zero input                                  0.08 mV    0.13 mV
 ==========================================  ========  =========  =========
 
-The supply error is about 2.5 times the single channel's 0.29 mV at ss_cold and stays within its
-3 mV limit. The full scale is the single channel's (227 mV at ss_cold). The supply run took 556 s
-and the nine linearity points 1684 s together, three at a time. On the first top level (commit
+The supply error is about 2.9 times the single channel's 0.18 mV at ss_cold (clean-clone CI run of
+43259fd) and stays within its 3 mV limit. The full scale is the single channel's (227 mV at
+ss_cold). The supply run printed 249 s of elapsed time and the nine linearity points 749 s
+together, three at a time, on the faster machine of that CI run. On the first top level (commit
 4caeac6), the same checks read a supply error of 0.95 mV, a deviation of 0.27% and a full scale
 of 254 mV for both channels.
 
@@ -333,7 +334,7 @@ actual params" at every latch. The drive is therefore a pair-only cell, ``clkpai
 The same first top level, in the pair's testbenches (commit 4caeac6), read both channels' gains
 about 4% above the single channel's (2.311 and 2.317 at tt) and a gain-ratio sigma of 1.72% over
 the 30 samples of iq_match, against 0.5%, with gain sigmas of 1.60% and 1.41%. With ``clkpair``
-the gains equal the single channel's and the sigma is 0.373%. The generator is the only
+the gains equal the single channel's and the sigma was 0.373% (commit 948274f). The generator is the only
 difference between the two sets of runs, and they do not show by which path its overloaded edges
 raised the gain and its spread.
 

@@ -152,25 +152,23 @@ notes are in doc/pair.rst.
 
 The pair's testbenches and rows run from flow/pair.toml, which CI does not run yet because they do
 not fit its time budget, and signoff/pending says so (pair_in_ci). From `signoff sim
-flow/pair.toml` on commit 948274f (clkpair as a schematic, the core extracted), beside the single
-channel's figures from the CI run of 43259fd. The pair's figures were made with the core as drawn
-before 43259fd, whose sampling row was then wired anew, and with the channel table of that core,
-and have not been run again since:
+flow/pair.toml` on commit f7115d1 (clkpair as a schematic, the core extracted), beside the single
+channel's figures from the CI run of 43259fd:
 
 | row | limit | pair, tt | pair, ss_cold | pair, ff_hot | single channel, tt |
 |---|---|---|---|---|---|
 | sign at 25 mV, carrier phase 60 degrees (errors of both channels) | 0 | 0 | 0 | 0 | 0 (correlate) |
-| gain, I and Q, from the difference of two bits | | 2.221, 2.227 | 2.294, 2.296 | 2.170, 2.177 | 2.230 |
-| gain ratio, Q over I | 0.99 to 1.01 | 1.0027 | 1.0012 | 1.0035 | |
+| gain, I and Q, from the difference of two bits | | 2.231, 2.233 | 2.300, 2.297 | 2.183, 2.186 | 2.230 |
+| gain ratio, Q over I | 0.99 to 1.01 | 1.0011 | 0.9991 | 1.0014 | |
 | VDDA power | 800 uW at tt | 604 uW | 500 uW | 736 uW | 308 uW |
-| crosstalk, Q's change over I's | at most 0.5% | 0.079% | 0.060% | 0.106% | |
-| Q's zero-input residual | at most 5 mV | 1.23 mV | 0.25 mV | 2.47 mV | 0.05 mV (residual) |
-| gain-ratio sigma, 30 samples | at most 0.5% | 0.373% | | | |
+| crosstalk, Q's change over I's | at most 0.5% | 0.034% | 0.033% | 0.044% | |
+| Q's zero-input residual | at most 5 mV | 0.04 mV | 0.18 mV | 0.02 mV | 0.05 mV (residual) |
+| gain-ratio sigma, 30 samples | at most 0.5% | 0.361% | | | |
 | phase skew between the cores, pe and p4 | at most 20 ps | 0.4 ps | 0.4 ps | 0.4 ps | |
-| pair model against transistors, I and Q | at most 5% | 0.73%, 0.46% | 0.48%, 0.59% | 1.17%, 0.81% | 0.22% (model) |
+| pair model against transistors, I and Q | at most 5% | 0.31%, 0.20% | 0.85%, 0.76% | 0.60%, 0.45% | 0.22% (model) |
 
-The skew figures are from commit 4307966, with the same top level. The pair takes about 1.32 s of
-CPU per chip at tt (iq_sign, 338 s for 256 chips), within its budget of 1.6 s.
+The pair took about 1.32 s of CPU per chip at tt (iq_sign on commit 948274f, 338 s for 256
+chips), within its budget of 1.6 s.
 
 ## Use
 
