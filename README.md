@@ -104,7 +104,7 @@ least 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for t
 with every failing item on the pending list.
 
 The CPU budget of a clean-clone CI run (240 CPU-minutes) is met in every run below, and its
-30-minute aim only in the last two, on a machine that ran the same testbenches two to three times
+30-minute aim only in the last three, on a machine that ran the same testbenches two to three times
 faster (signoff/pending, ci_time). Each run had an empty HOME, ../shared beside the clone and nothing
 else running on the 8-core machine, and was timed by `/usr/bin/time` around `.ci/run`. Every one
 exited 0 with core SIGNOFF PASS, despread SIGNOFF OPEN (shifter_margin the only open row) and all
@@ -118,6 +118,7 @@ four planted faults caught.
 | 1182e13 (the change's last commit but text) | 30 min 59 s | 207.0 CPU-minutes | 26 min 22 s | 2 min 52 s |
 | 43259fd (shifted code at both signs, 1.66 times as long) | 14 min 49 s | 101.1 CPU-minutes | 12 min 27 s | 1 min 40 s |
 | a98a26a (documents and time-out only) | 12 min 54 s | 86.1 CPU-minutes | 10 min 35 s | 1 min 36 s |
+| d75d2c5 (documents only) | 13 min 31 s | 91.0 CPU-minutes | 11 min 1 s | 1 min 37 s |
 
 The last two runs differ by the standby testbench, which took 15% less in the second, and by the
 sequencer's flow, which runs the pair's sequencer as well. Yet every testbench that neither touches
@@ -130,8 +131,8 @@ system) printed the same table of figures as that of b4b6e0a. The run of 43259fd
 97 s system) did more work, since its shifted testbench runs six bits instead of four, yet each
 deck's rusage printed a half to a third of the elapsed time of the earlier runs (residual 60 s
 against 159 s to 227 s, correlate 164 s to 179 s against 398 s to 425 s, shifted 325 s), so the
-machine, not the work, made the difference. The run of a98a26a printed the same figures as that of
-43259fd.
+machine, not the work, made the difference. The runs of a98a26a and d75d2c5 printed the same figures as
+that of 43259fd.
 
 ## I/Q pair
 
