@@ -21,30 +21,19 @@ let vd = v(voutp) - v(voutn)
 * bit k ends at edge 128 + 127 k, and is read just after that chip's p4
 let period = 15.625n
 let vhalf = mean(v(vdda)) / 2
-let last_edge = 7.8125n + 255 * period
-let t_p4 = -1
-meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
-let t_read = t_p4 + 0.2n
-meas tran matched_pos find vd at=$&t_read
-let last_edge = 7.8125n + 382 * period
-let t_p4 = -1
-meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
-let t_read = t_p4 + 0.2n
-meas tran matched_neg find vd at=$&t_read
-let last_edge = 7.8125n + 509 * period
-let t_p4 = -1
-meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
-let t_read = t_p4 + 0.2n
-meas tran shifted_pos find vd at=$&t_read
-let last_edge = 7.8125n + 636 * period
-let t_p4 = -1
-meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
-let t_read = t_p4 + 0.2n
-meas tran shifted_neg find vd at=$&t_read
-echo "matched_pos = $&matched_pos"
-echo "matched_neg = $&matched_neg"
-echo "shifted_pos = $&shifted_pos"
-echo "shifted_neg = $&shifted_neg"
+* vread is cleared on every pass, so that a failed reading prints no value rather than the last
+let bit = 1
+let vread = 0
+foreach name matched_pos matched_neg shifted_pos shifted_neg
+  unlet vread
+  let last_edge = 7.8125n + (128 + 127 * bit) * period
+  let t_p4 = -1
+  meas tran t_p4 when v(xdut.p4)=$&vhalf fall=1 from=$&last_edge
+  let t_read = t_p4 + 0.2n
+  meas tran vread find vd at=$&t_read
+  echo "$name = $&vread"
+  let bit = bit + 1
+end
 * time of the whole run, for the ci budget
 rusage totalcputime
 .endc

@@ -858,6 +858,12 @@ Design failures
    * - the first testbenches read no output
      - ngspice's meas inside .control does not take v(voutp,voutn)
      - the difference is formed with let and measured as a vector
+   * - shifted code read 3.24% at the worst code phase, but 5.84% with a negative bit there
+       (extracted core, tt)
+     - the testbench ran the positive bit alone, and the residual of +1.04 mV adds to the
+       off-peak term for one data sign only
+     - the testbench runs both data signs and reports the worse; the sampling row was rewired
+       (layout notes, Design failures met), 4.51% and 4.37%
 
 Drawn core
 ----------
@@ -1022,7 +1028,7 @@ at tt is 1.16 mV. The shifted-code output rose from 2.09% to 3.93% at tt and the
 The last row has each sampling unit wired to the channel on risers of its own, with the units
 right of the axis flipped (layout notes, section Capacitor arrays), so that no wiring loads one
 side's X or Y more than the other's. The output common mode falls from 0.40 V to about 0.30 V
-over a period (residual testbench at tt), and any such difference turns that fall into a
+over a period (residual testbench at tt, read on the core before the rewiring), and any such difference turns that fall into a
 differential residual, which keeps its sign whatever the data and adds to the off-peak term for
 one data sign. The residual is 0.05 mV, 0.08 mV and 0.08 mV and its sigma over 30 samples
 0.79 mV. The shifted code at the worst code phase (start 7e, transmitter one chip early, the

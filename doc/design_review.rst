@@ -97,9 +97,8 @@ that covers it.
        CPU-hours, and linearity alone can pass a 30 minute limit.
      - Risk
      - linearity gets 60 minutes; CPU per chip is measured at tt and ss_cold.
-     - CPU time per chip and the CI run time, recorded in the design notes. With the drawn core,
-       the model and the sequencer the clean-clone CI run takes over an hour, against the
-       30 minute aim (signoff/pending, ci_time)
+     - CPU time per chip and the CI run time, recorded in the design notes and the README's CI
+       table (13 min 31 s and 91 CPU-minutes in the clean-clone run of d75d2c5)
    * - S1
      - The finished output exists for about 3 ns per bit, between the end of p4 and the reset,
        so a slow ADC cannot sample it.

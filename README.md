@@ -104,8 +104,9 @@ least 0.5 ns). The run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for t
 with every failing item on the pending list.
 
 The CPU budget of a clean-clone CI run (240 CPU-minutes) is met in every run below, and its
-30-minute aim only in the last three, on a machine that ran the same testbenches two to three times
-faster (signoff/pending, ci_time). Each run had an empty HOME, ../shared beside the clone and nothing
+30-minute aim in the runs from 43259fd on. Those ran on a machine that ran the same testbenches two
+to three times faster, and the same work took 31 to 34 minutes on the slower machine of the earlier
+runs, so the wall time depends on the machine more than on the work. Each run had an empty HOME, ../shared beside the clone and nothing
 else running on the 8-core machine, and was timed by `/usr/bin/time` around `.ci/run`. Every one
 exited 0 with core SIGNOFF PASS, despread SIGNOFF OPEN (shifter_margin the only open row) and all
 four planted faults caught.
