@@ -120,6 +120,7 @@ four planted faults caught.
 | 43259fd (shifted code at both signs, 1.66 times as long) | 14 min 49 s | 101.1 CPU-minutes | 12 min 27 s | 1 min 40 s |
 | a98a26a (documents and time-out only) | 12 min 54 s | 86.1 CPU-minutes | 10 min 35 s | 1 min 36 s |
 | d75d2c5 (documents only) | 13 min 31 s | 91.0 CPU-minutes | 11 min 1 s | 1 min 37 s |
+| 18fb1e5 (one reading loop in the shifted testbench) | 15 min 13 s | 102.2 CPU-minutes | 12 min 33 s | 1 min 39 s |
 
 The last two runs differ by the standby testbench, which took 15% less in the second, and by the
 sequencer's flow, which runs the pair's sequencer as well. Yet every testbench that neither touches
@@ -132,8 +133,8 @@ system) printed the same table of figures as that of b4b6e0a. The run of 43259fd
 97 s system) did more work, since its shifted testbench runs six bits instead of four, yet each
 deck's rusage printed a half to a third of the elapsed time of the earlier runs (residual 60 s
 against 159 s to 227 s, correlate 164 s to 179 s against 398 s to 425 s, shifted 325 s), so the
-machine, not the work, made the difference. The runs of a98a26a and d75d2c5 printed the same figures as
-that of 43259fd.
+machine, not the work, made the difference. The runs of a98a26a, d75d2c5 and 18fb1e5 (6,031 s user and
+101 s system) printed the same figures as that of 43259fd.
 
 ## I/Q pair
 
